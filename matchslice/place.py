@@ -1,0 +1,295 @@
+import math
+from dataclasses import dataclass, field
+
+from . import MatchsliceError
+from .magic import GRID
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Template:
+    column_pitch: float = 0.46
+    first_column: float = 0.23
+    track_pitch: float = 0.34
+    bit_pitch: float = 4.08
+    rail_width: float = 0.48
+    tracks: tuple = (0.68, 1.02, 1.36, 1.70, 2.04, 2.38, 2.72, 3.06, 3.40)
+    n_band: tuple = (0.30, 1.35)
+    p_band: tuple = (2.45, 3.78)
+    nwell_edge: float = 1.98
+    window: tuple = (1.54, 2.215)
+    longest_row: float = 28.0
+    pin_length: float = 0.46
+    tap_width: float = 0.92
+
+    @property
+    def n_band_width(self):
+        return round(self.n_band[1] - self.n_band[0], 3)
+
+    @property
+    def p_band_width(self):
+        return round(self.p_band[1] - self.p_band[0], 3)
+
+    def x(self, column):
+        return round(self.first_column + column * self.column_pitch, 3)
+
+    def gate_half_span(self, length):
+        """Columns from a gate to each of its contacts. A long gate spreads,
+        because poly.4 keeps it 0.075 um from a wider neighbour's contact
+        diffusion, which reaches 0.125 um from the contact centre."""
+        needed = length / 2 + 0.075 + 0.125
+        return max(1, math.ceil(needed / self.column_pitch - 1e-9))
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    model: str
+    row: str
+    w: float
+    l: float
+    gate: str
+    left: str
+    right: str
+
+    @property
+    def hvt(self):
+        return self.model.endswith("_hvt")
+
+
+@dataclass
+class Slot:
+    index: int
+    kind: str
+    column: int = 0
+    fingers: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+    contacts: dict = field(default_factory=dict)
+
+    def finger(self, row):
+        return self.fingers.get(row)
+
+
+@dataclass
+class Placement:
+    cell: str
+    slots: list
+    ports: tuple
+
+    @property
+    def gates(self):
+        return [slot for slot in self.slots if slot.kind == "G"]
+
+
+def _terminals(device):
+    return device.terminals["sd1"], device.terminals["sd2"]
+
+
+def columns(devices, tolerance=0.05):
+    """Group source devices into gate columns by their x position."""
+    ordered = sorted(devices, key=lambda device: device.x)
+    groups = []
+    for device in ordered:
+        if groups and abs(device.x - groups[-1][0].x) < tolerance:
+            groups[-1].append(device)
+        else:
+            groups.append([device])
+    result = []
+    for group in groups:
+        rows = {}
+        for device in group:
+            if device.row in rows:
+                raise MatchsliceError(
+                    f"devices {rows[device.row].name} and {device.name} share a gate column "
+                    f"in the {device.row} row"
+                )
+            rows[device.row] = device
+        result.append(rows)
+    return result
+
+
+def fold(device, band):
+    count = max(1, math.ceil(device.w / band - 1e-9))
+    width = device.w / count
+    if abs(round(width / GRID) * GRID - width) > 1e-6:
+        raise MatchsliceError(
+            f"{device.name}: w {device.w} does not split into {count} fingers on the {GRID} um grid"
+        )
+    return count, round(width / GRID) * GRID
+
+
+BREAK_COST = 8
+
+
+def _quality(nets):
+    """Cost of one contact column by the nets it stacks: a supply under a
+    signal, or two signals, pins the tracks that the signal may take."""
+    values = [net for net in nets if net is not None]
+    if len(values) < 2 or values[0] == values[1]:
+        return 0
+    supplies = sum(net in SUPPLIES for net in values)
+    return {2: 0, 1: 3, 0: 6}[supplies]
+
+
+def _states(entry):
+    rows = [row for row in ("n", "p") if row in entry]
+    states = [{}]
+    for row in rows:
+        device = entry[row][0]
+        a, b = _terminals(device)
+        states = [dict(state, **{row: pair}) for state in states for pair in ((a, b), (b, a))]
+    return states
+
+
+def _boundary(left, right):
+    shared = True
+    for row in ("n", "p"):
+        if left is not None and right is not None and row in left and row in right:
+            if left[row][1] != right[row][0]:
+                shared = False
+    if left is None:
+        return _quality([right.get("n", (None,))[0], right.get("p", (None,))[0]])
+    if right is None:
+        return _quality([left.get("n", (None, None))[1], left.get("p", (None, None))[1]])
+    if shared:
+        nets = []
+        for row in ("n", "p"):
+            net = left[row][1] if row in left else right[row][0] if row in right else None
+            nets.append(net)
+        return _quality(nets)
+    return (
+        BREAK_COST
+        + _boundary(left, None)
+        + _boundary(None, right)
+    )
+
+
+def orient(positions):
+    """Choose source and drain sides of every finger with least breaks and
+    least mixed contact columns (a Viterbi pass over the gate positions)."""
+    layers = [_states(entry) for entry in positions]
+    costs = [[_boundary(None, state) for state in layers[0]]]
+    back = [[None] * len(layers[0])]
+    for index in range(1, len(layers)):
+        row_costs, row_back = [], []
+        for state in layers[index]:
+            options = [
+                (costs[-1][k] + _boundary(previous, state), k)
+                for k, previous in enumerate(layers[index - 1])
+            ]
+            cost, choice = min(options)
+            row_costs.append(cost)
+            row_back.append(choice)
+        costs.append(row_costs)
+        back.append(row_back)
+    final = [cost + _boundary(state, None) for cost, state in zip(costs[-1], layers[-1])]
+    choice = final.index(min(final))
+    chosen = []
+    for index in range(len(layers) - 1, -1, -1):
+        chosen.append(layers[index][choice])
+        choice = back[index][choice]
+    return list(reversed(chosen))
+
+
+def place(cell, devices, ports, template):
+    bands = {"n": template.n_band_width, "p": template.p_band_width}
+
+    # fingers per gate position
+    positions = []
+    for column in columns(devices):
+        split = {}
+        for row, device in column.items():
+            count, width = fold(device, bands[row])
+            split[row] = (device, count, width)
+        span = max(count for _, count, _ in split.values())
+        for offset in range(span):
+            entry = {}
+            for row, (device, count, width) in split.items():
+                if offset < count:
+                    entry[row] = (device, width)
+            positions.append(entry)
+
+    # orientation
+    oriented = []
+    for entry, state in zip(positions, orient(positions)):
+        oriented.append({
+            row: Finger(
+                device.name, device.model, row, width, device.l,
+                device.terminals["gate"], *state[row],
+            )
+            for row, (device, width) in entry.items()
+        })
+
+    # slots, a long gate taking as many column pairs as its contacts need
+    slots = []
+
+    def add(kind, length=0.0):
+        if not slots:
+            column = 0
+        elif kind == "G":
+            column = slots[-1].column + template.gate_half_span(length)
+        else:
+            column = slots[-1].column + slots[-1].half_span
+        slot = Slot(len(slots), kind, column)
+        slot.half_span = template.gate_half_span(length) if kind == "G" else 0
+        slots.append(slot)
+        return slot
+
+    def contact_slot(left, right):
+        slot = add("C")
+        for row in ("n", "p"):
+            nets = set()
+            if left and row in left:
+                nets.add(left[row].right)
+            if right and row in right:
+                nets.add(right[row].left)
+            if nets:
+                slot.nets[row] = nets.pop()
+        return slot
+
+    previous = None
+    for entry in oriented:
+        if previous is None:
+            contact_slot(None, entry)
+        else:
+            clash = any(
+                row in previous and row in entry and previous[row].right != entry[row].left
+                for row in ("n", "p")
+            )
+            if clash:
+                contact_slot(previous, None)
+                add("G")
+                contact_slot(None, entry)
+            else:
+                contact_slot(previous, entry)
+        slot = add("G", max(finger.l for finger in entry.values()))
+        slot.fingers = dict(entry)
+        previous = entry
+    contact_slot(previous, None)
+
+    # contacts, left off only on a private node inside a series stack
+    uses = {}
+    for slot in slots:
+        for row, net in slot.nets.items():
+            uses.setdefault(net, []).append(("sd", slot.index))
+        for finger in slot.fingers.values():
+            uses.setdefault(finger.gate, []).append(("gate", slot.index))
+    for slot in slots:
+        for row, net in slot.nets.items():
+            private = (
+                net not in ports
+                and net not in SUPPLIES
+                and uses[net] == [("sd", slot.index)]
+                and slot.index not in (0, len(slots) - 1)
+                and all(row in slots[slot.index + side].fingers for side in (-1, 1))
+            )
+            slot.contacts[row] = not private
+
+    width = (slots[-1].column + 1) * template.column_pitch
+    if width > template.longest_row:
+        raise MatchsliceError(
+            f"{cell}: row is {width:.2f} um wide, over the longest row between taps "
+            f"({template.longest_row} um)"
+        )
+    return Placement(cell, slots, tuple(ports))

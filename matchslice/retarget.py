@@ -1,0 +1,54 @@
+import argparse
+import tomllib
+from pathlib import Path
+
+from . import BUILD, ROOT, MatchsliceError
+from . import magic, place, route, tile
+
+
+def template():
+    from . import spec
+    return spec.template(spec.load())
+
+
+def cell_record(name):
+    path = ROOT / "cells" / name / "cell.toml"
+    if not path.exists():
+        raise MatchsliceError(f"{path} not found")
+    with open(path, "rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise MatchsliceError(f"{path}: {error}") from error
+
+
+def build(name, devices, record, layout_template, directory):
+    ports = record["ports"]
+    placement = place.place(name, devices, list(ports), layout_template)
+    drawn = route.draw(placement, layout_template)
+    section = record["slice"]
+    directions = {port: ports[port] for port in section["ports"]}
+    top, width, height = tile.slice_layout(
+        section["name"], name, drawn, layout_template, section["bits"], directions,
+    )
+    magic.write([tile.tap(layout_template), drawn.layout, top], directory)
+    return drawn, width, height
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="matchslice retarget")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--out", default=str(BUILD / "mag"))
+    args = parser.parse_args(argv)
+
+    from . import source
+    names = args.cells or sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
+    for name in names:
+        devices = source.read(name).devices
+        drawn, width, height = build(name, devices, cell_record(name), template(), Path(args.out))
+        print(f"{name}: {len(drawn.layout.rects)} shapes, leaf {drawn.width:.2f} um, "
+              f"slice {width:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,367 @@
+from dataclasses import dataclass
+
+from . import MatchsliceError
+from .magic import Layout
+from .place import SUPPLIES
+
+LICON = 0.17
+LI_SPACE = 0.17
+LI_OVERLAP = 0.08
+DIFF_OVERLAP_Y = 0.06
+DIFF_OVERLAP_X = 0.04
+POLY_OVERLAP = 0.05
+POLY_OVERLAP_WIDE = 0.08
+ENDCAP = 0.13
+MCON_HALF = 0.085
+M1_WIRE_HALF = 0.07
+M1_PAD_HALF_X = 0.145
+M1_PAD_HALF_Y = 0.115
+M1_SPACE = 0.14
+VIA_HALF = 0.13
+M1_VIA_HALF_X = 0.16
+# rail contacts sit 0.10 um inside the bit, on a widened rail, so that the
+# mirrored neighbour's contact is the 0.19 um of mcon.2 away
+MCON_RAIL = (0.10, 0.27)
+RAIL_PAD = 0.30
+
+
+@dataclass
+class Terminal:
+    net: str
+    slot: int
+    kind: str
+    low: float
+    high: float
+    level: str = None
+
+
+@dataclass
+class Route:
+    layout: Layout
+    tracks: dict
+    pins: dict
+    width: float
+
+
+def _pad_licon(template, level):
+    low, high = template.window
+    return (low, low + LICON) if level == "lower" else (high - LICON, high)
+
+
+def _level_for(template, y):
+    lower = _pad_licon(template, "lower")
+    upper = _pad_licon(template, "upper")
+    middle = (lower[1] + upper[0]) / 2
+    return "lower" if y < middle else "upper"
+
+
+def _contact_range(template, row, width):
+    if row == "n":
+        top = template.n_band[1]
+        return top - width + DIFF_OVERLAP_Y, top - DIFF_OVERLAP_Y
+    bottom = template.p_band[0]
+    return bottom + DIFF_OVERLAP_Y, bottom + width - DIFF_OVERLAP_Y
+
+
+def _contact_width(placement, slot, row):
+    widths = []
+    for side in (-1, 1):
+        index = slot.index + side
+        if 0 <= index < len(placement.slots):
+            finger = placement.slots[index].finger(row)
+            if finger is not None:
+                widths.append(finger.w)
+    return max(widths)
+
+
+def terminals(placement, template):
+    result = []
+    for slot in placement.slots:
+        if slot.kind == "C":
+            for row, net in slot.nets.items():
+                if not slot.contacts[row]:
+                    continue
+                low, high = _contact_range(template, row, _contact_width(placement, slot, row))
+                result.append(Terminal(net, slot.index, f"{row}sd", low - LI_OVERLAP, high + LI_OVERLAP))
+        else:
+            n, p = slot.finger("n"), slot.finger("p")
+            if n and p and n.gate == p.gate:
+                result.append(Terminal(n.gate, slot.index, "gate", 0, 0))
+            elif n and p:
+                low, high = _pad_licon(template, "lower")
+                result.append(Terminal(n.gate, slot.index, "ngate", low, high, "lower"))
+                low, high = _pad_licon(template, "upper")
+                result.append(Terminal(p.gate, slot.index, "pgate", low, high, "upper"))
+            elif n or p:
+                finger = n or p
+                result.append(Terminal(finger.gate, slot.index, "gate", 0, 0))
+    for terminal in result:
+        if terminal.net in SUPPLIES and terminal.kind.endswith("gate"):
+            raise MatchsliceError(f"{placement.cell}: a gate on {terminal.net} has no tie cell yet")
+        if terminal.net == "VSS" and terminal.kind == "psd" or terminal.net == "VDD" and terminal.kind == "nsd":
+            raise MatchsliceError(f"{placement.cell}: {terminal.net} on a {terminal.kind[0]} diffusion")
+    return result
+
+
+def _interval(template, terminal, y):
+    if terminal.net == "VSS":
+        return MCON_RAIL[0], terminal.high
+    if terminal.net == "VDD":
+        return terminal.low, template.bit_pitch - MCON_RAIL[0]
+    if terminal.kind == "gate":
+        low, high = _pad_licon(template, "lower" if y is None else _level_for(template, y))
+    else:
+        low, high = terminal.low, terminal.high
+    if y is None:
+        return low, high
+    return min(low, y - MCON_HALF), max(high, y + MCON_HALF)
+
+
+def _merge(spans):
+    """Merge li spans of one net in one slot, which share a single strap."""
+    low = min(span[0] for span in spans)
+    high = max(span[1] for span in spans)
+    return low, high
+
+
+class Router:
+    def __init__(self, placement, template):
+        self.placement = placement
+        self.template = template
+        self.terminals = terminals(placement, template)
+        self.by_net = {}
+        for terminal in self.terminals:
+            self.by_net.setdefault(terminal.net, []).append(terminal)
+        self.pin_nets = [port for port in placement.ports if port not in SUPPLIES]
+        for net in self.pin_nets:
+            if net not in self.by_net:
+                raise MatchsliceError(f"{placement.cell}: port {net} touches no device")
+        self.routed = sorted(
+            (
+                net for net, items in self.by_net.items()
+                if net not in SUPPLIES and (len({t.slot for t in items}) > 1 or net in self.pin_nets)
+            ),
+            key=lambda net: (-len({t.slot for t in self.by_net[net]}), net),
+        )
+        for net, items in self.by_net.items():
+            if net not in SUPPLIES and net not in self.routed and len(items) < 2:
+                raise MatchsliceError(f"{placement.cell}: net {net} has one terminal and no port")
+
+    def span(self, net):
+        slots = [t.slot for t in self.by_net[net]]
+        return min(slots), max(slots)
+
+    def _slot_spans(self, slot, tracks):
+        spans = {}
+        for terminal in self.terminals:
+            if terminal.slot != slot:
+                continue
+            if terminal.net in tracks:
+                y = tracks[terminal.net]
+            elif terminal.net in SUPPLIES or terminal.net not in self.routed:
+                y = None
+            else:
+                continue
+            spans.setdefault(terminal.net, []).append(_interval(self.template, terminal, y))
+        return {net: _merge(items) for net, items in spans.items()}
+
+    def _fits(self, net, y, tracks):
+        low, high = self.span(net)
+        for other, other_y in tracks.items():
+            if other_y == y:
+                other_low, other_high = self.span(other)
+                if not (high < other_low or other_high < low):
+                    return False
+        trial = dict(tracks)
+        trial[net] = y
+        for slot in {t.slot for t in self.by_net[net]}:
+            spans = sorted(self._slot_spans(slot, trial).values())
+            for (_, first_high), (second_low, _) in zip(spans, spans[1:]):
+                if second_low - first_high < LI_SPACE - 1e-9:
+                    return False
+            pads = sorted(trial[t.net] for t in self.terminals if t.slot == slot and t.net in trial)
+            for first, second in zip(pads, pads[1:]):
+                if first != second and second - first < 2 * M1_PAD_HALF_Y + M1_SPACE - 1e-9:
+                    return False
+        return True
+
+    def assign(self):
+        order = self.routed
+        preferred = {}
+        for net in order:
+            ys = []
+            for terminal in self.by_net[net]:
+                if terminal.kind.endswith("sd") or terminal.level:
+                    ys.append((terminal.low + terminal.high) / 2)
+                else:
+                    ys.append(sum(self.template.window) / 2)
+            mean = sum(ys) / len(ys)
+            preferred[net] = sorted(self.template.tracks, key=lambda track: abs(track - mean))
+
+        def search(index, tracks):
+            if index == len(order):
+                return tracks
+            net = order[index]
+            for y in preferred[net]:
+                if self._fits(net, y, tracks):
+                    found = search(index + 1, {**tracks, net: y})
+                    if found is not None:
+                        return found
+            return None
+
+        tracks = search(0, {})
+        if tracks is None:
+            raise MatchsliceError(
+                f"{self.placement.cell}: no track assignment fits the nine met1 tracks "
+                f"for nets {', '.join(order)}"
+            )
+        return tracks
+
+    def pin_slots(self, tracks):
+        pins = {}
+        pads = {}
+        for terminal in self.terminals:
+            if terminal.net in tracks:
+                pads.setdefault(terminal.slot, {}).setdefault(tracks[terminal.net], set()).add(terminal.net)
+        taken = set()
+        for net in self.pin_nets:
+            y = tracks[net]
+            low, high = self.span(net)
+            middle = (low + high) / 2
+            choices = sorted(range(low, high + 1), key=lambda slot: (abs(slot - middle), slot))
+            for slot in choices:
+                if slot in taken:
+                    continue
+                near = pads.get(slot, {})
+                if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and nets != {net}
+                       for track, nets in near.items() if track != y):
+                    continue
+                if y in near:
+                    continue
+                pins[net] = slot
+                taken.update({slot - 1, slot, slot + 1})
+                break
+            else:
+                raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
+        return pins
+
+
+def rail_contact(layout, xc, net, template):
+    if net == "VSS":
+        low, high, pad = MCON_RAIL[0], MCON_RAIL[1], (0, RAIL_PAD)
+    else:
+        top = template.bit_pitch
+        low, high, pad = top - MCON_RAIL[1], top - MCON_RAIL[0], (top - RAIL_PAD, top)
+    layout.paint("metal1", xc - M1_PAD_HALF_X, pad[0], xc + M1_PAD_HALF_X, pad[1])
+    layout.paint("mcon", xc - MCON_HALF, low, xc + MCON_HALF, high)
+
+
+def draw(placement, template):
+    router = Router(placement, template)
+    tracks = router.assign()
+    pins = router.pin_slots(tracks)
+    width = round((placement.slots[-1].column + 1) * template.column_pitch, 3)
+    layout = Layout(placement.cell)
+
+    def x(index):
+        return template.x(placement.slots[index].column)
+
+    n_top = template.n_band[1]
+    p_bottom = template.p_band[0]
+
+    # wells and rails
+    layout.paint("nwell", 0, template.nwell_edge, width, template.bit_pitch)
+    rail = template.rail_width / 2
+    layout.paint("metal1", 0, 0, width, rail)
+    layout.paint("metal1", 0, template.bit_pitch - rail, width, template.bit_pitch)
+
+    # devices
+    for slot in placement.gates:
+        xc = x(slot.index)
+        left, right = x(slot.index - 1), x(slot.index + 1)
+        n, p = slot.finger("n"), slot.finger("p")
+        for finger in (n, p):
+            if finger is None:
+                continue
+            if finger.row == "n":
+                low, high = n_top - finger.w, n_top
+                layer = "ndiff"
+            else:
+                low, high = p_bottom, p_bottom + finger.w
+                layer = "pdiff"
+            layout.paint(layer, left - LICON / 2 - DIFF_OVERLAP_X, low, right + LICON / 2 + DIFF_OVERLAP_X, high)
+            if finger.hvt:
+                layout.paint("pfethvt", xc - finger.l / 2, low, xc + finger.l / 2, high)
+
+        # poly and gate contacts
+        level_of = {}
+        for terminal in router.terminals:
+            if terminal.slot == slot.index:
+                if terminal.kind == "ngate":
+                    level_of["n"] = "lower"
+                elif terminal.kind == "pgate":
+                    level_of["p"] = "upper"
+                elif terminal.kind == "gate":
+                    level = _level_for(template, tracks[terminal.net]) if terminal.net in tracks else "lower"
+                    level_of["n"] = level_of["p"] = level
+        for finger in (n, p):
+            if finger is None:
+                continue
+            licon = _pad_licon(template, level_of[finger.row])
+            half = finger.l / 2
+            if finger.row == "n":
+                low, high = n_top - finger.w - ENDCAP, licon[1] + POLY_OVERLAP
+            else:
+                low, high = licon[0] - POLY_OVERLAP, p_bottom + finger.w + ENDCAP
+            if n and p and n.gate == p.gate and finger is p:
+                low = n_top - n.w - ENDCAP
+            layout.paint("poly", xc - half, low, xc + half, high)
+        pads = {level_of[f.row] for f in (n, p) if f is not None}
+        for level in pads:
+            licon = _pad_licon(template, level)
+            half = max(LICON / 2 + POLY_OVERLAP_WIDE, max(f.l for f in (n, p) if f) / 2)
+            layout.paint("poly", xc - half, licon[0] - POLY_OVERLAP, xc + half, licon[1] + POLY_OVERLAP)
+            layout.paint("locali", xc - LICON / 2 - LI_OVERLAP, licon[0], xc + LICON / 2 + LI_OVERLAP, licon[1])
+            layout.paint("pc", xc - LICON / 2, licon[0], xc + LICON / 2, licon[1])
+
+    # diffusion contacts
+    for slot in placement.slots:
+        if slot.kind != "C":
+            continue
+        xc = x(slot.index)
+        for row, net in slot.nets.items():
+            if not slot.contacts[row]:
+                continue
+            low, high = _contact_range(template, row, _contact_width(placement, slot, row))
+            layout.paint("ndc" if row == "n" else "pdc", xc - LICON / 2, low, xc + LICON / 2, high)
+
+    # li straps, one per net and column
+    for slot in placement.slots:
+        spans = router._slot_spans(slot.index, tracks)
+        for net, (low, high) in spans.items():
+            layout.paint("locali", x(slot.index) - LICON / 2, low, x(slot.index) + LICON / 2, high)
+            if net in SUPPLIES:
+                rail_contact(layout, x(slot.index), net, template)
+
+    # met1 tracks
+    for net, y in tracks.items():
+        low, high = router.span(net)
+        if net in pins:
+            low, high = min(low, pins[net]), max(high, pins[net])
+        layout.paint("metal1", x(low) - M1_PAD_HALF_X, y - M1_WIRE_HALF, x(high) + M1_PAD_HALF_X, y + M1_WIRE_HALF)
+        for slot in sorted({t.slot for t in router.by_net[net]}):
+            xc = x(slot)
+            layout.paint("metal1", xc - M1_PAD_HALF_X, y - M1_PAD_HALF_Y, xc + M1_PAD_HALF_X, y + M1_PAD_HALF_Y)
+            layout.paint("mcon", xc - MCON_HALF, y - MCON_HALF, xc + MCON_HALF, y + MCON_HALF)
+
+    # pins
+    pin_boxes = {}
+    half_length = max(template.pin_length, 0.6) / 2
+    for net, slot in pins.items():
+        xc, y = x(slot), tracks[net]
+        layout.paint("metal1", xc - M1_VIA_HALF_X, y - VIA_HALF, xc + M1_VIA_HALF_X, y + VIA_HALF)
+        layout.paint("metal2", xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
+        layout.paint("via1", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
+        pin_boxes[net] = (xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
+
+    return Route(layout, tracks, pin_boxes, width)

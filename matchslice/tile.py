@@ -1,0 +1,78 @@
+from .magic import Layout
+from .route import LI_OVERLAP, LICON, MCON_RAIL, M1_VIA_HALF_X, VIA_HALF, rail_contact
+
+TAP = "ms_tap"
+TAP_DIFF = (0.29, 0.63)
+TAP_CONTACT_INSET = 0.12
+VIA_RAIL = (0.03, 0.29)
+
+
+def tap(template):
+    width, height = template.tap_width, template.bit_pitch
+    layout = Layout(TAP)
+    rail = template.rail_width / 2
+    centre = width / 2
+    vss, vdd = strap_columns(template)
+
+    layout.paint("nwell", 0, template.nwell_edge, width, height)
+    layout.paint("metal1", 0, 0, width, rail)
+    layout.paint("metal1", 0, height - rail, width, height)
+
+    # ptap on the VSS side, ntap on the VDD side
+    low = template.n_band[0]
+    high = low + 2 * TAP_CONTACT_INSET + LICON
+    layout.paint("psd", TAP_DIFF[0], low, TAP_DIFF[1], high)
+    layout.paint("locali", centre - LICON / 2, MCON_RAIL[0], centre + LICON / 2, high - TAP_CONTACT_INSET + LI_OVERLAP)
+    layout.paint("psc", centre - LICON / 2, low + TAP_CONTACT_INSET, centre + LICON / 2, high - TAP_CONTACT_INSET)
+    rail_contact(layout, centre, "VSS", template)
+
+    high = template.p_band[1]
+    low = high - 2 * TAP_CONTACT_INSET - LICON
+    layout.paint("nsd", TAP_DIFF[0], low, TAP_DIFF[1], high)
+    layout.paint("locali", centre - LICON / 2, low + TAP_CONTACT_INSET - LI_OVERLAP, centre + LICON / 2, height - MCON_RAIL[0])
+    layout.paint("nsc", centre - LICON / 2, low + TAP_CONTACT_INSET, centre + LICON / 2, high - TAP_CONTACT_INSET)
+    rail_contact(layout, centre, "VDD", template)
+
+    # via1 from each rail to its met2 strap, on a widened rail pad
+    for x, (y1, y2) in ((vss, VIA_RAIL), (vdd, (height - VIA_RAIL[1], height - VIA_RAIL[0]))):
+        pad_low = 0 if y1 < height / 2 else y1 - 0.03
+        pad_high = y2 + 0.03 if y1 < height / 2 else height
+        layout.paint("metal1", x - M1_VIA_HALF_X, pad_low, x + M1_VIA_HALF_X, pad_high)
+        layout.paint("via1", x - VIA_HALF, y1, x + VIA_HALF, y2)
+        layout.paint("metal2", x - VIA_HALF, y1 - 0.03, x + VIA_HALF, y2 + 0.03)
+    return layout
+
+
+def strap_columns(template):
+    return template.first_column, template.first_column + template.column_pitch
+
+
+def slice_layout(name, leaf, route, template, bits, ports):
+    layout = Layout(name)
+    width = 2 * template.tap_width + route.width
+    height = bits * template.bit_pitch
+    right = template.tap_width + route.width
+    for bit in range(bits):
+        y = bit * template.bit_pitch
+        mirrored = bit % 2 == 1
+        layout.place(TAP, f"tap_left_{bit}", 0, y, mirrored)
+        layout.place(leaf, f"bit_{bit}", template.tap_width, y, mirrored)
+        layout.place(TAP, f"tap_right_{bit}", right, y, mirrored)
+
+        # pins, drawn again in the slice so that the labels sit on metal of the top cell
+        for port in ports:
+            x1, y1, x2, y2 = route.pins[port]
+            if mirrored:
+                y1, y2 = template.bit_pitch - y2, template.bit_pitch - y1
+            box = (template.tap_width + x1, y + y1, template.tap_width + x2, y + y2)
+            layout.paint("metal2", *box)
+            layout.label(f"{port}[{bit}]", "metal2", *box, direction=ports[port])
+
+    # supply straps in both tap columns
+    vss, vdd = strap_columns(template)
+    for offset in (0, right):
+        for net, x in (("VSS", vss), ("VDD", vdd)):
+            box = (offset + x - VIA_HALF, 0, offset + x + VIA_HALF, height)
+            layout.paint("metal2", *box)
+            layout.label(net, "metal2", *box, use="ground" if net == "VSS" else "power")
+    return layout, width, height

@@ -1,0 +1,8 @@
+set cell $::env(CELL)
+set out $::env(OUT)
+addpath [file dirname [file normalize $::env(MAG)]]
+load $cell -silent
+select top cell
+expand
+gds write $out.tmp
+file rename -force $out.tmp $out
