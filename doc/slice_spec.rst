@@ -1,0 +1,256 @@
+Slice template
+==============
+
+Every slice is drawn on one template, kept in ``specs/slice.toml``. A slice is a
+column of bit rows at a fixed bit pitch, with met2 pins and spines on vertical
+tracks, met1 wiring on horizontal tracks, and a tap at both ends of every row.
+``matchslice/spec.py`` loads the template and refuses it unless every margin
+below holds against the rule values in ``matchslice/rules.py``.
+
+The values are the starting values of the plan. No slice has been built on them
+yet, so the drawn margins below are the template's own arithmetic, which
+``matchslice/spec.py`` checks. They are not measured on a layout. The run that
+holds them is ``.venv/bin/python -m pytest -q tests/test_spec.py``.
+
+Coordinates
+-----------
+
+The origin of a slice is its bottom-left corner. Vertical tracks run up the
+slice at x = 0.23 + 0.46 k um, for track k from 0, and a slice is a whole number
+of vertical tracks wide, so tracks continue across abutting slices. Horizontal
+tracks are 0.34 um apart and every bit is 4.08 um, twelve horizontal tracks,
+high. Heights inside a bit are measured up from its VSS boundary as if the bit
+were upright.
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 20 18
+
+   * - item
+     - key in specs/slice.toml
+     - value
+     - rule and rule value
+     - drawn margin
+   * - horizontal track pitch
+     - ``horizontal_track_pitch_um``
+     - 0.34 um
+     - met1.2, 0.14 um
+     - 0.20 um between 0.14 um wires
+   * - vertical track pitch
+     - ``vertical_track_pitch_um``
+     - 0.46 um
+     - met2.2, 0.14 um
+     - 0.32 um between 0.14 um wires
+   * - first vertical track
+     - ``first_vertical_track_um``
+     - 0.23 um
+     - half the vertical pitch
+     - exact
+   * - bit pitch
+     - ``bit_pitch_um``
+     - 4.08 um
+     - twelve horizontal tracks
+     - exact
+   * - rail width
+     - ``rail_width_um``
+     - 0.48 um
+     - met1.1, 0.14 um
+     - 0.34 um
+   * - free met1 tracks
+     - ``free_met1_first_um``, ``free_met1_last_um``, ``free_met1_tracks``
+     - 0.68 um to 3.40 um, nine
+     - met1.2, 0.14 um
+     - 0.325 um from the rail to an mcon pad on the first free track
+   * - met1 signal wire width
+     - ``signal_wire_width_um``
+     - 0.14 um
+     - met1.1, 0.14 um
+     - 0 (on the limit)
+   * - n diffusion band
+     - ``n_band_bottom_um``, ``n_band_top_um``
+     - 0.30 um to 1.35 um
+     - difftap.3, 0.27 um
+     - 0.60 um to the mirrored n band, and 1.05 um for the widest unfolded nfet
+   * - nwell edge
+     - ``nwell_edge_um``
+     - 1.98 um
+     - difftap.9, 0.34 um, and difftap.8, 0.18 um
+     - 0.63 um from the n band, 0.47 um to the p band
+   * - gate contact window
+     - ``gate_contact_window_bottom_um``, ``gate_contact_window_top_um``
+     - 1.54 um to 2.215 um
+     - licon.14, 0.19 um, and licon.9 with psdm.5a, 0.235 um
+     - 0.19 um from the n band and 0.235 um to the p band (both on the limit)
+   * - gate contact window height
+     - the same two keys
+     - 0.675 um
+     - two stacked poly contacts, 0.65 um
+     - 0.025 um
+   * - p diffusion band
+     - ``p_band_bottom_um``, ``p_band_top_um``
+     - 2.45 um to 3.78 um
+     - difftap.3, 0.27 um
+     - 0.60 um to the mirrored p band, and 1.33 um for the widest unfolded pfet
+   * - gate and contact columns
+     - ``gate_column_tracks``, ``contact_column_tracks``
+     - one track each
+     - li.3, 0.17 um
+     - 0.29 um from a contacted gate pad to the next strap
+   * - contacted gate pitch
+     - ``contacted_gate_pitch_um``
+     - 0.92 um
+     - two vertical tracks
+     - exact
+   * - mcon pads of different nets in one column
+     - ``mcon_column_spacing_tracks``
+     - two tracks apart
+     - met1.2, 0.14 um
+     - 0.45 um
+   * - hvt gate to svt gate
+     - ``hvt_svt_gate_spacing_um``, ``hvt_svt_gate_tracks``
+     - 0.36 um, two tracks apart
+     - hvtp.4, 0.36 um
+     - 0.77 um at L 0.15 um
+   * - least nfet width
+     - ``min_nfet_width_um``
+     - 0.42 um
+     - difftap.2, 0.42 um
+     - 0 (on the limit)
+   * - least gate length
+     - ``min_gate_length_um``
+     - 0.15 um
+     - poly.1a, 0.15 um
+     - 0 (on the limit)
+   * - longest row between taps
+     - ``longest_row_um``, ``tap_distance_um``
+     - 28 um, tap distance 15 um
+     - twice the tap distance less 2 um, 28 um
+     - 0 (on the limit)
+   * - signal pins
+     - ``signal_pin_layer``, ``least_pin_length_um``
+     - met2, at least 0.46 um long
+     - centred on a vertical track
+     - tolerance 0.001 um
+   * - spine end margin
+     - ``spine_end_margin_um``
+     - 0.14 um
+     - met2.2, 0.14 um
+     - 0 (on the limit)
+
+Two stacked poly contacts need 0.17 + 0.05 + 0.21 + 0.05 + 0.17 = 0.65 um
+(licon.1, licon.8 and poly.2). The limit from the window to the p band is
+licon.9's 0.11 um to psdm plus psdm.5a's 0.125 um enclosure of the diffusion,
+which Magic checks as 0.235 um to the p diffusion. Magic also checks hvtp.4 from
+an hvt gate to an svt gate, 0.36 um.
+
+No slice is drawn inside ``areaid.standardc``, so every nfet is at least
+0.42 um wide and every gate at least 0.15 um long.
+
+Columns
+-------
+
+A row is a sequence of columns, each on one vertical track. A gate column holds
+the poly of one n device, one p device or both, and a contact column holds the
+diffusion contacts and li1 strap between two gates. Gate and contact columns
+each take a whole track, so contacted gates are 0.92 um apart.
+
+The reason is li.3. If two gates sat on neighbouring tracks with their shared
+contact between them, the contact's li1 strap would run 0.23 um from the centre
+of a contacted gate's li1 pad. Both are at least 0.17 um wide (li.1), which
+leaves 0.06 um of li1 against the 0.17 um that li.3 asks for. With the contact
+on its own track the gap is 0.29 um.
+
+Horizontal nets run on the nine free met1 tracks as 0.14 um wires. An mcon pad
+is 0.23 um tall, a 0.17 um mcon (ct.1) with 0.03 um of met1 around it
+(met1.4). Pads of different nets on neighbouring tracks, 0.34 um apart, would
+leave 0.11 um of met1 against met1.2's 0.14 um, so two mcon pads of different
+nets in one column are at least two tracks apart.
+
+An hvt gate stays at least two tracks from an svt gate, which keeps the 0.36 um
+of hvtp.4.
+
+Rows
+----
+
+Each bit is one row. Bit 0 is upright with VSS at its bottom, bit 1 is mirrored
+about the VDD rail it shares with bit 0, and so on up the slice. Adjacent bits
+share a rail and, across a VDD boundary, an nwell. A slice with an even number
+of bits has VSS on its top and bottom edges, so slices stack vertically and
+abut horizontally.
+
+Rails and supply straps
+-----------------------
+
+A met1 rail 0.48 um wide is centred on every bit boundary. The VDD rails of a
+4-bit slice lie in separate nwells and meet nowhere else, so met2 VDD and VSS
+straps run through every bit in both tap columns, with via1 to every rail. The
+straps join the rails of all bits inside the slice and carry the LEF power
+pins.
+
+Taps
+----
+
+An ms_tap sits at each end of every bit row and ties both wells of the row from
+both sides. No row is longer than 28 um between its taps, which keeps every
+diffusion within 14 um of a tap, under the tap distance of 15 um.
+
+Pins and spines
+---------------
+
+Signal pins are met2 stubs, centred on a vertical track, inside their own bit
+row and at least 0.46 um long. A router reaches them from met3.
+
+Spines are met2 wires on reserved vertical tracks through every bit: CLK on
+single-bit flop slices, S on the mux slice, and ck and ckb on shared-clock
+slices. Every spine ends at least 0.14 um inside the top and bottom edges of its
+slice, and only the supply straps reach those edges. Stacked slices therefore
+never join their private spines. Stacking two slices whose spines ran to the
+edges would short their ck, ckb and select spines together. Where CLK or S must
+pass between stacked slices, it is joined on met3. No slice with a spine is
+built yet.
+
+A cell's spine tracks are given in the ``[slice]`` table of its
+``cells/NAME/cell.toml``, as ``spines = {CLK = 3}``, where the number is the
+vertical track k. A port listed in both ``ports`` and ``spines`` is one pin
+through the slice. Every other port is a bus with one bit a row.
+
+Checks
+------
+
+``matchslice.spec.load`` refuses the template with a MatchsliceError naming the
+file, the line and the key for each of these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - fault
+     - example
+   * - bit pitch not a whole number of horizontal tracks
+     - ``bit_pitch_um = 4.09``
+   * - a margin in the table above under its rule
+     - ``n_band_top_um = 1.36`` leaves 0.18 um to the window (licon.14)
+   * - a length that is not positive or is off the 0.005 um grid
+     - ``n_band_bottom_um = 0.302``
+   * - an unknown key, a table, a missing key or a value of the wrong type
+     - ``rail_width_um = "0.48"``
+   * - a line TOML cannot read, or a key given twice
+     - ``nwell_edge_um 1.98``
+
+The track check reads a LEF written by Magic's ``lef write`` and the cell's
+``cell.toml``::
+
+    python -m matchslice.checks.tracks build/lef/SLICE.lef cells/NAME/cell.toml
+
+It prints one line a pin and exits 0 when every signal pin rectangle on met2 is
+centred within 0.001 um on a vertical track, is at least 0.46 um long, lies
+inside its bit row and at least 0.14 um inside the slice's top and bottom
+edges, and every spine pin is on its reserved track while no other pin is. The
+VDD and VSS straps must be on vertical tracks too, and the slice must be a
+whole number of vertical tracks wide and its bits high. It exits 1 with the
+reasons otherwise. A missing file, a garbled LEF line, a PIN section missing
+for a port of ``cell.toml`` or a pin on an unknown layer is an error and also
+exits 1.

@@ -1,0 +1,326 @@
+import re
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from matchslice import ROOT, MatchsliceError
+from matchslice import rules
+
+DEFAULT_PATH = ROOT / "specs" / "slice.toml"
+
+# a row may be twice the tap distance less this, keeping its middle 1 um inside the tap distance
+TAP_ROW_ALLOWANCE_UM = 2.0
+
+ROUTING_LAYERS = ("met1", "met2", "met3", "met4", "met5")
+
+
+@dataclass(frozen=True)
+class Slice:
+    horizontal_track_pitch_um: float
+    vertical_track_pitch_um: float
+    first_vertical_track_um: float
+    bit_pitch_um: float
+    rail_width_um: float
+    free_met1_first_um: float
+    free_met1_last_um: float
+    free_met1_tracks: int
+    signal_wire_width_um: float
+    n_band_bottom_um: float
+    n_band_top_um: float
+    nwell_edge_um: float
+    gate_contact_window_bottom_um: float
+    gate_contact_window_top_um: float
+    p_band_bottom_um: float
+    p_band_top_um: float
+    gate_column_tracks: int
+    contact_column_tracks: int
+    contacted_gate_pitch_um: float
+    mcon_column_spacing_tracks: int
+    hvt_svt_gate_spacing_um: float
+    hvt_svt_gate_tracks: int
+    min_nfet_width_um: float
+    min_gate_length_um: float
+    longest_row_um: float
+    tap_distance_um: float
+    signal_pin_layer: str
+    least_pin_length_um: float
+    spine_end_margin_um: float
+
+    @property
+    def bit_tracks(self) -> int:
+        return _nm(self.bit_pitch_um) // _nm(self.horizontal_track_pitch_um)
+
+    @property
+    def free_met1_track_ys(self) -> tuple[float, ...]:
+        return tuple(
+            round(self.free_met1_first_um + index * self.horizontal_track_pitch_um, 3)
+            for index in range(self.free_met1_tracks)
+        )
+
+    def vertical_track_x(self, index: int) -> float:
+        return round(self.first_vertical_track_um + index * self.vertical_track_pitch_um, 3)
+
+    def nearest_vertical_track(self, x_um: float) -> tuple[int, float]:
+        """Index of the vertical track nearest to x and the offset of x from it, in um."""
+        index = round((x_um - self.first_vertical_track_um) / self.vertical_track_pitch_um)
+        return index, round(x_um - self.vertical_track_x(index), 6)
+
+
+KEY_TYPES = {field.name: field.type for field in fields(Slice)}
+
+
+def load(path=None) -> Slice:
+    path = Path(path) if path is not None else DEFAULT_PATH
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MatchsliceError(f"{path}: cannot read the slice spec ({error.strerror})") from None
+    lines = text.splitlines()
+
+    # parse
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise MatchsliceError(_garbled(path, lines, error)) from None
+    key_lines = _key_lines(lines)
+
+    # keys and types
+    problems = []
+    for key in data:
+        if key not in KEY_TYPES:
+            problems.append(f"{_where(path, key_lines, key)}: key {key}: unknown key")
+    for key, kind in KEY_TYPES.items():
+        if key not in data:
+            problems.append(f"{path}: key {key}: missing")
+            continue
+        value = data[key]
+        if not _has_type(value, kind):
+            problems.append(
+                f"{_where(path, key_lines, key)}: key {key}: expected {_type_word(kind)}, "
+                f"found {type(value).__name__} {value!r}"
+            )
+    if problems:
+        raise MatchsliceError("\n".join(problems))
+
+    template = Slice(**{key: (float(data[key]) if kind is float else data[key])
+                        for key, kind in KEY_TYPES.items()})
+
+    # rule margins
+    breaches = check(template)
+    if breaches:
+        raise MatchsliceError("\n".join(
+            _breach_text(path, key_lines, keys, message) for keys, message in breaches
+        ))
+    return template
+
+
+def template(slice_template: Slice):
+    """The placer's and router's view of the template (matchslice.place.Template)."""
+    from matchslice.place import Template
+
+    t = slice_template
+    return Template(
+        column_pitch=t.vertical_track_pitch_um,
+        first_column=t.first_vertical_track_um,
+        track_pitch=t.horizontal_track_pitch_um,
+        bit_pitch=t.bit_pitch_um,
+        rail_width=t.rail_width_um,
+        tracks=t.free_met1_track_ys,
+        n_band=(t.n_band_bottom_um, t.n_band_top_um),
+        p_band=(t.p_band_bottom_um, t.p_band_top_um),
+        nwell_edge=t.nwell_edge_um,
+        window=(t.gate_contact_window_bottom_um, t.gate_contact_window_top_um),
+        longest_row=t.longest_row_um,
+        pin_length=t.least_pin_length_um,
+    )
+
+
+def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
+    """Every breach of the template as (keys, message), the key most likely moved first."""
+    breaches = []
+
+    def need(condition, keys, message):
+        if not condition:
+            breaches.append(((keys,) if isinstance(keys, str) else tuple(keys), message))
+
+    def margin(keys, drawn_nm, limit, what):
+        need(drawn_nm >= _nm(limit.value_um), keys,
+             f"{what} is {drawn_nm / 1000:.3f} um, under {limit.name} {limit.value_um} um")
+
+    # values
+    for key, kind in KEY_TYPES.items():
+        value = getattr(template, key)
+        if kind is str:
+            continue
+        need(value > 0, key, f"{value} must be positive")
+        if kind is float and value > 0:
+            need(_on_grid(value), key,
+                 f"{value} um is off the {rules.MANUFACTURING_GRID.value_um} um grid "
+                 f"({rules.MANUFACTURING_GRID.name})")
+    if breaches:
+        return breaches
+
+    t = template
+    nm = {key: _nm(getattr(t, key)) for key, kind in KEY_TYPES.items() if kind is float}
+    horizontal = nm["horizontal_track_pitch_um"]
+    vertical = nm["vertical_track_pitch_um"]
+    bit = nm["bit_pitch_um"]
+    mcon_pad = _nm(rules.MCON_WIDTH.value_um) + 2 * _nm(rules.MET1_ENCLOSURE_MCON.value_um)
+
+    # tracks
+    margin("horizontal_track_pitch_um", horizontal - _nm(rules.MET1_WIDTH.value_um),
+           rules.MET1_SPACING, "met1 space between wires on neighbouring horizontal tracks")
+    margin("vertical_track_pitch_um", vertical - _nm(rules.MET2_WIDTH.value_um),
+           rules.MET2_SPACING, "met2 space between wires on neighbouring vertical tracks")
+    need(2 * nm["first_vertical_track_um"] == vertical, "first_vertical_track_um",
+         f"first vertical track {t.first_vertical_track_um} um must be half the vertical "
+         f"track pitch {t.vertical_track_pitch_um} um, so tracks run on across abutting slices")
+    need(bit % horizontal == 0, ("bit_pitch_um", "horizontal_track_pitch_um"),
+         f"bit pitch {t.bit_pitch_um} um is not a whole number of "
+         f"{t.horizontal_track_pitch_um} um horizontal tracks")
+
+    # rails and free tracks
+    first_free = nm["free_met1_first_um"]
+    last_free = first_free + (t.free_met1_tracks - 1) * horizontal
+    margin("rail_width_um", nm["rail_width_um"], rules.MET1_WIDTH, "rail width")
+    need(first_free % horizontal == 0, ("free_met1_first_um", "horizontal_track_pitch_um"),
+         f"first free met1 track {t.free_met1_first_um} um is not on a horizontal track")
+    margin(("free_met1_first_um", "rail_width_um"),
+           first_free - (nm["rail_width_um"] + mcon_pad) / 2,
+           rules.MET1_SPACING, "met1 space from the rail to an mcon pad on the first free track")
+    need(nm["free_met1_last_um"] == last_free,
+         ("free_met1_last_um", "free_met1_first_um", "free_met1_tracks"),
+         f"{t.free_met1_tracks} free met1 tracks from {t.free_met1_first_um} um end at "
+         f"{last_free / 1000:.3f} um, not {t.free_met1_last_um} um")
+    need(nm["free_met1_last_um"] == bit - first_free,
+         ("free_met1_last_um", "free_met1_first_um", "bit_pitch_um"),
+         f"free met1 tracks {t.free_met1_first_um} um to {t.free_met1_last_um} um are not "
+         f"symmetric in the {t.bit_pitch_um} um bit, so a mirrored bit would move them")
+    margin("signal_wire_width_um", nm["signal_wire_width_um"], rules.MET1_WIDTH,
+           "met1 signal wire width")
+    margin("signal_wire_width_um", horizontal - nm["signal_wire_width_um"], rules.MET1_SPACING,
+           "met1 space between signal wires on neighbouring tracks")
+    margin("mcon_column_spacing_tracks", t.mcon_column_spacing_tracks * horizontal - mcon_pad,
+           rules.MET1_SPACING, "met1 space between two mcon pads in one column")
+
+    # bands
+    n_bottom, n_top = nm["n_band_bottom_um"], nm["n_band_top_um"]
+    p_bottom, p_top = nm["p_band_bottom_um"], nm["p_band_top_um"]
+    nwell = nm["nwell_edge_um"]
+    margin("n_band_bottom_um", 2 * n_bottom, rules.DIFFUSION_SPACING,
+           "space to the mirrored n band")
+    margin(("p_band_top_um", "bit_pitch_um"), 2 * (bit - p_top), rules.DIFFUSION_SPACING,
+           "space to the mirrored p band")
+    need(n_top - n_bottom >= nm["min_nfet_width_um"],
+         ("n_band_top_um", "n_band_bottom_um", "min_nfet_width_um"),
+         f"n band is {(n_top - n_bottom) / 1000:.3f} um high, under the least nfet width "
+         f"{t.min_nfet_width_um} um")
+    margin(("p_band_bottom_um", "p_band_top_um"), p_top - p_bottom, rules.TRANSISTOR_MIN_WIDTH,
+           "p band height")
+    margin(("n_band_top_um", "nwell_edge_um"), nwell - n_top, rules.NWELL_SPACING_N_DIFFUSION,
+           "space from the n band to the nwell edge")
+    margin(("p_band_bottom_um", "nwell_edge_um"), p_bottom - nwell,
+           rules.NWELL_ENCLOSURE_P_DIFFUSION, "nwell enclosure of the p band")
+
+    # gate contact window
+    window_bottom = nm["gate_contact_window_bottom_um"]
+    window_top = nm["gate_contact_window_top_um"]
+    margin(("gate_contact_window_bottom_um", "n_band_top_um"), window_bottom - n_top,
+           rules.POLY_LICON_SPACING_DIFFUSION, "space from the n band to the gate contact window")
+    margin(("gate_contact_window_top_um", "p_band_bottom_um"), p_bottom - window_top,
+           rules.POLY_LICON_SPACING_P_DIFFUSION, "space from the gate contact window to the p band")
+    stacked = (2 * _nm(rules.LICON_WIDTH.value_um) + 2 * _nm(rules.POLY_ENCLOSURE_LICON.value_um)
+               + _nm(rules.POLY_SPACING.value_um))
+    need(window_top - window_bottom >= stacked,
+         ("gate_contact_window_top_um", "gate_contact_window_bottom_um"),
+         f"gate contact window is {(window_top - window_bottom) / 1000:.3f} um, under the "
+         f"{stacked / 1000:.3f} um of two stacked poly contacts "
+         f"({rules.LICON_WIDTH.name}, {rules.POLY_ENCLOSURE_LICON.name}, {rules.POLY_SPACING.name})")
+
+    # columns
+    column_tracks = t.gate_column_tracks + t.contact_column_tracks
+    need(nm["contacted_gate_pitch_um"] == column_tracks * vertical,
+         ("contacted_gate_pitch_um", "gate_column_tracks", "contact_column_tracks"),
+         f"contacted gate pitch {t.contacted_gate_pitch_um} um is not {column_tracks} "
+         f"vertical tracks")
+    margin("vertical_track_pitch_um", vertical - _nm(rules.LI_WIDTH.value_um), rules.LI_SPACING,
+           "li1 space from a contacted gate pad to a strap on the next track")
+    margin("hvt_svt_gate_spacing_um", nm["hvt_svt_gate_spacing_um"],
+           rules.HVT_GATE_SPACING_SVT_GATE, "hvt to svt gate spacing")
+    hvt_gap = t.hvt_svt_gate_tracks * vertical - nm["min_gate_length_um"]
+    need(hvt_gap >= nm["hvt_svt_gate_spacing_um"],
+         ("hvt_svt_gate_tracks", "hvt_svt_gate_spacing_um"),
+         f"gates {t.hvt_svt_gate_tracks} tracks apart are {hvt_gap / 1000:.3f} um apart, "
+         f"under {t.hvt_svt_gate_spacing_um} um")
+
+    # devices
+    margin("min_nfet_width_um", nm["min_nfet_width_um"], rules.TRANSISTOR_MIN_WIDTH,
+           "least nfet width")
+    margin("min_gate_length_um", nm["min_gate_length_um"], rules.MIN_GATE_LENGTH,
+           "least gate length")
+
+    # taps
+    row_limit = 2 * nm["tap_distance_um"] - _nm(TAP_ROW_ALLOWANCE_UM)
+    need(nm["longest_row_um"] <= row_limit, ("longest_row_um", "tap_distance_um"),
+         f"longest row {t.longest_row_um} um is over twice the tap distance less "
+         f"{TAP_ROW_ALLOWANCE_UM} um ({row_limit / 1000:.3f} um)")
+
+    # pins and spines
+    need(t.signal_pin_layer in ROUTING_LAYERS, "signal_pin_layer",
+         f"{t.signal_pin_layer!r} is not one of {', '.join(ROUTING_LAYERS)}")
+    margin("spine_end_margin_um", nm["spine_end_margin_um"], rules.MET2_SPACING,
+           "spine end margin to the slice edge")
+    return breaches
+
+
+def _nm(value_um: float) -> int:
+    return round(value_um * 1000)
+
+
+def _on_grid(value_um: float) -> bool:
+    grid = _nm(rules.MANUFACTURING_GRID.value_um)
+    return abs(value_um * 1000 - _nm(value_um)) < 1e-6 and _nm(value_um) % grid == 0
+
+
+def _has_type(value, kind) -> bool:
+    if isinstance(value, bool):
+        return False
+    if kind is float:
+        return isinstance(value, (int, float))
+    return isinstance(value, kind)
+
+
+def _type_word(kind) -> str:
+    return {float: "a number", int: "an integer", str: "a string"}[kind]
+
+
+def _key_lines(lines: list[str]) -> dict[str, int]:
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.match(r"\s*\[*\s*([A-Za-z0-9_\-]+)\s*[=\]]", line)
+        if match and match.group(1) not in found:
+            found[match.group(1)] = number
+    return found
+
+
+def _where(path: Path, key_lines: dict[str, int], key: str) -> str:
+    return f"{path}:{key_lines[key]}" if key in key_lines else f"{path}"
+
+
+def _breach_text(path: Path, key_lines: dict[str, int], keys: tuple[str, ...], message: str) -> str:
+    if len(keys) == 1:
+        return f"{_where(path, key_lines, keys[0])}: key {keys[0]}: {message}"
+    named = ", ".join(f"{key} (line {key_lines[key]})" if key in key_lines else key for key in keys)
+    return f"{_where(path, key_lines, keys[0])}: keys {named}: {message}"
+
+
+def _garbled(path: Path, lines: list[str], error: tomllib.TOMLDecodeError) -> str:
+    match = re.search(r"at line (\d+)", str(error))
+    reason = re.sub(r"\s*\(at line \d+, column \d+\)", "", str(error))
+    if not match:
+        return f"{path}: garbled TOML ({reason})"
+    number = int(match.group(1))
+    text = lines[number - 1] if 0 < number <= len(lines) else ""
+    key = re.match(r"\s*\[*\s*([^\s=\]]+)", text)
+    key_text = f"key {key.group(1)}" if key else "no key"
+    return f"{path}:{number}: {key_text}: garbled line {text.strip()!r} ({reason})"

@@ -1,0 +1,2 @@
+[cell]
+name = "ms_psbuf_2"

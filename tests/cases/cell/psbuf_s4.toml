@@ -1,0 +1,7 @@
+[cell]
+name = "ms_psbuf_2"
+
+[slice]
+name = "ms_psbuf_2_s4"
+bits = 4
+ports = ["A", "X"]

@@ -1,0 +1,5 @@
+[slice]
+name = "ms_dff_1_s4"
+bits = 4
+ports = ["D", "CLK", "Q"]
+spine = {CLK = 3}

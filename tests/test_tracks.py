@@ -1,0 +1,316 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from matchslice import MatchsliceError, ROOT
+from matchslice.checks import tracks
+
+LEF = Path(__file__).parent / "cases" / "lef"
+CELL = Path(__file__).parent / "cases" / "cell"
+BUFFER = CELL / "psbuf_s4.toml"
+FLOP = CELL / "dff_s4.toml"
+
+
+def run(lef, cell):
+    return tracks.check_files(lef, cell)
+
+
+def edited(tmp_path, source, old, new):
+    text = source.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_good_buffer_slice_passes():
+    report, failures = run(LEF / "good.lef", BUFFER)
+    assert failures == []
+    assert len(report) == 10
+    assert report[0].startswith("A[0] met2 track 1 x 0.690")
+
+
+def test_good_spine_slice_passes():
+    report, failures = run(LEF / "good_spine.lef", FLOP)
+    assert failures == []
+    assert any(line.startswith("CLK met2 track 3 x 1.610") for line in report)
+
+
+def test_pin_off_its_track_fails():
+    _, failures = run(LEF / "off_track.lef", BUFFER)
+    assert len(failures) == 1
+    assert re.search(r"off_track.lef:23: PIN A\[1\]: centre x 0.695 um is \+0.005 um off track 1",
+                     failures[0])
+
+
+@pytest.mark.parametrize("x1, x2, passes", [
+    ("0.621", "0.761", True),
+    ("0.619", "0.759", True),
+    ("0.622", "0.762", False),
+    ("0.618", "0.758", False),
+])
+def test_track_tolerance_both_sides(tmp_path, x1, x2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 5.100 0.760 6.120 ;",
+                 f"RECT {x1} 5.100 {x2} 6.120 ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+
+
+def test_pin_on_the_wrong_spine_track_fails():
+    _, failures = run(LEF / "wrong_spine.lef", FLOP)
+    assert failures == [f"{LEF / 'wrong_spine.lef'}:47: PIN CLK: on track 4, "
+                        f"spine CLK is reserved track 3"]
+
+
+def test_signal_pin_on_a_spine_track_fails():
+    _, failures = run(LEF / "on_spine_track.lef", FLOP)
+    assert len(failures) == 1
+    assert "PIN D[2]: on track 3, reserved for spine CLK" in failures[0]
+
+
+def test_spine_near_the_slice_edge_fails():
+    _, failures = run(LEF / "spine_at_edge.lef", FLOP)
+    assert len(failures) == 1
+    assert "PIN CLK: y 0.100 to 16.180 um comes within 0.14 um" in failures[0]
+
+
+@pytest.mark.parametrize("y2, passes", [("16.180", True), ("16.190", False)])
+def test_spine_top_margin(tmp_path, y2, passes):
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.540 0.140 1.680 16.180 ;",
+                 f"RECT 1.540 0.140 1.680 {y2} ;")
+    _, failures = run(lef, FLOP)
+    assert (failures == []) == passes
+
+
+def test_missing_pin_section_is_an_error():
+    with pytest.raises(MatchsliceError, match=r"missing_pin.lef: MACRO ms_psbuf_2_s4: no PIN section "
+                                              r"for X\[2\], a port of cell ms_psbuf_2_s4"):
+        run(LEF / "missing_pin.lef", BUFFER)
+
+
+def test_missing_spine_port_is_an_error(tmp_path):
+    text = (LEF / "good_spine.lef").read_text()
+    start = text.index("  PIN CLK")
+    end = text.index("  END CLK\n") + len("  END CLK\n")
+    lef = tmp_path / "no_clk.lef"
+    lef.write_text(text[:start] + text[end:])
+    with pytest.raises(MatchsliceError, match="no PIN section for CLK"):
+        run(lef, FLOP)
+
+
+def test_missing_power_pin_is_an_error(tmp_path):
+    text = (LEF / "good.lef").read_text()
+    start = text.index("  PIN VDD")
+    end = text.index("  END VDD\n") + len("  END VDD\n")
+    lef = tmp_path / "no_vdd.lef"
+    lef.write_text(text[:start] + text[end:])
+    with pytest.raises(MatchsliceError, match="no PIN section for VDD"):
+        run(lef, BUFFER)
+
+
+def test_garbled_lef_is_an_error():
+    with pytest.raises(MatchsliceError, match=r"garbled.lef:15: garbled LEF line in PIN A\[0\]"):
+        run(LEF / "garbled.lef", BUFFER)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  SIZE 5.520 BY 16.320 ;", "  SIZE 5.520 16.320 ;"),
+    ("    USE SIGNAL ;\n    PORT\n      LAYER met2 ;\n        RECT 4.760 1.020",
+     "    USE SIGNAL\n    PORT\n      LAYER met2 ;\n        RECT 4.760 1.020"),
+    ("  END X[1]", "  END X[2]"),
+    ("END LIBRARY", "END LIBRARY\nMACRO"),
+    ("  CLASS BLOCK ;", "  CLASS BLOCK ;\n  RING 0 0 ;"),
+])
+def test_other_garbled_lines_are_errors(tmp_path, old, new):
+    lef = edited(tmp_path, LEF / "good.lef", old, new)
+    with pytest.raises(MatchsliceError, match="garbled LEF line"):
+        run(lef, BUFFER)
+
+
+def test_truncated_lef_is_an_error(tmp_path):
+    text = (LEF / "good.lef").read_text()
+    lef = tmp_path / "truncated.lef"
+    lef.write_text(text[:text.index("  END A[2]")])
+    with pytest.raises(MatchsliceError, match=r"ends inside PIN A\[2\]"):
+        run(lef, BUFFER)
+
+
+def test_too_short_pin_fails():
+    _, failures = run(LEF / "short_pin.lef", BUFFER)
+    assert len(failures) == 1
+    assert "PIN X[3]: 0.450 um long, under the least pin length 0.46 um" in failures[0]
+
+
+@pytest.mark.parametrize("y2, passes", [("13.720", True), ("13.710", False)])
+def test_pin_length_limit(tmp_path, y2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.760 13.260 4.900 14.280 ;",
+                 f"RECT 4.760 13.260 4.900 {y2} ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+
+
+def test_unknown_layer_is_an_error():
+    with pytest.raises(MatchsliceError, match=r"unknown_layer.lef:31: PIN A\[2\]: unknown layer met7"):
+        run(LEF / "unknown_layer.lef", BUFFER)
+
+
+def test_signal_pin_on_another_metal_fails():
+    _, failures = run(LEF / "wrong_layer.lef", BUFFER)
+    assert any("PIN X[0]: rectangle on met1, signal pins are on met2" in line for line in failures)
+
+
+def test_pin_outside_its_bit_row_fails():
+    _, failures = run(LEF / "outside_row.lef", BUFFER)
+    assert len(failures) == 1
+    assert "PIN A[1]: y 3.900 to 5.100 um leaves bit row 1" in failures[0]
+
+
+@pytest.mark.parametrize("x1, x2, passes", [("0.160", "0.300", True), ("0.170", "0.310", False)])
+def test_power_pin_off_its_track_fails(tmp_path, x1, x2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.160 0.000 0.300 16.320 ;",
+                 f"RECT {x1} 0.000 {x2} 16.320 ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+
+
+def test_renamed_pin_is_an_error(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "PIN A[3]\n", "PIN B[3]\n")
+    lef.write_text(lef.read_text().replace("END A[3]", "END B[3]"))
+    with pytest.raises(MatchsliceError, match=r"no PIN section for A\[3\]"):
+        run(lef, BUFFER)
+
+
+def test_extra_pin_fails(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "  PIN VDD\n",
+                 "  PIN EN\n    PORT\n      LAYER met2 ;\n        RECT 1.080 1.020 1.220 2.040 ;\n"
+                 "    END\n  END EN\n  PIN VDD\n")
+    _, failures = run(lef, BUFFER)
+    assert any("PIN EN: not a port of cell ms_psbuf_2_s4" in line for line in failures)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("SIZE 5.520 BY 16.320", "SIZE 5.530 BY 16.320", "not a whole number of 0.46 um"),
+    ("SIZE 5.520 BY 16.320", "SIZE 5.520 BY 16.330", "is not 4 bits of 4.08 um"),
+])
+def test_slice_outline(tmp_path, old, new, reason):
+    lef = edited(tmp_path, LEF / "good.lef", old, new)
+    _, failures = run(lef, BUFFER)
+    assert any(reason in line for line in failures)
+
+
+def test_wrong_macro_is_an_error():
+    with pytest.raises(MatchsliceError, match="no MACRO ms_dff_1_s4"):
+        run(LEF / "good.lef", FLOP)
+
+
+def test_missing_lef_is_an_error(tmp_path):
+    with pytest.raises(MatchsliceError, match="absent.lef: cannot read the LEF"):
+        run(tmp_path / "absent.lef", BUFFER)
+
+
+def test_missing_cell_record_is_an_error(tmp_path):
+    with pytest.raises(MatchsliceError, match="absent.toml: cannot read the cell record"):
+        run(LEF / "good.lef", tmp_path / "absent.toml")
+
+
+def test_cell_record_reader():
+    cell = tracks.read_cell_slice(FLOP)
+    assert cell == tracks.CellSlice("ms_dff_1_s4", 4, ("D", "CLK", "Q"), {"CLK": 3})
+    assert tracks.read_cell_slice(BUFFER).spines == {}
+    assert tracks.expected_pins(cell)[:5] == ["D[0]", "D[1]", "D[2]", "D[3]", "CLK"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_key.toml", r"unknown_key.toml:5: key slice.spine: unknown key"),
+    ("bad_spine_track.toml", r"bad_spine_track.toml:5: key slice.spines.CLK: track '3'"),
+    ("shared_spine_track.toml", r"shared_spine_track.toml:5: key slice.spines: two spines share"),
+    ("garbled.toml", r"garbled.toml: garbled TOML"),
+    ("no_slice.toml", r"no_slice.toml: key slice: no \[slice\] table"),
+])
+def test_bad_cell_records_are_errors(case, message):
+    with pytest.raises(MatchsliceError, match=message):
+        tracks.read_cell_slice(CELL / case)
+
+
+def test_cell_record_missing_bits(tmp_path):
+    path = tmp_path / "cell.toml"
+    path.write_text('[slice]\nname = "ms_psbuf_2_s4"\nports = ["A", "X"]\n')
+    with pytest.raises(MatchsliceError, match="key slice.bits: missing"):
+        tracks.read_cell_slice(path)
+
+
+def test_command_passes_on_good_lef():
+    result = subprocess.run(
+        [sys.executable, "-m", "matchslice.checks.tracks", str(LEF / "good.lef"), str(BUFFER)],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    assert result.returncode == 0
+    assert len(result.stdout.splitlines()) == 10
+
+
+@pytest.mark.parametrize("lef, cell", [
+    ("off_track.lef", BUFFER),
+    ("wrong_spine.lef", FLOP),
+    ("missing_pin.lef", BUFFER),
+    ("garbled.lef", BUFFER),
+    ("short_pin.lef", BUFFER),
+    ("absent.lef", BUFFER),
+])
+def test_command_fails_on_bad_lef(lef, cell, capsys):
+    assert tracks.main([str(LEF / lef), str(cell)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert lef in captured.err
+
+
+def test_command_needs_two_arguments(capsys):
+    assert tracks.main([str(LEF / "good.lef")]) == 1
+    assert "usage" in capsys.readouterr().err
+
+
+def test_power_strap_on_a_spine_track_fails(tmp_path):
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 0.160 0.000 0.300 16.320 ;",
+                 "RECT 1.540 0.000 1.680 16.320 ;")
+    _, failures = run(lef, FLOP)
+    assert any("PIN VSS: on track 3, reserved for spine CLK" in line for line in failures)
+
+
+def test_spine_beyond_the_slice_fails(tmp_path):
+    cell = tmp_path / "cell.toml"
+    cell.write_text(FLOP.read_text().replace("CLK = 3", "CLK = 12"))
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.540 0.140 1.680 16.180 ;",
+                 "RECT 5.680 0.140 5.820 16.180 ;")
+    _, failures = run(lef, cell)
+    assert any("spine CLK on track 12, beyond the 12 tracks" in line for line in failures)
+    assert any("PIN CLK: track 12 is outside the slice" in line for line in failures)
+
+
+def test_pin_left_of_the_slice_fails(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 1.020 0.760 2.040 ;",
+                 "RECT -0.300 1.020 -0.160 2.040 ;")
+    _, failures = run(lef, BUFFER)
+    assert failures == [f"{lef}:15: PIN A[0]: track -1 is outside the slice"]
+
+
+def test_polygon_pin_fails(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 1.020 0.760 2.040 ;",
+                 "POLYGON 0.620 1.020 0.760 1.020 0.760 2.040 0.620 2.040 ;")
+    _, failures = run(lef, BUFFER)
+    assert any("PIN A[0]: a polygon, pins are rectangles" in line for line in failures)
+    assert any("PIN A[0]: no rectangle on met2" in line for line in failures)
+
+
+def test_missing_size_is_an_error(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "  SIZE 5.520 BY 16.320 ;\n", "")
+    with pytest.raises(MatchsliceError, match="MACRO ms_psbuf_2_s4: no SIZE"):
+        run(lef, BUFFER)
+
+
+def test_slice_origin_shifts_the_tracks(tmp_path):
+    # magic writes ORIGIN as the negated lower-left corner of the cell's box
+    lef = edited(tmp_path, LEF / "good.lef", "ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;")
+    _, failures = run(lef, BUFFER)
+    assert any("PIN A[0]: centre x 0.695 um is +0.005 um off track 1" in line for line in failures)
