@@ -1,0 +1,3 @@
++ w=0.42
+.subckt one A Y VDD VSS
+.ends
