@@ -97,6 +97,7 @@ def test_cdl_device_with_five_nets():
 
 def test_garbled_cdl_line():
     assert "garbled.cdl:6: w=0.4x2 is not a number" in refused(cdl_name="garbled.cdl")
+    assert "garbled_card.cdl:3: garbled line: Rload Y VSS 1k" in refused(cdl_name="garbled_card.cdl")
 
 
 def test_garbled_json():
