@@ -313,8 +313,6 @@ def draw(placement, template):
                 low, high = n_top - finger.w - ENDCAP, licon[1] + POLY_OVERLAP
             else:
                 low, high = licon[0] - POLY_OVERLAP, p_bottom + finger.w + ENDCAP
-            if n and p and n.gate == p.gate and finger is p:
-                low = n_top - n.w - ENDCAP
             layout.paint("poly", xc - half, low, xc + half, high)
         pads = {level_of[f.row] for f in (n, p) if f is not None}
         for level in pads:

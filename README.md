@@ -1,0 +1,49 @@
+# matchslice
+
+matchslice is a Python retargeter for SKY130 register and datapath slices. It reads a cell drawn with PDKMaster and c4m-flexcell on c4m-pdk-sky130, keeps its devices, nets and gate column order, sizes the devices from a hand-written CDL and redraws the cell on a pitch-matched slice. A slice is a column of bits at one bit pitch, with pins on the slice tracks, taps at both ends of every bit row and no row site or areaid.standardc.
+
+The library holds the pseudo-static logic of Energy-Performance Tunable Digital Circuits and, later, single-edge, dual-edge and multi-bit flip-flops. The first slice is ms_psbuf_2_s4, four pseudo-static buffers.
+
+## Set-up
+
+On a fresh machine with the tools below, from the repository's root:
+
+| purpose | command |
+|---|---|
+| main job: build the central slices and their views under build/ | `make` |
+| tests: unit tests, the build and the sign-off run | `make test` |
+
+Both create the Python 3.11 virtual environment `.venv` themselves and install the package with its pinned dependencies (PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-sky130 0.2.7). PDKMaster loads on this machine and builds the sources, so no fallback to plain gdstk is used.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality and, later, logic and Liberty checks. Only a last line of SIGNOFF PASS is signed off. |
+| Magic and netgen | layout writing, GDS and LEF, and the extraction that `signoff` runs |
+| ngspice | sizing benches and, later, characterisation |
+| the sky130A kit under `$PDK_ROOT` | device models, Magic technology and the kit cells that the library is compared with |
+
+`signoff run signoff/central.toml` judges the central slices. Items that are not met yet are listed in signoff/pending, with the reason for each, and CI prints that list.
+
+## Flow
+
+| step | command | writes |
+|---|---|---|
+| source | `python -m matchslice source` | build/source/NAME.gds, .spice and .json |
+| source match | `signoff extract signoff/sources.toml` | build/extracted/NAME_src.spice |
+| retarget | `python -m matchslice retarget` | build/mag/LEAF.mag, ms_tap.mag and SLICE.mag |
+| stream and abstract | Magic with scripts/mag2gds.tcl and scripts/lef.tcl | build/gds/SLICE.gds, build/lef/SLICE.lef |
+| slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice |
+| pin check | `make check-tracks` | nothing; fails on a pin off its track |
+
+Every step writes under build/. The committed views in lef/ are refreshed only by `make views`.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/slice_spec.rst | the slice template with each rule and its drawn margin |
+| doc/sizing.rst | device sizes of each cell and the simulations that set them |
+| doc/design_review.rst | findings of the plan's review and the test or run that covers each |
+| doc/ci_budget.rst | measured time of every CI stage |
