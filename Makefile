@@ -11,11 +11,15 @@ CELL_ms_psbuf_2_s4 = ms_psbuf_2
 PACKAGE = $(wildcard matchslice/*.py)
 SPEC = specs/slice.toml
 
-.PHONY: all sources extract layout views check-tracks test unit signoff clean
+all: tools
+.PHONY: tools all sources extract layout views check-tracks test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: sources layout extract
+
+tools: | $(PYTHON)
+	$(PYTHON) -m matchslice tools
 
 $(PYTHON): pyproject.toml
 	$$(scripts/find-python.sh) -m venv .venv

@@ -10,6 +10,7 @@ STEPS = {
     "retarget": "matchslice.retarget",
     "characterize": "matchslice.characterize",
     "verilog": "matchslice.verilog",
+    "tools": "matchslice.tools",
 }
 
 

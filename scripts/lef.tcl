@@ -4,5 +4,5 @@ addpath [file dirname [file normalize $::env(MAG)]]
 load $cell -silent
 select top cell
 expand
-lef write $out.tmp -pinonly
+lef write $out.tmp -hide -pinonly
 file rename -force $out.tmp $out

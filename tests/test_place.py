@@ -1,0 +1,113 @@
+from dataclasses import replace
+
+import pytest
+
+from matchslice import MatchsliceError
+from matchslice.place import Template, fold, place
+from matchslice.route import Router, draw
+from matchslice.source import Device
+
+TEMPLATE = Template()
+PORTS = ["A", "X", "VDD", "VSS"]
+
+
+def _device(name, row, x, drain, gate, source, w=0.42, l=0.15, model=None):
+    model = model or ("sky130_fd_pr__nfet_01v8" if row == "n" else "sky130_fd_pr__pfet_01v8")
+    bulk = "VSS" if row == "n" else "VDD"
+    return Device(name, row, model, w, l, float(x), int(x),
+                  {"sd1": drain, "gate": gate, "sd2": source, "bulk": bulk})
+
+
+def _inverters(count, ports=("A", "X")):
+    nets = [ports[0]] + [f"n{index}" for index in range(1, count)] + [ports[1]]
+    devices = []
+    for index in range(count):
+        devices.append(_device(f"n{index}", "n", index, nets[index + 1], nets[index], "VSS"))
+        devices.append(_device(f"p{index}", "p", index, nets[index + 1], nets[index], "VDD"))
+    return devices
+
+
+def test_inverter_pairs_put_both_outputs_in_one_column():
+    placement = place("chain", _inverters(2), PORTS, TEMPLATE)
+    for slot in placement.slots:
+        if slot.kind == "C" and len(slot.nets) == 2:
+            nets = set(slot.nets.values())
+            assert nets == {"VSS", "VDD"} or len(nets) == 1
+
+
+def test_wide_device_folds_into_equal_fingers(psbuf_devices):
+    placement = place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE)
+    fingers = [s.finger("n") for s in placement.gates if s.finger("n") and s.finger("n").device == "pull_down"]
+    assert len(fingers) == 2
+    assert {f.w for f in fingers} == {0.65}
+    assert fingers[0].right == fingers[1].left == "X"
+
+
+def test_fold_off_grid_fails():
+    device = _device("odd", "n", 0, "X", "A", "VSS", w=1.305)
+    with pytest.raises(MatchsliceError, match="odd"):
+        fold(device, TEMPLATE.n_band_width)
+
+
+def test_fold_at_band_width_keeps_one_finger():
+    device = _device("wide", "n", 0, "X", "A", "VSS", w=TEMPLATE.n_band_width)
+    assert fold(device, TEMPLATE.n_band_width) == (1, TEMPLATE.n_band_width)
+    wider = replace(device, w=round(TEMPLATE.n_band_width + 0.01, 3))
+    assert fold(wider, TEMPLATE.n_band_width)[0] == 2
+
+
+def test_gate_span_grows_past_its_limit():
+    # a 0.52 um gate leaves exactly poly.4 to a wider neighbour's contact diffusion
+    assert TEMPLATE.gate_half_span(0.15) == 1
+    assert TEMPLATE.gate_half_span(0.52) == 1
+    assert TEMPLATE.gate_half_span(0.53) == 2
+
+
+def test_row_at_the_longest_row_passes_and_past_it_fails():
+    devices = _inverters(12)
+    loose = place("chain", devices, PORTS, replace(TEMPLATE, longest_row=1000.0))
+    width = round((loose.slots[-1].column + 1) * TEMPLATE.column_pitch, 3)
+    place("chain", devices, PORTS, replace(TEMPLATE, longest_row=width))
+    with pytest.raises(MatchsliceError, match=r"chain: row is .* over the longest row"):
+        place("chain", devices, PORTS, replace(TEMPLATE, longest_row=round(width - 0.01, 3)))
+
+
+def test_two_devices_in_one_column_and_row_fail():
+    devices = _inverters(1) + [_device("extra", "n", 0, "X", "A", "VSS")]
+    with pytest.raises(MatchsliceError, match="share a gate column"):
+        place("clash", devices, PORTS, TEMPLATE)
+
+
+def test_router_fills_the_tracks_without_clash(psbuf_devices):
+    placement = place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE)
+    router = Router(placement, TEMPLATE)
+    tracks = router.assign()
+    assert set(tracks) == {"A", "X", "intr", "intf", "outr", "outf", "res", "xbar", "weak"}
+    for net, y in tracks.items():
+        for other, other_y in tracks.items():
+            if net < other and y == other_y:
+                low, high = router.span(net)
+                other_low, other_high = router.span(other)
+                assert high < other_low or other_high < low
+
+
+def test_router_refuses_when_tracks_run_out(psbuf_devices):
+    placement = place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE)
+    narrow = replace(TEMPLATE, tracks=TEMPLATE.tracks[:3])
+    with pytest.raises(MatchsliceError, match="no track assignment"):
+        Router(placement, narrow).assign()
+
+
+def test_port_without_device_fails():
+    with pytest.raises(MatchsliceError, match="port B touches no device"):
+        draw(place("chain", _inverters(1), ["A", "X", "B", "VDD", "VSS"], TEMPLATE), TEMPLATE)
+
+
+def test_pins_sit_on_their_tracks(psbuf_devices):
+    drawn = draw(place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE), TEMPLATE)
+    for net, (x1, y1, x2, y2) in drawn.pins.items():
+        centre = (x1 + x2) / 2
+        steps = (centre - TEMPLATE.first_column) / TEMPLATE.column_pitch
+        assert abs(steps - round(steps)) < 1e-6
+        assert y1 < drawn.tracks[net] < y2
+        assert y2 - y1 >= TEMPLATE.pin_length
