@@ -1,0 +1,149 @@
+Device sizing
+=============
+
+ms_psbuf_2
+----------
+
+The pseudo-static buffer follows the improved architecture of Energy-Performance
+Tunable Digital Circuits, 3.3 (figure 3.8), with the weak devices at one fifth of
+the drive they oppose (3.4.3) and the enable skew of equations 4.14 and 4.15
+(4.3.3). Its topology is fixed in cells/ms_psbuf_2/ms_psbuf_2.cdl, and the
+sizes below are the ones in that file. Widths and lengths are in micrometres.
+
+================  =============  =====  =====  ==============================================
+device            model          w      l      role
+================  =============  =====  =====  ==============================================
+rise_enable       nfet_01v8      1.05   0.15   rising path, enabled while X is low
+rise_input        nfet_01v8      0.84   0.15   rising path input
+rise_reset        pfet_01v8      1.33   0.15   returns intr high after X has risen
+rise_keeper       pfet_01v8_hvt  0.42   0.17   weak keeper on intr, 1/5 of the rising stack
+fall_enable       pfet_01v8      1.33   0.15   falling path, enabled while X is high
+fall_input        pfet_01v8      1.00   0.15   falling path input
+fall_reset        nfet_01v8      0.42   0.15   returns intf low after X has fallen
+fall_keeper       nfet_01v8      0.42   2.97   weak keeper on intf, 1/5 of the falling stack
+pull_up           pfet_01v8      2.66   0.15   output pull-up, two fingers of 1.33
+pull_down         nfet_01v8      2.10   0.15   output pull-down, two fingers of 1.05
+weak_input_n      nfet_01v8      0.42   0.15   weak path input inverter
+weak_input_p      pfet_01v8      0.42   0.15   weak path input inverter
+weak_up           pfet_01v8_hvt  0.74   0.15   weak output pull-up, 1/5 of pull_up
+weak_down         nfet_01v8      0.47   0.15   weak output pull-down, 1/5 of pull_down
+xbar_n            nfet_01v8      0.42   0.15   reset path stage 1
+xbar_p            pfet_01v8      0.42   0.15   reset path stage 1
+res_n             nfet_01v8      0.42   0.15   reset path stage 2
+res_p             pfet_01v8      0.42   0.15   reset path stage 2
+outr_n            nfet_01v8      0.42   0.15   outr falls fast
+outr_p            pfet_01v8      0.42   0.30   outr rises slowly
+outf_n            nfet_01v8      0.42   1.15   outf falls slowly
+outf_p            pfet_01v8      0.84   0.15   outf rises fast
+================  =============  =====  =====  ==============================================
+
+All figures below come from schematic ngspice runs of this CDL with the kit's
+combined models, made by ``python3 benches/sizing/run.py``. The decks are in
+benches/sizing and include the CDL and the kit's sky130_fd_sc_hd__buf_2. They
+read the CDL numbers as micrometres through ``.option scale=1e-6``, and the
+script stops unless a 0.42/0.15 nfet draws between 100 and 300 uA (it draws
+185.4 uA at tt). The schematic has no junction or wiring capacitance, so every
+margin here shrinks after extraction.
+
+Weak to strong ratios
+---------------------
+
+Each weak device is sized so that its saturation current is one fifth of the
+device or stack it opposes, at tt, 25 C, with Vgs = Vds = 1.8 V. A stack is
+measured with both gates at 1.8 V and 1.8 V across the pair. The keeper on intf
+is an nfet opposing two pfets in series, so it needs a 2.97 um length at the
+minimum width.
+
+=============  =========  ========================  ==========  =====
+weak device    Idsat, uA  opposes                   Idsat, uA   ratio
+=============  =========  ========================  ==========  =====
+weak_up        99.2       pull_up                   493.2       0.201
+weak_down      208.2      pull_down                 1039.1      0.200
+rise_keeper    53.6       rise_enable, rise_input   269.2       0.199
+fall_keeper    18.9       fall_enable, fall_input   94.3        0.200
+=============  =========  ========================  ==========  =====
+
+Function
+--------
+
+A follows a fast edge (20 ps) and a slow edge (20 ns) in each direction, each
+followed by a 50 ns hold, with 10 fF on X. At both corners X crosses half
+supply exactly once per edge, neither pulse node fires against the level of A,
+and from 5 ns after a fast edge (2 ns after a slow one) to the end of each hold
+X, intr, intf, outr, outf, res, xbar and weak stay within 1 mV of their rails.
+On the slow rising edge the weak path moves X before the rising stack fires,
+and on the slow falling edge intf fires late, after X has already fallen, which
+only helps the pull-down.
+
+Measured figures
+----------------
+
+Input capacitance is the charge drawn from the source of A over a 50 ps edge
+and the 2 ns after it, divided by the supply. Delays are from A to X at 50%,
+with a 50 ps linear input ramp and 10 fF on X. buf_2 runs beside the buffer in
+the same deck with the same source and load. Its measured schematic input
+capacitance is below the 1.73 fF of the kit's Liberty, which includes wiring.
+
+===========================================  ===========  ===========
+figure                                       tt 1.8 V     ss 1.6 V
+                                             25 C         100 C
+===========================================  ===========  ===========
+input capacitance of A, ms_psbuf_2           3.46 fF      3.37 fF
+input capacitance of A, buf_2                1.33 fF      1.29 fF
+ratio                                        2.60         2.62
+res rises, outf fall minus outr fall         71.0 ps      103.6 ps
+res falls, outr rise minus outf rise         69.9 ps      94.5 ps
+intr back high before outf falls             22.7 ps      35.0 ps
+intf back low before outr rises              36.2 ps      35.7 ps
+delay A rise to X rise, ms_psbuf_2           118.0 ps     177.6 ps
+delay A rise to X rise, buf_2                98.0 ps      146.7 ps
+delay A fall to X fall, ms_psbuf_2           117.7 ps     167.2 ps
+delay A fall to X fall, buf_2                116.8 ps     170.3 ps
+===========================================  ===========  ===========
+
+The two ordering margins are the least over the 50 ps edges and the fast and
+slow edges of the function run. The two restore margins cover a hazard that
+equations 4.14 and 4.15 leave open. If outf falls while intr is still low,
+intf is held by neither fall_keeper (its gate is intr) nor fall_reset, and the
+charge left on fall_mid can pull intf up and fire the falling path. The length
+of outf_n holds that margin, and it is why outf falls about 70 ps after outr.
+
+Three branches load A, and the two stack inputs are wide. The rising stack
+drives the long gate of fall_keeper on intr as well as pull_up, and the falling
+stack is two pfets in series. A smaller rise_input or fall_input lowers the
+input capacitance at a cost in delay.
+
+Reset path
+----------
+
+Delays from X at 50% to each reset node at 50%, on the 50 ps edges above.
+
+=============================  ===========  ===========
+path                           tt           ss
+=============================  ===========  ===========
+X rise to res rise             99.9 ps      149.9 ps
+X rise to outr fall            151.7 ps     241.8 ps
+X rise to outf fall            222.8 ps     345.6 ps
+X fall to res fall             84.8 ps      126.7 ps
+X fall to outf rise            132.9 ps     197.6 ps
+X fall to outr rise            203.4 ps     292.8 ps
+=============================  ===========  ===========
+
+Glitches
+--------
+
+Single pulses on A with 20 ps edges and 10 fF on X. Widths are between the 50%
+crossings, and 0 means that X did not cross half supply.
+
+===========  ======  ======  ======  ======  ======  ======
+input, ps    20      50      100     200     400     600
+===========  ======  ======  ======  ======  ======  ======
+high, tt     0       0       55      229     369     584
+low, tt      0       0       44      297     396     598
+high, ss     0       0       0       260     417     540
+low, ss      0       0       0       403     467     599
+===========  ======  ======  ======  ======  ======  ======
+
+Pulses of 50 ps and less are filtered at both corners. A 200 ps pulse comes
+out widened, most for low pulses, because the path that must end it is only
+enabled once outf or outr has switched.
