@@ -38,8 +38,10 @@ def test_inverter_pairs_put_both_outputs_in_one_column():
 def test_wide_device_folds_into_equal_fingers(psbuf_devices):
     placement = place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE)
     fingers = [s.finger("n") for s in placement.gates if s.finger("n") and s.finger("n").device == "pull_down"]
+    width = next(d.w for d in psbuf_devices if d.name == "pull_down")
+    assert TEMPLATE.n_band_width < width <= 2 * TEMPLATE.n_band_width
     assert len(fingers) == 2
-    assert {f.w for f in fingers} == {0.65}
+    assert {f.w for f in fingers} == {round(width / 2, 3)}
     assert fingers[0].right == fingers[1].left == "X"
 
 
