@@ -7,10 +7,11 @@ tracks, met1 wiring on horizontal tracks, and a tap at both ends of every row.
 ``matchslice/spec.py`` loads the template and refuses it unless every margin
 below holds against the rule values in ``matchslice/rules.py``.
 
-The values are the starting values of the plan. No slice has been built on them
-yet, so the drawn margins below are the template's own arithmetic, which
-``matchslice/spec.py`` checks. They are not measured on a layout. The run that
-holds them is ``.venv/bin/python -m pytest -q tests/test_spec.py``.
+The values are the starting values of the plan with the column model below. The
+drawn margins are the template's own arithmetic, which ``matchslice/spec.py``
+checks in ``.venv/bin/python -m pytest -q tests/test_spec.py``. The first slice,
+ms_psbuf_2_s4, is drawn on these values and passes Magic's and KLayout's DRC in
+``signoff run signoff/central.toml``, which confirms them for that slice.
 
 Coordinates
 -----------
@@ -172,6 +173,15 @@ nets in one column are at least two tracks apart.
 An hvt gate stays at least two tracks from an svt gate, which keeps the 0.36 um
 of hvtp.4.
 
+Long gates
+----------
+
+A gate longer than 0.52 um moves its contact columns out by whole tracks. A
+contact column's diffusion reaches 0.125 um from the contact centre, and where
+it is wider than the gate's own diffusion poly.4 keeps the gate 0.075 um from
+it, so a gate of length L has its contacts ceil((L / 2 + 0.20) / 0.46) tracks
+away on each side. fall_keeper of ms_psbuf_2, 2.97 um long, takes eight tracks.
+
 Rows
 ----
 
@@ -189,6 +199,14 @@ A met1 rail 0.48 um wide is centred on every bit boundary. The VDD rails of a
 straps run through every bit in both tap columns, with via1 to every rail. The
 straps join the rails of all bits inside the slice and carry the LEF power
 pins.
+
+Contacts to a rail are not centred on the bit boundary. A mirrored bit places
+its own rail contact at the same x, and two mcons on either side of a shared
+boundary must be 0.19 um apart (mcon.2). Each rail mcon therefore sits 0.10 um
+to 0.27 um inside its bit, on met1 widened to 0.30 um from the boundary in that
+column only, and its li1 strap ends 0.10 um inside the bit. In the tap columns
+each via1 sits 0.03 um to 0.29 um inside its bit on met1 widened to 0.32 um,
+and the mirrored via1 is 0.06 um away.
 
 Taps
 ----
