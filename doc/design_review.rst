@@ -79,7 +79,43 @@ Findings of the plan's review
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. A part that is not built carries the rule below into its design, and its case stands in signoff/pending.
+These cases were found by reading the plan. A part that is not built carries the rule below into its design, and its case stands in signoff/pending. Cases 1 and 5 were run on the sized schematic of ms_psbuf_2 at tt with ``ngspice -b glitch_load.sp`` in tests/cases/review, single pulses with 20 ps edges, output widths at half supply in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input pulse
+     - high, 10 fF
+     - high, 60 fF
+     - low, 10 fF
+     - low, 60 fF
+   * - 100 ps
+     - 125
+     - lost
+     - 177
+     - lost
+   * - 150 ps
+     - 210
+     - lost
+     - 286
+     - 417
+   * - 200 ps
+     - 240
+     - 226
+     - 301
+     - 439
+   * - 300 ps
+     - 307
+     - 354
+     - 335
+     - 444
+   * - 1000 ps
+     - 1016
+     - 975
+     - 1019
+     - 1053
+
+Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and would pass a signed test, while a 150 ps high pulse at 10 fF leaves 210 ps wide. At 300 ps and against the offset of the 1000 ps pulse, a high pulse expands by 79 ps at 60 fF and by less than 10 ps at 10 fF, so a width measured at a light load is too small for a heavy one.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +128,7 @@ These cases were found by reading the plan. A part that is not built carries the
    * - 1
      - A pulse that the buffer swallows has a negative expansion, which passes the a-tenth test, so a far too small min_pulse_width would be published and pass both psglitch rows.
      - The search runs down from the wide pulse W and stops at the first width where the pulse is lost or the magnitude of the expansion exceeds a tenth of the width. psglitch reports the largest magnitude of expansion less a tenth of the width over all widths from the Liberty value to W.
-     - not built, ``plan:case:swallowed-pulse``
+     - holds in simulation (table above); psglitch not built, ``plan:case:swallowed-pulse``
    * - 2
      - Spines that reach the slice edges join when two slices stack, so two private ck, ckb or S nets short.
      - Signal spines end at least 0.14 um inside the top and bottom edges (``spine_end_margin_um`` in specs/slice.toml, held by the pin track check). Only supply straps reach the edges, and CLK or S between stacked slices is joined on met3.
@@ -108,4 +144,4 @@ These cases were found by reading the plan. A part that is not built carries the
    * - 5
      - The glitch-expansion width depends on the output load through the reset path, but the plan names no load or slew for it.
      - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the load and slew that set it.
-     - not built, ``plan:case:glitch-load``
+     - holds in simulation (table above); psglitch not built, ``plan:case:glitch-load``
