@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import MatchsliceError
+from . import MatchsliceError, rules
 from .magic import GRID
 
 SUPPLIES = ("VDD", "VSS")
@@ -38,7 +38,8 @@ class Template:
         """Columns from a gate to each of its contacts. A long gate spreads,
         because poly.4 keeps it 0.075 um from a wider neighbour's contact
         diffusion, which reaches 0.125 um from the contact centre."""
-        needed = length / 2 + 0.075 + 0.125
+        reach = rules.LICON_WIDTH.value_um / 2 + rules.DIFFUSION_ENCLOSURE_LICON.value_um
+        needed = length / 2 + rules.POLY_SPACING_DIFFUSION.value_um + reach
         return max(1, math.ceil(needed / self.column_pitch - 1e-9))
 
 

@@ -1,24 +1,27 @@
 from dataclasses import dataclass
 
-from . import MatchsliceError
+from . import MatchsliceError, rules
 from .magic import Layout
 from .place import SUPPLIES
 
-LICON = 0.17
-LI_SPACE = 0.17
-LI_OVERLAP = 0.08
-DIFF_OVERLAP_Y = 0.06
-DIFF_OVERLAP_X = 0.04
-POLY_OVERLAP = 0.05
-POLY_OVERLAP_WIDE = 0.08
-ENDCAP = 0.13
-MCON_HALF = 0.085
-M1_WIRE_HALF = 0.07
-M1_PAD_HALF_X = 0.145
-M1_PAD_HALF_Y = 0.115
-M1_SPACE = 0.14
-VIA_HALF = 0.13
-M1_VIA_HALF_X = 0.16
+LICON = rules.LICON_WIDTH.value_um
+LI_SPACE = rules.LI_SPACING.value_um
+LI_OVERLAP = rules.LI_ENCLOSURE_LICON_ONE_SIDE.value_um
+DIFF_OVERLAP_Y = rules.DIFFUSION_ENCLOSURE_LICON_ONE_SIDE.value_um
+DIFF_OVERLAP_X = rules.DIFFUSION_ENCLOSURE_LICON.value_um
+POLY_OVERLAP = rules.POLY_ENCLOSURE_LICON.value_um
+POLY_OVERLAP_WIDE = rules.POLY_ENCLOSURE_LICON_ONE_SIDE.value_um
+ENDCAP = rules.POLY_ENDCAP.value_um
+MCON_HALF = rules.MCON_WIDTH.value_um / 2
+M1_WIRE_HALF = rules.MET1_WIDTH.value_um / 2
+M1_PAD_HALF_X = MCON_HALF + rules.MET1_ENCLOSURE_MCON_ONE_SIDE.value_um
+M1_PAD_HALF_Y = MCON_HALF + rules.MET1_ENCLOSURE_MCON.value_um
+M1_SPACE = rules.MET1_SPACING.value_um
+
+# Magic draws via1 as the cut with its 0.055 um enclosure, 0.26 um square
+VIA_HALF = rules.VIA1_WIDTH.value_um / 2 + rules.MET1_ENCLOSURE_VIA1.value_um
+M1_VIA_HALF_X = VIA_HALF + rules.MET1_ENCLOSURE_VIA1_ONE_SIDE.value_um - rules.MET1_ENCLOSURE_VIA1.value_um
+
 # rail contacts sit 0.10 um inside the bit, on a widened rail, so that the
 # mirrored neighbour's contact is the 0.19 um of mcon.2 away
 MCON_RAIL = (0.10, 0.27)
@@ -151,7 +154,7 @@ class Router:
         slots = [t.slot for t in self.by_net[net]]
         return min(slots), max(slots)
 
-    def _slot_spans(self, slot, tracks):
+    def slot_spans(self, slot, tracks):
         spans = {}
         for terminal in self.terminals:
             if terminal.slot != slot:
@@ -175,7 +178,7 @@ class Router:
         trial = dict(tracks)
         trial[net] = y
         for slot in {t.slot for t in self.by_net[net]}:
-            spans = sorted(self._slot_spans(slot, trial).values())
+            spans = sorted(self.slot_spans(slot, trial).values())
             for (_, first_high), (second_low, _) in zip(spans, spans[1:]):
                 if second_low - first_high < LI_SPACE - 1e-9:
                     return False
@@ -335,7 +338,7 @@ def draw(placement, template):
 
     # li straps, one per net and column
     for slot in placement.slots:
-        spans = router._slot_spans(slot.index, tracks)
+        spans = router.slot_spans(slot.index, tracks)
         for net, (low, high) in spans.items():
             layout.paint("locali", x(slot.index) - LICON / 2, low, x(slot.index) + LICON / 2, high)
             if net in SUPPLIES:

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, MatchsliceError
+from . import ROOT, MatchsliceError
 from .cdl import read_cdl
 
 MODELS = {
