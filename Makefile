@@ -30,6 +30,7 @@ $(PYTHON): pyproject.toml
 test: | $(PYTHON)
 	scripts/timed.sh unit $(MAKE) unit
 	scripts/timed.sh build $(MAKE) all
+	scripts/timed.sh check-tracks $(MAKE) check-tracks
 	scripts/timed.sh signoff $(MAKE) signoff
 
 unit: | $(PYTHON)
