@@ -147,3 +147,44 @@ low, ss      0       0       0       403     467     599
 Pulses of 50 ps and less are filtered at both corners. A 200 ps pulse comes
 out widened, most for low pulses, because the path that must end it is only
 enabled once outf or outr has switched.
+
+How the figures are checked
+---------------------------
+
+``signoff`` simulates none of the figures above, so two test files hold
+benches/sizing/run.py to them. tests/test_sizing_bench.py needs no simulator.
+It gives the crossing, charge, ordering, function and file-reading functions
+of run.py synthetic waveforms and broken files. It covers margins 0.5 ps above
+and below zero, unequal margins in both orders wherever the least is taken,
+the 2% rail limit of the function check, the 100 to 300 uA scale guard on
+either side of each limit, waveforms that never cross, and garbled data files
+and CDL lines, which must fail naming their file and line.
+
+tests/test_sizing_second_method.py carries the pytest marker ``ngspice`` and
+is skipped only when ngspice is not on PATH. It starts three short decks at
+tt, 1.8 V, 25 C together and compares each kind of figure with a second
+method.
+
+=======================  ===================================================  ===============
+figure from run.py       second method                                        tolerance
+=======================  ===================================================  ===============
+input capacitance of A   small-signal AC at 1 MHz, C = Im(I)/(2 pi f V), at   15%
+                         19 DC levels of A from 0 to 1.8 V, integrated over
+                         the swing and divided by it, against the rise, fall
+                         and mean of ms_psbuf_2
+margins and delays       ngspice ``meas tran ... trig ... targ`` on the same  1 ps, same sign
+                         transient, for the ordering and restore margins on
+                         the 50 ps edges, the delays A to X of both cells,
+                         the reset path delays and the 200 ps glitch widths
+saturation current       ``.dc`` sweep of the supply in the same deck, read   1%
+                         at 1.8 V, for every device and stack in idsat.sp
+                         and the weak_up to pull_up ratio
+=======================  ===================================================  ===============
+
+The transient is edges.sp with only the 200 ps pulses, so its time steps
+differ from those of the full run. Each measure is positive by design, so the
+sign check fails on a swapped edge. The function run is not repeated, and the
+least ordering margins in the table above also take its edges. The AC figure
+follows the DC solution as A moves, not the 50 ps edge, which is why its
+tolerance is wider. It still fails on a factor of two. The command is
+``.venv/bin/python -m pytest -q -m ngspice tests/test_sizing_second_method.py``.

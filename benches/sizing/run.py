@@ -18,6 +18,7 @@ PULSE_WIDTHS = [20, 50, 100, 200, 400, 600]
 PULSE_START = 2e-9
 EDGE = 20e-12
 INTERNAL = ["intr", "intf", "outr", "outf", "res", "xbar", "weak"]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ideal levels during a hold, by the level of A
 HELD = {
@@ -45,26 +46,26 @@ def write_atomic(path, text):
     temporary.replace(path)
 
 
-def read_cdl():
+def read_cdl(path=CDL):
     sizes = {}
-    for number, line in enumerate(CDL.read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.startswith("X"):
             continue
         match = re.fullmatch(r"X(\w+)((?: \S+){4}) (sky130_fd_pr__\w+) w=([0-9.]+) l=([0-9.]+)", line.strip())
         if not match:
-            raise BenchError(f"{CDL}:{number}: unparsed device line: {line!r}")
+            raise BenchError(f"{path}:{number}: unparsed device line: {line!r}")
         sizes[match[1]] = (float(match[4]), float(match[5]), match[3])
     if not sizes:
-        raise BenchError(f"{CDL}: no device found")
+        raise BenchError(f"{path}: no device found")
     return sizes
 
 
-def run_ngspice(deck_name, text, data_name=None):
-    deck = BUILD / deck_name
+def run_ngspice(deck_name, text, data_name=None, folder=BUILD):
+    deck = folder / deck_name
     write_atomic(deck, text)
-    log = BUILD / (deck_name + ".log")
+    log = folder / (deck_name + ".log")
     process = subprocess.Popen(
-        ["ngspice", "-b", deck.name], cwd=BUILD, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
+        ["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
     )
     return process, deck, log, data_name
 
@@ -76,16 +77,16 @@ def finish(job):
     if process.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
         raise BenchError(f"{deck}: ngspice failed, see {log}")
     if data_name:
-        temporary = BUILD / (data_name + ".tmp")
+        temporary = deck.parent / (data_name + ".tmp")
         if not temporary.exists():
             raise BenchError(f"{deck}: ngspice wrote no {temporary.name}")
-        temporary.replace(BUILD / data_name)
+        temporary.replace(deck.parent / data_name)
     return output
 
 
-def pulse_sources(vdd):
+def pulse_sources(vdd, widths=PULSE_WIDTHS):
     lines = []
-    for width in PULSE_WIDTHS:
+    for width in widths:
         for kind, low, high in (("high", 0, vdd), ("low", vdd, 0)):
             name = f"{kind}{width}"
             start = PULSE_START
@@ -101,10 +102,10 @@ def function_probes():
     return ["v(a_function)", "v(x_function)"] + [f"v(xfunction.{net})" for net in INTERNAL]
 
 
-def edge_probes():
+def edge_probes(widths=PULSE_WIDTHS):
     names = ["v(a_delay)", "v(x_delay)", "v(a_buffer)", "v(x_buffer)", "i(va_delay)", "i(va_buffer)"]
     names += [f"v(xdelay.{net})" for net in ("res", "outr", "outf", "intr", "intf")]
-    for width in PULSE_WIDTHS:
+    for width in widths:
         for kind in ("high", "low"):
             names += [f"v(a_{kind}{width})", f"v(x_{kind}{width})"]
     return names
@@ -112,6 +113,8 @@ def edge_probes():
 
 def read_data(path, names):
     lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}:{len(lines)}: {max(len(lines) - 1, 0)} rows of data, too short for a waveform")
     header = lines[0].split()
     if len(header) != len(names) + 1:
         raise BenchError(f"{path}:1: expected {len(names) + 1} columns, found {len(header)}")
@@ -120,8 +123,12 @@ def read_data(path, names):
         fields = line.split()
         if len(fields) != len(header):
             raise BenchError(f"{path}:{number}: garbled row")
-        for column, field in zip(columns, fields):
-            column.append(float(field))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: garbled row") from None
+        for column, value in zip(columns, values):
+            column.append(value)
     data = {"time": columns[0]}
     for name, column in zip(names, columns[1:]):
         data[name] = column
@@ -192,12 +199,9 @@ def ordering(time, data, prefix, vdd, start=0.0, end=float("inf")):
     return margins
 
 
-def analyse(vdd, data, edges):
+def check_function(vdd, data):
     time = data["time"]
     half = vdd / 2
-    report = {}
-
-    # function
     a, x = data["v(a_function)"], data["v(x_function)"]
     problems = []
     for rising in (True, False):
@@ -229,40 +233,52 @@ def analyse(vdd, data, edges):
             worst[key] = max(worst.get(key, 0.0), deviation)
             if deviation > 0.02 * vdd:
                 problems.append(f"{net} off its rail by {deviation * 1e3:.1f} mV in the {edge} A {'high' if high else 'low'} hold")
-    report["function"] = (problems, worst)
+    return problems, worst
 
-    margins = ordering(time, data, "xfunction", vdd)
+
+def least_margins(vdd, data, edges):
+    margins = ordering(data["time"], data, "xfunction", vdd)
     delay_margins = ordering(edges["time"], edges, "xdelay", vdd)
     for key in margins:
         margins[key] += delay_margins[key]
     empty = [key for key, values in margins.items() if not values]
     if empty:
         raise BenchError(f"no event found for the ordering margin {', '.join(empty)}")
-    report["ordering"] = {key: min(values) for key, values in margins.items()}
+    return {key: min(values) for key, values in margins.items()}
 
-    time, data = edges["time"], edges
 
-    # input capacitance, charge over swing
+def input_capacitance(vdd, edges):
+    time = edges["time"]
+
+    # charge over swing
     capacitance = {}
     for cell, source in (("ms_psbuf_2", "i(va_delay)"), ("buf_2", "i(va_buffer)")):
-        rise = charge(time, data[source], 0.99e-9, 3.0e-9) / vdd
-        fall = charge(time, data[source], 3.99e-9, 6.0e-9) / vdd
+        rise = charge(time, edges[source], 0.99e-9, 3.0e-9) / vdd
+        fall = charge(time, edges[source], 3.99e-9, 6.0e-9) / vdd
         capacitance[cell] = (rise, fall, (rise + fall) / 2)
-    report["capacitance"] = capacitance
+    return capacitance
 
-    delays = {}
+
+def delays(vdd, edges):
+    time = edges["time"]
+    half = vdd / 2
+    found = {}
     for cell, (input_name, output_name) in (("ms_psbuf_2", ("v(a_delay)", "v(x_delay)")), ("buf_2", ("v(a_buffer)", "v(x_buffer)"))):
-        a, x = data[input_name], data[output_name]
+        a, x = edges[input_name], edges[output_name]
         rise = must_cross(time, x, half, True, 0.9e-9, output_name) - must_cross(time, a, half, True, 0.9e-9, input_name)
         fall = must_cross(time, x, half, False, 3.9e-9, output_name) - must_cross(time, a, half, False, 3.9e-9, input_name)
-        delays[cell] = (rise, fall)
-    report["delay"] = delays
+        found[cell] = (rise, fall)
+    return found
 
-    x = data["v(x_delay)"]
-    res, outr, outf = (data[f"v(xdelay.{net})"] for net in ("res", "outr", "outf"))
+
+def reset_delays(vdd, edges):
+    time = edges["time"]
+    half = vdd / 2
+    x = edges["v(x_delay)"]
+    res, outr, outf = (edges[f"v(xdelay.{net})"] for net in ("res", "outr", "outf"))
     x_rise = must_cross(time, x, half, True, 0.9e-9, "x_delay")
     x_fall = must_cross(time, x, half, False, 3.9e-9, "x_delay")
-    report["reset"] = {
+    return {
         "X rise to res rise": must_cross(time, res, half, True, x_rise, "xdelay.res") - x_rise,
         "X rise to outr fall": must_cross(time, outr, half, False, x_rise, "xdelay.outr") - x_rise,
         "X rise to outf fall": must_cross(time, outf, half, False, x_rise, "xdelay.outf") - x_rise,
@@ -271,16 +287,30 @@ def analyse(vdd, data, edges):
         "X fall to outr rise": must_cross(time, outr, half, True, x_fall, "xdelay.outr") - x_fall,
     }
 
+
+def glitch_widths(vdd, edges, widths=PULSE_WIDTHS):
+    time = edges["time"]
+    half = vdd / 2
     glitches = {}
     for kind in ("high", "low"):
-        for width in PULSE_WIDTHS:
-            x = data[f"v(x_{kind}{width})"]
+        for width in widths:
+            x = edges[f"v(x_{kind}{width})"]
             leading = first(time, x, half, kind == "high", PULSE_START)
             trailing = first(time, x, half, kind != "high", leading) if leading is not None else None
             output = 0.0 if leading is None or trailing is None else trailing - leading
             glitches[(kind, width)] = output
-    report["glitch"] = glitches
-    return report
+    return glitches
+
+
+def analyse(vdd, data, edges):
+    return {
+        "function": check_function(vdd, data),
+        "ordering": least_margins(vdd, data, edges),
+        "capacitance": input_capacitance(vdd, edges),
+        "delay": delays(vdd, edges),
+        "reset": reset_delays(vdd, edges),
+        "glitch": glitch_widths(vdd, edges),
+    }
 
 
 def idsat_deck(sizes):
@@ -311,7 +341,7 @@ def read_idsat(output):
 def main():
     sizes = read_cdl()
     BUILD.mkdir(parents=True, exist_ok=True)
-    write_atomic(BUILD / ".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    write_atomic(BUILD / ".spiceinit", SPICEINIT)
     probes = {"function": function_probes(), "edges": edge_probes()}
     jobs = {"idsat": run_ngspice("idsat.sp", idsat_deck(sizes))}
     for deck in probes:

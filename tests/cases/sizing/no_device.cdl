@@ -1,0 +1,2 @@
+.subckt ms_psbuf_2 A X VDD VSS
+.ends
