@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -6,10 +5,8 @@ import pytest
 from matchslice import ROOT, MatchsliceError, magic, retarget, tools
 from matchslice.place import Template
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
 
 
-@needs_magic
 def test_psbuf_slice_is_clean_in_magic_drc(tmp_path, psbuf_devices):
     record = retarget.cell_record("ms_psbuf_2")
     drawn, width, height = retarget.build("ms_psbuf_2", psbuf_devices, record, Template(), tmp_path)

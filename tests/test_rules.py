@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -6,7 +5,6 @@ from matchslice import magic, rules
 from matchslice.magic import Layout
 from matchslice.place import Template
 
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
 
 TEMPLATE = Template()
 N_TOP = TEMPLATE.n_band[1]

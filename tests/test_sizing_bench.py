@@ -325,7 +325,7 @@ def test_cdl_sizes_of_the_buffer():
 
 
 def test_cdl_with_an_unparsed_device_line_fails():
-    with pytest.raises(run.BenchError, match=r"unparsed\.cdl:3: unparsed device line: 'Xpull_down "):
+    with pytest.raises(run.BenchError, match=r"unparsed\.cdl:3: device Xpull_down has no w or no l"):
         run.read_cdl(CASES / "unparsed.cdl")
 
 

@@ -1,17 +1,14 @@
 import importlib.util
 import math
 import re
-import shutil
 from string import Template
 
 import pytest
 
 from matchslice import ROOT
 
-pytestmark = [
-    pytest.mark.ngspice,
-    pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH"),
-]
+# a missing ngspice fails these tests rather than skipping them
+pytestmark = pytest.mark.ngspice
 
 WIDTHS = [200]
 BIASES = [round(0.1 * step, 1) for step in range(19)]

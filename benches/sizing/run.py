@@ -6,6 +6,10 @@ from pathlib import Path
 from string import Template
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from matchslice import MatchsliceError, cdl
+
 BENCH = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
 CDL = ROOT / "cells" / "ms_psbuf_2" / "ms_psbuf_2.cdl"
@@ -47,14 +51,16 @@ def write_atomic(path, text):
 
 
 def read_cdl(path=CDL):
+    try:
+        subcircuits = cdl.read_cdl(path)
+    except MatchsliceError as error:
+        raise BenchError(str(error)) from None
     sizes = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("X"):
-            continue
-        match = re.fullmatch(r"X(\w+)((?: \S+){4}) (sky130_fd_pr__\w+) w=([0-9.]+) l=([0-9.]+)", line.strip())
-        if not match:
-            raise BenchError(f"{path}:{number}: unparsed device line: {line!r}")
-        sizes[match[1]] = (float(match[4]), float(match[5]), match[3])
+    for subcircuit in subcircuits.values():
+        for instance in subcircuit.instances:
+            if instance.w is None or instance.l is None:
+                raise BenchError(f"{path}:{instance.line}: device {instance.name} has no w or no l")
+            sizes[instance.device] = (instance.w, instance.l, instance.model)
     if not sizes:
         raise BenchError(f"{path}: no device found")
     return sizes
