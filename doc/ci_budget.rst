@@ -1,7 +1,7 @@
 CI budget
 =========
 
-.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the plan's budget. The runs are ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit d42cae5 on this 8-core machine, and the same command under ``taskset -c 0,1`` in a fresh clone beside the shared folder, so that the lock check ran too.
+.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit d42cae5 on this 8-core machine, and the same command under ``taskset -c 0,1`` in a fresh clone beside the shared folder, so that the lock check ran too.
 
 .. list-table::
    :header-rows: 1
@@ -52,4 +52,4 @@ CI budget
      - 52 min
      - 95 s
 
-The build stage holds the plan's two lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 18 s in Magic DRC of the rule cases and the retargeted slice and about 10 s in the three ngspice runs of the sizing comparisons. No characterisation deck runs yet, so the run counts of the plan are not measured.
+The build stage holds two budget lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 18 s in Magic DRC of the rule cases and the retargeted slice and about 10 s in the three ngspice runs of the sizing comparisons. No characterisation deck runs yet, so the expected run counts are not measured.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of matchslice was reviewed for faults in ordinary operation, at limits and mode changes, and against the CI budget. This table keeps each finding with the failing case, its severity, the fix in the plan and what covers it here. A finding whose part is not built names its row in signoff/pending.
+The architecture of matchslice was examined for faults in ordinary operation, at limits and mode changes, and against the CI budget, before any cell was drawn. This table keeps each finding with the failing case, its severity, the fix in the architecture and what covers it here. A finding whose part is not built names its row in signoff/pending.
 
-Findings of the plan's review
------------------------------
+Findings of the architecture review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Findings of the plan's review
      - A CLK spine through four bits of ms_mbdff4_1 adds about 1.5 fF and raises the per-bit CLK capacitance above the source's.
      - high
      - Shared-clock leaves get a CLK stub over the shared inverter's gate contact, and only ck and ckb run as spines.
-     - not built, ``central:spec:mbdff4_clock_pin`` and ``plan:cell:ms_mbdff4_1_s4``
+     - not built, ``central:spec:mbdff4_clock_pin`` and ``matchslice:cell:ms_mbdff4_1_s4``
    * - R3
      - ``make`` rewrote the committed views before ``signoff rebuilt`` compared them, so a stale view could never fail.
      - high
@@ -34,17 +34,17 @@ Findings of the plan's review
      - The first glitch width measured the rise and fall skew, so a plain buf_2 reported hundreds of ps.
      - high
      - Expansion is measured against the offset of a pulse five times the reset-path delay, and buf_2 runs through the same bench.
-     - not built, ``plan:bench:psglitch``
+     - not built, ``matchslice:bench:psglitch``
    * - R5
      - Characterisation as first planned needed about 12,400 transients per slice.
      - high
      - All bits and both edges in each transient and 3 by 3 constraint tables, about 450 transients a corner.
-     - not built, ``plan:characterize``
+     - not built, ``matchslice:characterize``
    * - R6
      - Comparison tests read extraction and sign-off outputs that do not exist when the unit tests run.
      - high
      - Unit tests run first (``pytest -m "not built"``), comparison tests after ``signoff run``.
-     - the order of ``make test``, which .ci/run calls; no built test exists yet (``plan:second-method``)
+     - the order of ``make test``, which .ci/run calls; no built test exists yet (``matchslice:second-method``)
    * - R7
      - A 1.0 um gap cannot hold two stacked poly contacts, a contacted gate next to an li1 strap breaks li.3 at 0.46 um, and an hvt gate next to an svt gate breaks hvtp.4.
      - medium
@@ -59,17 +59,17 @@ Findings of the plan's review
      - A fault that breaks LVS breaks ``signoff extract`` inside ``make``, and a re-characterised fault costs tens of minutes.
      - medium
      - A fault's build remakes only its slice's layout, and ``make check-tracks`` needs only the LEF.
-     - not built, ``plan:fault:*``
+     - not built, ``matchslice:fault:*``
    * - R10
      - 1 ps bisection steps are coarser than the 0.5 ps that ``signoff rebuilt`` allows.
      - medium
      - Constraints and widths are interpolated on a continuous CLK-to-Q curve to 0.1 ps.
-     - not built, ``plan:characterize``
+     - not built, ``matchslice:characterize``
    * - R11
      - With clocked_on_also, ``signoff`` simulates no constraint of the dual-edge flop, so swapped edges would pass.
      - medium
      - The dedff bench binds storage and failure at each edge, and a test compares one value per edge with a bisection.
-     - not built, ``plan:bench:dedff``
+     - not built, ``matchslice:bench:dedff``
    * - R12
      - The template's reasons did not match its numbers.
      - low
@@ -79,7 +79,7 @@ Findings of the plan's review
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. A part that is not built carries the rule below into its design, and its case stands in signoff/pending. Cases 1 and 5 were run on the sized schematic of ms_psbuf_2 at tt with ``ngspice -b glitch_load.sp`` in tests/cases/review, single pulses with 20 ps edges, output widths at half supply in ps.
+These cases were found by reading the architecture and the specification. A part that is not built carries the rule below into its design, and its case stands in signoff/pending. Cases 1 and 5 were run on the sized schematic of ms_psbuf_2 at tt with ``ngspice -b glitch_load.sp`` in tests/cases/review, single pulses with 20 ps edges, output widths at half supply in ps.
 
 .. list-table::
    :header-rows: 1
@@ -128,20 +128,20 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
    * - 1
      - A pulse that the buffer swallows has a negative expansion, which passes the a-tenth test, so a far too small min_pulse_width would be published and pass both psglitch rows.
      - The search runs down from the wide pulse W and stops at the first width where the pulse is lost or the magnitude of the expansion exceeds a tenth of the width. psglitch reports the largest magnitude of expansion less a tenth of the width over all widths from the Liberty value to W.
-     - holds in simulation (table above); psglitch not built, ``plan:case:swallowed-pulse``
+     - holds in simulation (table above); psglitch not built, ``matchslice:case:swallowed-pulse``
    * - 2
      - Spines that reach the slice edges join when two slices stack, so two private ck, ckb or S nets short.
      - Signal spines end at least 0.14 um inside the top and bottom edges (``spine_end_margin_um`` in specs/slice.toml, held by the pin track check). Only supply straps reach the edges, and CLK or S between stacked slices is joined on met3.
-     - the rule is in the template and the track check; no slice with a spine is drawn, ``plan:case:stacked-spines``
+     - the rule is in the template and the track check; no slice with a spine is drawn, ``matchslice:case:stacked-spines``
    * - 3
      - The 2-bit shared-clock slices hold two leaves, each with its own clock pair and CLK stub, under one CLK port, while ck and ckb through every bit short the two leaves' clock nets.
      - The upper leaf is mirrored so the two clock inverters sit in bits 1 and 2, their CLK gates join on a short met2 segment, and ck and ckb break between the leaves.
-     - not built, ``plan:case:two-bit-clock-stubs``
+     - not built, ``matchslice:case:two-bit-clock-stubs``
    * - 4
      - With a negative hold limit L, a failure test at 0.7 L is easier than the limit, so no Liberty value passes the dedff row.
      - The failure test runs at L less 0.3 times the magnitude of L for setup and hold, and the storage test stays at L plus 2 ps.
-     - not built, ``plan:case:negative-hold``
+     - not built, ``matchslice:case:negative-hold``
    * - 5
-     - The glitch-expansion width depends on the output load through the reset path, but the plan names no load or slew for it.
+     - The glitch-expansion width depends on the output load through the reset path, but the architecture names no load or slew for it.
      - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the load and slew that set it.
-     - holds in simulation (table above); psglitch not built, ``plan:case:glitch-load``
+     - holds in simulation (table above); psglitch not built, ``matchslice:case:glitch-load``

@@ -7,7 +7,7 @@ tracks, met1 wiring on horizontal tracks, and a tap at both ends of every row.
 ``matchslice/spec.py`` loads the template and refuses it unless every margin
 below holds against the rule values in ``matchslice/rules.py``.
 
-The values are the starting values of the plan with the column model below. The
+The values are the starting values of the architecture with the column model below. The
 drawn margins are the template's own arithmetic, which ``matchslice/spec.py``
 checks in ``.venv/bin/python -m pytest -q tests/test_spec.py``. The first slice,
 ms_psbuf_2_s4, is drawn on these values and passes Magic's and KLayout's DRC in

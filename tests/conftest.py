@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,14 @@ from matchslice.cdl import read_cdl
 from matchslice.source import Device
 
 CASES = Path(__file__).parent / "cases"
+
+
+def load_sizing_bench():
+    """benches/sizing/run.py as a module; it is a script, not part of the package."""
+    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def devices_from_columns(cdl_path, cell, columns_path):

@@ -1,9 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-from matchslice import ROOT
+from conftest import load_sizing_bench
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 VDD = 1.8
@@ -11,14 +10,7 @@ NS = 1e-9
 PS = 1e-12
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_bench()
+run = load_sizing_bench()
 
 
 def grid(end, step=PS):

@@ -1,11 +1,10 @@
-import importlib.util
 import math
 import re
 from string import Template
 
 import pytest
 
-from matchslice import ROOT
+from conftest import load_sizing_bench
 
 # a missing ngspice fails these tests rather than skipping them
 pytestmark = pytest.mark.ngspice
@@ -15,14 +14,7 @@ BIASES = [round(0.1 * step, 1) for step in range(19)]
 PS = 1e-12
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run = load_bench()
+run = load_sizing_bench()
 VDD, TEMP = run.CORNERS["tt"]
 
 # ngspice's own measures on the same transient, each (name, trigger, target)

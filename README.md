@@ -45,5 +45,5 @@ Every step writes under build/. The committed views in lef/ are refreshed only b
 |---|---|
 | doc/slice_spec.rst | the slice template with each rule and its drawn margin |
 | doc/sizing.rst | device sizes of each cell and the simulations that set them |
-| doc/design_review.rst | findings of the plan's review and the test or run that covers each |
+| doc/design_review.rst | findings of the architecture review and the test or run that covers each |
 | doc/ci_budget.rst | measured time of every CI stage |
