@@ -27,6 +27,8 @@ M1_VIA_HALF_X = VIA_HALF + rules.MET1_ENCLOSURE_VIA1_ONE_SIDE.value_um - rules.M
 MCON_RAIL = (0.10, 0.27)
 RAIL_PAD = 0.30
 
+SEARCH_LIMIT = 100_000
+
 
 @dataclass
 class Terminal:
@@ -201,11 +203,18 @@ class Router:
             mean = sum(ys) / len(ys)
             preferred[net] = sorted(self.template.tracks, key=lambda track: abs(track - mean))
 
+        trials = [0]
+
         def search(index, tracks):
             if index == len(order):
                 return tracks
             net = order[index]
             for y in preferred[net]:
+                trials[0] += 1
+                if trials[0] > SEARCH_LIMIT:
+                    raise MatchsliceError(
+                        f"{self.placement.cell}: track search gave up after {SEARCH_LIMIT} trials"
+                    )
                 if self._fits(net, y, tracks):
                     found = search(index + 1, {**tracks, net: y})
                     if found is not None:
@@ -215,7 +224,7 @@ class Router:
         tracks = search(0, {})
         if tracks is None:
             raise MatchsliceError(
-                f"{self.placement.cell}: no track assignment fits the nine met1 tracks "
+                f"{self.placement.cell}: no track assignment fits the {len(self.template.tracks)} met1 tracks "
                 f"for nets {', '.join(order)}"
             )
         return tracks

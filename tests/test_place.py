@@ -113,3 +113,11 @@ def test_pins_sit_on_their_tracks(psbuf_devices):
         assert abs(steps - round(steps)) < 1e-6
         assert y1 < drawn.tracks[net] < y2
         assert y2 - y1 >= TEMPLATE.pin_length
+
+
+def test_track_search_stops_at_its_trial_limit(psbuf_devices, monkeypatch):
+    from matchslice import route
+    placement = place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE)
+    monkeypatch.setattr(route, "SEARCH_LIMIT", 3)
+    with pytest.raises(MatchsliceError, match="gave up after 3 trials"):
+        Router(placement, TEMPLATE).assign()
