@@ -5,8 +5,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS = ms_psbuf_2
 SLICES = ms_psbuf_2_s4
-SLICE_ms_psbuf_2 = ms_psbuf_2_s4
+ARRAYS = ms_psbuf_2_s4_2x2
 CELL_ms_psbuf_2_s4 = ms_psbuf_2
+CELL_ms_psbuf_2_s4_2x2 = ms_psbuf_2
 
 PACKAGE = $(wildcard matchslice/*.py)
 SPEC = specs/slice.toml
@@ -40,8 +41,8 @@ signoff: all
 	signoff run signoff/central.toml
 
 sources: $(foreach c,$(CELLS),build/source/$(c).json build/extracted/$(c)_src.spice)
-layout: $(foreach s,$(SLICES),build/gds/$(s).gds build/lef/$(s).lef)
-extract: $(foreach s,$(SLICES),build/extracted/$(s).spice)
+layout: $(foreach s,$(SLICES),build/gds/$(s).gds build/lef/$(s).lef) $(foreach a,$(ARRAYS),build/gds/$(a).gds)
+extract: $(foreach s,$(SLICES) $(ARRAYS),build/extracted/$(s).spice)
 
 # source build, then the source layout against PDKMaster's own netlist
 build/source/%.json build/source/%.gds build/source/%.spice &: cells/%/source.py matchslice/source.py | $(PYTHON)

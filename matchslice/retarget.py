@@ -31,7 +31,13 @@ def build(name, devices, record, layout_template, directory):
     top, width, height = tile.slice_layout(
         section["name"], name, drawn, layout_template, section["bits"], directions,
     )
-    magic.write([tile.tap(layout_template), drawn.layout, top], directory)
+    cells = [tile.tap(layout_template), drawn.layout, top]
+    if "array" in section:
+        cells.append(tile.array_layout(
+            section["array"], section["name"], drawn, layout_template, section["bits"],
+            directions, width, height,
+        ))
+    magic.write(cells, directory)
     return drawn, width, height
 
 

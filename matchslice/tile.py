@@ -47,6 +47,30 @@ def strap_columns(template):
     return template.first_column, template.first_column + template.column_pitch
 
 
+def _pins(layout, route, template, bits, ports, origin=(0.0, 0.0), prefix=""):
+    """Pin stubs and labels of every bit, drawn in the top cell so that each
+    label sits on metal of that cell."""
+    x0, y0 = origin
+    for bit in range(bits):
+        y = y0 + bit * template.bit_pitch
+        for port in ports:
+            x1, y1, x2, y2 = route.pins[port]
+            if bit % 2 == 1:
+                y1, y2 = template.bit_pitch - y2, template.bit_pitch - y1
+            box = (x0 + template.tap_width + x1, y + y1, x0 + template.tap_width + x2, y + y2)
+            layout.paint("metal2", *box)
+            layout.label(f"{prefix}{port}[{bit}]", "metal2", *box, direction=ports[port])
+
+
+def _straps(layout, template, columns, height):
+    vss, vdd = strap_columns(template)
+    for offset in columns:
+        for net, x in (("VSS", vss), ("VDD", vdd)):
+            box = (offset + x - VIA_HALF, 0, offset + x + VIA_HALF, height)
+            layout.paint("metal2", *box)
+            layout.label(net, "metal2", *box, use="ground" if net == "VSS" else "power")
+
+
 def slice_layout(name, leaf, route, template, bits, ports):
     layout = Layout(name)
     width = 2 * template.tap_width + route.width
@@ -58,21 +82,19 @@ def slice_layout(name, leaf, route, template, bits, ports):
         layout.place(TAP, f"tap_left_{bit}", 0, y, mirrored)
         layout.place(leaf, f"bit_{bit}", template.tap_width, y, mirrored)
         layout.place(TAP, f"tap_right_{bit}", right, y, mirrored)
-
-        # pins, drawn again in the slice so that the labels sit on metal of the top cell
-        for port in ports:
-            x1, y1, x2, y2 = route.pins[port]
-            if mirrored:
-                y1, y2 = template.bit_pitch - y2, template.bit_pitch - y1
-            box = (template.tap_width + x1, y + y1, template.tap_width + x2, y + y2)
-            layout.paint("metal2", *box)
-            layout.label(f"{port}[{bit}]", "metal2", *box, direction=ports[port])
-
-    # supply straps in both tap columns
-    vss, vdd = strap_columns(template)
-    for offset in (0, right):
-        for net, x in (("VSS", vss), ("VDD", vdd)):
-            box = (offset + x - VIA_HALF, 0, offset + x + VIA_HALF, height)
-            layout.paint("metal2", *box)
-            layout.label(net, "metal2", *box, use="ground" if net == "VSS" else "power")
+    _pins(layout, route, template, bits, ports)
+    _straps(layout, template, (0, right), height)
     return layout, width, height
+
+
+def array_layout(name, slice_name, route, template, bits, ports, width, height):
+    """Two by two slices, abutted side by side and stacked, to hold the
+    slice's abutment to DRC and LVS."""
+    layout = Layout(name)
+    right = template.tap_width + route.width
+    origins = [(0.0, 0.0), (width, 0.0), (0.0, height), (width, height)]
+    for index, origin in enumerate(origins):
+        layout.place(slice_name, f"slice_{index}", *origin)
+        _pins(layout, route, template, bits, ports, origin, prefix=f"s{index}_")
+    _straps(layout, template, (0, right, width, width + right), 2 * height)
+    return layout

@@ -10,9 +10,17 @@ from matchslice.place import Template
 def test_psbuf_slice_is_clean_in_magic_drc(tmp_path, psbuf_devices):
     record = retarget.cell_record("ms_psbuf_2")
     drawn, width, height = retarget.build("ms_psbuf_2", psbuf_devices, record, Template(), tmp_path)
-    assert {p.name for p in tmp_path.glob("*.mag")} == {"ms_tap.mag", "ms_psbuf_2.mag", "ms_psbuf_2_s4.mag"}
+    names = {"ms_tap", "ms_psbuf_2", "ms_psbuf_2_s4", "ms_psbuf_2_s4_2x2"}
+    assert {p.stem for p in tmp_path.glob("*.mag")} == names
     assert height == pytest.approx(4 * 4.08)
     count, reasons = magic.drc(tmp_path, "ms_psbuf_2_s4")
+    assert count == 0, reasons
+
+
+def test_psbuf_slices_abut_clean_in_magic_drc(tmp_path, psbuf_devices):
+    record = retarget.cell_record("ms_psbuf_2")
+    retarget.build("ms_psbuf_2", psbuf_devices, record, Template(), tmp_path)
+    count, reasons = magic.drc(tmp_path, "ms_psbuf_2_s4_2x2")
     assert count == 0, reasons
 
 

@@ -31,7 +31,8 @@ PIN_STATEMENTS = {
 }
 GEOMETRY_STATEMENTS = {"LAYER", "RECT", "POLYGON", "PATH", "WIDTH", "VIA", "CLASS"}
 
-CELL_SLICE_KEYS = {"name": str, "bits": int, "ports": list, "spines": dict}
+CELL_SLICE_KEYS = {"name": str, "bits": int, "ports": list, "spines": dict, "array": str}
+OPTIONAL_SLICE_KEYS = ("spines", "array")
 
 
 @dataclass(frozen=True)
@@ -216,7 +217,7 @@ def read_cell_slice(path) -> CellSlice:
             problems.append(f"{where(key)}: key slice.{key}: unknown key")
     for key, kind in CELL_SLICE_KEYS.items():
         if key not in section:
-            if key != "spines":
+            if key not in OPTIONAL_SLICE_KEYS:
                 problems.append(f"{path}: key slice.{key}: missing")
         elif isinstance(section[key], bool) or not isinstance(section[key], kind):
             problems.append(f"{where(key)}: key slice.{key}: expected {kind.__name__}, "
