@@ -189,7 +189,11 @@ Each bit is one row. Bit 0 is upright with VSS at its bottom, bit 1 is mirrored
 about the VDD rail it shares with bit 0, and so on up the slice. Adjacent bits
 share a rail and, across a VDD boundary, an nwell. A slice with an even number
 of bits has VSS on its top and bottom edges, so slices stack vertically and
-abut horizontally.
+abut horizontally. Everything a slice draws lies inside its box, with half of
+each edge rail on either side of a shared boundary, so abutted slices complete
+each other's rails. The array cell ms_psbuf_2_s4_2x2 places four
+ms_psbuf_2_s4 side by side and stacked, and ``signoff run
+signoff/central.toml`` holds it to DRC and LVS.
 
 Rails and supply straps
 -----------------------

@@ -32,12 +32,12 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 |---|---|---|
 | source | `python -m matchslice source` | build/source/NAME.gds, .spice and .json |
 | source match | `signoff extract signoff/sources.toml` | build/extracted/NAME_src.spice |
-| retarget | `python -m matchslice retarget` | build/mag/LEAF.mag, ms_tap.mag and SLICE.mag |
+| retarget | `python -m matchslice retarget` | build/mag/LEAF.mag, ms_tap.mag, SLICE.mag and ARRAY.mag |
 | stream and abstract | Magic with scripts/mag2gds.tcl and scripts/lef.tcl | build/gds/SLICE.gds, build/lef/SLICE.lef |
-| slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice |
+| slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice and ARRAY.spice |
 | pin check | `make check-tracks` | nothing; fails on a pin off its track |
 
-Every step writes under build/. The committed views in lef/ are refreshed only by `make views`.
+ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC and LVS so that abutment is checked on every run. Every step writes under build/. The committed views in lef/ are refreshed only by `make views`.
 
 ## Documents
 
