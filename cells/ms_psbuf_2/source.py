@@ -1,21 +1,26 @@
 from pdkmaster.technology import geometry as _geo
 from c4m.flexcell import activecolumnscell as _acc
 
+from matchslice import rules
+
 NAME = "ms_psbuf_2_src"
 
-# met1 track of each signal net, counted from the intr poly row at the cell's
-# middle height.  the li1 that flexcell routes with cannot cross the nine signal
-# nets of this column order, so every net runs on met1 in the middle band,
-# gates reach it through a poly contact and mcon, diffusion through a met2 strap
-TRACK_PITCH = 0.30
+# met1 track of each signal net, track 0 at the lowest poly contact the n band
+# allows.  the li1 that flexcell routes with cannot cross the nine signal nets of
+# this column order, so every net runs on met1 in the middle band, gates reach it
+# through a poly contact and mcon, diffusion through a met2 strap.  the order keeps
+# a gate's mcon pad and a neighbouring diffusion's via pad of another net off
+# adjacent tracks, and the poly contacts of neighbouring gates 0.54 um apart.
+# intf is contacted under the intr poly row, so it takes track 0
+TRACK_PITCH = 0.34
 TRACKS = {
-    "intf": -2, "xbar": -2,
-    "X": -1,
-    "intr": 0, "res": 0,
+    "intf": 0, "xbar": 0,
     "A": 1,
-    "weak": 2,
-    "outf": 3,
-    "outr": 4,
+    "X": 2, "res": 2,
+    "intr": 3,
+    "weak": 4,
+    "outf": 5,
+    "outr": 6,
 }
 PINS = ("A", "X")
 
@@ -122,50 +127,63 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
         metal1 = canvas._metal2
         via = canvas._via2
         metal2 = canvas._metal3
-        middle = self.ac_canvas._midrow_height
         half_l = 0.5*canvas.l
+        half_licon = 0.5*licon.width
+
+        # poly contact window
+        n_top = self.ac_canvas._nact_bottom + canvas._nmos_min_w
+        p_bottom = self.ac_canvas._pact_top - canvas._pmos_min_w
+        lowest = n_top + rules.POLY_LICON_SPACING_DIFFUSION.value_um + half_licon
+        highest = p_bottom - rules.POLY_LICON_SPACING_P_DIFFUSION.value_um - half_licon
 
         def track(net_name):
-            return middle + TRACKS[net_name]*TRACK_PITCH
+            return lowest + TRACKS[net_name]*TRACK_PITCH
 
         reach: dict[str, list[float]] = {name: [] for name in TRACKS}
 
-        def gate_pad(net_name, x):
+        def gate_pad(net_name, x, y):
             net = self.signal[net_name]
-            y = track(net_name)
+            y_track = track(net_name)
+            # a narrow poly pad clears the neighbouring gates, a flat li1 pad the diffusion contacts
             layouter.add_wire(
                 net=net, wire=licon, x=x, y=y, bottom=poly,
-                bottom_enclosure="wide", top_enclosure="tall",
+                bottom_enclosure="tall", top_enclosure="wide",
             )
-            layouter.add_wire(net=net, wire=mcon, x=x, y=y, top_enclosure="wide")
+            if abs(y_track - y) > 1e-6:
+                layouter.add_wire(net=net, wire=li, shape=_geo.Rect(
+                    left=x - 0.5*li.min_width, bottom=min(y, y_track) - half_licon,
+                    right=x + 0.5*li.min_width, top=max(y, y_track) + half_licon,
+                ))
+            layouter.add_wire(net=net, wire=mcon, x=x, y=y_track, top_enclosure="wide")
             reach[net_name].append(x)
 
-        # gate contacts
+        # gate contacts, each at its track where the window allows
         for column in self.gates.values():
             nmos, pmos = column._nmos, column._pmos
             x = column._x
-            if column.connect:
-                gate_pad(nmos.net.name, x)
-                continue
-            if nmos is not None and nmos.name != "fall_keeper":
-                bounds = nmos._placed.bounds(mask=poly.mask)
-                y = track(nmos.net.name)
-                layouter.add_wire(net=nmos.net, wire=poly, shape=_geo.Rect(
-                    left=x - half_l, bottom=bounds.top - half_l, right=x + half_l, top=y,
-                ))
-                gate_pad(nmos.net.name, x)
-            if pmos is not None and pmos.name != "pull_up":
-                bounds = pmos._placed.bounds(mask=poly.mask)
-                y = track(pmos.net.name)
-                layouter.add_wire(net=pmos.net, wire=poly, shape=_geo.Rect(
-                    left=x - half_l, bottom=y, right=x + half_l, top=bounds.bottom + half_l,
-                ))
-                gate_pad(pmos.net.name, x)
+            for mos in (nmos, pmos):
+                if mos is None or mos.name in ("fall_keeper", "pull_up"):
+                    continue
+                if column.connect and mos is pmos:
+                    continue
+                y = min(track(mos.net.name), highest)
+                if not column.connect:
+                    bounds = mos._placed.bounds(mask=poly.mask)
+                    if mos is nmos:
+                        bottom, top = bounds.top - half_l, y
+                    else:
+                        bottom, top = y, bounds.bottom + half_l
+                    layouter.add_wire(net=mos.net, wire=poly, shape=_geo.Rect(
+                        left=x - half_l, bottom=bottom, right=x + half_l, top=top,
+                    ))
+                gate_pad(mos.net.name, x, y)
+
+        # intr joins fall_keeper and pull_up on the poly row, contacted between them
         keeper = self.gates["g3"]._x
         pull_up = self.gates["g4"]._x
-        gate_pad("intr", 0.5*(keeper + pull_up))
+        gate_pad("intr", 0.5*(keeper + pull_up), self.ac_canvas._midrow_height)
 
-        # diffusion contacts, strapped on met2 down to the track
+        # diffusion contacts, strapped on met2 to the track
         for column in self.columns:
             contacts = [
                 sd for sd in (column._nsd, column._psd)
