@@ -1,7 +1,7 @@
 CI budget
 =========
 
-.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit d42cae5 on this 8-core machine, and the same command under ``taskset -c 0,1`` in a fresh clone beside the shared folder, so that the lock check ran too.
+.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit 8009272 on this 8-core machine, and the same command under ``taskset -c 0,1`` in a fresh clone beside the shared folder, so that the lock check ran too.
 
 .. list-table::
    :header-rows: 1
@@ -13,17 +13,17 @@ CI budget
      - measured, taskset -c 0,1
    * - install
      - 1 min
-     - 34 s
-     - 2 min
      - 35 s
-   * - unit tests, 230 tests
-     - 1 min
-     - 40 s
      - 2 min
-     - 43 s
+     - 29 s
+   * - unit tests, 234 tests
+     - 1 min
+     - 37 s
+     - 2 min
+     - 36 s
    * - sources, source match, retarget, GDS, LEF and slice match
      - 2 min
-     - 12 s
+     - 11 s
      - 3 min
      - 11 s
    * - pin track check
@@ -36,11 +36,11 @@ CI budget
      - not written
      - 17 min
      - not written
-   * - signoff run central
+   * - signoff run central, slice and abutment array
      - 12 min
-     - 7 s
+     - 8 s
      - 25 min
-     - 6 s
+     - 9 s
    * - comparison tests
      - 1 min
      - none written
@@ -48,8 +48,8 @@ CI budget
      - none written
    * - total
      - 22 min
-     - 93 s
+     - 91 s
      - 52 min
-     - 95 s
+     - 85 s
 
-The build stage holds two budget lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 18 s in Magic DRC of the rule cases and the retargeted slice and about 10 s in the three ngspice runs of the sizing comparisons. No characterisation deck runs yet, so the expected run counts are not measured.
+The build stage holds two budget lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 18 s in Magic DRC of the rule cases, the retargeted slice and its abutment array, about 5 s building the flexcell source and checking its DRC, and about 10 s in the three ngspice runs of the sizing comparisons. No characterisation deck runs yet, so the expected run counts are not measured.
