@@ -52,4 +52,4 @@ CI budget
      - 52 min
      - 85 s
 
-The build stage holds two budget lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 18 s in Magic DRC of the rule cases, the retargeted slice and its abutment array, about 5 s building the flexcell source and checking its DRC, and about 10 s in the three ngspice runs of the sizing comparisons. No characterisation deck runs yet, so the expected run counts are not measured.
+The build stage holds two budget lines for sources, retarget and views and for extraction, so its budget is their sum. Almost all of the work is serial, which is why two cores take about as long as eight. The unit tests spend about 22 s in Magic DRC of the rule cases, the retargeted slice and its abutment array, about 6 s building the flexcell source and checking its DRC, and about 11 s in the three ngspice runs of the sizing comparisons, as ``pytest --durations=15`` shows. No characterisation deck runs yet, so the expected run counts are not measured.
