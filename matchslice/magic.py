@@ -37,9 +37,6 @@ class Rect:
     x2: float
     y2: float
 
-    def moved(self, dx, dy):
-        return Rect(self.layer, self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
 
 @dataclass(frozen=True)
 class Label:

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT, MatchsliceError
 from . import magic, place, route, tile
+from .checks.tracks import read_cell_slice
 
 
 def template():
@@ -12,29 +13,32 @@ def template():
 
 
 def cell_record(name):
+    """The cell's ports with their directions, and its [slice] table as the
+    pin track check reads it."""
     path = ROOT / "cells" / name / "cell.toml"
-    if not path.exists():
-        raise MatchsliceError(f"{path} not found")
+    section = read_cell_slice(path)
     with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise MatchsliceError(f"{path}: {error}") from error
+        ports = tomllib.load(handle).get("ports")
+    if not isinstance(ports, dict):
+        raise MatchsliceError(f"{path}: key ports: no [ports] table")
+    missing = [port for port in section.ports if port not in ports]
+    if missing:
+        raise MatchsliceError(f"{path}: key slice.ports: {', '.join(missing)} not in [ports]")
+    return ports, section
 
 
 def build(name, devices, record, layout_template, directory):
-    ports = record["ports"]
+    ports, section = record
     placement = place.place(name, devices, list(ports), layout_template)
     drawn = route.draw(placement, layout_template)
-    section = record["slice"]
-    directions = {port: ports[port] for port in section["ports"]}
+    directions = {port: ports[port] for port in section.ports}
     top, width, height = tile.slice_layout(
-        section["name"], name, drawn, layout_template, section["bits"], directions,
+        section.name, name, drawn, layout_template, section.bits, directions,
     )
     cells = [tile.tap(layout_template), drawn.layout, top]
-    if "array" in section:
+    if section.array:
         cells.append(tile.array_layout(
-            section["array"], section["name"], drawn, layout_template, section["bits"],
+            section.array, section.name, drawn, layout_template, section.bits,
             directions, width, height,
         ))
     magic.write(cells, directory)

@@ -65,3 +65,14 @@ def test_build_leaves_committed_views_alone():
 
 def test_views_target_refreshes_committed_lef():
     assert any(line.startswith("cp ") and line.rstrip().endswith(" lef/") for line in _commands("views").splitlines())
+
+
+def test_slice_port_without_direction_fails(tmp_path, monkeypatch):
+    cells = tmp_path / "cells" / "odd"
+    cells.mkdir(parents=True)
+    (cells / "cell.toml").write_text(
+        '[ports]\nA = "input"\n\n[slice]\nname = "odd_s4"\nbits = 4\nports = ["A", "X"]\n'
+    )
+    monkeypatch.setattr(retarget, "ROOT", tmp_path)
+    with pytest.raises(MatchsliceError, match=r"key slice.ports: X not in \[ports\]"):
+        retarget.cell_record("odd")

@@ -70,6 +70,7 @@ class CellSlice:
     bits: int
     ports: tuple[str, ...]
     spines: dict[str, int]
+    array: str | None = None
 
 
 def read_lef(path) -> dict[str, Macro]:
@@ -241,7 +242,7 @@ def read_cell_slice(path) -> CellSlice:
         problems.append(f"{where('spines')}: key slice.spines: two spines share a track")
     if problems:
         raise MatchsliceError("\n".join(problems))
-    return CellSlice(section["name"], bits, tuple(ports), dict(spines))
+    return CellSlice(section["name"], bits, tuple(ports), dict(spines), section.get("array"))
 
 
 def expected_pins(cell: CellSlice) -> list[str]:
