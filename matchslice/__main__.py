@@ -8,7 +8,7 @@ from . import MatchsliceError
 # steps that other modules provide, each with main(args) taking its own arguments
 STEPS = {
     "retarget": "matchslice.retarget",
-    "characterize": "matchslice.characterize",
+    "characterize": "matchslice.characterize.library",
     "verilog": "matchslice.verilog",
     "tools": "matchslice.tools",
 }

@@ -1,0 +1,191 @@
+from dataclasses import dataclass
+
+from matchslice import MatchsliceError
+from matchslice.characterize import ngspice
+from matchslice.characterize.dut import node
+from matchslice.characterize.edges import LEAD, SETTLE_BASE, SETTLE_PER_FARAD, TAIL
+from matchslice.characterize.waves import read_wrdata
+
+
+@dataclass(frozen=True)
+class Train:
+    """Pulses of one polarity on one bit: the wide reference first where there is one, then the widths under test."""
+
+    point: object
+    high: bool
+    widths: tuple
+    reset: float
+    reference: float = None
+
+    @property
+    def pulses(self):
+        return ((self.reference,) if self.reference else ()) + tuple(self.widths)
+
+    @property
+    def gap(self):
+        return self.point.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.point.load + self.reset
+
+    def starts(self):
+        """The 50% time of each pulse's leading edge."""
+        found, at = [], LEAD + self.point.ramp
+        for width in self.pulses:
+            found.append(at)
+            at += width + self.gap
+        return found
+
+    @property
+    def end(self):
+        return self.starts()[-1] + self.pulses[-1] + self.gap
+
+
+def reference_width(point, reset, resets):
+    """Wide enough that the reset path has long finished, and a full-swing pulse at any slew."""
+    return resets * reset + point.ramp
+
+
+def coarse_widths(reference, count, ratio):
+    return tuple(reference * ratio ** step for step in range(1, count + 1))
+
+
+def inner_widths(upper, lower, count):
+    """count widths evenly inside a bracket, its ends left out."""
+    return tuple(upper - (upper - lower) * step / (count + 1) for step in range(1, count + 1))
+
+
+def deck(dut, corner, arc, trains, name, folder, header=None):
+    """One transient, a train on each bit; a bit with no train holds its input low."""
+    lines = [f"* {name}", header or ngspice.header(corner), dut.include(), dut.instance(), dut.supplies(corner.vdd)]
+    end = max(train.end for train in trains if train)
+    for bit, train in enumerate(trains):
+        related, output = node(f"{arc.related}[{bit}]"), node(f"{arc.output}[{bit}]")
+        level = 0 if not train or train.high else 1
+        edges = []
+        if train:
+            for start, width in zip(train.starts(), train.pulses):
+                edges += [(start, train.point.ramp), (start + width, train.point.ramp)]
+        points = ngspice.ramp_points(level, edges, corner.vdd) + [(end * 2, level * corner.vdd)]
+        lines.append(f"v{related} {related} 0 {ngspice.pwl(points)}")
+        lines.append(f"cload_{bit} {output} 0 {(train.point.load if train else 1e-15):.6e}")
+        for port, held in arc.held:
+            lines.append(f"v{node(f'{port}[{bit}]')} {node(f'{port}[{bit}]')} 0 {held * corner.vdd:g}")
+    names = [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(len(trains))]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names),
+              f"tran 10p {end + TAIL:.6e} 0 {ngspice.LONGEST_STEP:g}", f"wrdata pulses.txt {' '.join(names)}", "quit", ".endc", ".end", ""]
+    return ngspice.Deck(name, folder, "\n".join(lines), ["pulses.txt"])
+
+
+def output_widths(path, trains, arc, vdd, source):
+    """{bit: [output width of each pulse, or None where the pulse is lost]}."""
+    waves = read_wrdata(path, [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(len(trains))])
+    found = {}
+    for bit, train in enumerate(trains):
+        if not train:
+            continue
+        out = f"v({node(f'{arc.output}[{bit}]')})"
+        rises = arc.output_rises(train.high)
+        starts = train.starts()
+        widths = []
+        for index, (start, width) in enumerate(zip(starts, train.pulses)):
+            begin = start - train.point.ramp / 2
+            stop = starts[index + 1] - train.point.ramp / 2 if index + 1 < len(starts) else train.end
+            leading = waves.crossings(out, vdd / 2, rises, begin, stop)
+            trailing = waves.crossings(out, vdd / 2, not rises, begin, stop)
+            if not leading and not trailing:
+                widths.append(None)
+                continue
+            if len(leading) != len(trailing) or trailing[-1] < leading[0]:
+                raise MatchsliceError(f"{source}, bit {bit}: the output of the {width * 1e12:.1f} ps pulse does not come back")
+            widths.append(trailing[-1] - leading[0])
+        if train.reference and widths[0] is None:
+            raise MatchsliceError(f"{source}, bit {bit}: the reference pulse of {train.reference * 1e12:.1f} ps is lost")
+        found[bit] = widths
+    return found
+
+
+def offset(reference, output):
+    """o(W) less W, the width change of a plain buffer, against which expansion is measured."""
+    return output - reference
+
+
+def expansions(widths, outputs, offset):
+    """[(width, expansion or None where the pulse is lost)]."""
+    return [(width, None if out is None else out - width - offset) for width, out in zip(widths, outputs)]
+
+
+def excess(width, expansion, offset):
+    """How far the expansion's magnitude lies past a tenth of the width. A lost pulse counts as zero wide."""
+    if expansion is None:
+        expansion = -width - offset
+    return abs(expansion) - width / 10
+
+
+def boundary(offset, samples):
+    """Searching down from the widest, the width where the excess first turns positive, interpolated linearly.
+
+    Returns (width, the index of the first failing sample), or (None, None) when every sample passes.
+    Raises when the widest sample fails already."""
+    samples = sorted(samples, key=lambda sample: -sample[0])
+    for index, (width, expansion) in enumerate(samples):
+        if excess(width, expansion, offset) > 0:
+            if index == 0:
+                raise MatchsliceError(f"the widest pulse under test, {width * 1e12:.1f} ps, already fails")
+            upper, upper_expansion = samples[index - 1]
+            above, below = excess(upper, upper_expansion, offset), excess(width, expansion, offset)
+            return upper + (width - upper) * above / (above - below), index
+    return None, None
+
+
+@dataclass
+class Search:
+    """The glitch-expansion width of one arc, polarity and grid point, gathered over the stages."""
+
+    arc: object
+    point: object
+    high: bool
+    reset: float
+    reference: float
+    offset: float = None
+    samples: list = None
+
+    def add(self, train, outputs):
+        if train.reference:
+            self.offset = offset(train.reference, outputs[0])
+            outputs = outputs[1:]
+        if self.offset is None:
+            raise MatchsliceError("a refinement ran before the reference pulse was measured")
+        self.samples = sorted((self.samples or []) + expansions(train.widths, outputs, self.offset), key=lambda sample: -sample[0])
+
+    @property
+    def found(self):
+        return boundary(self.offset, self.samples)
+
+    @property
+    def bracket(self):
+        """(widest failing, narrowest passing above it), or None."""
+        width, index = self.found
+        return None if width is None else (self.samples[index][0], self.samples[index - 1][0])
+
+
+def contenders(searches, high):
+    """The searches of one polarity whose bracket may still hold the largest width."""
+    bounded = [search for search in searches if search.high == high and search.bracket]
+    if not bounded:
+        return []
+    floor = max(search.bracket[0] for search in bounded)
+    return [search for search in bounded if search.bracket[1] >= floor]
+
+
+def widest(searches, high):
+    """The search of one polarity with the widest boundary, or None where no search found one."""
+    found = [search for search in searches if search.high == high and search.found[0] is not None]
+    return max(found, key=lambda search: search.found[0]) if found else None
+
+
+def over_bits(widths):
+    """The limit that holds for every bit: the widest of their boundaries. A bit with none fails."""
+    if not widths:
+        raise MatchsliceError("no bit was searched")
+    missing = [bit for bit, width in enumerate(widths) if width is None]
+    if missing:
+        raise MatchsliceError(f"bit {missing[0]} passes every pulse around the boundary")
+    return max(widths)

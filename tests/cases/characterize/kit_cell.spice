@@ -1,0 +1,3 @@
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+R0 A X 1k
+.ends

@@ -1,0 +1,13 @@
+[library]
+name = "probe"
+
+[tables]
+slews_ns = [0.02, 0.06]
+loads_pf = [0.002, 0.006]
+
+[glitch]
+reference_resets = 5
+coarse_widths = 6
+coarse_ratio = 0.75
+refine_widths = [3, 4]
+spare = 1
