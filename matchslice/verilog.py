@@ -1,0 +1,68 @@
+import argparse
+from pathlib import Path
+
+from matchslice import BUILD, MatchsliceError, liberty
+from matchslice.cells import cell_of_slice
+from matchslice.characterize import config
+from matchslice.characterize.library import SLICES, write_atomic
+
+# the typical table's entry that each specify delay takes
+SLEW_INDEX, LOAD_INDEX = 1, 1
+
+
+def typical(corners):
+    found = [corner for corner in corners if corner.process == "tt"]
+    if len(found) != 1:
+        raise MatchsliceError(f"{config.CORNERS}: {len(found)} typical corners; the specify delays need one")
+    return found[0]
+
+
+def module(cell, library, library_path, settings):
+    name = cell.slice.name
+    group = library.one("cell", name)
+    bits = cell.slice.bits
+    slew, load = settings.slews[SLEW_INDEX], settings.loads[LOAD_INDEX]
+    lines = [
+        f"// {name}: written by python -m matchslice verilog from {cell.path.relative_to(cell.path.parents[2])} and {library_path.name}",
+        f"// each specify delay is the typical cell_rise and cell_fall at the second slew ({slew * 1e9:g} ns) and second load ({load * 1e12:g} pF)",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {name} ({', '.join(cell.slice.ports)});",
+    ]
+    for port in cell.slice.ports:
+        lines.append(f"  {cell.ports[port]} [{bits - 1}:0] {port};")
+    lines.append("")
+    for port in cell.outputs:
+        function = cell.function(port)
+        for bit in range(bits):
+            lines.append(f"  assign {port}[{bit}] = {function.verilog(lambda input_name: f'{input_name}[{bit}]')};")
+    lines += ["", "  specify"]
+    for port in cell.outputs:
+        for related in cell.function(port).inputs:
+            for bit in range(bits):
+                arc = liberty.timing(group, f"{port}[{bit}]", f"{related}[{bit}]")
+                delays = []
+                for table in ("cell_rise", "cell_fall"):
+                    values = arc.one(table).values()
+                    if len(values) <= SLEW_INDEX or len(values[SLEW_INDEX]) <= LOAD_INDEX:
+                        raise MatchsliceError(f"{library_path}: {table} of {name} {port}[{bit}] has no second slew and load")
+                    delays.append(values[SLEW_INDEX][LOAD_INDEX])
+                lines.append(f"    ({related}[{bit}] => {port}[{bit}]) = ({delays[0]:.4f}, {delays[1]:.4f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m matchslice verilog")
+    parser.add_argument("slices", nargs="*", default=list(SLICES))
+    parser.add_argument("--build", type=Path, default=BUILD)
+    args = parser.parse_args(argv)
+    settings = config.read_settings()
+    corner = typical(config.read_corners())
+    library_path = args.build / "lib" / f"{settings.library_name(corner)}.lib"
+    library = liberty.read(library_path)
+    for name in args.slices:
+        path = args.build / "verilog" / f"{name}.v"
+        write_atomic(path, module(cell_of_slice(name), library, library_path, settings))
+        print(f"verilog: wrote {path}")
+    return 0

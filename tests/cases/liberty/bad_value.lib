@@ -1,0 +1,3 @@
+library ("probe") {
+  time_unit "1ns";
+}

@@ -1,0 +1,12 @@
+kind = "probe buffer"
+
+[ports]
+A = "input"
+X = "output"
+VDD = "inout"
+VSS = "inout"
+
+[slice]
+name = "ms_probe_s2"
+bits = 2
+ports = ["A", "X"]

@@ -1,0 +1,14 @@
+function = "X = A"
+kind = "probe buffer"
+colour = "blue"
+
+[ports]
+A = "input"
+X = "output"
+VDD = "inout"
+VSS = "inout"
+
+[slice]
+name = "ms_probe_s2"
+bits = 2
+ports = ["A", "X"]

@@ -1,0 +1,4 @@
+library ("one") {
+}
+library ("two") {
+}

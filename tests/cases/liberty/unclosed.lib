@@ -1,0 +1,3 @@
+library ("probe") {
+  cell ("ms_probe_s2") {
+    area : 1;
