@@ -1,0 +1,3 @@
+* stand-in for signoff's model header
+.temp 25
+.param vdd=1.8

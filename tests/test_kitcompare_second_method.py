@@ -1,0 +1,117 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from matchslice import ROOT, liberty
+from matchslice.characterize import config
+
+# reads what signoff run left, so it runs after make and signoff run
+pytestmark = pytest.mark.built
+
+RUNS = ROOT / "build" / "signoff" / "central" / "spec" / "kitcompare"
+KIT = "sky130_fd_sc_hd__buf_2"
+PREFIX = "buf2"
+
+# The extracted buf_2 lies between 10% under and 18% over the kit's tables at both corners.
+# A factor of 1.4 either way leaves room for that and still fails a delay doubled or halved.
+FACTOR = 1.4
+
+# a swapped rise and fall turns the ratio of rise to fall delay upside down, which no common offset does
+SHAPE = 0.25
+
+
+def kit_liberty(corner):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner.label}.lib"
+
+
+def figures(log):
+    assert log.is_file(), f"{log} is missing"
+    found, points = {}, {}
+    for line in log.read_text().splitlines():
+        if match := re.fullmatch(r"(\w+) = (\S+)", line):
+            found[match[1]] = float(match[2])
+        elif match := re.fullmatch(r"# point (\w+): .*, grid \((\d+), (\d+)\)", line):
+            points["" if match[1] == "nominal" else match[1]] = (int(match[2]), int(match[3]))
+    assert points, f"{log}: no '# point' lines"
+    return found, points
+
+
+def interpolate(table, index_1, index_2, x, y):
+    """Bilinear in the kit's table, as a timer reads it; the point must lie inside the table."""
+    index_1, index_2, table = np.asarray(index_1), np.asarray(index_2), np.asarray(table)
+    assert index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1], f"({x}, {y}) is outside the kit's table"
+    i = min(np.searchsorted(index_1, x, side="right") - 1, len(index_1) - 2)
+    j = min(np.searchsorted(index_2, y, side="right") - 1, len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def kit_delays(path):
+    """{'rise': (index_1 in s, index_2 in F, table in s), 'fall': ...} of buf_2, A to X."""
+    library = liberty.read(path)
+    for key in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
+        assert library.number(key) == 20, f"{path}: {key} is not 20"
+    for key in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        assert library.number(key) == 80, f"{path}: {key} is not 80"
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        assert library.number(key) == 50, f"{path}: {key} is not 50"
+    assert library.number("slew_derate_from_library") == 1, f"{path}: slews are derated"
+    assert library.attributes.get("time_unit") == "1ns", f"{path}: time unit is not 1ns"
+    assert ("capacitive_load_unit", ["1.0000000000", "pf"]) in library.complex, f"{path}: load unit is not 1 pF"
+    arc = liberty.timing(library.one("cell", KIT), "X", "A")
+    tables = {}
+    for edge in ("rise", "fall"):
+        group = arc.one(f"cell_{edge}")
+        template = library.one("lu_table_template", group.name)
+        assert template.attributes.get("variable_1") == "input_net_transition", f"{path}: {group.name} variable_1"
+        assert template.attributes.get("variable_2") == "total_output_net_capacitance", f"{path}: {group.name} variable_2"
+        indices = dict(group.complex)
+        index_1 = [float(word) * 1e-9 for word in indices["index_1"][0].split(",")]
+        index_2 = [float(word) * 1e-12 for word in indices["index_2"][0].split(",")]
+        tables[edge] = (index_1, index_2, np.array(group.values()) * 1e-9)
+    return tables
+
+
+def compare(folder, corner, settings, tables):
+    """[problem] of one run folder: each buf_2 delay against the kit's table at the same slew and load."""
+    found, points = figures(folder / "command.log")
+    problems = []
+    for label, (slew_index, load_index) in points.items():
+        slew, load = settings.slews[slew_index], settings.loads[load_index]
+        measured, expected = {}, {}
+        for edge in ("rise", "fall"):
+            name = "_".join(part for part in (PREFIX, label, "delay", edge, "ps") if part)
+            if name not in found:
+                problems.append(f"{folder / 'command.log'}: no figure {name}")
+                continue
+            measured[edge] = found[name] * 1e-12
+            expected[edge] = interpolate(tables[edge][2], tables[edge][0], tables[edge][1], slew, load)
+            ratio = measured[edge] / expected[edge]
+            if not 1 / FACTOR <= ratio <= FACTOR:
+                problems.append(f"{corner.name} {name}: bench {measured[edge] * 1e12:.1f} ps, kit table "
+                                f"{expected[edge] * 1e12:.1f} ps, ratio {ratio:.3f}, more than a factor {FACTOR} off")
+        if len(measured) == 2:
+            shape = (measured["rise"] / measured["fall"]) / (expected["rise"] / expected["fall"])
+            if abs(shape - 1) > SHAPE:
+                problems.append(f"{corner.name} point {label or 'nominal'}: rise over fall delay is {measured['rise'] / measured['fall']:.3f} "
+                                f"on the bench and {expected['rise'] / expected['fall']:.3f} in the kit's table")
+    return problems
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_buf_2_delay_matches_the_kits_table(name):
+    corner = next(corner for corner in config.read_corners() if corner.name == name)
+    folders = sorted(path for path in RUNS.glob(f"{name}*") if path.is_dir())
+    assert folders, f"no kitcompare run folder for {name} under {RUNS}; run make and signoff run signoff/central.toml first"
+    path = kit_liberty(corner)
+    assert path.is_file(), f"{path} is missing"
+    tables = kit_delays(path)
+    settings = config.read_settings()
+    problems = [problem for folder in folders for problem in compare(folder, corner, settings, tables)]
+    assert not problems, "\n".join(problems)
