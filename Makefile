@@ -8,16 +8,19 @@ SLICES = ms_psbuf_2_s4
 ARRAYS = ms_psbuf_2_s4_2x2
 CELL_ms_psbuf_2_s4 = ms_psbuf_2
 CELL_ms_psbuf_2_s4_2x2 = ms_psbuf_2
+KIT_CELLS = sky130_fd_sc_hd__buf_2
 
 PACKAGE = $(wildcard matchslice/*.py)
 SPEC = specs/slice.toml
+CHARACTERIZER = $(wildcard matchslice/characterize/*.py) matchslice/cells.py matchslice/function.py specs/characterize.toml signoff/central.limits.toml
+LIBS = build/lib/matchslice__tt_025C_1v80.lib build/lib/matchslice__ss_100C_1v60.lib
 
 all: tools
-.PHONY: tools all sources extract layout views check-tracks test unit signoff clean
+.PHONY: tools all sources extract layout models views check-tracks test unit built signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: sources layout extract
+all: sources layout extract models
 
 tools: | $(PYTHON)
 	$(PYTHON) -m matchslice tools
@@ -30,19 +33,25 @@ $(PYTHON): pyproject.toml
 # the README's test command
 test: | $(PYTHON)
 	scripts/timed.sh unit $(MAKE) unit
-	scripts/timed.sh build $(MAKE) all
+	scripts/timed.sh build $(MAKE) sources layout extract
+	scripts/timed.sh characterize $(MAKE) models
 	scripts/timed.sh check-tracks $(MAKE) check-tracks
 	scripts/timed.sh signoff $(MAKE) signoff
+	scripts/timed.sh built $(MAKE) built
 
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not built"
+
+# comparisons with a second method, on what make and signoff run wrote
+built: | $(PYTHON)
+	$(PYTHON) -m pytest -q -m built
 
 signoff: all
 	signoff run signoff/central.toml
 
 sources: $(foreach c,$(CELLS),build/source/$(c).json build/extracted/$(c)_src.spice)
 layout: $(foreach s,$(SLICES),build/gds/$(s).gds build/lef/$(s).lef) $(foreach a,$(ARRAYS),build/gds/$(a).gds)
-extract: $(foreach s,$(SLICES) $(ARRAYS),build/extracted/$(s).spice)
+extract: $(foreach s,$(SLICES) $(ARRAYS),build/extracted/$(s).spice) $(foreach k,$(KIT_CELLS),build/extracted/$(k).spice)
 
 # source build, then the source layout against PDKMaster's own netlist
 build/source/%.json build/source/%.gds build/source/%.spice &: cells/%/source.py matchslice/source.py | $(PYTHON)
@@ -68,16 +77,34 @@ build/lef/%.lef: build/mag/%.mag scripts/lef.tcl
 	CELL=$* OUT=$@ MAG=$< $(MAGIC) scripts/lef.tcl </dev/null >build/logs/$*.lef.log 2>&1
 	test -s $@
 
+# the kit's cells, extracted as the slices are, for the comparisons
+$(foreach k,$(KIT_CELLS),build/extracted/$(k).spice): build/extracted/%.spice: signoff/kit.toml
+	signoff extract signoff/kit.toml $*
+	test -s $@
+
 build/extracted/%.spice: build/gds/%.gds cells/$$(CELL_$$*)/$$*.cdl signoff/central.toml
 	signoff extract signoff/central.toml $*
+	test -s $@
+
+# characterisation of every slice at both corners, then Verilog from the typical library
+models: $(LIBS) $(foreach s,$(SLICES),build/verilog/$(s).v)
+
+$(LIBS) &: $(foreach s,$(SLICES),build/extracted/$(s).spice build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml) $(CHARACTERIZER) | $(PYTHON)
+	$(PYTHON) -m matchslice characterize $(SLICES)
+
+build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cell.toml matchslice/verilog.py | $(PYTHON)
+	$(PYTHON) -m matchslice verilog $*
 	test -s $@
 
 check-tracks: $(foreach s,$(SLICES),build/lef/$(s).lef)
 	$(foreach s,$(SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml &&) true
 
 # committed views are refreshed only here, never by the build or CI
-views: layout
+views: layout models
 	cp $(foreach s,$(SLICES),build/lef/$(s).lef) lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(foreach s,$(SLICES),build/verilog/$(s).v) verilog/
 
 clean:
 	rm -rf build
