@@ -301,7 +301,7 @@ def test_table_interpolation():
 
 
 def test_second_method_passes_delays_inside_its_window():
-    assert second.compare(CASES / "runs" / "clean", TT, GRID, TABLES) == []
+    assert second.compare(CASES / "runs" / "clean.txt", TT, GRID, TABLES) == []
 
 
 @pytest.mark.parametrize("case, message", [
@@ -310,10 +310,10 @@ def test_second_method_passes_delays_inside_its_window():
     ("missing", "no figure buf2_heavy_delay_fall_ps"),
 ])
 def test_second_method_catches_a_planted_fault(case, message):
-    problems = second.compare(CASES / "runs" / case, TT, GRID, TABLES)
+    problems = second.compare(CASES / "runs" / f"{case}.txt", TT, GRID, TABLES)
     assert any(message in problem for problem in problems), problems
 
 
 def test_second_method_refuses_a_log_without_points():
     with pytest.raises(AssertionError, match="no '# point' lines"):
-        second.compare(CASES / "runs" / "unlabelled", TT, GRID, TABLES)
+        second.compare(CASES / "runs" / "unlabelled.txt", TT, GRID, TABLES)

@@ -78,9 +78,9 @@ def kit_delays(path):
     return tables
 
 
-def compare(folder, corner, settings, tables):
-    """[problem] of one run folder: each buf_2 delay against the kit's table at the same slew and load."""
-    found, points = figures(folder / "command.log")
+def compare(log, corner, settings, tables):
+    """[problem] of one run's command.log: each buf_2 delay against the kit's table at the same slew and load."""
+    found, points = figures(log)
     problems = []
     for label, (slew_index, load_index) in points.items():
         slew, load = settings.slews[slew_index], settings.loads[load_index]
@@ -88,7 +88,7 @@ def compare(folder, corner, settings, tables):
         for edge in ("rise", "fall"):
             name = "_".join(part for part in (PREFIX, label, "delay", edge, "ps") if part)
             if name not in found:
-                problems.append(f"{folder / 'command.log'}: no figure {name}")
+                problems.append(f"{log}: no figure {name}")
                 continue
             measured[edge] = found[name] * 1e-12
             expected[edge] = interpolate(tables[edge][2], tables[edge][0], tables[edge][1], slew, load)
@@ -113,5 +113,5 @@ def test_buf_2_delay_matches_the_kits_table(name):
     assert path.is_file(), f"{path} is missing"
     tables = kit_delays(path)
     settings = config.read_settings()
-    problems = [problem for folder in folders for problem in compare(folder, corner, settings, tables)]
+    problems = [problem for folder in folders for problem in compare(folder / "command.log", corner, settings, tables)]
     assert not problems, "\n".join(problems)
