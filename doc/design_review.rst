@@ -29,22 +29,22 @@ Findings of the architecture review
      - ``make`` rewrote the committed views before ``signoff rebuilt`` compared them, so a stale view could never fail.
      - high
      - Every step writes under build/. Only ``make views`` copies to lef/, lib/ and verilog/.
-     - tests/test_retarget.py (test_build_leaves_committed_views_alone, test_views_target_refreshes_committed_lef)
+     - tests/test_retarget.py (test_build_leaves_committed_views_alone, test_views_target_refreshes_committed_views)
    * - R4
      - The first glitch width measured the rise and fall skew, so a plain buf_2 reported hundreds of ps.
      - high
      - Expansion is measured against the offset of a pulse five times the reset-path delay, and buf_2 runs through the same bench.
-     - not built, ``matchslice:bench:psglitch``
+     - the psglitch bench at tt and ss on the extracted slice, and tests/test_psglitch_second_method.py, which runs buf_2 through the bench's trains and measures
    * - R5
      - Characterisation as first planned needed about 12,400 transients per slice.
      - high
      - All bits and both edges in each transient and 3 by 3 constraint tables, about 450 transients a corner.
-     - not built, ``matchslice:characterize``
+     - doc/ci_budget.rst, with the run count and time of each corner for ms_psbuf_2_s4; the constraint tables wait for ms_dff_1_s4
    * - R6
      - Comparison tests read extraction and sign-off outputs that do not exist when the unit tests run.
      - high
      - Unit tests run first (``pytest -m "not built"``), comparison tests after ``signoff run``.
-     - the order of ``make test``, which .ci/run calls; no built test exists yet (``matchslice:second-method``)
+     - the order of ``make test``, which .ci/run calls: unit tests, build, characterisation, sign-off, then ``pytest -m built``
    * - R7
      - A 1.0 um gap cannot hold two stacked poly contacts, a contacted gate next to an li1 strap breaks li.3 at 0.46 um, and an hvt gate next to an svt gate breaks hvtp.4.
      - medium
@@ -64,7 +64,7 @@ Findings of the architecture review
      - 1 ps bisection steps are coarser than the 0.5 ps that ``signoff rebuilt`` allows.
      - medium
      - Constraints and widths are interpolated on a continuous CLK-to-Q curve to 0.1 ps.
-     - not built, ``matchslice:characterize``
+     - the glitch-expansion width is interpolated on the smooth excess over w/10 (tests/test_glitch.py); signoff rebuilt compares the committed Liberty with the one just built; the constraint search waits for ms_dff_1_s4
    * - R11
      - With clocked_on_also, ``signoff`` simulates no constraint of the dual-edge flop, so swapped edges would pass.
      - medium
@@ -128,7 +128,7 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
    * - 1
      - A pulse that the buffer swallows has a negative expansion, which passes the a-tenth test, so a far too small min_pulse_width would be published and pass both psglitch rows.
      - The search runs down from the wide pulse W and stops at the first width where the pulse is lost or the magnitude of the expansion exceeds a tenth of the width. psglitch reports the largest magnitude of expansion less a tenth of the width over all widths from the Liberty value to W.
-     - holds in simulation (table above); psglitch not built, ``matchslice:case:swallowed-pulse``
+     - built: the characteriser's search and the psglitch bench count a lost pulse as zero wide, and tests/test_glitch.py holds the search order and the lost pulse
    * - 2
      - Spines that reach the slice edges join when two slices stack, so two private ck, ckb or S nets short.
      - Signal spines end at least 0.14 um inside the top and bottom edges (``spine_end_margin_um`` in specs/slice.toml, held by the pin track check). Only supply straps reach the edges, and CLK or S between stacked slices is joined on met3.
@@ -144,4 +144,4 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
    * - 5
      - The glitch-expansion width depends on the output load through the reset path, but the architecture names no load or slew for it.
      - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the load and slew that set it.
-     - holds in simulation (table above); psglitch not built, ``matchslice:case:glitch-load``
+     - built for full-swing pulses: every slew at the heaviest load and every load at the fastest slew are searched, and the datasheet's table shows the width growing with load; the other 16 grid points are not searched

@@ -42,8 +42,8 @@ combined models, made by ``python3 benches/sizing/run.py``. The decks are in
 benches/sizing and include the CDL and the kit's sky130_fd_sc_hd__buf_2. They
 read the CDL numbers as micrometres through ``.option scale=1e-6``, and the
 script stops unless a 0.42/0.15 nfet draws between 100 and 300 uA (it draws
-185.4 uA at tt). The schematic has no junction or wiring capacitance, so every
-margin here shrinks after extraction.
+185.4 uA at tt). The schematic has no junction or wiring capacitance. After extraction the
+delays grow, and the two ordering margins grow too, as the last section shows.
 
 Weak to strong ratios
 ---------------------
@@ -188,3 +188,47 @@ least ordering margins in the table above also take its edges. The AC figure
 follows the DC solution as A moves, not the 50 ps edge, which is why its
 tolerance is wider. It still fails on a factor of two. The command is
 ``.venv/bin/python -m pytest -q -m ngspice tests/test_sizing_second_method.py``.
+
+Ordering margins of the extracted slice
+---------------------------------------
+
+benches/psorder/run.py measures the enable skew of equations 4.14 and 4.15 on
+the extracted ms_psbuf_2_s4, with the wiring resistance and capacitance that
+Magic extracts. ``signoff`` runs it as the bench psorder, once per corner. All
+four bits share one transient of 10.7 ns. Each bit's input A rises and then
+falls on a straight ramp, the 50% points of all bits coincide, and each bit
+has its own input slew (20% to 80%) and load from the characterisation grid.
+
+===  ==========  =====
+bit  input slew  load
+===  ==========  =====
+0    20 ps       2 fF
+1    180 ps      15 fF
+2    1500 ps     80 fF
+3    20 ps       80 fF
+===  ==========  =====
+
+After res rises, the margin is the time from outr falling through half supply
+to outf falling through it. After res falls, it is the time from outf rising
+through half supply to outr rising through it. Each of res, outr and outf must
+cross half supply exactly once in each direction, within the window of its own
+input edge, or the run fails. The bench prints the least margin over the bits
+under the names that the specification judges, then each bit's margins, and it
+writes the waveform as psbuf/psorder.raw in its run folder. The figures below
+come from ``signoff run signoff/central.toml`` on the slice built by ``make``.
+
+=====  ================  ================  ================  ================
+bit    res rise, tt      res fall, tt      res rise, ss      res fall, ss
+=====  ================  ================  ================  ================
+0      181.39 ps         109.30 ps         280.63 ps         145.01 ps
+1      181.78 ps         109.21 ps         281.10 ps         145.01 ps
+2      183.68 ps         108.86 ps         283.37 ps         142.82 ps
+3      182.82 ps         106.23 ps         282.64 ps         140.84 ps
+least  181.39 ps         106.23 ps         280.63 ps         140.84 ps
+=====  ================  ================  ================  ================
+
+Both margins are larger than the schematic figures above at both corners.
+tests/test_psorder_second_method.py reads the raw file with a reader of its
+own, recomputes every bit's margins from the first crossings in the run, and
+requires each printed figure to agree within 1 ps and with the same sign. Its
+command is ``.venv/bin/python -m pytest -q -m built tests/test_psorder_second_method.py``.

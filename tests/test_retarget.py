@@ -63,8 +63,10 @@ def test_build_leaves_committed_views_alone():
             assert f" {view}" not in line and not line.startswith(view), line
 
 
-def test_views_target_refreshes_committed_lef():
-    assert any(line.startswith("cp ") and line.rstrip().endswith(" lef/") for line in _commands("views").splitlines())
+def test_views_target_refreshes_committed_views():
+    copies = [line.rstrip() for line in _commands("views").splitlines() if line.startswith("cp ")]
+    for view in ("lef/", "lib/", "verilog/"):
+        assert any(line.endswith(f" {view}") for line in copies), view
 
 
 def test_slice_port_without_direction_fails(tmp_path, monkeypatch):

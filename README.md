@@ -2,7 +2,7 @@
 
 matchslice is a Python retargeter for SKY130 register and datapath slices. It reads a cell drawn with PDKMaster and c4m-flexcell on c4m-pdk-sky130, keeps its devices, nets and gate column order, sizes the devices from a hand-written CDL and redraws the cell on a pitch-matched slice. A slice is a column of bits at one bit pitch, with pins on the slice tracks, taps at both ends of every bit row and no row site or areaid.standardc.
 
-The library holds the pseudo-static logic of Energy-Performance Tunable Digital Circuits and, later, single-edge, dual-edge and multi-bit flip-flops. The first slice is ms_psbuf_2_s4, four pseudo-static buffers.
+The library holds the pseudo-static logic of Energy-Performance Tunable Digital Circuits and, later, single-edge, dual-edge and multi-bit flip-flops. The first slice is ms_psbuf_2_s4, four pseudo-static buffers, with its LEF, Liberty at tt and ss, and Verilog.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the repository's root:
 | purpose | command |
 |---|---|
 | main job: build the central slices and their views under build/ | `make` |
-| tests: unit tests, the build and the sign-off run | `make test` |
+| tests: unit tests, the build, characterisation, the sign-off run and the comparison tests | `make test` |
 
 Both create the Python 3.11 virtual environment `.venv` themselves and install the package with its pinned dependencies (PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-sky130 0.2.7). PDKMaster loads on this machine and builds the sources, so no fallback to plain gdstk is used.
 
@@ -19,9 +19,9 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality and, later, logic and Liberty checks. Only a last line of SIGNOFF PASS is signed off. |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, logic, Liberty and the benches of the specification. Only a last line of SIGNOFF PASS is signed off. |
 | Magic and netgen | layout writing, GDS and LEF, and the extraction that `signoff` runs |
-| ngspice | sizing benches and, later, characterisation |
+| ngspice | sizing benches, characterisation and the benches |
 | the sky130A kit under `$PDK_ROOT` | device models, Magic technology and the kit cells that the library is compared with |
 
 `signoff run signoff/central.toml` judges the central slices. Items that are not met yet are listed in signoff/pending, with the reason for each, and CI prints that list.
@@ -34,10 +34,15 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 | source match | `signoff extract signoff/sources.toml` | build/extracted/NAME_src.spice |
 | retarget | `python -m matchslice retarget` | build/mag/LEAF.mag, ms_tap.mag, SLICE.mag and ARRAY.mag |
 | stream and abstract | Magic with scripts/mag2gds.tcl and scripts/lef.tcl | build/gds/SLICE.gds, build/lef/SLICE.lef |
-| slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice and ARRAY.spice |
+| slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice and ARRAY.spice, with wire resistance and capacitance |
+| kit cells | `signoff extract signoff/kit.toml` | build/extracted/sky130_fd_sc_hd__buf_2.spice, extracted the same way for the comparisons |
+| characterise | `python -m matchslice characterize` | build/lib/matchslice__tt_025C_1v80.lib, build/lib/matchslice__ss_100C_1v60.lib and build/char/ |
+| model | `python -m matchslice verilog` | build/verilog/SLICE.v, with specify delays from the typical library |
 | pin check | `make check-tracks` | nothing; fails on a pin off its track |
 
-ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC and LVS so that abutment is checked on every run. Every step writes under build/. The committed views in lef/ are refreshed only by `make views`.
+ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC, LVS and logic so that abutment is checked on every run. Every step writes under build/. The committed views in lef/, lib/ and verilog/ are refreshed only by `make views`, and `signoff run` compares each with the one just built.
+
+`signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
 
 ## Documents
 
@@ -46,4 +51,5 @@ ARRAY is a test structure of four slices abutted side by side and stacked, such 
 | doc/slice_spec.rst | the slice template with each rule and its drawn margin |
 | doc/sizing.rst | device sizes of each cell and the simulations that set them |
 | doc/design_review.rst | findings of the architecture review and the test or run that covers each |
+| doc/datasheet.rst | ports, area and characterisation of ms_psbuf_2_s4, its glitch-expansion widths, and its comparison with sky130_fd_sc_hd__buf_2 |
 | doc/ci_budget.rst | measured time of every CI stage |
