@@ -317,3 +317,25 @@ def test_second_method_catches_a_planted_fault(case, message):
 def test_second_method_refuses_a_log_without_points():
     with pytest.raises(AssertionError, match="no '# point' lines"):
         second.compare(CASES / "runs" / "unlabelled.txt", TT, GRID, TABLES)
+
+
+# the second method's slews, capacitance and energy, against flat tables
+
+FLAT = ([20e-12, 180e-12], [2e-15, 80e-15])
+REST = {"slew_rise": (*FLAT, np.full((2, 2), 70e-12)), "slew_fall": (*FLAT, np.full((2, 2), 50e-12)),
+        "energy": (*FLAT, np.full((2, 2), 28e-15)), "capacitance": 1.9e-15}
+
+
+def test_rest_of_a_clean_run_passes():
+    assert second.compare_rest(CASES / "runs" / "rest_clean.txt", TT, GRID, REST) == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rest_doubled_slew", "tt buf2_slew_rise_ps: bench 150.00 ps, kit 70.00 ps, ratio 2.143"),
+    ("rest_halved_cap", "tt buf2_input_cap_fF: bench 0.95 fF, kit 1.90 fF, ratio 0.500"),
+    ("rest_doubled_energy", "tt buf2_energy_rise_plus_fall: bench 58.00 fJ, kit 28.00 fJ, ratio 2.071"),
+    ("rest_missing", "no figure buf2_input_cap_fF"),
+])
+def test_rest_catches_a_planted_fault(case, message):
+    problems = second.compare_rest(CASES / "runs" / f"{case}.txt", TT, GRID, REST)
+    assert any(message in problem for problem in problems), problems

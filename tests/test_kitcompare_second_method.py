@@ -104,6 +104,76 @@ def compare(log, corner, settings, tables):
     return problems
 
 
+def kit_rest(path):
+    """buf_2's slew tables, its rise plus fall internal energy table and its input capacitance, in SI units."""
+    library = liberty.read(path)
+    cell = library.one("cell", KIT)
+    arc = liberty.timing(cell, "X", "A")
+    found = {}
+    for edge in ("rise", "fall"):
+        group = arc.one(f"{edge}_transition")
+        indices = dict(group.complex)
+        index_1 = [float(word) * 1e-9 for word in indices["index_1"][0].split(",")]
+        index_2 = [float(word) * 1e-12 for word in indices["index_2"][0].split(",")]
+        found[f"slew_{edge}"] = (index_1, index_2, np.array(group.values()) * 1e-9)
+    power = liberty.pins(cell)["X"].one("internal_power")
+    assert power.attributes.get("related_pin") == "A", f"{path}: buf_2's internal power is not from A"
+    tables = []
+    for edge in ("rise", "fall"):
+        group = power.one(f"{edge}_power")
+        indices = dict(group.complex)
+        index_1 = [float(word) * 1e-9 for word in indices["index_1"][0].split(",")]
+        index_2 = [float(word) * 1e-12 for word in indices["index_2"][0].split(",")]
+        tables.append(np.array(group.values()) * 1e-12)
+    found["energy"] = (index_1, index_2, tables[0] + tables[1])
+    found["capacitance"] = liberty.pins(cell)["A"].number("capacitance") * 1e-12
+    return found
+
+
+def compare_rest(log, corner, settings, kit):
+    """[problem] of one run's command.log: buf_2's slews, input capacitance, and rise plus fall internal energy,
+    each against the kit's own figure at the same slew and load. Energy is taken as the sum, which does not hang on
+    how a library splits the load's share between the two edges."""
+    found, points = figures(log)
+    problems = []
+
+    def check(name, measured, expected, unit, scale):
+        ratio = measured / expected
+        if not 1 / FACTOR <= ratio <= FACTOR:
+            problems.append(f"{corner.name} {name}: bench {measured * scale:.2f} {unit}, kit {expected * scale:.2f} {unit}, "
+                            f"ratio {ratio:.3f}, more than a factor {FACTOR} off")
+
+    for label, (slew_index, load_index) in points.items():
+        slew, load = settings.slews[slew_index], settings.loads[load_index]
+        names = {key: "_".join(part for part in (PREFIX, label, key, unit) if part)
+                 for key, unit in (("slew_rise", "ps"), ("slew_fall", "ps"), ("input_cap", "fF"), ("energy_rise", "fJ"), ("energy_fall", "fJ"))}
+        missing = [name for name in names.values() if name not in found]
+        if missing:
+            problems += [f"{log}: no figure {name}" for name in missing]
+            continue
+        for edge in ("rise", "fall"):
+            index_1, index_2, table = kit[f"slew_{edge}"]
+            check(names[f"slew_{edge}"], found[names[f"slew_{edge}"]] * 1e-12, interpolate(table, index_1, index_2, slew, load), "ps", 1e12)
+        check(names["input_cap"], found[names["input_cap"]] * 1e-15, kit["capacitance"], "fF", 1e15)
+        index_1, index_2, table = kit["energy"]
+        both = (found[names["energy_rise"]] + found[names["energy_fall"]]) * 1e-15
+        check(f"{PREFIX}_{label + '_' if label else ''}energy_rise_plus_fall", both, interpolate(table, index_1, index_2, slew, load), "fJ", 1e15)
+    return problems
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_buf_2_slew_capacitance_and_energy_match_the_kits_figures(name):
+    corner = next(corner for corner in config.read_corners() if corner.name == name)
+    folders = sorted(path for path in RUNS.glob(f"{name}*") if path.is_dir())
+    assert folders, f"no kitcompare run folder for {name} under {RUNS}; run make and signoff run signoff/central.toml first"
+    path = kit_liberty(corner)
+    assert path.is_file(), f"{path} is missing"
+    kit = kit_rest(path)
+    settings = config.read_settings()
+    problems = [problem for folder in folders for problem in compare_rest(folder / "command.log", corner, settings, kit)]
+    assert not problems, "\n".join(problems)
+
+
 @pytest.mark.parametrize("name", ["tt", "ss"])
 def test_buf_2_delay_matches_the_kits_table(name):
     corner = next(corner for corner in config.read_corners() if corner.name == name)
