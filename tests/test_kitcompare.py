@@ -183,7 +183,7 @@ def test_truncated_kit_netlist_fails(tmp_path):
 
 def test_netlist_without_a_known_slice_fails():
     with pytest.raises(run.BenchError, match="holds none of ms_psbuf_2_s4"):
-        run.slices_in(CASES / "other.spice")
+        run.slices_in(CASES / "other.spice", run.SLICES)
 
 
 def test_points_hold_the_specify_point_and_a_heavy_load():

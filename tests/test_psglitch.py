@@ -78,5 +78,5 @@ def test_an_unusable_record_fails(record):
 def test_the_bench_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(MatchsliceError, match="signoff runs this bench"):
-        bench.environment()
+    with pytest.raises(MatchsliceError, match="SIGNOFF_NETLIST is not set"):
+        bench.main()

@@ -171,7 +171,7 @@ def test_deck_refuses_a_slice_that_does_not_fit(tmp_path, netlist, message):
 
 def test_netlist_without_a_known_slice_fails():
     with pytest.raises(run.BenchError, match="holds none of ms_psbuf_2_s4"):
-        run.slices_in(CASES / "other_slice.spice")
+        run.slices_in(CASES / "other_slice.spice", run.SLICES)
 
 
 # the command as signoff starts it, with a stand-in for ngspice

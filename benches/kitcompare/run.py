@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import statistics
 import sys
 from numbers import Real
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
+from matchslice.bench import BenchError, environment, header as bench_header, slices_in, supply
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, edges, ngspice
 from matchslice.characterize.dut import read_dut
@@ -32,10 +32,6 @@ QUANTITIES = (
     ("supply_energy_rise", "fJ"), ("supply_energy_fall", "fJ"),
 )
 SCALE = {"ps": 1e12, "fF": 1e15, "fJ": 1e15}
-
-
-class BenchError(Exception):
-    pass
 
 
 def kit_prefix(cell):
@@ -188,33 +184,7 @@ def read_decks(runs, arc, vdd):
     return measured
 
 
-def environment(key):
-    value = os.environ.get(key)
-    if not value:
-        raise BenchError(f"{key} is not set; run the bench through signoff sim or signoff run")
-    return value
 
-
-def number(key, low, high, what):
-    text = environment(key)
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not low < value < high:
-        raise BenchError(f"{key} is {text!r}, not {what}")
-    return value
-
-
-def slices_in(netlist):
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
-    found = [cell for cell in SLICES if re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text)]
-    if not found:
-        raise BenchError(f"{netlist}: holds none of {', '.join(SLICES)}")
-    return found
 
 
 def main(build=BUILD):
@@ -222,20 +192,18 @@ def main(build=BUILD):
     netlist = Path(environment("SIGNOFF_NETLIST"))
     header = Path(environment("SIGNOFF_HEADER"))
     folder = Path(environment("SIGNOFF_DIR"))
-    vdd = number("SIGNOFF_VDD", 0, 10, "a supply in volts")
-    if not header.is_file():
-        raise BenchError(f"{header}: no model header")
+    vdd = supply()
+    text = bench_header(header)
 
     # the header sets models and temperature, so the corner carries only its name and supply
     corner = config.Corner(environment("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_PROCESS", ""), vdd, math.nan)
-    text = f'.include "{header.resolve()}"\n.option {ngspice.OPTIONS}'
 
     points = grid_points(config.read_settings())
     for label, point in points.items():
         print(f"# point {label or 'nominal'}: input slew {point.slew * 1e12:.0f} ps, load {point.load * 1e15:.0f} fF, "
               f"grid ({point.slew_index}, {point.load_index})")
 
-    for cell_name in slices_in(netlist):
+    for cell_name in slices_in(netlist, SLICES):
         prefix, cell = SLICES[cell_name], cell_of_slice(cell_name)
         if not cell.compare:
             raise BenchError(f"{cell.path}: no compare cell of the kit")

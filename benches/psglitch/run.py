@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError, liberty
+from matchslice.bench import environment, header as bench_header, slices_in, supply
 from matchslice.characterize import config, glitch, ngspice
 from matchslice.characterize.dut import read_dut
 from matchslice.characterize.edges import Arc, grid
@@ -32,13 +32,6 @@ SLICES = {
     "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
 }
 
-
-def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MatchsliceError(f"psglitch: {', '.join(missing)} not set; signoff runs this bench")
-    return {name: os.environ[name] for name in names}
 
 
 def widths_under_test(limit, reference, between=BETWEEN):
@@ -128,20 +121,17 @@ def measure(dut, corner, header, entry, bounds, record, settings, folder, jobs=2
 
 
 def main():
-    told = environment()
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = bench_header(environment("SIGNOFF_HEADER"))
     settings = config.read_settings()
     corners = {corner.name: corner for corner in config.read_corners()}
-    corner = corners.get(told["SIGNOFF_CORNER"])
+    corner = corners.get(environment("SIGNOFF_CORNER"))
     if corner is None:
-        raise MatchsliceError(f"psglitch: no corner {told['SIGNOFF_CORNER']} in {config.CORNERS}")
-    if abs(float(told["SIGNOFF_VDD"]) - corner.vdd) > 1e-6:
-        raise MatchsliceError(f"psglitch: signoff runs at {told['SIGNOFF_VDD']} V, the corner has {corner.vdd} V")
-    header = Path(told["SIGNOFF_HEADER"]).read_text() + f".option {ngspice.OPTIONS}\n"
-    netlist = Path(told["SIGNOFF_NETLIST"])
-    text = netlist.read_text().lower()
-    present = [name for name in SLICES if f".subckt {name}" in text]
-    if not present:
-        raise MatchsliceError(f"psglitch: {netlist} holds none of {', '.join(SLICES)}")
+        raise MatchsliceError(f"psglitch: no corner {environment('SIGNOFF_CORNER')} in {config.CORNERS}")
+    if abs(supply() - corner.vdd) > 1e-6:
+        raise MatchsliceError(f"psglitch: signoff runs at {supply()} V, the corner has {corner.vdd} V")
+    present = slices_in(netlist, SLICES)
     library = liberty.read(ROOT / "build" / "lib" / f"{settings.library_name(corner)}.lib")
     figures, saved = {}, {}
     for name in present:
@@ -154,9 +144,9 @@ def main():
         except (OSError, ValueError) as error:
             raise MatchsliceError(f"psglitch: cannot read {record_path} ({error}); run make first") from None
         bounds = limits(library, name, entry.related, bits)
-        found, saved[name] = measure(dut, corner, header, entry, bounds, record, settings, Path(told["SIGNOFF_DIR"]) / entry.prefix)
+        found, saved[name] = measure(dut, corner, header, entry, bounds, record, settings, folder / entry.prefix)
         figures |= found
-    (Path(told["SIGNOFF_DIR"]) / RESULTS).write_text(json.dumps({"corner": corner.name, "slices": saved}, indent=1) + "\n")
+    (folder / RESULTS).write_text(json.dumps({"corner": corner.name, "slices": saved}, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

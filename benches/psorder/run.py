@@ -1,6 +1,4 @@
 import math
-import os
-import re
 import sys
 from dataclasses import dataclass
 from numbers import Real
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
+from matchslice.bench import BenchError, environment, slices_in, supply
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import bit_net, node, read_dut
 from matchslice.characterize.edges import LEAD, RAMP_PER_SLEW, SETTLE_BASE, SETTLE_PER_FARAD, TAIL
@@ -37,10 +36,6 @@ class Slice:
 SLICES = {
     "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
 }
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -178,22 +173,6 @@ def figures(prefix, found):
     return lines
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff sim or signoff run")
-    return value
-
-
-def slices_in(netlist):
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist}: cannot read the netlist ({error.strerror})") from None
-    found = [name for name in SLICES if re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", text)]
-    if not found:
-        raise BenchError(f"{netlist}: holds none of {', '.join(SLICES)}")
-    return found
 
 
 def main():
@@ -201,12 +180,7 @@ def main():
     header = Path(environment("SIGNOFF_HEADER"))
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
-    try:
-        vdd = float(environment("SIGNOFF_VDD"))
-    except ValueError:
-        vdd = math.nan
-    if not 0 < vdd < 10:
-        raise BenchError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a supply in volts")
+    vdd = supply()
     if not header.is_file():
         raise BenchError(f"{header}: no model header")
 
@@ -215,7 +189,7 @@ def main():
         print(f"# bit {bit}: input slew {drive.slew * 1e12:.0f} ps, load {drive.load * 1e15:.0f} fF")
 
     # one deck a slice, each in a folder of its own
-    for name in slices_in(netlist):
+    for name in slices_in(netlist, SLICES):
         entry = SLICES[name]
         dut = read_dut(netlist, name)
         job = deck(dut, entry, plan, vdd, header.resolve(), folder / entry.prefix, f"psorder {name} {corner}")
