@@ -1,3 +1,4 @@
+/* matchslice__ss_100C_1v60: written by python -m matchslice characterize from build/extracted on the grid of specs/characterize.toml */
 library ("matchslice__ss_100C_1v60") {
   technology ("cmos");
   delay_model : "table_lookup";

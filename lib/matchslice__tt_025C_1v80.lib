@@ -1,3 +1,4 @@
+/* matchslice__tt_025C_1v80: written by python -m matchslice characterize from build/extracted on the grid of specs/characterize.toml */
 library ("matchslice__tt_025C_1v80") {
   technology ("cmos");
   delay_model : "table_lookup";

@@ -31,6 +31,7 @@ def write(result, corner, settings):
     slews = row(settings.slews, NS)
     loads = row(settings.loads, PF)
     lines = [
+        f"/* {name}: written by python -m matchslice characterize from build/extracted on the grid of specs/characterize.toml */",
         f"library (\"{name}\") {{",
         "  technology (\"cmos\");",
         "  delay_model : \"table_lookup\";",
