@@ -1,6 +1,7 @@
 import math
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from matchslice import MatchsliceError
@@ -9,6 +10,16 @@ from matchslice.characterize import ngspice
 
 class BenchError(MatchsliceError):
     pass
+
+
+@dataclass(frozen=True)
+class Slice:
+    """A slice in a bench's table: its figures' prefix, the per-bit arc, and inputs held at a level times the supply."""
+
+    prefix: str
+    related: str
+    output: str
+    held: tuple = ()
 
 
 def environment(name):

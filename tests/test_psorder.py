@@ -26,7 +26,7 @@ run = load_bench()
 PSBUF = run.SLICES["ms_psbuf_2_s4"]
 
 # the case waveforms: 1 V supply, inputs at 1 and 5 ns on 100 ps ramps, two bits
-CASE_STIMULUS = run.Stimulus((run.Drive(0.06e-9, 2e-15), run.Drive(0.06e-9, 15e-15)), 1e-9, 5e-9, 9e-9)
+CASE_STIMULUS = run.Stimulus((run.Point(1, 0, 0.06e-9, 2e-15), run.Point(1, 2, 0.06e-9, 15e-15)), 1e-9, 5e-9, 9e-9)
 
 
 def case_margins(name):

@@ -1,14 +1,13 @@
 import json
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError, liberty
-from matchslice.bench import environment, header as bench_header, slices_in, supply
+from matchslice.bench import Slice, environment, header as bench_header, slices_in, supply
 from matchslice.characterize import config, glitch, ngspice
 from matchslice.characterize.dut import read_dut
 from matchslice.characterize.edges import Arc, grid
@@ -18,20 +17,10 @@ BETWEEN = 5
 SHORT = 0.7
 RESULTS = "psglitch.json"
 
-
-@dataclass(frozen=True)
-class Slice:
-    prefix: str
-    related: str
-    output: str
-    held: tuple = ()
-
-
 # ms_psmux2_1_s4 joins with prefix psmux2 once it is drawn and in the bench's cell list
 SLICES = {
     "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
 }
-
 
 
 def widths_under_test(limit, reference, between=BETWEEN):

@@ -8,10 +8,10 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
-from matchslice.bench import BenchError, environment, slices_in, supply
+from matchslice.bench import BenchError, Slice, environment, slices_in, supply
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import bit_net, node, read_dut
-from matchslice.characterize.edges import LEAD, RAMP_PER_SLEW, SETTLE_BASE, SETTLE_PER_FARAD, TAIL
+from matchslice.characterize.edges import LEAD, SETTLE_BASE, SETTLE_PER_FARAD, TAIL, Point
 from matchslice.characterize.waves import read_wrdata
 
 NETS = ("res", "outr", "outf")
@@ -21,31 +21,10 @@ RAW = "psorder.raw"
 # (slew index, load index) of each bit in the characterisation grid
 PLAN = ((0, 0), (2, 2), (4, 4), (0, 4))
 
-
-@dataclass(frozen=True)
-class Slice:
-    """A slice whose bits have the reset path of the pseudo-static cells. held ports sit at a level times the supply."""
-
-    prefix: str
-    related: str
-    output: str
-    held: tuple = ()
-
-
 # ms_psmux2_1_s4 joins with prefix psmux2 once it is drawn and in the bench's cell list
 SLICES = {
     "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
 }
-
-
-@dataclass(frozen=True)
-class Drive:
-    slew: float
-    load: float
-
-    @property
-    def ramp(self):
-        return self.slew * RAMP_PER_SLEW
 
 
 @dataclass(frozen=True)
@@ -68,7 +47,7 @@ def stimulus(settings, plan=PLAN):
     for slew_index, load_index in plan:
         if not (0 <= slew_index < len(settings.slews) and 0 <= load_index < len(settings.loads)):
             raise BenchError(f"{config.SETTINGS}: the grid has no point ({slew_index}, {load_index})")
-        drives.append(Drive(settings.slews[slew_index], settings.loads[load_index]))
+        drives.append(Point(slew_index, load_index, settings.slews[slew_index], settings.loads[load_index]))
     longest = max(drive.ramp for drive in drives)
     slot = longest + SETTLE_BASE + SETTLE_PER_FARAD * max(drive.load for drive in drives)
     rise = LEAD + longest / 2
@@ -171,8 +150,6 @@ def figures(prefix, found):
         for turn, edge in enumerate(("rise", "fall")):
             lines.append(f"{prefix}_bit{bit}_res_{edge}_margin_ps = {pair[turn] * 1e12:.2f}")
     return lines
-
-
 
 
 def main():
