@@ -133,3 +133,19 @@ def test_slots_do_not_overlap():
     windows = sorted(transient.window(bit, turn) for bit in range(4) for turn in (0, 1))
     assert all(earlier[1] <= later[0] + 1e-18 for earlier, later in zip(windows, windows[1:]))
     assert windows[-1][1] <= transient.end + 1e-18
+
+
+def test_arc_takes_its_sense_from_the_function():
+    from matchslice.cells import read_cell
+    from conftest import CASES
+    buffer = read_cell(CASES / "liberty" / "ms_probe" / "cell.toml")
+    assert edges.arc_of(buffer, "X") == edges.Arc("A", "X", "positive_unate")
+    inverter = read_cell(CASES / "kitcompare" / "ms_inv_1" / "cell.toml")
+    assert edges.arc_of(inverter, inverter.outputs[0]).sense == "negative_unate"
+
+
+def test_an_output_of_two_inputs_is_refused():
+    from matchslice.cells import read_cell
+    from conftest import CASES
+    with pytest.raises(MatchsliceError, match="reads 2 inputs"):
+        edges.arc_of(read_cell(CASES / "characterize" / "two_inputs" / "cell.toml"), "X")

@@ -80,18 +80,10 @@ def grid_points(settings, points=POINTS):
 
 
 def arc_of(cell):
-    """The single-input arc of a one-output cell, with its sense from the cell's function."""
+    """The single-input arc of a one-output cell."""
     if len(cell.outputs) != 1:
         raise BenchError(f"{cell.path}: {len(cell.outputs)} outputs; the bench compares one-output cells")
-    function = cell.function(cell.outputs[0])
-    if len(function.inputs) != 1:
-        raise BenchError(f"{cell.path}: {function.output} reads {len(function.inputs)} inputs; the bench compares single-input arcs")
-    related = function.inputs[0]
-    low, high = function.value({related: 0}), function.value({related: 1})
-    if low == high:
-        raise BenchError(f"{cell.path}: {function.output} does not follow {related}")
-    return edges.Arc(related, function.output, "positive_unate" if high else "negative_unate")
-
+    return edges.arc_of(cell, cell.outputs[0])
 
 def summarise(pairs, arc, point, vdd):
     """Figures of one point in SI units, the mean over the bits measured. pairs holds (rise input Edge, fall input Edge)."""

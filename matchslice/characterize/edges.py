@@ -54,6 +54,19 @@ class Arc:
         return input_rises == (self.sense == "positive_unate")
 
 
+def arc_of(cell, output, reset_nets=()):
+    """The arc of an output that reads one input, with its sense from the cell's function."""
+    function = cell.function(output)
+    if len(function.inputs) != 1:
+        raise MatchsliceError(f"{cell.path}: {output} reads {len(function.inputs)} inputs; "
+                              "only single-input arcs are characterised so far")
+    related = function.inputs[0]
+    low, high = function.value({related: 0}), function.value({related: 1})
+    if low == high:
+        raise MatchsliceError(f"{cell.path}: {output} does not follow {related}")
+    return Arc(related, output, "positive_unate" if high else "negative_unate", reset_nets=tuple(reset_nets))
+
+
 @dataclass
 class Transient:
     """Up to one point on each bit. Bits rise in turn, then fall in turn, each in a slot of its own."""

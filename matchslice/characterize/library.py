@@ -39,21 +39,9 @@ class Job:
         self.area = macro.size[0] * macro.size[1]
         self.bits = self.cell.slice.bits
         self.folder = self.build / "char" / corner.name / slice_name
-        self.arcs = [self._arc(output) for output in self.cell.outputs]
+        self.arcs = [edges.arc_of(self.cell, output, self.cell.reset_nets) for output in self.cell.outputs]
         self.plan = edges.plan(settings, self.bits)
         self.decks = []
-
-    def _arc(self, output):
-        function = self.cell.function(output)
-        if len(function.inputs) != 1:
-            raise MatchsliceError(f"{self.cell.path}: {output} reads {len(function.inputs)} inputs; "
-                                  "only single-input arcs are characterised so far")
-        related = function.inputs[0]
-        low, high = function.value({related: 0}), function.value({related: 1})
-        if low == high:
-            raise MatchsliceError(f"{self.cell.path}: {output} does not follow {related}")
-        sense = "positive_unate" if high else "negative_unate"
-        return edges.Arc(related, output, sense, reset_nets=self.cell.reset_nets)
 
     def label(self, what):
         return f"{self.name}/{self.corner.name}/{what}"
