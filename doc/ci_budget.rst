@@ -52,6 +52,8 @@ CI budget
      - 52 min
      - 698 s
 
+A second pair of runs on commit cac7444 took 905 s under ``taskset -c 0,1``, with 452 s of characterisation and 328 s of sign-off, and 458 s on six cores. Two-core times on this machine moved by about a quarter between the two pairs.
+
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.
 
 Characterisation
