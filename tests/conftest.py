@@ -10,12 +10,16 @@ from matchslice.source import Device
 CASES = Path(__file__).parent / "cases"
 
 
-def load_sizing_bench():
-    """benches/sizing/run.py as a module; it is a script, not part of the package."""
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "benches" / "sizing" / "run.py")
+def load_script(bench):
+    """benches/BENCH/run.py as a module; the benches are scripts, not part of the package."""
+    spec = importlib.util.spec_from_file_location(f"{bench}_run", ROOT / "benches" / bench / "run.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_sizing_bench():
+    return load_script("sizing")
 
 
 def devices_from_columns(cdl_path, cell, columns_path):

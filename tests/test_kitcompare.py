@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -15,20 +14,15 @@ from matchslice.characterize.dut import read_dut
 from matchslice.characterize.edges import Edge, Point
 
 import test_kitcompare_second_method as second
+from conftest import load_script
 
 CASES = ROOT / "tests" / "cases" / "kitcompare"
-BENCH = ROOT / "benches" / "kitcompare" / "run.py"
 KIT = "sky130_fd_sc_hd__buf_2"
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("kitcompare_run", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-run = load_bench()
+run = load_script("kitcompare")
 BUFFER = run.edges.Arc("A", "X")
 INVERTER = run.edges.Arc("A", "Y", "negative_unate")
 POINT = Point(1, 1, 60e-12, 6e-15)

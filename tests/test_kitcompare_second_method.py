@@ -161,27 +161,24 @@ def compare_rest(log, corner, settings, kit):
     return problems
 
 
-@pytest.mark.parametrize("name", ["tt", "ss"])
-def test_buf_2_slew_capacitance_and_energy_match_the_kits_figures(name):
+def problems_at(name, read, compare_run):
+    """Every problem of the kitcompare runs at one corner, against the kit's library of that corner."""
     corner = next(corner for corner in config.read_corners() if corner.name == name)
     folders = sorted(path for path in RUNS.glob(f"{name}*") if path.is_dir())
     assert folders, f"no kitcompare run folder for {name} under {RUNS}; run make and signoff run signoff/central.toml first"
     path = kit_liberty(corner)
     assert path.is_file(), f"{path} is missing"
-    kit = kit_rest(path)
-    settings = config.read_settings()
-    problems = [problem for folder in folders for problem in compare_rest(folder / "command.log", corner, settings, kit)]
+    kit, settings = read(path), config.read_settings()
+    return [problem for folder in folders for problem in compare_run(folder / "command.log", corner, settings, kit)]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_buf_2_slew_capacitance_and_energy_match_the_kits_figures(name):
+    problems = problems_at(name, kit_rest, compare_rest)
     assert not problems, "\n".join(problems)
 
 
 @pytest.mark.parametrize("name", ["tt", "ss"])
 def test_buf_2_delay_matches_the_kits_table(name):
-    corner = next(corner for corner in config.read_corners() if corner.name == name)
-    folders = sorted(path for path in RUNS.glob(f"{name}*") if path.is_dir())
-    assert folders, f"no kitcompare run folder for {name} under {RUNS}; run make and signoff run signoff/central.toml first"
-    path = kit_liberty(corner)
-    assert path.is_file(), f"{path} is missing"
-    tables = kit_delays(path)
-    settings = config.read_settings()
-    problems = [problem for folder in folders for problem in compare(folder / "command.log", corner, settings, tables)]
+    problems = problems_at(name, kit_delays, compare)
     assert not problems, "\n".join(problems)

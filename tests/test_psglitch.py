@@ -1,21 +1,11 @@
-import importlib.util
-
 import pytest
 
 from matchslice import ROOT, MatchsliceError, liberty
 from matchslice.characterize import config
 
-from conftest import CASES
+from conftest import CASES, load_script
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("psglitch_run", ROOT / "benches" / "psglitch" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_script("psglitch")
 
 
 @pytest.mark.parametrize("values, pick, wanted", [

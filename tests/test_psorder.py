@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -10,19 +9,16 @@ from matchslice import ROOT
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import read_dut
 
+from conftest import load_script
+
 CASES = ROOT / "tests" / "cases" / "psorder"
 BENCH = ROOT / "benches" / "psorder" / "run.py"
 PS = 1e-12
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("psorder_run", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-run = load_bench()
+run = load_script("psorder")
 PSBUF = run.SLICES["ms_psbuf_2_s4"]
 
 # the case waveforms: 1 V supply, inputs at 1 and 5 ns on 100 ps ramps, two bits
