@@ -1,11 +1,10 @@
 import importlib.util
 import json
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, MatchsliceError
+from . import ROOT, MatchsliceError, write_atomic
 from .cdl import read_cdl
 
 MODELS = {
@@ -45,16 +44,6 @@ class Source:
 
 def source_names(root: Path = ROOT) -> list[str]:
     return sorted(path.parent.name for path in (root / "cells").glob("*/source.py"))
-
-
-def _write_atomic(path: Path, write) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
 
 
 def _load_module(name: str, root: Path):
@@ -150,9 +139,9 @@ def build(name: str, root: Path = ROOT) -> dict:
     options.format = "GDS2"
 
     out = root / "build" / "source"
-    _write_atomic(out / f"{name}.gds", lambda path: layout.write(str(path), options))
-    _write_atomic(out / f"{name}.spice", lambda path: path.write_text(netlist))
-    _write_atomic(
+    write_atomic(out / f"{name}.gds", lambda path: layout.write(str(path), options))
+    write_atomic(out / f"{name}.spice", lambda path: path.write_text(netlist))
+    write_atomic(
         out / f"{name}.json",
         lambda path: path.write_text(json.dumps(record, indent=2) + "\n"),
     )

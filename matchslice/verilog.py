@@ -1,10 +1,10 @@
 import argparse
 from pathlib import Path
 
-from matchslice import BUILD, MatchsliceError, liberty
+from matchslice import BUILD, MatchsliceError, liberty, write_atomic
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config
-from matchslice.characterize.library import SLICES, write_atomic
+from matchslice.characterize.library import SLICES
 
 # the typical table's entry that each specify delay takes
 SLEW_INDEX, LOAD_INDEX = 1, 1

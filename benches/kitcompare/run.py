@@ -155,14 +155,13 @@ def area_lines(prefix, kit, slice_area, bits, kit_area):
 
 def decks(dut, arc, points, bits, corner, header, folder, prefix):
     """[(deck, [(label, transient)])] of one cell. Every bit of a slice takes each point."""
-    runs = [(label, edges.Transient([point] * bits)) for label, point in points.items()]
-    found = []
-    for index in range(0, len(runs), edges.TRANSIENTS_PER_DECK):
-        group = runs[index:index + edges.TRANSIENTS_PER_DECK]
-        part = index // edges.TRANSIENTS_PER_DECK
-        deck = edges.deck(dut, corner, arc, [transient for _, transient in group], f"kitcompare {dut.name} {corner.name} {part}",
-                          Path(folder) / f"{prefix}_{part}", header)
-        found.append((deck, group))
+    labels = list(points)
+    transients = [edges.Transient([points[label]] * bits) for label in labels]
+    runs = edges.decks(dut, corner, arc, transients, f"kitcompare {dut.name} {corner.name} ", Path(folder) / f"{prefix}_", header)
+    found, taken = [], 0
+    for deck, group in runs:
+        found.append((deck, list(zip(labels[taken:taken + len(group)], group))))
+        taken += len(group)
     return found
 
 

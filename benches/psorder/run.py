@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
-from matchslice.bench import BenchError, Slice, environment, slices_in, supply
+from matchslice.bench import BenchError, Slice, environment, header as bench_header, slices_in, supply
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import bit_net, node, read_dut
 from matchslice.characterize.edges import LEAD, SETTLE_BASE, SETTLE_PER_FARAD, TAIL, Point
@@ -74,7 +74,7 @@ def deck(dut, entry, stimulus, vdd, header, folder, name):
     if stray:
         raise BenchError(f"{dut.netlist}: port {', '.join(stray)} of {dut.name} is neither driven, loaded nor held")
 
-    lines = [f"* {name}", f'.include "{header}"', f".option {ngspice.OPTIONS}", dut.include(),
+    lines = [f"* {name}", bench_header(header), dut.include(),
              dut.instance(), dut.supplies(vdd)]
 
     for bit, drive in enumerate(stimulus.drives):
@@ -158,8 +158,6 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
     vdd = supply()
-    if not header.is_file():
-        raise BenchError(f"{header}: no model header")
 
     plan = stimulus(config.read_settings())
     for bit, drive in enumerate(plan.drives):
@@ -169,7 +167,7 @@ def main():
     for name in slices_in(netlist, SLICES):
         entry = SLICES[name]
         dut = read_dut(netlist, name)
-        job = deck(dut, entry, plan, vdd, header.resolve(), folder / entry.prefix, f"psorder {name} {corner}")
+        job = deck(dut, entry, plan, vdd, header, folder / entry.prefix, f"psorder {name} {corner}")
         ngspice.run_one(job)
         found = read_margins(Path(job.folder) / WAVES, entry, plan, vdd)
         print("\n".join(figures(entry.prefix, found)))

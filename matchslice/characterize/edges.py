@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from matchslice import MatchsliceError
 from matchslice.characterize import ngspice
@@ -113,6 +114,19 @@ def plan(settings, bits, spread=SPREAD):
         transients.append(Transient(row))
     transients.append(Transient([anchor] * bits))
     return transients
+
+
+def chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def decks(dut, corner, arc, transients, name, folder, header=None):
+    """[(deck, its transients)], TRANSIENTS_PER_DECK a deck, each deck numbered after name and folder."""
+    folder = Path(folder)
+    found = []
+    for index, group in enumerate(chunks(transients, TRANSIENTS_PER_DECK)):
+        found.append((deck(dut, corner, arc, group, f"{name}{index}", folder.parent / f"{folder.name}{index}", header), group))
+    return found
 
 
 def probes(arc, bits):

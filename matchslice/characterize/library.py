@@ -4,25 +4,13 @@ import os
 import statistics
 from pathlib import Path
 
-from matchslice import BUILD, MatchsliceError
+from matchslice import BUILD, MatchsliceError, write_atomic
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, edges, glitch, leakage, liberty, ngspice
 from matchslice.characterize.dut import read_dut
 from matchslice.checks.tracks import read_lef
 
 SLICES = ("ms_psbuf_2_s4",)
-
-
-def chunks(items, size):
-    return [items[start:start + size] for start in range(0, len(items), size)]
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
 
 
 class Job:
@@ -51,10 +39,9 @@ class Job:
     def first_decks(self):
         self.edge_decks = []
         for arc in self.arcs:
-            for index, group in enumerate(chunks(self.plan, edges.TRANSIENTS_PER_DECK)):
-                name = self.label(f"{arc.related}-{arc.output}-edges{index}")
-                deck = edges.deck(self.dut, self.corner, arc, group, name, self.folder / f"{arc.related}_{arc.output}_edges{index}")
-                self.edge_decks.append((arc, group, deck))
+            runs = edges.decks(self.dut, self.corner, arc, self.plan, self.label(f"{arc.related}-{arc.output}-edges"),
+                               self.folder / f"{arc.related}_{arc.output}_edges")
+            self.edge_decks += [(arc, group, deck) for deck, group in runs]
         self.inputs = [bit for port in self.cell.inputs for bit in self.dut.bits(port)]
         self.outputs = [bit for port in self.cell.outputs for bit in self.dut.bits(port)]
         self.leakage_deck = leakage.deck(self.dut, self.corner, self.inputs, self.outputs, self.label("leakage"), self.folder / "leakage")
@@ -122,7 +109,7 @@ class Job:
 
     def _train_decks(self, trains, stage):
         self.stage = []
-        for index, group in enumerate(chunks(trains, self.bits)):
+        for index, group in enumerate(edges.chunks(trains, self.bits)):
             arcs = {search.arc for search, _ in group}
             if len(arcs) != 1:
                 raise MatchsliceError(f"{self.label(stage)}: one deck mixes arcs")
