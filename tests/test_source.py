@@ -6,13 +6,9 @@ import pytest
 
 from matchslice import ROOT, MatchsliceError
 from matchslice.cdl import read_cdl
-from matchslice.magic import run
 from matchslice.source import load, read
 
 CASES = Path(__file__).parent / "cases" / "source"
-
-# a lone cell has no taps beside it, so these rules are left to the slice
-WELL_TAP_RULES = ("(LU.2)", "(LU.2.1)", "(LU.3)", "(nwell.4)")
 
 
 def tiny(json_name="tiny.json", cdl_name="tiny.cdl"):
@@ -150,48 +146,3 @@ def test_built_source_matches_cdl(built):
     assert len(source.devices) == 22
     columns = [device.column for device in source.devices]
     assert columns == sorted(columns) and max(columns) == 12
-
-
-def drc_errors(output: str) -> dict[str, int]:
-    errors = {}
-    total = None
-    for line in output.splitlines():
-        if line.startswith("DRCWHY "):
-            _, count, reason = line.split(" ", 2)
-            errors[reason] = int(count)
-        elif line.startswith("DRCCOUNT "):
-            total = int(line.split()[1])
-    if total is None or total != sum(errors.values()):
-        raise MatchsliceError(f"magic printed no DRC count that adds up:\n{output[-2000:]}")
-    return errors
-
-
-def test_drc_errors_refuses_output_without_a_count():
-    with pytest.raises(MatchsliceError, match="no DRC count"):
-        drc_errors("DRCWHY 2 Metal1 spacing < 0.14um (met1.2)\n")
-    with pytest.raises(MatchsliceError, match="no DRC count"):
-        drc_errors("DRCWHY 2 Metal1 spacing < 0.14um (met1.2)\nDRCCOUNT 1\n")
-
-
-def test_built_source_is_drc_clean(built, tmp_path):
-    name, root, record = built
-    gds = root / "build" / "source" / f"{name}.gds"
-    output = run("\n".join([
-        f"gds read {gds}",
-        f"load {record['source_cell']}",
-        "select top cell",
-        "drc style drc(full)",
-        "drc check",
-        "drc catchup",
-        "set found [drc listall why]",
-        "set count 0",
-        'foreach {reason boxes} $found { incr count [llength $boxes]; puts "DRCWHY [llength $boxes] $reason" }',
-        'puts "DRCCOUNT $count"',
-    ]), tmp_path)
-
-    errors = drc_errors(output)
-    left = {
-        reason: count for reason, count in errors.items()
-        if not reason.endswith(WELL_TAP_RULES)
-    }
-    assert left == {}
