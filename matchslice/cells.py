@@ -1,15 +1,26 @@
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from matchslice import ROOT, MatchsliceError
-from matchslice.checks.tracks import CellSlice, read_cell_slice
 from matchslice.function import Function, parse
 
 CELLS = ROOT / "cells"
 TOP_KEYS = {"function", "kind", "compare", "ports", "slice", "characterize"}
 DIRECTIONS = ("input", "output", "inout")
 CHARACTERIZE_KEYS = {"reset_nets": list}
+CELL_SLICE_KEYS = {"name": str, "bits": int, "ports": list, "spines": dict, "array": str}
+OPTIONAL_SLICE_KEYS = ("spines", "array")
+
+
+@dataclass(frozen=True)
+class CellSlice:
+    name: str
+    bits: int
+    ports: tuple[str, ...]
+    spines: dict[str, int]
+    array: str | None = None
 
 
 @dataclass(frozen=True)
@@ -32,6 +43,60 @@ class Cell:
 
     def function(self, output) -> Function:
         return next(function for function in self.functions if function.output == output)
+
+
+def read_cell_slice(path) -> CellSlice:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MatchsliceError(f"{path}: cannot read the cell record ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        found = re.search(r"at line (\d+)", str(error))
+        where = f"{path}:{found.group(1)}" if found else f"{path}"
+        raise MatchsliceError(f"{where}: garbled TOML ({error})") from None
+
+    section = data.get("slice")
+    if not isinstance(section, dict):
+        raise MatchsliceError(f"{path}: key slice: no [slice] table")
+    key_lines = _slice_key_lines(text)
+
+    def where(key):
+        return f"{path}:{key_lines[key]}" if key in key_lines else f"{path}"
+
+    problems = []
+    for key in section:
+        if key not in CELL_SLICE_KEYS:
+            problems.append(f"{where(key)}: key slice.{key}: unknown key")
+    for key, kind in CELL_SLICE_KEYS.items():
+        if key not in section:
+            if key not in OPTIONAL_SLICE_KEYS:
+                problems.append(f"{path}: key slice.{key}: missing")
+        elif isinstance(section[key], bool) or not isinstance(section[key], kind):
+            problems.append(f"{where(key)}: key slice.{key}: expected {kind.__name__}, "
+                            f"found {type(section[key]).__name__}")
+    if problems:
+        raise MatchsliceError("\n".join(problems))
+
+    bits = section["bits"]
+    ports = section["ports"]
+    spines = section.get("spines", {})
+    if bits < 1:
+        problems.append(f"{where('bits')}: key slice.bits: {bits} must be at least 1")
+    if not all(isinstance(port, str) and port for port in ports) or len(set(ports)) != len(ports):
+        problems.append(f"{where('ports')}: key slice.ports: ports must be distinct names")
+    for name, track in spines.items():
+        if isinstance(track, bool) or not isinstance(track, int) or track < 0:
+            problems.append(f"{where('spines')}: key slice.spines.{name}: track {track!r} "
+                            f"is not a track number from 0")
+    tracks = [track for track in spines.values()]
+    if len(set(tracks)) != len(tracks):
+        problems.append(f"{where('spines')}: key slice.spines: two spines share a track")
+    if problems:
+        raise MatchsliceError("\n".join(problems))
+    return CellSlice(section["name"], bits, tuple(ports), dict(spines), section.get("array"))
 
 
 def read_cell(path) -> Cell:
@@ -82,3 +147,17 @@ def cell_of_slice(slice_name, folder=CELLS):
         if cell.slice.name == slice_name:
             return cell
     raise MatchsliceError(f"no cells/*/cell.toml has the slice {slice_name}")
+
+
+def _slice_key_lines(text: str) -> dict[str, int]:
+    found = {}
+    inside = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        header = re.match(r"\s*\[\s*([^\]]+?)\s*\]", line)
+        if header:
+            inside = header.group(1) == "slice"
+            continue
+        key = re.match(r"\s*([A-Za-z0-9_\-]+)\s*=", line)
+        if inside and key and key.group(1) not in found:
+            found[key.group(1)] = number
+    return found

@@ -131,7 +131,7 @@ def magic_command():
 
 
 def run(tcl, cwd, log_name="magic.out", timeout=600):
-    cwd = Path(cwd)
+    cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
     path = cwd / "run.tcl"
     path.write_text(tcl + "\nquit -noprompt\n")

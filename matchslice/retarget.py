@@ -1,10 +1,8 @@
 import argparse
-import tomllib
 from pathlib import Path
 
-from . import BUILD, ROOT, MatchsliceError
-from . import magic, place, route, tile
-from .checks.tracks import read_cell_slice
+from . import BUILD, ROOT
+from . import cells, magic, place, route, tile
 
 
 def template():
@@ -13,35 +11,24 @@ def template():
 
 
 def cell_record(name):
-    """The cell's ports with their directions, and its [slice] table as the
-    pin track check reads it."""
-    path = ROOT / "cells" / name / "cell.toml"
-    section = read_cell_slice(path)
-    with open(path, "rb") as handle:
-        ports = tomllib.load(handle).get("ports")
-    if not isinstance(ports, dict):
-        raise MatchsliceError(f"{path}: key ports: no [ports] table")
-    missing = [port for port in section.ports if port not in ports]
-    if missing:
-        raise MatchsliceError(f"{path}: key slice.ports: {', '.join(missing)} not in [ports]")
-    return ports, section
+    return cells.read_cell(cells.CELLS / name / "cell.toml")
 
 
-def build(name, devices, record, layout_template, directory):
-    ports, section = record
+def build(name, devices, cell, layout_template, directory):
+    ports, section = cell.ports, cell.slice
     placement = place.place(name, devices, list(ports), layout_template)
     drawn = route.draw(placement, layout_template)
     directions = {port: ports[port] for port in section.ports}
     top, width, height = tile.slice_layout(
         section.name, name, drawn, layout_template, section.bits, directions,
     )
-    cells = [tile.tap(layout_template), drawn.layout, top]
+    layouts = [tile.tap(layout_template), drawn.layout, top]
     if section.array:
-        cells.append(tile.array_layout(
+        layouts.append(tile.array_layout(
             section.array, section.name, drawn, layout_template, section.bits,
             directions, width, height,
         ))
-    magic.write(cells, directory)
+    magic.write(layouts, directory)
     return drawn, width, height
 
 

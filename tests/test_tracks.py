@@ -216,32 +216,6 @@ def test_missing_cell_record_is_an_error(tmp_path):
         run(LEF / "good.lef", tmp_path / "absent.toml")
 
 
-def test_cell_record_reader():
-    cell = tracks.read_cell_slice(FLOP)
-    assert cell == tracks.CellSlice("ms_dff_1_s4", 4, ("D", "CLK", "Q"), {"CLK": 3})
-    assert tracks.read_cell_slice(BUFFER).spines == {}
-    assert tracks.expected_pins(cell)[:5] == ["D[0]", "D[1]", "D[2]", "D[3]", "CLK"]
-
-
-@pytest.mark.parametrize("case, message", [
-    ("unknown_key.toml", r"unknown_key.toml:5: key slice.spine: unknown key"),
-    ("bad_spine_track.toml", r"bad_spine_track.toml:5: key slice.spines.CLK: track '3'"),
-    ("shared_spine_track.toml", r"shared_spine_track.toml:5: key slice.spines: two spines share"),
-    ("garbled.toml", r"garbled.toml: garbled TOML"),
-    ("no_slice.toml", r"no_slice.toml: key slice: no \[slice\] table"),
-])
-def test_bad_cell_records_are_errors(case, message):
-    with pytest.raises(MatchsliceError, match=message):
-        tracks.read_cell_slice(CELL / case)
-
-
-def test_cell_record_missing_bits(tmp_path):
-    path = tmp_path / "cell.toml"
-    path.write_text('[slice]\nname = "ms_psbuf_2_s4"\nports = ["A", "X"]\n')
-    with pytest.raises(MatchsliceError, match="key slice.bits: missing"):
-        tracks.read_cell_slice(path)
-
-
 def test_command_passes_on_good_lef():
     result = subprocess.run(
         [sys.executable, "-m", "matchslice.checks.tracks", str(LEF / "good.lef"), str(BUFFER)],

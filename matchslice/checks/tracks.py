@@ -1,11 +1,11 @@
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from matchslice import MatchsliceError
 from matchslice import spec
+from matchslice.cells import CellSlice, read_cell_slice
 
 POWER_PINS = ("VDD", "VSS")
 
@@ -30,9 +30,6 @@ PIN_STATEMENTS = {
     "GROUNDSENSITIVITY", "PROPERTY",
 }
 GEOMETRY_STATEMENTS = {"LAYER", "RECT", "POLYGON", "PATH", "WIDTH", "VIA", "CLASS"}
-
-CELL_SLICE_KEYS = {"name": str, "bits": int, "ports": list, "spines": dict, "array": str}
-OPTIONAL_SLICE_KEYS = ("spines", "array")
 
 
 @dataclass(frozen=True)
@@ -62,15 +59,6 @@ class Macro:
     size: tuple[float, float] | None = None
     origin: tuple[float, float] = (0.0, 0.0)
     pins: dict[str, Pin] = field(default_factory=dict)
-
-
-@dataclass(frozen=True)
-class CellSlice:
-    name: str
-    bits: int
-    ports: tuple[str, ...]
-    spines: dict[str, int]
-    array: str | None = None
 
 
 def read_lef(path) -> dict[str, Macro]:
@@ -189,60 +177,6 @@ def read_lef(path) -> dict[str, Macro]:
         open_item = f"PIN {pin.name}" if pin else f"MACRO {macro.name}" if macro else state.upper()
         raise MatchsliceError(f"{path}: the LEF ends inside {open_item}")
     return macros
-
-
-def read_cell_slice(path) -> CellSlice:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MatchsliceError(f"{path}: cannot read the cell record ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        found = re.search(r"at line (\d+)", str(error))
-        where = f"{path}:{found.group(1)}" if found else f"{path}"
-        raise MatchsliceError(f"{where}: garbled TOML ({error})") from None
-
-    section = data.get("slice")
-    if not isinstance(section, dict):
-        raise MatchsliceError(f"{path}: key slice: no [slice] table")
-    key_lines = _slice_key_lines(text)
-
-    def where(key):
-        return f"{path}:{key_lines[key]}" if key in key_lines else f"{path}"
-
-    problems = []
-    for key in section:
-        if key not in CELL_SLICE_KEYS:
-            problems.append(f"{where(key)}: key slice.{key}: unknown key")
-    for key, kind in CELL_SLICE_KEYS.items():
-        if key not in section:
-            if key not in OPTIONAL_SLICE_KEYS:
-                problems.append(f"{path}: key slice.{key}: missing")
-        elif isinstance(section[key], bool) or not isinstance(section[key], kind):
-            problems.append(f"{where(key)}: key slice.{key}: expected {kind.__name__}, "
-                            f"found {type(section[key]).__name__}")
-    if problems:
-        raise MatchsliceError("\n".join(problems))
-
-    bits = section["bits"]
-    ports = section["ports"]
-    spines = section.get("spines", {})
-    if bits < 1:
-        problems.append(f"{where('bits')}: key slice.bits: {bits} must be at least 1")
-    if not all(isinstance(port, str) and port for port in ports) or len(set(ports)) != len(ports):
-        problems.append(f"{where('ports')}: key slice.ports: ports must be distinct names")
-    for name, track in spines.items():
-        if isinstance(track, bool) or not isinstance(track, int) or track < 0:
-            problems.append(f"{where('spines')}: key slice.spines.{name}: track {track!r} "
-                            f"is not a track number from 0")
-    tracks = [track for track in spines.values()]
-    if len(set(tracks)) != len(tracks):
-        problems.append(f"{where('spines')}: key slice.spines: two spines share a track")
-    if problems:
-        raise MatchsliceError("\n".join(problems))
-    return CellSlice(section["name"], bits, tuple(ports), dict(spines), section.get("array"))
 
 
 def expected_pins(cell: CellSlice) -> list[str]:
@@ -393,20 +327,6 @@ def _bus_bit(name: str, cell: CellSlice) -> int | None:
     if match and match.group(1) in cell.ports and match.group(1) not in cell.spines:
         return int(match.group(2))
     return None
-
-
-def _slice_key_lines(text: str) -> dict[str, int]:
-    found = {}
-    inside = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        header = re.match(r"\s*\[\s*([^\]]+?)\s*\]", line)
-        if header:
-            inside = header.group(1) == "slice"
-            continue
-        key = re.match(r"\s*([A-Za-z0-9_\-]+)\s*=", line)
-        if inside and key and key.group(1) not in found:
-            found[key.group(1)] = number
-    return found
 
 
 if __name__ == "__main__":
