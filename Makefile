@@ -1,4 +1,5 @@
 PYTHON ?= .venv/bin/python
+VENV = .venv/installed
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -16,22 +17,24 @@ CHARACTERIZER = $(wildcard matchslice/characterize/*.py) matchslice/cells.py mat
 LIBS = build/lib/matchslice__tt_025C_1v80.lib build/lib/matchslice__ss_100C_1v60.lib
 
 all: tools
-.PHONY: tools all sources extract layout models views check-tracks test unit built signoff clean
+.PHONY: venv tools all sources extract layout models views check-tracks test unit built signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: sources layout extract models
 
-tools: | $(PYTHON)
+tools: | $(VENV)
 	$(PYTHON) -m matchslice tools
 
-$(PYTHON): pyproject.toml
+# .venv/bin/python links to the system interpreter, so the install is dated by a file of its own
+venv: $(VENV)
+$(VENV): pyproject.toml
 	$$(scripts/find-python.sh) -m venv .venv
 	.venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
 # the README's test command
-test: | $(PYTHON)
+test: | $(VENV)
 	scripts/timed.sh unit $(MAKE) unit
 	scripts/timed.sh build $(MAKE) sources layout extract
 	scripts/timed.sh characterize $(MAKE) models
@@ -39,11 +42,11 @@ test: | $(PYTHON)
 	scripts/timed.sh signoff $(MAKE) signoff
 	scripts/timed.sh built $(MAKE) built
 
-unit: | $(PYTHON)
+unit: | $(VENV)
 	$(PYTHON) -m pytest -q -m "not built"
 
 # comparisons with a second method, on what make and signoff run wrote
-built: | $(PYTHON)
+built: | $(VENV)
 	$(PYTHON) -m pytest -q -m built
 
 signoff: all
@@ -54,19 +57,23 @@ layout: $(foreach s,$(SLICES),build/gds/$(s).gds build/lef/$(s).lef) $(foreach a
 extract: $(foreach s,$(SLICES) $(ARRAYS),build/extracted/$(s).spice) $(foreach k,$(KIT_CELLS),build/extracted/$(k).spice)
 
 # source build, then the source layout against PDKMaster's own netlist
-build/source/%.json build/source/%.gds build/source/%.spice &: cells/%/source.py matchslice/source.py | $(PYTHON)
+build/source/%.json build/source/%.gds build/source/%.spice &: cells/%/source.py matchslice/source.py | $(VENV)
 	$(PYTHON) -m matchslice source $*
 
 build/extracted/%_src.spice: build/source/%.gds build/source/%.spice signoff/sources.toml
 	signoff extract signoff/sources.toml $*_src
 	test -s $@
 
-# retarget: leaf, tap and slice cells
-.SECONDEXPANSION:
-build/mag/%.mag: build/source/$$(CELL_$$*).json cells/$$(CELL_$$*)/$$(CELL_$$*).cdl cells/$$(CELL_$$*)/cell.toml $(SPEC) $(PACKAGE) | $(PYTHON)
-	$(PYTHON) -m matchslice retarget $(CELL_$*)
-	test -s $@
+# retarget: one run a cell writes its leaf, the tap, its slices and their arrays
+MEMBERS = $(foreach s,$(SLICES) $(ARRAYS),$(if $(filter $(1),$(CELL_$(s))),$(s)))
+define RETARGET
+$(foreach m,$(1) $(call MEMBERS,$(1)),build/mag/$(m).mag) &: build/source/$(1).json cells/$(1)/$(1).cdl cells/$(1)/cell.toml $(SPEC) $(PACKAGE) | $(VENV)
+	$(PYTHON) -m matchslice retarget $(1)
+	$(foreach m,$(1) $(call MEMBERS,$(1)),test -s build/mag/$(m).mag &&) true
+endef
+$(foreach c,$(CELLS),$(eval $(call RETARGET,$(c))))
 
+.SECONDEXPANSION:
 build/gds/%.gds: build/mag/%.mag scripts/mag2gds.tcl
 	@mkdir -p $(@D) build/logs
 	CELL=$* OUT=$@ MAG=$< $(MAGIC) scripts/mag2gds.tcl </dev/null >build/logs/$*.gds.log 2>&1
@@ -89,10 +96,10 @@ build/extracted/%.spice: build/gds/%.gds cells/$$(CELL_$$*)/$$*.cdl signoff/cent
 # characterisation of every slice at both corners, then Verilog from the typical library
 models: $(LIBS) $(foreach s,$(SLICES),build/verilog/$(s).v)
 
-$(LIBS) &: $(foreach s,$(SLICES),build/extracted/$(s).spice build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml) $(CHARACTERIZER) | $(PYTHON)
+$(LIBS) &: $(foreach s,$(SLICES),build/extracted/$(s).spice build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml) $(CHARACTERIZER) | $(VENV)
 	$(PYTHON) -m matchslice characterize $(SLICES)
 
-build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cell.toml matchslice/verilog.py | $(PYTHON)
+build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cell.toml matchslice/verilog.py | $(VENV)
 	$(PYTHON) -m matchslice verilog $*
 	test -s $@
 

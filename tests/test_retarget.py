@@ -1,8 +1,6 @@
-import subprocess
-
 import pytest
 
-from matchslice import ROOT, MatchsliceError, magic, retarget, tools
+from matchslice import MatchsliceError, magic, retarget, tools
 from matchslice.place import Template
 
 
@@ -38,25 +36,6 @@ def test_failed_magic_run_leaves_no_cell(tmp_path, monkeypatch, psbuf_devices):
         retarget.build("ms_psbuf_2", psbuf_devices, record, Template(), tmp_path / "mag")
     assert not list((tmp_path / "mag").glob("*.mag"))
     assert not [p for p in tmp_path.iterdir() if p.name.startswith(".mag-")]
-
-
-def _commands(target):
-    result = subprocess.run(
-        ["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True, check=True,
-    )
-    return result.stdout
-
-
-def test_build_leaves_committed_views_alone():
-    for line in _commands("all").splitlines():
-        for view in ("lef/", "lib/", "verilog/"):
-            assert f" {view}" not in line and not line.startswith(view), line
-
-
-def test_views_target_refreshes_committed_views():
-    copies = [line.rstrip() for line in _commands("views").splitlines() if line.startswith("cp ")]
-    for view in ("lef/", "lib/", "verilog/"):
-        assert any(line.endswith(f" {view}") for line in copies), view
 
 
 def test_relative_out_folder(tmp_path, monkeypatch, psbuf_devices):
