@@ -9,19 +9,22 @@ SUPPLIES = ("VDD", "VSS")
 
 @dataclass(frozen=True)
 class Template:
-    column_pitch: float = 0.46
-    first_column: float = 0.23
-    track_pitch: float = 0.34
-    bit_pitch: float = 4.08
-    rail_width: float = 0.48
-    tracks: tuple = (0.68, 1.02, 1.36, 1.70, 2.04, 2.38, 2.72, 3.06, 3.40)
-    n_band: tuple = (0.30, 1.35)
-    p_band: tuple = (2.45, 3.78)
-    nwell_edge: float = 1.98
-    window: tuple = (1.54, 2.215)
-    longest_row: float = 28.0
-    pin_length: float = 0.46
-    tap_width: float = 0.92
+    """The placer's and router's view of specs/slice.toml, made by spec.template."""
+
+    column_pitch: float
+    first_column: float
+    track_pitch: float
+    bit_pitch: float
+    rail_width: float
+    tracks: tuple
+    n_band: tuple
+    p_band: tuple
+    nwell_edge: float
+    window: tuple
+    longest_row: float
+    pin_length: float
+    tap_width: float
+    strap_width: float
 
     @property
     def n_band_width(self):

@@ -366,7 +366,7 @@ def draw(placement, template):
 
     # pins
     pin_boxes = {}
-    half_length = max(template.pin_length, 0.6) / 2
+    half_length = template.pin_length / 2
     for net, slot in pins.items():
         xc, y = x(slot), tracks[net]
         layout.paint("metal1", xc - M1_VIA_HALF_X, y - VIA_HALF, xc + M1_VIA_HALF_X, y + VIA_HALF)

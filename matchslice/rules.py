@@ -74,6 +74,10 @@ MET1_ENCLOSURE_VIA1_ONE_SIDE = Rule("via.5a", 0.085)
 MET2_WIDTH = Rule("met2.1", 0.14)
 MET2_SPACING = Rule("met2.2", 0.14)
 
+# via2
+VIA2_WIDTH = Rule("via2.1a", 0.20)
+MET2_ENCLOSURE_VIA2 = Rule("via2.4", 0.04)
+
 # devices outside areaid.standardc
 TRANSISTOR_MIN_WIDTH = Rule("difftap.2", 0.42)
 MIN_GATE_LENGTH = Rule("poly.1a", 0.15)

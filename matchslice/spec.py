@@ -11,6 +11,9 @@ DEFAULT_PATH = ROOT / "specs" / "slice.toml"
 # a row may be twice the tap distance less this, keeping its middle 1 um inside the tap distance
 TAP_ROW_ALLOWANCE_UM = 2.0
 
+# the narrowest met2 strap that a sky130hd block's power grid landed via2 on; the bare via2 landing is 0.28 um
+LEAST_SUPPLY_STRAP_UM = 0.30
+
 ROUTING_LAYERS = ("met1", "met2", "met3", "met4", "met5")
 
 
@@ -42,8 +45,11 @@ class Slice:
     min_gate_length_um: float
     longest_row_um: float
     tap_distance_um: float
+    tap_width_um: float
+    supply_strap_width_um: float
     signal_pin_layer: str
     least_pin_length_um: float
+    met3_track_pitch_um: float
     spine_end_margin_um: float
 
     @property
@@ -132,6 +138,8 @@ def template(slice_template: Slice):
         window=(t.gate_contact_window_bottom_um, t.gate_contact_window_top_um),
         longest_row=t.longest_row_um,
         pin_length=t.least_pin_length_um,
+        tap_width=t.tap_width_um,
+        strap_width=t.supply_strap_width_um,
     )
 
 
@@ -264,12 +272,34 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
     need(nm["longest_row_um"] <= row_limit, ("longest_row_um", "tap_distance_um"),
          f"longest row {t.longest_row_um} um is over twice the tap distance less "
          f"{TAP_ROW_ALLOWANCE_UM} um ({row_limit / 1000:.3f} um)")
+    tap = nm["tap_width_um"]
+    need(tap % vertical == 0 and tap >= 2 * vertical, ("tap_width_um", "vertical_track_pitch_um"),
+         f"tap width {t.tap_width_um} um is not a whole number of at least two "
+         f"{t.vertical_track_pitch_um} um vertical tracks, one for each supply strap")
+
+    # supply straps
+    strap = nm["supply_strap_width_um"]
+    landing = _nm(rules.VIA2_WIDTH.value_um) + 2 * _nm(rules.MET2_ENCLOSURE_VIA2.value_um)
+    need(strap >= landing, "supply_strap_width_um",
+         f"supply strap {t.supply_strap_width_um} um is under the {landing / 1000:.2f} um that via2 lands on "
+         f"({rules.VIA2_WIDTH.name}, {rules.MET2_ENCLOSURE_VIA2.name})")
+    need(strap >= _nm(LEAST_SUPPLY_STRAP_UM), "supply_strap_width_um",
+         f"supply strap {t.supply_strap_width_um} um is under {LEAST_SUPPLY_STRAP_UM} um, the narrowest "
+         f"strap that a block's power grid has landed via2 on")
+    margin(("supply_strap_width_um", "vertical_track_pitch_um"), vertical - strap, rules.MET2_SPACING,
+           "met2 space between the two supply straps of a tap")
 
     # pins and spines
     need(t.signal_pin_layer in ROUTING_LAYERS, "signal_pin_layer",
          f"{t.signal_pin_layer!r} is not one of {', '.join(ROUTING_LAYERS)}")
     margin("spine_end_margin_um", nm["spine_end_margin_um"], rules.MET2_SPACING,
            "spine end margin to the slice edge")
+    pin = nm["least_pin_length_um"]
+    need(pin >= nm["met3_track_pitch_um"], ("least_pin_length_um", "met3_track_pitch_um"),
+         f"least pin length {t.least_pin_length_um} um is under one met3 pitch, "
+         f"{t.met3_track_pitch_um} um, so a met3 track could miss a pin")
+    margin(("least_pin_length_um", "free_met1_first_um"), 2 * first_free - pin, rules.MET2_SPACING,
+           "met2 space between pins on the first free track of two mirrored bits")
     return breaches
 
 

@@ -66,7 +66,7 @@ def _straps(layout, template, columns, height):
     vss, vdd = strap_columns(template)
     for offset in columns:
         for net, x in (("VSS", vss), ("VDD", vdd)):
-            box = (offset + x - VIA_HALF, 0, offset + x + VIA_HALF, height)
+            box = (offset + x - template.strap_width / 2, 0, offset + x + template.strap_width / 2, height)
             layout.paint("metal2", *box)
             layout.label(net, "metal2", *box, use="ground" if net == "VSS" else "power")
 

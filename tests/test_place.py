@@ -2,12 +2,12 @@ from dataclasses import replace
 
 import pytest
 
-from matchslice import MatchsliceError
-from matchslice.place import Template, fold, place
+from matchslice import MatchsliceError, retarget
+from matchslice.place import fold, place
 from matchslice.route import Router, draw
 from matchslice.source import Device
 
-TEMPLATE = Template()
+TEMPLATE = retarget.template()
 PORTS = ["A", "X", "VDD", "VSS"]
 
 
@@ -112,7 +112,7 @@ def test_pins_sit_on_their_tracks(psbuf_devices):
         steps = (centre - TEMPLATE.first_column) / TEMPLATE.column_pitch
         assert abs(steps - round(steps)) < 1e-6
         assert y1 < drawn.tracks[net] < y2
-        assert y2 - y1 >= TEMPLATE.pin_length
+        assert y2 - y1 >= TEMPLATE.pin_length - 1e-9
 
 
 def test_track_search_stops_at_its_trial_limit(psbuf_devices, monkeypatch):
@@ -121,3 +121,23 @@ def test_track_search_stops_at_its_trial_limit(psbuf_devices, monkeypatch):
     monkeypatch.setattr(route, "SEARCH_LIMIT", 3)
     with pytest.raises(MatchsliceError, match="gave up after 3 trials"):
         Router(placement, TEMPLATE).assign()
+
+
+def _pad_pair():
+    devices = [_device("n", "n", 1, "a", "A", "VSS"), _device("p", "p", 1, "b", "A", "VDD")]
+    router = Router(place("pair", devices, ["A", "a", "b", "VDD", "VSS"], TEMPLATE), TEMPLATE)
+    assert {(t.net, t.slot) for t in router.terminals if t.net in "ab"} == {("a", 0), ("b", 0)}
+    return router
+
+
+def test_met1_pads_of_two_nets_one_track_apart_are_refused():
+    # li1 straps of a and b are exactly li.3 apart here, so only the met1 pad spacing refuses
+    router = _pad_pair()
+    first = TEMPLATE.tracks[3]
+    assert router._fits("b", round(first + TEMPLATE.track_pitch, 3), {"a": first}) is False
+
+
+def test_met1_pads_of_two_nets_two_tracks_apart_are_accepted():
+    router = _pad_pair()
+    first = TEMPLATE.tracks[3]
+    assert router._fits("b", round(first + 2 * TEMPLATE.track_pitch, 3), {"a": first}) is True

@@ -1,12 +1,9 @@
-
 import pytest
 
-from matchslice import magic, rules
+from matchslice import magic, retarget, rules
 from matchslice.magic import Layout
-from matchslice.place import Template
 
-
-TEMPLATE = Template()
+TEMPLATE = retarget.template()
 N_TOP = TEMPLATE.n_band[1]
 P_BOTTOM = TEMPLATE.p_band[0]
 

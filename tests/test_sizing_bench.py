@@ -83,6 +83,23 @@ def test_crossings_keep_to_their_window():
     assert run.first(time, values, 1.0, False, 2.5) == pytest.approx(3.5)
 
 
+@pytest.mark.parametrize("start, found", [(0.45, [0.5]), (0.55, [])])
+def test_crossing_just_before_the_window_start_is_not_found(start, found):
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 2.0]
+    assert run.crossings(time, values, 1.0, True, start=start) == pytest.approx(found)
+    if not found:
+        with pytest.raises(run.BenchError, match="never crosses"):
+            run.must_cross(time, values, 1.0, True, start, "x")
+
+
+@pytest.mark.parametrize("end, found", [(0.55, [0.5]), (0.45, [])])
+def test_crossing_just_after_the_window_end_is_not_found(end, found):
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 2.0]
+    assert run.crossings(time, values, 1.0, True, end=end) == pytest.approx(found)
+
+
 def test_crossing_at_a_sample_counts_once():
     time = [0.0, 1.0, 2.0]
     values = [0.0, 1.0, 2.0]

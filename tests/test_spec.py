@@ -140,6 +140,10 @@ TEMPLATE_LIMITS = [
     ("min_nfet_width_um", 0.42, 0.41, "difftap.2"),
     ("min_gate_length_um", 0.15, 0.14, "poly.1a"),
     ("spine_end_margin_um", 0.14, 0.13, "met2.2"),
+    ("supply_strap_width_um", 0.30, 0.295, "narrowest strap"),
+    ("supply_strap_width_um", 0.32, 0.325, "met2.2"),
+    ("least_pin_length_um", 0.68, 0.675, "one met3 pitch"),
+    ("least_pin_length_um", 1.22, 1.225, "met2.2"),
 ]
 
 
@@ -161,9 +165,16 @@ def test_template_rule_limits(key, on_limit, past, rule):
     ({"free_met1_last_um": 3.74, "free_met1_tracks": 10}, "free_met1_last_um"),
     ({"free_met1_first_um": 0.69}, "free_met1_first_um"),
     ({"signal_pin_layer": "met7"}, "signal_pin_layer"),
+    ({"tap_width_um": 0.46}, "tap_width_um"),
+    ({"tap_width_um": 1.15}, "tap_width_um"),
 ])
 def test_template_consistency(values, key):
     assert any(keys[0] == key for keys, _ in breaches_of(**values))
+
+
+def test_via2_landing_names_its_rules():
+    assert named(breaches_of(supply_strap_width_um=0.28), "supply_strap_width_um", "via2.4") == []
+    assert named(breaches_of(supply_strap_width_um=0.275), "supply_strap_width_um", "via2.4") != []
 
 
 def test_hvt_gate_tracks_on_limit():
@@ -244,4 +255,6 @@ def test_layout_template_carries_the_spec():
     assert layout.p_band == (2.45, 3.78)
     assert layout.window == (1.54, 2.215)
     assert layout.longest_row == 28.0
-    assert layout.pin_length == 0.46
+    assert layout.pin_length == 0.68
+    assert layout.tap_width == 0.92
+    assert layout.strap_width == 0.30

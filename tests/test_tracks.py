@@ -141,10 +141,10 @@ def test_truncated_lef_is_an_error(tmp_path):
 def test_too_short_pin_fails():
     _, failures = run(LEF / "short_pin.lef", BUFFER)
     assert len(failures) == 1
-    assert "PIN X[3]: 0.450 um long, under the least pin length 0.46 um" in failures[0]
+    assert "PIN X[3]: 0.450 um long, under the least pin length 0.68 um" in failures[0]
 
 
-@pytest.mark.parametrize("y2, passes", [("13.720", True), ("13.710", False)])
+@pytest.mark.parametrize("y2, passes", [("13.940", True), ("13.935", False)])
 def test_pin_length_limit(tmp_path, y2, passes):
     lef = edited(tmp_path, LEF / "good.lef", "RECT 4.760 13.260 4.900 14.280 ;",
                  f"RECT 4.760 13.260 4.900 {y2} ;")
@@ -168,12 +168,24 @@ def test_pin_outside_its_bit_row_fails():
     assert "PIN A[1]: y 3.900 to 5.100 um leaves bit row 1" in failures[0]
 
 
-@pytest.mark.parametrize("x1, x2, passes", [("0.160", "0.300", True), ("0.170", "0.310", False)])
+@pytest.mark.parametrize("x1, x2, passes", [("0.080", "0.380", True), ("0.090", "0.390", False)])
 def test_power_pin_off_its_track_fails(tmp_path, x1, x2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.160 0.000 0.300 16.320 ;",
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.080 0.000 0.380 16.320 ;",
                  f"RECT {x1} 0.000 {x2} 16.320 ;")
     _, failures = run(lef, BUFFER)
     assert (failures == []) == passes
+
+
+@pytest.mark.parametrize("old, new, passes", [
+    ("RECT 0.080 0.000 0.380 16.320 ;", "RECT 0.080 0.000 0.380 16.320 ;", True),
+    ("RECT 0.080 0.000 0.380 16.320 ;", "RECT 0.085 0.000 0.375 16.320 ;", False),
+    ("RECT 5.140 0.000 5.440 16.320 ;", "RECT 5.145 0.000 5.435 16.320 ;", False),
+])
+def test_supply_strap_width(tmp_path, old, new, passes):
+    _, failures = run(edited(tmp_path, LEF / "good.lef", old, new), BUFFER)
+    assert (failures == []) == passes
+    if not passes:
+        assert len(failures) == 1 and "0.290 um wide, under the supply strap width 0.3 um" in failures[0]
 
 
 def test_renamed_pin_is_an_error(tmp_path):
@@ -246,8 +258,8 @@ def test_command_needs_two_arguments(capsys):
 
 
 def test_power_strap_on_a_spine_track_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 0.160 0.000 0.300 16.320 ;",
-                 "RECT 1.540 0.000 1.680 16.320 ;")
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 0.080 0.000 0.380 16.320 ;",
+                 "RECT 1.460 0.000 1.760 16.320 ;")
     _, failures = run(lef, FLOP)
     assert any("PIN VSS: on track 3, reserved for spine CLK" in line for line in failures)
 

@@ -149,7 +149,9 @@ def crossings(time, values, level, rising, start=0.0, end=float("inf")):
         before, after = values[index - 1] - level, values[index] - level
         if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
             fraction = before / (before - after)
-            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            at = time[index - 1] + fraction * (time[index] - time[index - 1])
+            if start <= at <= end:
+                found.append(at)
     return found
 
 

@@ -268,6 +268,10 @@ def check(macro: Macro, cell: CellSlice, template: spec.Slice,
                 failures.append(f"{rect_at}: on track {track}, reserved for spine "
                                 f"{reserved[track]}")
             if power:
+                strap = rect.x2 - rect.x1
+                if strap < template.supply_strap_width_um - 1e-9:
+                    failures.append(f"{rect_at}: strap {strap:.3f} um wide, under the supply strap width "
+                                    f"{template.supply_strap_width_um} um")
                 continue
             if length < template.least_pin_length_um - 1e-9:
                 failures.append(f"{rect_at}: {length:.3f} um long, under the least pin length "
