@@ -23,19 +23,19 @@ the slice's bottom-left corner, as the slice's LEF abstract draws them.
    * - A[0], A[1], A[2], A[3]
      - input
      - data in of bits 0 to 3
-     - 8.38 to 8.64 by 2.42 to 3.02, 5.14 to 5.74, 10.58 to 11.18 and 13.30 to 13.90
+     - 8.38 to 8.64 by 2.38 to 3.06, 5.10 to 5.78, 10.54 to 11.22 and 13.26 to 13.94
    * - X[0], X[1], X[2], X[3]
      - output
      - X[n] = A[n]
-     - 11.14 to 11.40 by 1.06 to 1.66, 6.50 to 7.10, 9.22 to 9.82 and 14.66 to 15.26
+     - 11.14 to 11.40 by 1.02 to 1.70, 6.46 to 7.14, 9.18 to 9.86 and 14.62 to 15.30
    * - VDD
      - supply
      - 1.8 V at tt, 1.6 V at ss
-     - two full-height stripes, 0.56 to 0.82 and 20.34 to 20.60
+     - two full-height stripes, 0.54 to 0.84 and 20.32 to 20.62
    * - VSS
      - ground
      - 0 V
-     - two full-height stripes, 0.10 to 0.36 and 19.88 to 20.14
+     - two full-height stripes, 0.08 to 0.38 and 19.86 to 20.16
 
 Area
 ----
@@ -99,81 +99,81 @@ and the same command with ``--corner ss``.
      - ratio, ss
    * - delay, output rising
      - ps
-     - 179.1
+     - 179.2
      - 118.1
-     - 1.516
-     - 268.5
+     - 1.517
+     - 268.6
      - 175.2
      - 1.533
    * - delay, output falling
      - ps
      - 201.8
      - 152.2
-     - 1.325
-     - 281.6
+     - 1.326
+     - 281.7
      - 217.9
      - 1.292
    * - slew, output rising
      - ps
-     - 80.33
+     - 80.36
      - 52.23
-     - 1.538
+     - 1.539
      - 115.4
      - 73.16
-     - 1.577
+     - 1.578
    * - slew, output falling
      - ps
-     - 61.83
+     - 61.89
      - 38.35
-     - 1.612
-     - 81.5
+     - 1.614
+     - 81.63
      - 55.49
-     - 1.469
+     - 1.471
    * - input capacitance of A
      - fF
-     - 6.489
+     - 6.5
      - 1.921
-     - 3.378
-     - 6.4
+     - 3.384
+     - 6.411
      - 1.877
-     - 3.41
+     - 3.416
    * - internal energy, output rising
      - fJ
-     - 143.7
+     - 143.8
      - 11.28
      - 12.75
-     - 112.9
+     - 113
      - 9.297
      - 12.15
    * - internal energy, output falling
      - fJ
-     - 118.5
+     - 118.6
      - 17.35
-     - 6.831
-     - 94.86
+     - 6.837
+     - 94.94
      - 13.85
-     - 6.851
+     - 6.857
    * - supply energy, output rising
      - fJ
-     - 163.2
+     - 163.3
      - 30.72
-     - 5.312
+     - 5.315
      - 128.3
      - 24.66
-     - 5.202
+     - 5.205
    * - supply energy, output falling
      - fJ
-     - 118.5
+     - 118.6
      - 17.35
-     - 6.831
-     - 94.86
+     - 6.837
+     - 94.94
      - 13.85
-     - 6.851
+     - 6.857
 
 The same runs measure two more points. Under a heavy load of 80 fF at 60 ps
 input slew, the slice drives a rising output faster than buf_2, whose pull-up
 is 2.0 um wide against the slice's 2.66 um. At a slow input of 540 ps into 15 fF, the gap narrows from the one at the
-nominal point. The input capacitance ratio stays between 3.38 and 3.41 at every
+nominal point. The input capacitance ratio stays between 3.38 and 3.42 at every
 point. Both runs print the raw figures of each cell beside these ratios.
 
 .. list-table::
@@ -186,45 +186,45 @@ point. Both runs print the raw figures of each cell beside these ratios.
      - 540 ps, tt
      - 540 ps, ss
    * - delay, output rising
-     - 0.856
-     - 0.868
+     - 0.8562
+     - 0.8683
      - 1.296
-     - 1.178
+     - 1.179
    * - delay, output falling
      - 1.048
      - 1.001
      - 1.025
-     - 0.9916
+     - 0.9919
    * - slew, output rising
      - 0.5972
      - 0.5737
-     - 1.13
-     - 1.008
+     - 1.131
+     - 1.009
    * - slew, output falling
-     - 0.7588
-     - 0.7149
-     - 1.155
-     - 1.091
+     - 0.759
+     - 0.7151
+     - 1.156
+     - 1.092
    * - internal energy, output rising
      - 14.09
      - 13.09
-     - 13.78
-     - 13.13
+     - 13.79
+     - 13.14
    * - internal energy, output falling
-     - 6.873
-     - 6.799
-     - 7.069
-     - 7.062
+     - 6.879
+     - 6.805
+     - 7.075
+     - 7.068
    * - supply energy, output rising
      - 1.558
      - 1.543
-     - 3.345
-     - 3.272
+     - 3.346
+     - 3.273
    * - supply energy, output falling
-     - 6.873
-     - 6.799
-     - 7.069
-     - 7.062
+     - 6.879
+     - 6.805
+     - 7.075
+     - 7.068
 
 Pulse widths
 ------------
@@ -295,14 +295,14 @@ same tables, and the seventh transient gives their spread.
      - tt
      - ss
    * - delay, output rising and falling
-     - 0.93 and 0.20 ps
-     - 1.53 and 0.32 ps
+     - 0.94 and 0.23 ps
+     - 1.54 and 0.33 ps
    * - slew, output rising and falling
      - 0.82 and 1.99 ps
-     - 1.33 and 2.67 ps
+     - 1.29 and 2.70 ps
    * - internal energy, output rising and falling
-     - 0.27 and 0.24 fJ
-     - 0.21 and 0.37 fJ
+     - 0.25 and 0.24 fJ
+     - 0.22 and 0.36 fJ
 
 The largest spread is 3.2% of the falling slew at tt and 3.3% at ss, and each
 bit lies within half of it from the mean that the tables hold. signoff's arcs
@@ -318,23 +318,71 @@ agreed within 2.8 ps, every pin capacitance within 1%, and every energy within
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
    * - delay A to X at 60 ps and 6 fF, rising and falling
-     - 179.1 and 201.8 ps
-     - 268.5 and 281.6 ps
+     - 179.2 and 201.8 ps
+     - 268.6 and 281.7 ps
    * - delay at 1500 ps and 80 fF, rising and falling
-     - 678.3 and 713.6 ps
-     - 953.8 and 852.2 ps
+     - 678.4 and 713.7 ps
+     - 953.9 and 852.4 ps
    * - input capacitance of A
-     - 6.49 fF
-     - 6.41 fF
+     - 6.50 fF
+     - 6.42 fF
    * - leakage over the 16 states
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 762.1 ps
-     - 1212.9 ps
+     - 762.3 ps
+     - 1213.3 ps
    * - min_pulse_width_low
-     - 686.1 ps
-     - 981.2 ps
+     - 686.2 ps
+     - 981.3 ps
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The netlist that the tables come from is extracted with ``parasitics = "rc"``,
+the resistance of the li1, met1 and met2 wiring as well as its capacitance. A
+netlist with capacitance alone flatters every delay of the slice. The table
+gives the A-to-X delay at 60 ps and 6 fF, all four bits in one transient, with
+each extraction. It comes from ``.venv/bin/python benches/parasitics/run.py``
+after ``make`` at commit d53bd6b, which extracts the same GDS a second time
+with ``parasitics = "c"`` in build/study/parasitics/c and runs the
+characteriser's edge deck on both netlists. The wall time is that of one deck,
+model load included, with four decks running side by side.
+
+.. list-table:: A-to-X delay at 60 ps and 6 fF, mean of the four bits
+   :header-rows: 1
+
+   * - corner
+     - extraction
+     - output rising
+     - output falling
+     - wall time
+   * - tt
+     - c
+     - 161.61 ps
+     - 187.76 ps
+     - 3.3 s
+   * - tt
+     - rc
+     - 179.18 ps
+     - 201.85 ps
+     - 9.6 s
+   * - ss
+     - c
+     - 248.08 ps
+     - 265.25 ps
+     - 3.0 s
+   * - ss
+     - rc
+     - 268.61 ps
+     - 281.67 ps
+     - 9.8 s
+
+Wire resistance adds 10.9% to the rising delay and 7.5% to the falling delay
+at tt, and 8.3% and 6.2% at ss. The rc rows agree with the Liberty tables at
+that point, 179.18 and 201.85 ps at tt, within 0.01 ps, which is the same
+simulation of the same netlist. Each rc transient takes about three times as
+long as a c transient.
 
 Glitch-expansion width
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -370,55 +418,55 @@ drives them, and the Liberty value is the widest of the four boundaries.
      - high, ss
      - low, ss
    * - 20 ps, 2 fF
-     - none down to 393.5
-     - 475.8
-     - none down to 611.3
-     - 672.5
+     - none down to 393.7
+     - 476.0
+     - none down to 611.6
+     - 672.9
    * - 20 ps, 6 fF
-     - none down to 396.1
-     - 520.7
-     - 755.4
-     - 736.9
+     - none down to 396.3
+     - 520.9
+     - 756.1
+     - 737.2
    * - 20 ps, 15 fF
-     - 568.6
-     - 556.1
-     - 909.1
-     - 795.8
+     - 568.7
+     - 556.2
+     - 909.6
+     - 796.1
    * - 20 ps, 35 fF
-     - 654.8
-     - 602.4
-     - 1030.8
-     - 863.3
+     - 655.2
+     - 602.5
+     - 1031.3
+     - 863.5
    * - 20 ps, 80 fF
-     - 762.7
-     - 680.3
-     - 1194.4
-     - 972.0
+     - 762.9
+     - 680.5
+     - 1194.8
+     - 972.2
    * - 60 ps, 80 fF
-     - 758.9
-     - 679.6
-     - 1190.6
-     - 970.8
+     - 759.3
+     - 679.8
+     - 1191.3
+     - 971.0
    * - 180 ps, 80 fF
-     - 758.0
-     - 684.9
-     - 1196.3
-     - 970.0
+     - 758.4
+     - 685.0
+     - 1196.8
+     - 970.1
    * - 540 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
-     - 1211.9
-     - 981.7
+     - 1212.6
+     - 981.9
    * - 1500 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
    * - all four bits at the widest point
-     - 760.4 to 762.1
-     - 684.1 to 686.1
-     - 1210.8 to 1212.9
-     - 978.5 to 981.2
+     - 760.7 to 762.3
+     - 684.2 to 686.2
+     - 1211.4 to 1213.3
+     - 978.7 to 981.3
 
 The width grows with the load at every searched point and changes by less than
 1% from 20 to 180 ps of input slew at 80 fF. The other 16 points of the grid
@@ -444,27 +492,27 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
      - -0.006
-     - -0.006
+     - -0.029
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
      - 0.417
      - 0.430
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
-     - -0.006
-     - -0.006
+     - -0.002
+     - -0.011
    * - psglitch.psbuf_low_disturbance_at_0p7
      - at least 0.3
-     - 0.488
+     - 0.487
      - 0.351
    * - psorder.psbuf_res_rise_margin_ps
      - at least 1
-     - 181.39
-     - 280.63
+     - 181.51
+     - 280.85
    * - psorder.psbuf_res_fall_margin_ps
      - at least 1
-     - 106.23
-     - 140.84
+     - 106.24
+     - 140.82
 
 tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
 same way, through the trains and measures that the bench used at each corner.

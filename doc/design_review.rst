@@ -29,7 +29,7 @@ Findings of the architecture review
      - ``make`` rewrote the committed views before ``signoff rebuilt`` compared them, so a stale view could never fail.
      - high
      - Every step writes under build/. Only ``make views`` copies to lef/, lib/ and verilog/.
-     - tests/test_retarget.py (test_build_leaves_committed_views_alone, test_views_target_refreshes_committed_views)
+     - tests/test_makefile.py (test_build_leaves_committed_views_alone, test_views_target_refreshes_committed_views)
    * - R4
      - The first glitch width measured the rise and fall skew, so a plain buf_2 reported hundreds of ps.
      - high
@@ -75,6 +75,88 @@ Findings of the architecture review
      - low
      - doc/slice_spec.rst gives the drawn margin beside each rule value, and spec.py checks each margin.
      - tests/test_spec.py (test_band_on_limit_passes, test_band_past_limit_fails, test_bit_pitch_off_the_track_grid_fails)
+
+Findings of the first slice's review
+------------------------------------
+
+The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed three ways: bit 0 of the extracted slice against sky130_fd_sc_hd__buf_2 extracted from the kit's GDS, twelve seeded mutants of the generator, and c4m-flexcell 0.4.7's own library cells through the source reader and the retargeter. The plan was then changed (router, 0.23 um column grid, stock sources, rc extraction) and read again against the requirements. Last, two slices were placed as hard macros in an OpenROAD-flow-scripts sky130hd block, where every signal pin routed clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The router cannot route a crossed gate pair (n = a, p = b beside n = b, p = a), because every n gate pad sits below the p pad and each net keeps one met1 track. mux2_x1, xor2_x0 and dff_x1 fail with "no track assignment fits", and so would every remaining central cell.
+     - high
+     - Gate pad level per column, track changes and met2 jumpers.
+     - not built, ``matchslice:router:crossed-gate-pairs`` and ``matchslice:stock``
+   * - R14
+     - The source reader needs a ``columns`` attribute that only the project's own source sets, so none of c4m-flexcell's 40 library cells with transistors can be read. A pin may not stand on its own net's pad and blocks both neighbouring columns, so inv_x1, nand2_x1 and nor2_x1 get no pin.
+     - high
+     - The reader takes devices and their order from the placed layout, and a pin may stand on its own pad.
+     - not built, ``matchslice:stock``
+   * - R15
+     - Gate and contact columns each take a 0.46 um track. The slice is 84.5 um2 a bit, 16.9 times buf_2, with 21.6 fF of wiring a bit, and A's extracted input capacitance is 6.5 fF against 3.5 fF in the schematic.
+     - high
+     - Columns on a 0.23 um grid, widened only beside a strap that crosses the gate-contact window.
+     - not built, ``matchslice:columns:compact-grid``; the datasheet's kitcompare ratios give today's figures
+   * - R16
+     - The slices were extracted with parasitics "c", so li1 and met1 resistance was missing from every simulated figure.
+     - medium
+     - ``parasitics = "rc"`` on the slices, their arrays and the kit cells they are compared with.
+     - signoff/central.toml and signoff/kit.toml; the datasheet gives the delay with "c" and with "rc" at one table point
+   * - R17
+     - Unit tests ran Magic DRC on the slice, its array and the source, a check that signoff makes in the same run.
+     - medium
+     - The three tests are removed. The drawn cases of the generator's rule table stay.
+     - tests/test_rules.py is the only test that runs Magic DRC
+   * - R18
+     - The Makefile's ``touch`` on .venv/bin/python followed the link and re-dated the system interpreter.
+     - medium
+     - The install is dated by .venv/installed.
+     - tests/test_makefile.py (test_install_is_dated_by_a_stamp_inside_the_environment)
+   * - R19
+     - Deleting the router's met1 pad-spacing refusal changed no output of ms_psbuf_2, so no test held it. Eleven of twelve seeded mutants were caught, ten of them by a crash.
+     - low
+     - A unit test of that refusal. Later mutation runs draw each kind of change evenly.
+     - tests/test_place.py (pads of two nets one track apart refused, two tracks apart accepted); the refusal deleted from a copy fails the first
+   * - R20
+     - Track parity. A crossed pair whose gates fall between 0.46 um tracks has no legal met2 jumper inside its span, and every 0.23 um widening flips the parity of all columns to its right. The same holds for spine-fed gates, the CLK stub's gate and a pin on its pad.
+     - high
+     - Such gates stand on track positions, and the placer inserts 0.23 um where needed.
+     - not built, ``matchslice:router:crossed-gate-pairs`` and ``matchslice:columns:compact-grid``
+   * - R21
+     - A split gate column fills both pad levels of the window, and its 0.33 um poly pads are 0.13 um from a neighbour's pad at 0.46 um, against poly.2's 0.21 um.
+     - medium
+     - Two columns with pads at one level need 0.69 um.
+     - not built, ``matchslice:columns:compact-grid``; today's columns keep a contact column between two gates, 0.92 um apart
+   * - R22
+     - rc extraction doubles the transient time, 5.6 s with "c" and 11.2 s with "rc" for one transient of the slice, where the first estimate had assumed 1 to 2 s.
+     - medium
+     - Keep "rc". Each transient covers four table points, one a bit, and the budget is measured again on every characterisation change.
+     - doc/ci_budget.rst, with the characterisation time on eight cores and under ``taskset -c 0,1``
+   * - R23
+     - hvtp.4 was read as a 0.36 um pitch, where it is an edge spacing, 0.69 um pitch at L 0.15 um.
+     - low
+     - Stated as an edge spacing.
+     - tests/test_rules.py draws an hvt gate 0.92 um from an svt gate (passes) and 0.46 um (fails hvtp.4); the 0.69 um case waits for ``matchslice:columns:compact-grid``
+   * - R24
+     - The block's power grid could not land via2 on the 0.26 um met2 supply straps, which need 0.28 um for a 0.20 um cut with 0.04 um around it, so every slice was left unpowered. Straps widened to 0.30 um in a copy of the LEF connected.
+     - high
+     - Supply straps 0.30 um wide, ``supply_strap_width_um`` in specs/slice.toml.
+     - tests/test_spec.py (0.30 um passes, 0.295 um fails), tests/test_tracks.py (a 0.290 um strap fails the pin track check), and ``make check-tracks`` on the built LEF
+   * - R25
+     - A 0.6 um pin can sit exactly between two met3 tracks, so no via2 lands on it and the router must jog on met2.
+     - low
+     - Signal pins one met3 pitch long, ``least_pin_length_um = 0.68``.
+     - tests/test_spec.py (0.68 um passes, 0.675 um fails), tests/test_tracks.py (a pin 0.68 um long passes, 0.675 um fails), and ``make check-tracks`` on the built LEF
+
+No requirement was eased in this round.
 
 Cases of the second review
 --------------------------

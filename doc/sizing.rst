@@ -220,11 +220,11 @@ come from ``signoff run signoff/central.toml`` on the slice built by ``make``.
 =====  ================  ================  ================  ================
 bit    res rise, tt      res fall, tt      res rise, ss      res fall, ss
 =====  ================  ================  ================  ================
-0      181.39 ps         109.30 ps         280.63 ps         145.01 ps
-1      181.78 ps         109.21 ps         281.10 ps         145.01 ps
-2      183.68 ps         108.86 ps         283.37 ps         142.82 ps
-3      182.82 ps         106.23 ps         282.64 ps         140.84 ps
-least  181.39 ps         106.23 ps         280.63 ps         140.84 ps
+0      181.51 ps         108.92 ps         280.85 ps         144.67 ps
+1      181.93 ps         109.25 ps         281.35 ps         145.03 ps
+2      183.88 ps         108.86 ps         283.65 ps         142.81 ps
+3      183.02 ps         106.24 ps         282.94 ps         140.82 ps
+least  181.51 ps         106.24 ps         280.85 ps         140.82 ps
 =====  ================  ================  ================  ================
 
 Both margins are larger than the schematic figures above at both corners.

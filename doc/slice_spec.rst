@@ -130,11 +130,21 @@ Template
      - 28 um, tap distance 15 um
      - twice the tap distance less 2 um, 28 um
      - 0 (on the limit)
+   * - tap width
+     - ``tap_width_um``
+     - 0.92 um
+     - two vertical tracks, one for each supply strap
+     - exact
+   * - supply straps
+     - ``supply_strap_width_um``
+     - 0.30 um
+     - via2.1a and via2.4, 0.28 um for via2 to land, and 0.30 um, the narrowest strap that a block's power grid has landed on
+     - 0.02 um over the landing, 0.16 um between the two straps of a tap (met2.2, 0.14 um)
    * - signal pins
-     - ``signal_pin_layer``, ``least_pin_length_um``
-     - met2, at least 0.46 um long
-     - centred on a vertical track
-     - tolerance 0.001 um
+     - ``signal_pin_layer``, ``least_pin_length_um``, ``met3_track_pitch_um``
+     - met2, at least 0.68 um long
+     - one met3 pitch of the kit's routing grid, 0.68 um, and centred on a vertical track
+     - 0 (on the limit), tolerance 0.001 um, and 0.68 um of met2 between pins of two mirrored bits on the first free track
    * - spine end margin
      - ``spine_end_margin_um``
      - 0.14 um
@@ -202,7 +212,8 @@ A met1 rail 0.48 um wide is centred on every bit boundary. The VDD rails of a
 4-bit slice lie in separate nwells and meet nowhere else, so met2 VDD and VSS
 straps run through every bit in both tap columns, with via1 to every rail. The
 straps join the rails of all bits inside the slice and carry the LEF power
-pins.
+pins. Each strap is 0.30 um wide, so that a block's power grid can land a via2
+on it, and sits on the tap's own vertical track.
 
 Contacts to a rail are not centred on the bit boundary. A mirrored bit places
 its own rail contact at the same x, and two mcons on either side of a shared
@@ -223,7 +234,8 @@ Pins and spines
 ---------------
 
 Signal pins are met2 stubs, centred on a vertical track, inside their own bit
-row and at least 0.46 um long. A router reaches them from met3.
+row and at least 0.68 um long, one met3 pitch. A met3 track therefore crosses
+every pin wherever the slice is placed, and a router reaches it with one via2.
 
 Spines are met2 wires on reserved vertical tracks through every bit: CLK on
 single-bit flop slices, S on the mux slice, and ck and ckb on shared-clock
@@ -268,10 +280,10 @@ The track check reads a LEF written by Magic's ``lef write`` and the cell's
     python -m matchslice.checks.tracks build/lef/SLICE.lef cells/NAME/cell.toml
 
 It prints one line a pin and exits 0 when every signal pin rectangle on met2 is
-centred within 0.001 um on a vertical track, is at least 0.46 um long, lies
+centred within 0.001 um on a vertical track, is at least 0.68 um long, lies
 inside its bit row and at least 0.14 um inside the slice's top and bottom
 edges, and every spine pin is on its reserved track while no other pin is. The
-VDD and VSS straps must be on vertical tracks too, and the slice must be a
+VDD and VSS straps must be on vertical tracks too and at least 0.30 um wide, and the slice must be a
 whole number of vertical tracks wide and its bits high. It exits 1 with the
 reasons otherwise. A missing file, a garbled LEF line, a PIN section missing
 for a port of ``cell.toml`` or a pin on an unknown layer is an error and also

@@ -131,36 +131,36 @@ library ("matchslice__ss_100C_1v60") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00640626;
-        rise_capacitance : 0.0064211;
-        fall_capacitance : 0.00639141;
+        capacitance : 0.00641793;
+        rise_capacitance : 0.0064327;
+        fall_capacitance : 0.00640316;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21293;
-        min_pulse_width_low : 0.981173;
+        min_pulse_width_high : 1.21334;
+        min_pulse_width_low : 0.981328;
       }
       pin ("A[1]") {
-        capacitance : 0.0064039;
-        rise_capacitance : 0.00641887;
-        fall_capacitance : 0.00638893;
+        capacitance : 0.00641554;
+        rise_capacitance : 0.00643039;
+        fall_capacitance : 0.00640069;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21293;
-        min_pulse_width_low : 0.981173;
+        min_pulse_width_high : 1.21334;
+        min_pulse_width_low : 0.981328;
       }
       pin ("A[2]") {
-        capacitance : 0.00640429;
-        rise_capacitance : 0.00641927;
-        fall_capacitance : 0.0063893;
+        capacitance : 0.00641598;
+        rise_capacitance : 0.00643085;
+        fall_capacitance : 0.00640111;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21293;
-        min_pulse_width_low : 0.981173;
+        min_pulse_width_high : 1.21334;
+        min_pulse_width_low : 0.981328;
       }
       pin ("A[3]") {
-        capacitance : 0.00640658;
-        rise_capacitance : 0.0064212;
-        fall_capacitance : 0.00639197;
+        capacitance : 0.00641783;
+        rise_capacitance : 0.00643225;
+        fall_capacitance : 0.0064034;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21293;
-        min_pulse_width_low : 0.981173;
+        min_pulse_width_high : 1.21334;
+        min_pulse_width_low : 0.981328;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.230282, 0.252001, 0.292675, 0.364001, 0.491574", \
-              "0.24505, 0.268453, 0.310043, 0.379818, 0.507488", \
-              "0.289296, 0.312068, 0.350425, 0.421527, 0.552097", \
-              "0.408782, 0.432292, 0.475246, 0.542426, 0.672939", \
-              "0.634253, 0.665907, 0.722237, 0.810786, 0.953807");
+              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
+              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
+              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
+              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
+              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251614, 0.265954, 0.292036, 0.338447, 0.420281", \
-              "0.267208, 0.281551, 0.308368, 0.354256, 0.436006", \
-              "0.311088, 0.325203, 0.350931, 0.396993, 0.479241", \
-              "0.436406, 0.450473, 0.477056, 0.521152, 0.602038", \
-              "0.658737, 0.674718, 0.706259, 0.761198, 0.852229");
+              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
+              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
+              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
+              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
+              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102218, 0.115108, 0.144641, 0.210931, 0.371678", \
-              "0.100501, 0.115372, 0.145221, 0.211155, 0.371644", \
-              "0.0982934, 0.112982, 0.142002, 0.209448, 0.3718", \
-              "0.102234, 0.116747, 0.146694, 0.210603, 0.371575", \
-              "0.148909, 0.164406, 0.193666, 0.251123, 0.396436");
+              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
+              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
+              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
+              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
+              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734573, 0.0801075, 0.0989701, 0.13988, 0.217696", \
-              "0.0709741, 0.0814954, 0.101801, 0.140182, 0.217709", \
-              "0.0716782, 0.081174, 0.097587, 0.13878, 0.220056", \
-              "0.0697525, 0.0785914, 0.0995427, 0.134335, 0.214765", \
-              "0.0989092, 0.104744, 0.123479, 0.164183, 0.243589");
+              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
+              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
+              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
+              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
+              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.112415, 0.113792, 0.11601, 0.119645, 0.1263", \
-              "0.112618, 0.112915, 0.11586, 0.119833, 0.126019", \
-              "0.111967, 0.113242, 0.115598, 0.11949, 0.125988", \
-              "0.113279, 0.114495, 0.116893, 0.120912, 0.127674", \
-              "0.116559, 0.118625, 0.121625, 0.126209, 0.133513");
+              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
+              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
+              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
+              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
+              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950134, 0.0952946, 0.0959997, 0.097025, 0.0992126", \
-              "0.094506, 0.0948605, 0.0955718, 0.0969816, 0.0988346", \
-              "0.094097, 0.0947973, 0.0954564, 0.0965296, 0.0987184", \
-              "0.0947968, 0.0952723, 0.096206, 0.0973674, 0.0993385", \
-              "0.0966499, 0.097368, 0.0984109, 0.099935, 0.102504");
+              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
+              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
+              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
+              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
+              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.230282, 0.252001, 0.292675, 0.364001, 0.491574", \
-              "0.24505, 0.268453, 0.310043, 0.379818, 0.507488", \
-              "0.289296, 0.312068, 0.350425, 0.421527, 0.552097", \
-              "0.408782, 0.432292, 0.475246, 0.542426, 0.672939", \
-              "0.634253, 0.665907, 0.722237, 0.810786, 0.953807");
+              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
+              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
+              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
+              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
+              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251614, 0.265954, 0.292036, 0.338447, 0.420281", \
-              "0.267208, 0.281551, 0.308368, 0.354256, 0.436006", \
-              "0.311088, 0.325203, 0.350931, 0.396993, 0.479241", \
-              "0.436406, 0.450473, 0.477056, 0.521152, 0.602038", \
-              "0.658737, 0.674718, 0.706259, 0.761198, 0.852229");
+              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
+              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
+              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
+              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
+              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102218, 0.115108, 0.144641, 0.210931, 0.371678", \
-              "0.100501, 0.115372, 0.145221, 0.211155, 0.371644", \
-              "0.0982934, 0.112982, 0.142002, 0.209448, 0.3718", \
-              "0.102234, 0.116747, 0.146694, 0.210603, 0.371575", \
-              "0.148909, 0.164406, 0.193666, 0.251123, 0.396436");
+              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
+              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
+              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
+              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
+              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734573, 0.0801075, 0.0989701, 0.13988, 0.217696", \
-              "0.0709741, 0.0814954, 0.101801, 0.140182, 0.217709", \
-              "0.0716782, 0.081174, 0.097587, 0.13878, 0.220056", \
-              "0.0697525, 0.0785914, 0.0995427, 0.134335, 0.214765", \
-              "0.0989092, 0.104744, 0.123479, 0.164183, 0.243589");
+              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
+              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
+              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
+              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
+              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.112415, 0.113792, 0.11601, 0.119645, 0.1263", \
-              "0.112618, 0.112915, 0.11586, 0.119833, 0.126019", \
-              "0.111967, 0.113242, 0.115598, 0.11949, 0.125988", \
-              "0.113279, 0.114495, 0.116893, 0.120912, 0.127674", \
-              "0.116559, 0.118625, 0.121625, 0.126209, 0.133513");
+              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
+              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
+              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
+              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
+              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950134, 0.0952946, 0.0959997, 0.097025, 0.0992126", \
-              "0.094506, 0.0948605, 0.0955718, 0.0969816, 0.0988346", \
-              "0.094097, 0.0947973, 0.0954564, 0.0965296, 0.0987184", \
-              "0.0947968, 0.0952723, 0.096206, 0.0973674, 0.0993385", \
-              "0.0966499, 0.097368, 0.0984109, 0.099935, 0.102504");
+              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
+              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
+              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
+              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
+              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.230282, 0.252001, 0.292675, 0.364001, 0.491574", \
-              "0.24505, 0.268453, 0.310043, 0.379818, 0.507488", \
-              "0.289296, 0.312068, 0.350425, 0.421527, 0.552097", \
-              "0.408782, 0.432292, 0.475246, 0.542426, 0.672939", \
-              "0.634253, 0.665907, 0.722237, 0.810786, 0.953807");
+              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
+              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
+              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
+              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
+              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251614, 0.265954, 0.292036, 0.338447, 0.420281", \
-              "0.267208, 0.281551, 0.308368, 0.354256, 0.436006", \
-              "0.311088, 0.325203, 0.350931, 0.396993, 0.479241", \
-              "0.436406, 0.450473, 0.477056, 0.521152, 0.602038", \
-              "0.658737, 0.674718, 0.706259, 0.761198, 0.852229");
+              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
+              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
+              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
+              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
+              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102218, 0.115108, 0.144641, 0.210931, 0.371678", \
-              "0.100501, 0.115372, 0.145221, 0.211155, 0.371644", \
-              "0.0982934, 0.112982, 0.142002, 0.209448, 0.3718", \
-              "0.102234, 0.116747, 0.146694, 0.210603, 0.371575", \
-              "0.148909, 0.164406, 0.193666, 0.251123, 0.396436");
+              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
+              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
+              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
+              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
+              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734573, 0.0801075, 0.0989701, 0.13988, 0.217696", \
-              "0.0709741, 0.0814954, 0.101801, 0.140182, 0.217709", \
-              "0.0716782, 0.081174, 0.097587, 0.13878, 0.220056", \
-              "0.0697525, 0.0785914, 0.0995427, 0.134335, 0.214765", \
-              "0.0989092, 0.104744, 0.123479, 0.164183, 0.243589");
+              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
+              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
+              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
+              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
+              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.112415, 0.113792, 0.11601, 0.119645, 0.1263", \
-              "0.112618, 0.112915, 0.11586, 0.119833, 0.126019", \
-              "0.111967, 0.113242, 0.115598, 0.11949, 0.125988", \
-              "0.113279, 0.114495, 0.116893, 0.120912, 0.127674", \
-              "0.116559, 0.118625, 0.121625, 0.126209, 0.133513");
+              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
+              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
+              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
+              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
+              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950134, 0.0952946, 0.0959997, 0.097025, 0.0992126", \
-              "0.094506, 0.0948605, 0.0955718, 0.0969816, 0.0988346", \
-              "0.094097, 0.0947973, 0.0954564, 0.0965296, 0.0987184", \
-              "0.0947968, 0.0952723, 0.096206, 0.0973674, 0.0993385", \
-              "0.0966499, 0.097368, 0.0984109, 0.099935, 0.102504");
+              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
+              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
+              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
+              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
+              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.230282, 0.252001, 0.292675, 0.364001, 0.491574", \
-              "0.24505, 0.268453, 0.310043, 0.379818, 0.507488", \
-              "0.289296, 0.312068, 0.350425, 0.421527, 0.552097", \
-              "0.408782, 0.432292, 0.475246, 0.542426, 0.672939", \
-              "0.634253, 0.665907, 0.722237, 0.810786, 0.953807");
+              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
+              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
+              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
+              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
+              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251614, 0.265954, 0.292036, 0.338447, 0.420281", \
-              "0.267208, 0.281551, 0.308368, 0.354256, 0.436006", \
-              "0.311088, 0.325203, 0.350931, 0.396993, 0.479241", \
-              "0.436406, 0.450473, 0.477056, 0.521152, 0.602038", \
-              "0.658737, 0.674718, 0.706259, 0.761198, 0.852229");
+              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
+              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
+              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
+              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
+              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102218, 0.115108, 0.144641, 0.210931, 0.371678", \
-              "0.100501, 0.115372, 0.145221, 0.211155, 0.371644", \
-              "0.0982934, 0.112982, 0.142002, 0.209448, 0.3718", \
-              "0.102234, 0.116747, 0.146694, 0.210603, 0.371575", \
-              "0.148909, 0.164406, 0.193666, 0.251123, 0.396436");
+              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
+              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
+              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
+              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
+              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734573, 0.0801075, 0.0989701, 0.13988, 0.217696", \
-              "0.0709741, 0.0814954, 0.101801, 0.140182, 0.217709", \
-              "0.0716782, 0.081174, 0.097587, 0.13878, 0.220056", \
-              "0.0697525, 0.0785914, 0.0995427, 0.134335, 0.214765", \
-              "0.0989092, 0.104744, 0.123479, 0.164183, 0.243589");
+              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
+              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
+              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
+              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
+              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.112415, 0.113792, 0.11601, 0.119645, 0.1263", \
-              "0.112618, 0.112915, 0.11586, 0.119833, 0.126019", \
-              "0.111967, 0.113242, 0.115598, 0.11949, 0.125988", \
-              "0.113279, 0.114495, 0.116893, 0.120912, 0.127674", \
-              "0.116559, 0.118625, 0.121625, 0.126209, 0.133513");
+              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
+              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
+              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
+              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
+              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950134, 0.0952946, 0.0959997, 0.097025, 0.0992126", \
-              "0.094506, 0.0948605, 0.0955718, 0.0969816, 0.0988346", \
-              "0.094097, 0.0947973, 0.0954564, 0.0965296, 0.0987184", \
-              "0.0947968, 0.0952723, 0.096206, 0.0973674, 0.0993385", \
-              "0.0966499, 0.097368, 0.0984109, 0.099935, 0.102504");
+              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
+              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
+              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
+              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
+              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
           }
         }
       }

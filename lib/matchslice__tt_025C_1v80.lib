@@ -52,7 +52,7 @@ library ("matchslice__tt_025C_1v80") {
   }
   cell ("ms_psbuf_2_s4") {
     area : 337.824;
-    cell_leakage_power : 4.67734;
+    cell_leakage_power : 4.67733;
     leakage_power () {
       when : "!A[0]&!A[1]&!A[2]&!A[3]";
       value : 6.76649;
@@ -63,19 +63,19 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A[0]&!A[1]&A[2]&!A[3]";
-      value : 5.72191;
+      value : 5.7219;
     }
     leakage_power () {
       when : "!A[0]&!A[1]&A[2]&A[3]";
-      value : 4.67734;
+      value : 4.67733;
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&!A[3]";
-      value : 5.72191;
+      value : 5.72192;
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&A[3]";
-      value : 4.67734;
+      value : 4.67733;
     }
     leakage_power () {
       when : "!A[0]&A[1]&A[2]&!A[3]";
@@ -91,7 +91,7 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A[0]&!A[1]&!A[2]&A[3]";
-      value : 4.67734;
+      value : 4.67733;
     }
     leakage_power () {
       when : "A[0]&!A[1]&A[2]&!A[3]";
@@ -103,7 +103,7 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&!A[3]";
-      value : 4.67734;
+      value : 4.67732;
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&A[3]";
@@ -131,36 +131,36 @@ library ("matchslice__tt_025C_1v80") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00649221;
-        rise_capacitance : 0.00650532;
-        fall_capacitance : 0.00647909;
+        capacitance : 0.00650372;
+        rise_capacitance : 0.0065168;
+        fall_capacitance : 0.00649063;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762067;
-        min_pulse_width_low : 0.686075;
+        min_pulse_width_high : 0.762319;
+        min_pulse_width_low : 0.686236;
       }
       pin ("A[1]") {
-        capacitance : 0.00649044;
-        rise_capacitance : 0.00650363;
-        fall_capacitance : 0.00647725;
+        capacitance : 0.00650142;
+        rise_capacitance : 0.00651497;
+        fall_capacitance : 0.00648787;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762067;
-        min_pulse_width_low : 0.686075;
+        min_pulse_width_high : 0.762319;
+        min_pulse_width_low : 0.686236;
       }
       pin ("A[2]") {
-        capacitance : 0.00648989;
-        rise_capacitance : 0.006503;
-        fall_capacitance : 0.00647678;
+        capacitance : 0.0065016;
+        rise_capacitance : 0.00651474;
+        fall_capacitance : 0.00648845;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762067;
-        min_pulse_width_low : 0.686075;
+        min_pulse_width_high : 0.762319;
+        min_pulse_width_low : 0.686236;
       }
       pin ("A[3]") {
-        capacitance : 0.00649244;
-        rise_capacitance : 0.00650558;
-        fall_capacitance : 0.0064793;
+        capacitance : 0.00650413;
+        rise_capacitance : 0.00651717;
+        fall_capacitance : 0.00649109;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762067;
-        min_pulse_width_low : 0.686075;
+        min_pulse_width_high : 0.762319;
+        min_pulse_width_low : 0.686236;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150328, 0.165814, 0.194996, 0.246846, 0.345034", \
-              "0.162714, 0.17908, 0.208627, 0.259804, 0.35804", \
-              "0.199849, 0.216054, 0.243809, 0.295876, 0.396038", \
-              "0.280165, 0.300968, 0.336659, 0.390731, 0.493026", \
-              "0.374159, 0.410471, 0.472114, 0.558157, 0.678263");
+              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
+              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
+              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
+              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
+              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175601, 0.18718, 0.20697, 0.241011, 0.299994", \
-              "0.190602, 0.201768, 0.221941, 0.255724, 0.314731", \
-              "0.234842, 0.245559, 0.26496, 0.298522, 0.357383", \
-              "0.351525, 0.363239, 0.384541, 0.418776, 0.478702", \
-              "0.553915, 0.568866, 0.596645, 0.642411, 0.713557");
+              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
+              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
+              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
+              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
+              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0702613, 0.0804038, 0.104075, 0.157902, 0.288755", \
-              "0.0689025, 0.080329, 0.104005, 0.157938, 0.288692", \
-              "0.0686724, 0.0798099, 0.102708, 0.157196, 0.288909", \
-              "0.0917619, 0.101937, 0.122473, 0.169113, 0.293364", \
-              "0.154766, 0.174284, 0.201202, 0.235634, 0.330454");
+              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
+              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
+              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
+              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
+              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562115, 0.0608362, 0.073876, 0.102255, 0.155126", \
-              "0.054396, 0.0618312, 0.07598, 0.102508, 0.155172", \
-              "0.0537122, 0.0603802, 0.0718836, 0.100492, 0.156333", \
-              "0.0592709, 0.0653272, 0.0800889, 0.103552, 0.156936", \
-              "0.0926977, 0.0963144, 0.108925, 0.136674, 0.189967");
+              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
+              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
+              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
+              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
+              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.142517, 0.144417, 0.147732, 0.153157, 0.163045", \
-              "0.142108, 0.143737, 0.147042, 0.152937, 0.162675", \
-              "0.141824, 0.143901, 0.147277, 0.152862, 0.163084", \
-              "0.14463, 0.146887, 0.150614, 0.156739, 0.167123", \
-              "0.145398, 0.151091, 0.158233, 0.166728, 0.178963");
+              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
+              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
+              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
+              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
+              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.11832, 0.119028, 0.120245, 0.121999, 0.125254", \
-              "0.11778, 0.118494, 0.119662, 0.121809, 0.124769", \
-              "0.117611, 0.118633, 0.11981, 0.121611, 0.124892", \
-              "0.119523, 0.12039, 0.121955, 0.123932, 0.127073", \
-              "0.123187, 0.124514, 0.126625, 0.129613, 0.13399");
+              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
+              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
+              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
+              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
+              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150328, 0.165814, 0.194996, 0.246846, 0.345034", \
-              "0.162714, 0.17908, 0.208627, 0.259804, 0.35804", \
-              "0.199849, 0.216054, 0.243809, 0.295876, 0.396038", \
-              "0.280165, 0.300968, 0.336659, 0.390731, 0.493026", \
-              "0.374159, 0.410471, 0.472114, 0.558157, 0.678263");
+              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
+              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
+              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
+              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
+              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175601, 0.18718, 0.20697, 0.241011, 0.299994", \
-              "0.190602, 0.201768, 0.221941, 0.255724, 0.314731", \
-              "0.234842, 0.245559, 0.26496, 0.298522, 0.357383", \
-              "0.351525, 0.363239, 0.384541, 0.418776, 0.478702", \
-              "0.553915, 0.568866, 0.596645, 0.642411, 0.713557");
+              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
+              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
+              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
+              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
+              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0702613, 0.0804038, 0.104075, 0.157902, 0.288755", \
-              "0.0689025, 0.080329, 0.104005, 0.157938, 0.288692", \
-              "0.0686724, 0.0798099, 0.102708, 0.157196, 0.288909", \
-              "0.0917619, 0.101937, 0.122473, 0.169113, 0.293364", \
-              "0.154766, 0.174284, 0.201202, 0.235634, 0.330454");
+              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
+              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
+              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
+              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
+              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562115, 0.0608362, 0.073876, 0.102255, 0.155126", \
-              "0.054396, 0.0618312, 0.07598, 0.102508, 0.155172", \
-              "0.0537122, 0.0603802, 0.0718836, 0.100492, 0.156333", \
-              "0.0592709, 0.0653272, 0.0800889, 0.103552, 0.156936", \
-              "0.0926977, 0.0963144, 0.108925, 0.136674, 0.189967");
+              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
+              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
+              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
+              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
+              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.142517, 0.144417, 0.147732, 0.153157, 0.163045", \
-              "0.142108, 0.143737, 0.147042, 0.152937, 0.162675", \
-              "0.141824, 0.143901, 0.147277, 0.152862, 0.163084", \
-              "0.14463, 0.146887, 0.150614, 0.156739, 0.167123", \
-              "0.145398, 0.151091, 0.158233, 0.166728, 0.178963");
+              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
+              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
+              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
+              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
+              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.11832, 0.119028, 0.120245, 0.121999, 0.125254", \
-              "0.11778, 0.118494, 0.119662, 0.121809, 0.124769", \
-              "0.117611, 0.118633, 0.11981, 0.121611, 0.124892", \
-              "0.119523, 0.12039, 0.121955, 0.123932, 0.127073", \
-              "0.123187, 0.124514, 0.126625, 0.129613, 0.13399");
+              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
+              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
+              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
+              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
+              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150328, 0.165814, 0.194996, 0.246846, 0.345034", \
-              "0.162714, 0.17908, 0.208627, 0.259804, 0.35804", \
-              "0.199849, 0.216054, 0.243809, 0.295876, 0.396038", \
-              "0.280165, 0.300968, 0.336659, 0.390731, 0.493026", \
-              "0.374159, 0.410471, 0.472114, 0.558157, 0.678263");
+              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
+              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
+              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
+              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
+              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175601, 0.18718, 0.20697, 0.241011, 0.299994", \
-              "0.190602, 0.201768, 0.221941, 0.255724, 0.314731", \
-              "0.234842, 0.245559, 0.26496, 0.298522, 0.357383", \
-              "0.351525, 0.363239, 0.384541, 0.418776, 0.478702", \
-              "0.553915, 0.568866, 0.596645, 0.642411, 0.713557");
+              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
+              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
+              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
+              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
+              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0702613, 0.0804038, 0.104075, 0.157902, 0.288755", \
-              "0.0689025, 0.080329, 0.104005, 0.157938, 0.288692", \
-              "0.0686724, 0.0798099, 0.102708, 0.157196, 0.288909", \
-              "0.0917619, 0.101937, 0.122473, 0.169113, 0.293364", \
-              "0.154766, 0.174284, 0.201202, 0.235634, 0.330454");
+              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
+              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
+              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
+              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
+              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562115, 0.0608362, 0.073876, 0.102255, 0.155126", \
-              "0.054396, 0.0618312, 0.07598, 0.102508, 0.155172", \
-              "0.0537122, 0.0603802, 0.0718836, 0.100492, 0.156333", \
-              "0.0592709, 0.0653272, 0.0800889, 0.103552, 0.156936", \
-              "0.0926977, 0.0963144, 0.108925, 0.136674, 0.189967");
+              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
+              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
+              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
+              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
+              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.142517, 0.144417, 0.147732, 0.153157, 0.163045", \
-              "0.142108, 0.143737, 0.147042, 0.152937, 0.162675", \
-              "0.141824, 0.143901, 0.147277, 0.152862, 0.163084", \
-              "0.14463, 0.146887, 0.150614, 0.156739, 0.167123", \
-              "0.145398, 0.151091, 0.158233, 0.166728, 0.178963");
+              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
+              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
+              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
+              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
+              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.11832, 0.119028, 0.120245, 0.121999, 0.125254", \
-              "0.11778, 0.118494, 0.119662, 0.121809, 0.124769", \
-              "0.117611, 0.118633, 0.11981, 0.121611, 0.124892", \
-              "0.119523, 0.12039, 0.121955, 0.123932, 0.127073", \
-              "0.123187, 0.124514, 0.126625, 0.129613, 0.13399");
+              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
+              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
+              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
+              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
+              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150328, 0.165814, 0.194996, 0.246846, 0.345034", \
-              "0.162714, 0.17908, 0.208627, 0.259804, 0.35804", \
-              "0.199849, 0.216054, 0.243809, 0.295876, 0.396038", \
-              "0.280165, 0.300968, 0.336659, 0.390731, 0.493026", \
-              "0.374159, 0.410471, 0.472114, 0.558157, 0.678263");
+              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
+              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
+              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
+              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
+              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175601, 0.18718, 0.20697, 0.241011, 0.299994", \
-              "0.190602, 0.201768, 0.221941, 0.255724, 0.314731", \
-              "0.234842, 0.245559, 0.26496, 0.298522, 0.357383", \
-              "0.351525, 0.363239, 0.384541, 0.418776, 0.478702", \
-              "0.553915, 0.568866, 0.596645, 0.642411, 0.713557");
+              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
+              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
+              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
+              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
+              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0702613, 0.0804038, 0.104075, 0.157902, 0.288755", \
-              "0.0689025, 0.080329, 0.104005, 0.157938, 0.288692", \
-              "0.0686724, 0.0798099, 0.102708, 0.157196, 0.288909", \
-              "0.0917619, 0.101937, 0.122473, 0.169113, 0.293364", \
-              "0.154766, 0.174284, 0.201202, 0.235634, 0.330454");
+              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
+              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
+              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
+              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
+              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562115, 0.0608362, 0.073876, 0.102255, 0.155126", \
-              "0.054396, 0.0618312, 0.07598, 0.102508, 0.155172", \
-              "0.0537122, 0.0603802, 0.0718836, 0.100492, 0.156333", \
-              "0.0592709, 0.0653272, 0.0800889, 0.103552, 0.156936", \
-              "0.0926977, 0.0963144, 0.108925, 0.136674, 0.189967");
+              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
+              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
+              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
+              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
+              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.142517, 0.144417, 0.147732, 0.153157, 0.163045", \
-              "0.142108, 0.143737, 0.147042, 0.152937, 0.162675", \
-              "0.141824, 0.143901, 0.147277, 0.152862, 0.163084", \
-              "0.14463, 0.146887, 0.150614, 0.156739, 0.167123", \
-              "0.145398, 0.151091, 0.158233, 0.166728, 0.178963");
+              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
+              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
+              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
+              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
+              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.11832, 0.119028, 0.120245, 0.121999, 0.125254", \
-              "0.11778, 0.118494, 0.119662, 0.121809, 0.124769", \
-              "0.117611, 0.118633, 0.11981, 0.121611, 0.124892", \
-              "0.119523, 0.12039, 0.121955, 0.123932, 0.127073", \
-              "0.123187, 0.124514, 0.126625, 0.129613, 0.13399");
+              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
+              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
+              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
+              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
+              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
           }
         }
       }

@@ -44,12 +44,14 @@ ARRAY is a test structure of four slices abutted side by side and stacked, such 
 
 `signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
 
+`.venv/bin/python benches/parasitics/run.py`, run by hand after `make`, extracts the slice a second time without wire resistance and compares its delay with the characterised netlist's. The datasheet gives its figures.
+
 ## Documents
 
 | document | contents |
 |---|---|
 | doc/slice_spec.rst | the slice template with each rule and its drawn margin |
 | doc/sizing.rst | device sizes of each cell and the simulations that set them |
-| doc/design_review.rst | findings of the architecture review and the test or run that covers each |
-| doc/datasheet.rst | ports, area and characterisation of ms_psbuf_2_s4, its glitch-expansion widths, and its comparison with sky130_fd_sc_hd__buf_2 |
+| doc/design_review.rst | findings of the architecture review and of the first slice's review, and the test, run or pending row that covers each |
+| doc/datasheet.rst | ports, area and characterisation of ms_psbuf_2_s4, its glitch-expansion widths, its delay with and without wire resistance, and its comparison with sky130_fd_sc_hd__buf_2 |
 | doc/ci_budget.rst | measured time of every CI stage |
