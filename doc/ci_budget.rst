@@ -1,7 +1,7 @@
 CI budget
 =========
 
-.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run`` in a fresh clone of commit 599dd04 in /tmp, on six cores of this 8-core machine, and ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of the same commit beside the shared folder, so that the lock check ran too. Both ran at the same time, each on its own cores.
+.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run`` in a fresh clone of commit 0bf8448 in /tmp, on six cores of this 8-core machine, and ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of the same commit beside the shared folder, so that the lock check ran too. Both ran at the same time, each on its own cores. Every slice and the kit cell are extracted with wire resistance and capacitance, ``parasitics = "rc"``, and the characterisation and the benches simulate those netlists.
 
 .. list-table::
    :header-rows: 1
@@ -13,46 +13,46 @@ CI budget
      - measured, taskset -c 0,1
    * - install
      - 1 min
-     - 37 s
+     - 47 s
      - 2 min
-     - 37 s
-   * - unit tests, 446 tests
+     - 48 s
+   * - unit tests, 477 tests
      - 1 min
-     - 50 s
+     - 53 s
      - 2 min
-     - 52 s
+     - 57 s
    * - sources, source match, retarget, GDS, LEF, slice match and kit cell extraction
      - 2 min
-     - 20 s
+     - 24 s
      - 3 min
-     - 19 s
+     - 23 s
    * - characterisation, both corners
      - 5 min
-     - 172 s
+     - 204 s
      - 17 min
-     - 361 s
+     - 447 s
    * - pin track check
      - none set
-     - 0 s
+     - 1 s
      - none set
      - 0 s
    * - signoff run central, slice and abutment array
      - 12 min
-     - 119 s
+     - 129 s
      - 25 min
-     - 221 s
+     - 285 s
    * - comparison tests, ``pytest -m built``
      - 1 min
-     - 9 s
+     - 23 s
      - 3 min
-     - 8 s
+     - 17 s
    * - total
      - 22 min
-     - 407 s
+     - 481 s
      - 52 min
-     - 698 s
+     - 877 s
 
-A second pair of runs on commit cac7444 took 905 s under ``taskset -c 0,1``, with 452 s of characterisation and 328 s of sign-off, and 458 s on six cores. Two-core times on this machine moved by about a quarter between the two pairs.
+Earlier pairs of runs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
 
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.
 
@@ -72,8 +72,8 @@ Characterisation
    * - delay, slew, energy and capacitance
      - 4
      - 7
-     - 74 s
-     - 75 s
+     - 114 s
+     - 90 s
    * - leakage, 16 operating points
      - 1
      - none
@@ -82,24 +82,24 @@ Characterisation
    * - glitch search, coarse
      - 5
      - 5
-     - 156 s
-     - 161 s
+     - 168 s
+     - 165 s
    * - glitch search, two refinements
      - 5
      - 5
-     - 90 s
-     - 71 s
+     - 102 s
+     - 126 s
    * - glitch search, all four bits at the widest point
      - 2
      - 2
-     - 28 s
-     - 25 s
+     - 51 s
+     - 48 s
    * - total
      - 17
      - 19
-     - 349 s
-     - 334 s
+     - 437 s
+     - 431 s
 
-A corner takes about 350 CPU seconds, three quarters of them in the glitch-expansion search. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
+A corner takes about 435 CPU seconds, three quarters of them in the glitch-expansion search. In the eight-core run the same decks took 462 s at tt and 453 s at ss. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
 
-The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 35 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
+The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 45 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
