@@ -45,19 +45,26 @@ class Cell:
         return next(function for function in self.functions if function.output == output)
 
 
-def read_cell_slice(path) -> CellSlice:
-    path = Path(path)
+def _read_record(path):
+    """The text of a cell record and its TOML."""
     try:
         text = path.read_text()
     except OSError as error:
         raise MatchsliceError(f"{path}: cannot read the cell record ({error.strerror})") from None
     try:
-        data = tomllib.loads(text)
+        return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         found = re.search(r"at line (\d+)", str(error))
         where = f"{path}:{found.group(1)}" if found else f"{path}"
         raise MatchsliceError(f"{where}: garbled TOML ({error})") from None
 
+
+def read_cell_slice(path) -> CellSlice:
+    path = Path(path)
+    return _cell_slice(path, *_read_record(path))
+
+
+def _cell_slice(path, text, data) -> CellSlice:
     section = data.get("slice")
     if not isinstance(section, dict):
         raise MatchsliceError(f"{path}: key slice: no [slice] table")
@@ -102,12 +109,7 @@ def read_cell_slice(path) -> CellSlice:
 def read_cell(path) -> Cell:
     """cells/NAME/cell.toml: function, ports and slice of a leaf cell."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise MatchsliceError(f"{path}: cannot read the cell record ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MatchsliceError(f"{path}: garbled TOML ({error})") from None
+    text, data = _read_record(path)
     unknown = sorted(set(data) - TOP_KEYS)
     if unknown:
         raise MatchsliceError(f"{path}: unknown key {', '.join(unknown)}")
@@ -132,7 +134,7 @@ def read_cell(path) -> Cell:
     for key, value in characterize.items():
         if key not in CHARACTERIZE_KEYS or not isinstance(value, CHARACTERIZE_KEYS[key]):
             raise MatchsliceError(f"{path}: key characterize.{key}: unknown key or wrong type")
-    cell_slice = read_cell_slice(path)
+    cell_slice = _cell_slice(path, text, data)
     absent = [port for port in cell_slice.ports if port not in ports]
     if absent:
         raise MatchsliceError(f"{path}: slice port {', '.join(absent)} is not in [ports]")
