@@ -11,13 +11,19 @@ CELL_ms_psbuf_2_s4 = ms_psbuf_2
 CELL_ms_psbuf_2_s4_2x2 = ms_psbuf_2
 KIT_CELLS = sky130_fd_sc_hd__buf_2
 
+# c4m-flexcell's own cells, retargeted to test the retargeter; not library cells
+STOCK_FOLDER = tests/cases/stock
+STOCK = inv_x1 nand2_x1 mux2_x1 xor2_x0 dff_x1
+STOCK_SLICES = $(addsuffix _s4,$(STOCK))
+$(foreach c,$(STOCK),$(eval CELL_$(c)_s4 = $(c)))
+
 PACKAGE = $(wildcard matchslice/*.py)
 SPEC = specs/slice.toml
 CHARACTERIZER = $(wildcard matchslice/characterize/*.py) matchslice/cells.py matchslice/function.py specs/characterize.toml signoff/central.limits.toml
 LIBS = build/lib/matchslice__tt_025C_1v80.lib build/lib/matchslice__ss_100C_1v60.lib
 
 all: tools
-.PHONY: venv tools all sources extract layout models views check-tracks test unit built signoff clean
+.PHONY: venv tools all sources extract layout models views check-tracks test unit built signoff stock stock-signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -40,6 +46,7 @@ test: | $(VENV)
 	scripts/timed.sh characterize $(MAKE) models
 	scripts/timed.sh check-tracks $(MAKE) check-tracks
 	scripts/timed.sh signoff $(MAKE) signoff
+	scripts/timed.sh stock $(MAKE) stock-signoff
 	scripts/timed.sh built $(MAKE) built
 
 unit: | $(VENV)
@@ -52,26 +59,33 @@ built: | $(VENV)
 signoff: all
 	signoff run signoff/central.toml
 
+stock: $(foreach s,$(STOCK_SLICES),build/gds/$(s).gds build/lef/$(s).lef)
+
+stock-signoff: stock
+	signoff run signoff/stock.toml --only drc,lvs,lef,original
+
 sources: $(foreach c,$(CELLS),build/source/$(c).json build/extracted/$(c)_src.spice)
 layout: $(foreach s,$(SLICES),build/gds/$(s).gds build/lef/$(s).lef) $(foreach a,$(ARRAYS),build/gds/$(a).gds)
 extract: $(foreach s,$(SLICES) $(ARRAYS),build/extracted/$(s).spice) $(foreach k,$(KIT_CELLS),build/extracted/$(k).spice)
 
-# source build, then the source layout against PDKMaster's own netlist
-build/source/%.json build/source/%.gds build/source/%.spice &: cells/%/source.py matchslice/source.py | $(VENV)
-	$(PYTHON) -m matchslice source $*
+# every source in one run, which imports the kit once; then the source layout against PDKMaster's own netlist
+SOURCE_FILES = $(foreach c,$(CELLS) $(STOCK),build/source/$(c).json build/source/$(c).gds build/source/$(c).spice)
+$(SOURCE_FILES) &: $(foreach c,$(CELLS),cells/$(c)/source.py) $(foreach c,$(STOCK),$(STOCK_FOLDER)/$(c)/source.py) matchslice/source.py | $(VENV)
+	$(PYTHON) -m matchslice source --folder cells --folder $(STOCK_FOLDER)
 
 build/extracted/%_src.spice: build/source/%.gds build/source/%.spice signoff/sources.toml
 	signoff extract signoff/sources.toml $*_src
 	test -s $@
 
 # retarget: one run a cell writes its leaf, the tap, its slices and their arrays
-MEMBERS = $(foreach s,$(SLICES) $(ARRAYS),$(if $(filter $(1),$(CELL_$(s))),$(s)))
+MEMBERS = $(foreach s,$(SLICES) $(ARRAYS) $(STOCK_SLICES),$(if $(filter $(1),$(CELL_$(s))),$(s)))
 define RETARGET
-$(foreach m,$(1) $(call MEMBERS,$(1)),build/mag/$(m).mag) &: build/source/$(1).json cells/$(1)/$(1).cdl cells/$(1)/cell.toml $(SPEC) $(PACKAGE) | $(VENV)
-	$(PYTHON) -m matchslice retarget $(1)
+$(foreach m,$(1) $(call MEMBERS,$(1)),build/mag/$(m).mag) &: build/source/$(1).json $(2)/$(1)/$(1).cdl $(2)/$(1)/cell.toml $(SPEC) $(PACKAGE) | $(VENV)
+	$(PYTHON) -m matchslice retarget --folder $(2) $(1)
 	$(foreach m,$(1) $(call MEMBERS,$(1)),test -s build/mag/$(m).mag &&) true
 endef
-$(foreach c,$(CELLS),$(eval $(call RETARGET,$(c))))
+$(foreach c,$(CELLS),$(eval $(call RETARGET,$(c),cells)))
+$(foreach c,$(STOCK),$(eval $(call RETARGET,$(c),$(STOCK_FOLDER))))
 
 .SECONDEXPANSION:
 build/gds/%.gds: build/mag/%.mag scripts/mag2gds.tcl

@@ -30,6 +30,7 @@ def main(argv=None) -> int:
 
     source = steps.add_parser("source", help="build flexcell sources into build/source")
     source.add_argument("names", nargs="*", metavar="NAME", help="cells to build (default: all)")
+    source.add_argument("--folder", action="append", help="folder of the cells' sources, repeated for each (default: cells)")
 
     for step in STEPS:
         steps.add_parser(step, help=f"run {STEPS[step]}", add_help=False)

@@ -7,7 +7,8 @@ from matchslice import ROOT, MatchsliceError
 from matchslice.function import Function, parse
 
 CELLS = ROOT / "cells"
-TOP_KEYS = {"function", "kind", "compare", "ports", "slice", "characterize"}
+TOP_KEYS = {"function", "kind", "compare", "ports", "slice", "characterize", "flop"}
+FLOP_KEYS = ("clock", "data", "output")
 DIRECTIONS = ("input", "output", "inout")
 CHARACTERIZE_KEYS = {"reset_nets": list}
 CELL_SLICE_KEYS = {"name": str, "bits": int, "ports": list, "spines": dict, "array": str}
@@ -24,6 +25,13 @@ class CellSlice:
 
 
 @dataclass(frozen=True)
+class Flop:
+    clock: str
+    data: str
+    output: str
+
+
+@dataclass(frozen=True)
 class Cell:
     leaf: str
     path: Path
@@ -32,6 +40,7 @@ class Cell:
     slice: CellSlice
     compare: str = ""
     reset_nets: tuple = ()
+    flop: Flop | None = None
 
     @property
     def inputs(self):
@@ -116,9 +125,10 @@ def read_cell(path) -> Cell:
     ports = data.get("ports")
     if not isinstance(ports, dict) or any(direction not in DIRECTIONS for direction in ports.values()):
         raise MatchsliceError(f"{path}: [ports] gives each port one of {', '.join(DIRECTIONS)}")
-    texts = data.get("function")
+    flop = _flop(path, data.get("flop"), ports)
+    texts = data.get("function", [] if flop else None)
     texts = [texts] if isinstance(texts, str) else texts
-    if not texts or not all(isinstance(text, str) for text in texts):
+    if texts is None or not isinstance(texts, list) or not all(isinstance(text, str) for text in texts):
         raise MatchsliceError(f"{path}: function is a string or a list of strings")
     functions = tuple(parse(text) for text in texts)
     for function in functions:
@@ -127,7 +137,10 @@ def read_cell(path) -> Cell:
         strangers = [name for name in function.inputs if ports.get(name) != "input"]
         if strangers:
             raise MatchsliceError(f"{path}: function of {function.output} reads {', '.join(strangers)}, which are not inputs")
-    missing = [port for port, direction in ports.items() if direction == "output" and port not in {f.output for f in functions}]
+    if flop and flop.output in {f.output for f in functions}:
+        raise MatchsliceError(f"{path}: {flop.output} is the output of [flop] and has a function too")
+    driven = {f.output for f in functions} | ({flop.output} if flop else set())
+    missing = [port for port, direction in ports.items() if direction == "output" and port not in driven]
     if missing:
         raise MatchsliceError(f"{path}: no function for {', '.join(missing)}")
     characterize = data.get("characterize", {})
@@ -139,7 +152,26 @@ def read_cell(path) -> Cell:
     if absent:
         raise MatchsliceError(f"{path}: slice port {', '.join(absent)} is not in [ports]")
     return Cell(path.parent.name, path, functions, dict(ports), cell_slice, data.get("compare", ""),
-                tuple(characterize.get("reset_nets", ())))
+                tuple(characterize.get("reset_nets", ())), flop)
+
+
+def _flop(path, section, ports):
+    """[flop]: the clock, data input and output of an edge-triggered flop."""
+    if section is None:
+        return None
+    if not isinstance(section, dict):
+        raise MatchsliceError(f"{path}: key flop: expected a table")
+    unknown = sorted(set(section) - set(FLOP_KEYS))
+    missing = [key for key in FLOP_KEYS if key not in section]
+    if unknown or missing:
+        raise MatchsliceError(f"{path}: [flop] takes {', '.join(FLOP_KEYS)}"
+                              + (f"; unknown {', '.join(unknown)}" if unknown else "")
+                              + (f"; missing {', '.join(missing)}" if missing else ""))
+    wanted = {"clock": "input", "data": "input", "output": "output"}
+    for key, direction in wanted.items():
+        if ports.get(section[key]) != direction:
+            raise MatchsliceError(f"{path}: key flop.{key}: {section[key]!r} is not an {direction} in [ports]")
+    return Flop(section["clock"], section["data"], section["output"])
 
 
 def cell_of_slice(slice_name, folder=CELLS):

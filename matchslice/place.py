@@ -13,6 +13,8 @@ class Template:
 
     column_pitch: float
     first_column: float
+    vertical_pitch: float
+    first_track: float
     track_pitch: float
     bit_pitch: float
     rail_width: float
@@ -25,6 +27,9 @@ class Template:
     pin_length: float
     tap_width: float
     strap_width: float
+    spine_margin: float
+    jumper_tracks: tuple
+    jumper_overhang: float
 
     @property
     def n_band_width(self):

@@ -1,7 +1,8 @@
 import argparse
+import time
 from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD
 from . import cells, magic, place, route, tile
 
 
@@ -10,23 +11,24 @@ def template():
     return spec.template(spec.load())
 
 
-def cell_record(name):
-    return cells.read_cell(cells.CELLS / name / "cell.toml")
+def cell_record(name, folder=cells.CELLS):
+    return cells.read_cell(Path(folder) / name / "cell.toml")
 
 
 def build(name, devices, cell, layout_template, directory):
     ports, section = cell.ports, cell.slice
     placement = place.place(name, devices, list(ports), layout_template)
-    drawn = route.draw(placement, layout_template)
+    drawn = route.draw(placement, layout_template, section.spines)
     directions = {port: ports[port] for port in section.ports}
+    spines = {net: "clock" if cell.flop and net == cell.flop.clock else "signal" for net in section.spines}
     top, width, height = tile.slice_layout(
-        section.name, name, drawn, layout_template, section.bits, directions,
+        section.name, name, drawn, layout_template, section.bits, directions, spines,
     )
     layouts = [tile.tap(layout_template), drawn.layout, top]
     if section.array:
         layouts.append(tile.array_layout(
             section.array, section.name, drawn, layout_template, section.bits,
-            directions, width, height,
+            directions, width, height, spines,
         ))
     magic.write(layouts, directory)
     return drawn, width, height
@@ -36,15 +38,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="matchslice retarget")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default=str(BUILD / "mag"))
+    parser.add_argument("--folder", default=str(cells.CELLS), help="folder of the cells' records")
     args = parser.parse_args(argv)
 
     from . import source
-    names = args.cells or sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
+    folder = Path(args.folder)
+    names = args.cells or sorted(p.parent.name for p in folder.glob("*/cell.toml"))
     for name in names:
-        devices = source.read(name).devices
-        drawn, width, height = build(name, devices, cell_record(name), template(), Path(args.out))
+        start = time.monotonic()
+        devices = source.read(name, folder).devices
+        drawn, width, height = build(name, devices, cell_record(name, folder), template(), Path(args.out))
         print(f"{name}: {len(drawn.layout.rects)} shapes, leaf {drawn.width:.2f} um, "
-              f"slice {width:.2f} x {height:.2f} um")
+              f"slice {width:.2f} x {height:.2f} um, {len(drawn.jumpers)} jumpers, "
+              f"{time.monotonic() - start:.1f} s")
 
 
 if __name__ == "__main__":

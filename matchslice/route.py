@@ -17,6 +17,7 @@ M1_WIRE_HALF = rules.MET1_WIDTH.value_um / 2
 M1_PAD_HALF_X = MCON_HALF + rules.MET1_ENCLOSURE_MCON_ONE_SIDE.value_um
 M1_PAD_HALF_Y = MCON_HALF + rules.MET1_ENCLOSURE_MCON.value_um
 M1_SPACE = rules.MET1_SPACING.value_um
+MET2_SPACE = rules.MET2_SPACING.value_um
 
 # Magic draws via1 as the cut with its 0.055 um enclosure, 0.26 um square
 VIA_HALF = rules.VIA1_WIDTH.value_um / 2 + rules.MET1_ENCLOSURE_VIA1.value_um
@@ -46,6 +47,7 @@ class Route:
     tracks: dict
     pins: dict
     width: float
+    jumpers: list
 
 
 def _pad_licon(template, level):
@@ -130,45 +132,93 @@ def _merge(spans):
 
 
 class Router:
-    def __init__(self, placement, template):
+    def __init__(self, placement, template, spines=None):
         self.placement = placement
         self.template = template
         self.terminals = terminals(placement, template)
         self.by_net = {}
         for terminal in self.terminals:
             self.by_net.setdefault(terminal.net, []).append(terminal)
-        self.pin_nets = [port for port in placement.ports if port not in SUPPLIES]
-        for net in self.pin_nets:
+        self.spines = dict(spines or {})
+        self.pin_nets = [port for port in placement.ports if port not in SUPPLIES and port not in self.spines]
+        for net in [*self.pin_nets, *self.spines]:
             if net not in self.by_net:
                 raise MatchsliceError(f"{placement.cell}: port {net} touches no device")
+        self.spine_slots = {net: self._spine_slot(net, track) for net, track in self.spines.items()}
         self.routed = sorted(
             (
                 net for net, items in self.by_net.items()
-                if net not in SUPPLIES and (len({t.slot for t in items}) > 1 or net in self.pin_nets)
+                if net not in SUPPLIES and (
+                    len({t.slot for t in items}) > 1 or net in self.pin_nets or net in self.spines
+                )
             ),
             key=lambda net: (-len({t.slot for t in self.by_net[net]}), net),
         )
         for net, items in self.by_net.items():
             if net not in SUPPLIES and net not in self.routed and len(items) < 2:
                 raise MatchsliceError(f"{placement.cell}: net {net} has one terminal and no port")
+        self.drops = {}
+
+    def x(self, slot):
+        return self.template.x(self.placement.slots[slot].column)
+
+    def track_number(self, slot):
+        """The slice's vertical track over a column, counted from the slice's left edge."""
+        steps = (self.x(slot) + self.template.tap_width - self.template.first_track) / self.template.vertical_pitch
+        return steps
+
+    def on_track(self, slot):
+        """Whether a column stands on a vertical track, where met2 may land."""
+        steps = self.track_number(slot)
+        return abs(steps - round(steps)) < 1e-6
+
+    def _spine_slot(self, net, track):
+        gates = sorted({t.slot for t in self.by_net[net] if t.kind.endswith("gate")})
+        for slot in gates:
+            if abs(self.track_number(slot) - track) < 1e-6:
+                return slot
+        where = ", ".join(f"{self.track_number(slot):g}" for slot in gates) or "none"
+        raise MatchsliceError(
+            f"{self.placement.cell}: spine {net} on track {track} stands over no gate of {net}; "
+            f"its gates stand on tracks {where}"
+        )
 
     def span(self, net):
         slots = [t.slot for t in self.by_net[net]]
+        if net in self.spine_slots:
+            slots.append(self.spine_slots[net])
         return min(slots), max(slots)
+
+    def drop_level(self, terminal):
+        """The track at a gate pad's level, where a jumper's via1 lands on its mcon."""
+        lower, upper = self.template.jumper_tracks
+        return lower if terminal.level == "lower" else upper
+
+    def _y(self, terminal, tracks):
+        if (terminal.net, terminal.slot) in self.drops:
+            return self.drops[(terminal.net, terminal.slot)]
+        return tracks.get(terminal.net)
 
     def slot_spans(self, slot, tracks):
         spans = {}
         for terminal in self.terminals:
             if terminal.slot != slot:
                 continue
-            if terminal.net in tracks:
-                y = tracks[terminal.net]
-            elif terminal.net in SUPPLIES or terminal.net not in self.routed:
-                y = None
-            else:
+            y = self._y(terminal, tracks)
+            if y is None and terminal.net not in SUPPLIES and terminal.net in self.routed:
                 continue
             spans.setdefault(terminal.net, []).append(_interval(self.template, terminal, y))
         return {net: _merge(items) for net, items in spans.items()}
+
+    def pads(self, slot, tracks):
+        """(y, net) of every met1 pad in a column: mcon over a strap, and both
+        via1 landings of a jumper."""
+        found = set()
+        for terminal in self.terminals:
+            if terminal.slot == slot and terminal.net in tracks:
+                found.add((self._y(terminal, tracks), terminal.net))
+                found.add((tracks[terminal.net], terminal.net))
+        return sorted(found)
 
     def _fits(self, net, y, tracks):
         low, high = self.span(net)
@@ -177,6 +227,9 @@ class Router:
                 other_low, other_high = self.span(other)
                 if not (high < other_low or other_high < low):
                     return False
+        for (other, slot), pad in self.drops.items():
+            if other != net and pad == y and low <= slot <= high:
+                return False
         trial = dict(tracks)
         trial[net] = y
         for slot in {t.slot for t in self.by_net[net]}:
@@ -184,13 +237,13 @@ class Router:
             for (_, first_high), (second_low, _) in zip(spans, spans[1:]):
                 if second_low - first_high < LI_SPACE - 1e-9:
                     return False
-            pads = sorted(trial[t.net] for t in self.terminals if t.slot == slot and t.net in trial)
+            pads = self.pads(slot, trial)
             for first, second in zip(pads, pads[1:]):
-                if first != second and second - first < 2 * M1_PAD_HALF_Y + M1_SPACE - 1e-9:
+                if first[1] != second[1] and second[0] - first[0] < 2 * M1_PAD_HALF_Y + M1_SPACE - 1e-9:
                     return False
         return True
 
-    def assign(self):
+    def _search(self, trials):
         order = self.routed
         preferred = {}
         for net in order:
@@ -202,8 +255,6 @@ class Router:
                     ys.append(sum(self.template.window) / 2)
             mean = sum(ys) / len(ys)
             preferred[net] = sorted(self.template.tracks, key=lambda track: abs(track - mean))
-
-        trials = [0]
 
         def search(index, tracks):
             if index == len(order):
@@ -221,40 +272,119 @@ class Router:
                         return found
             return None
 
-        tracks = search(0, {})
-        if tracks is None:
-            raise MatchsliceError(
-                f"{self.placement.cell}: no track assignment fits the {len(self.template.tracks)} met1 tracks "
-                f"for nets {', '.join(order)}"
-            )
-        return tracks
+        return search(0, {})
+
+    def crossed_pairs(self):
+        """Neighbouring split gate columns of one pair of nets whose n and p
+        gates swap: a transmission gate or a clocked inverter. Each net's pad
+        is low in one column and high in the other, so their li1 straps would
+        cross on the way to single tracks."""
+        split = {}
+        for terminal in self.terminals:
+            if terminal.kind in ("ngate", "pgate"):
+                split.setdefault(terminal.slot, {})[terminal.kind[0]] = terminal
+        last = {}
+        pairs = []
+        for slot in sorted(split):
+            gates = split[slot]
+            key = frozenset(terminal.net for terminal in gates.values())
+            if len(key) != 2:
+                continue
+            if key in last and split[last[key]]["n"].net != gates["n"].net:
+                pairs.append((last[key], slot))
+            last[key] = slot
+        return [(left, right, split[left], split[right]) for left, right in pairs]
+
+    def _jumper_choices(self, pair):
+        """Jumpers that uncross a pair: both lower pads or both upper pads,
+        one of each net, reach their tracks on met2, and the other two pads
+        keep their li1 straps on one side of the window."""
+        left, right, first, second = pair
+        reserved = set(self.spine_slots.values())
+        if not all(self.on_track(slot) and slot not in reserved for slot in (left, right)):
+            return []
+        return [
+            [first[row], second[row]] for row in ("n", "p")
+            if first[row].net in self.routed and second[row].net in self.routed
+        ]
+
+    def assign(self):
+        trials = [0]
+        self.drops = {}
+        tracks = self._search(trials)
+        if tracks is not None:
+            return tracks
+
+        pairs = self.crossed_pairs()
+        options = []
+        for pair in pairs:
+            choices = self._jumper_choices(pair)
+            if not choices:
+                left, right, first, _ = pair
+                raise MatchsliceError(
+                    f"{self.placement.cell}: crossed gate pair of {first['n'].net} and {first['p'].net} "
+                    f"in columns {left} and {right}: both columns must stand on vertical tracks "
+                    f"for their met2 jumpers, and they do not"
+                )
+            options.append(choices)
+
+        def combinations(index, chosen):
+            if index == len(options):
+                yield dict(chosen)
+                return
+            for pads in options[index]:
+                if any(slot == terminal.slot for _, slot in chosen for terminal in pads):
+                    continue
+                added = {(terminal.net, terminal.slot): self.drop_level(terminal) for terminal in pads}
+                yield from combinations(index + 1, {**chosen, **added})
+
+        for drops in (combinations(0, {}) if options else ()):
+            self.drops = drops
+            tracks = self._search(trials)
+            if tracks is not None:
+                return tracks
+
+        self.drops = {}
+        crossed = "; ".join(
+            f"{first['n'].net} and {first['p'].net} crossed in columns {left} and {right}"
+            for left, right, first, _ in pairs
+        )
+        raise MatchsliceError(
+            f"{self.placement.cell}: no track assignment fits the {len(self.template.tracks)} met1 tracks "
+            f"for nets {', '.join(self.routed)}" + (f"; {crossed}" if crossed else "")
+        )
 
     def pin_slots(self, tracks):
         pins = {}
-        pads = {}
-        for terminal in self.terminals:
-            if terminal.net in tracks:
-                pads.setdefault(terminal.slot, {}).setdefault(tracks[terminal.net], set()).add(terminal.net)
-        taken = set()
+        pads = {slot: self.pads(slot, tracks) for slot in range(len(self.placement.slots))}
+        taken = {slot for _, slot in self.drops} | set(self.spine_slots.values())
+        # a pin keeps its neighbours free only where its met2 or via1 pad would break a spacing
+        blocks = max(2 * VIA_HALF + MET2_SPACE, 2 * M1_VIA_HALF_X + M1_SPACE) > self.template.vertical_pitch + 1e-9
         for net in self.pin_nets:
             y = tracks[net]
             low, high = self.span(net)
             middle = (low + high) / 2
-            choices = sorted(range(low, high + 1), key=lambda slot: (abs(slot - middle), slot))
+            choices = sorted(range(low, high + 1), key=lambda slot: ((y, net) in pads[slot], abs(slot - middle), slot))
             for slot in choices:
-                if slot in taken:
+                if slot in taken or not self.on_track(slot):
                     continue
-                near = pads.get(slot, {})
-                if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and nets != {net}
-                       for track, nets in near.items() if track != y):
-                    continue
-                if y in near:
+                if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and other != net
+                       for track, other in pads[slot]):
                     continue
                 pins[net] = slot
-                taken.update({slot - 1, slot, slot + 1})
+                taken.update({slot - 1, slot, slot + 1} if blocks else {slot})
                 break
             else:
                 raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
+        for net, slot in self.spine_slots.items():
+            y = tracks[net]
+            if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and other != net
+                   for track, other in pads[slot]):
+                raise MatchsliceError(
+                    f"{self.placement.cell}: the via of spine {net} in column {slot} is too near "
+                    f"a pad of another net"
+                )
+            pins[net] = slot
         return pins
 
 
@@ -268,8 +398,8 @@ def rail_contact(layout, xc, net, template):
     layout.paint("mcon", xc - MCON_HALF, low, xc + MCON_HALF, high)
 
 
-def draw(placement, template):
-    router = Router(placement, template)
+def draw(placement, template, spines=None):
+    router = Router(placement, template, spines)
     tracks = router.assign()
     pins = router.pin_slots(tracks)
     width = round((placement.slots[-1].column + 1) * template.column_pitch, 3)
@@ -361,17 +491,37 @@ def draw(placement, template):
         layout.paint("metal1", x(low) - M1_PAD_HALF_X, y - M1_WIRE_HALF, x(high) + M1_PAD_HALF_X, y + M1_WIRE_HALF)
         for slot in sorted({t.slot for t in router.by_net[net]}):
             xc = x(slot)
-            layout.paint("metal1", xc - M1_PAD_HALF_X, y - M1_PAD_HALF_Y, xc + M1_PAD_HALF_X, y + M1_PAD_HALF_Y)
-            layout.paint("mcon", xc - MCON_HALF, y - MCON_HALF, xc + MCON_HALF, y + MCON_HALF)
+            pad = router.drops.get((net, slot), y)
+            layout.paint("metal1", xc - M1_PAD_HALF_X, pad - M1_PAD_HALF_Y, xc + M1_PAD_HALF_X, pad + M1_PAD_HALF_Y)
+            layout.paint("mcon", xc - MCON_HALF, pad - MCON_HALF, xc + MCON_HALF, pad + MCON_HALF)
 
-    # pins
+    # met2 jumpers from a gate pad to its net's track
+    jumpers = []
+    for (net, slot), pad in sorted(router.drops.items()):
+        xc, y = x(slot), tracks[net]
+        _via(layout, xc, pad)
+        _via(layout, xc, y)
+        end = rules.VIA1_WIDTH.value_um / 2 + template.jumper_overhang
+        box = (xc - VIA_HALF, min(pad, y) - end, xc + VIA_HALF, max(pad, y) + end)
+        layout.paint("metal2", *box)
+        jumpers.append((net, slot, box))
+
+    # pins and spine vias
     pin_boxes = {}
     half_length = template.pin_length / 2
     for net, slot in pins.items():
         xc, y = x(slot), tracks[net]
-        layout.paint("metal1", xc - M1_VIA_HALF_X, y - VIA_HALF, xc + M1_VIA_HALF_X, y + VIA_HALF)
+        _via(layout, xc, y)
+        if net in router.spines:
+            pin_boxes[net] = (xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
+            continue
         layout.paint("metal2", xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
-        layout.paint("via1", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
         pin_boxes[net] = (xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
 
-    return Route(layout, tracks, pin_boxes, width)
+    return Route(layout, tracks, pin_boxes, width, jumpers)
+
+
+def _via(layout, xc, y):
+    layout.paint("metal1", xc - M1_VIA_HALF_X, y - VIA_HALF, xc + M1_VIA_HALF_X, y + VIA_HALF)
+    layout.paint("metal2", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
+    layout.paint("via1", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)

@@ -73,6 +73,8 @@ MET1_ENCLOSURE_VIA1_ONE_SIDE = Rule("via.5a", 0.085)
 # met2
 MET2_WIDTH = Rule("met2.1", 0.14)
 MET2_SPACING = Rule("met2.2", 0.14)
+MET2_ENCLOSURE_VIA1 = Rule("met2.4", 0.055)
+MET2_ENCLOSURE_VIA1_ONE_SIDE = Rule("met2.5", 0.085)
 
 # via2
 VIA2_WIDTH = Rule("via2.1a", 0.20)

@@ -39,6 +39,9 @@ class Slice:
     contact_column_tracks: int
     contacted_gate_pitch_um: float
     mcon_column_spacing_tracks: int
+    jumper_lower_track: int
+    jumper_upper_track: int
+    jumper_overhang_um: float
     hvt_svt_gate_spacing_um: float
     hvt_svt_gate_tracks: int
     min_nfet_width_um: float
@@ -73,6 +76,9 @@ class Slice:
 
 
 KEY_TYPES = {field.name: field.type for field in fields(Slice)}
+
+# track numbers that may be the first track
+NON_NEGATIVE = ("jumper_lower_track", "jumper_upper_track")
 
 
 def load(path=None) -> Slice:
@@ -128,6 +134,8 @@ def template(slice_template: Slice):
     return Template(
         column_pitch=t.vertical_track_pitch_um,
         first_column=t.first_vertical_track_um,
+        vertical_pitch=t.vertical_track_pitch_um,
+        first_track=t.first_vertical_track_um,
         track_pitch=t.horizontal_track_pitch_um,
         bit_pitch=t.bit_pitch_um,
         rail_width=t.rail_width_um,
@@ -140,6 +148,9 @@ def template(slice_template: Slice):
         pin_length=t.least_pin_length_um,
         tap_width=t.tap_width_um,
         strap_width=t.supply_strap_width_um,
+        spine_margin=t.spine_end_margin_um,
+        jumper_tracks=(t.free_met1_track_ys[t.jumper_lower_track], t.free_met1_track_ys[t.jumper_upper_track]),
+        jumper_overhang=t.jumper_overhang_um,
     )
 
 
@@ -160,7 +171,7 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
         value = getattr(template, key)
         if kind is str:
             continue
-        need(value > 0, key, f"{value} must be positive")
+        need(value > 0 or key in NON_NEGATIVE, key, f"{value} must be positive")
         if kind is float and value > 0:
             need(_on_grid(value), key,
                  f"{value} um is off the {rules.MANUFACTURING_GRID.value_um} um grid "
@@ -211,6 +222,14 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
     margin("mcon_column_spacing_tracks", t.mcon_column_spacing_tracks * horizontal - mcon_pad,
            rules.MET1_SPACING, "met1 space between two mcon pads in one column")
 
+    # neighbouring columns
+    via_pad_x = _nm(rules.VIA1_WIDTH.value_um) + 2 * _nm(rules.MET1_ENCLOSURE_VIA1_ONE_SIDE.value_um)
+    via_pad_met2 = _nm(rules.VIA1_WIDTH.value_um) + 2 * _nm(rules.MET2_ENCLOSURE_VIA1.value_um)
+    margin("vertical_track_pitch_um", vertical - via_pad_x, rules.MET1_SPACING,
+           "met1 space between via1 pads on one track in neighbouring columns")
+    margin("vertical_track_pitch_um", vertical - via_pad_met2, rules.MET2_SPACING,
+           "met2 space between pins or jumpers in neighbouring columns")
+
     # bands
     n_bottom, n_top = nm["n_band_bottom_um"], nm["n_band_top_um"]
     p_bottom, p_top = nm["p_band_bottom_um"], nm["p_band_top_um"]
@@ -244,6 +263,23 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
          f"gate contact window is {(window_top - window_bottom) / 1000:.3f} um, under the "
          f"{stacked / 1000:.3f} um of two stacked poly contacts "
          f"({rules.LICON_WIDTH.name}, {rules.POLY_ENCLOSURE_LICON.name}, {rules.POLY_SPACING.name})")
+
+    # jumpers of crossed gate pairs
+    licon = _nm(rules.LICON_WIDTH.value_um)
+    mcon = _nm(rules.MCON_WIDTH.value_um)
+    tracks = t.free_met1_tracks
+    need(0 <= t.jumper_lower_track < t.jumper_upper_track < tracks,
+         ("jumper_lower_track", "jumper_upper_track"),
+         f"jumper tracks {t.jumper_lower_track} and {t.jumper_upper_track} must rise and lie "
+         f"among the {tracks} free met1 tracks")
+    lower_landing = first_free + t.jumper_lower_track * horizontal
+    upper_landing = first_free + t.jumper_upper_track * horizontal
+    margin("jumper_lower_track", window_top - licon - max(lower_landing + mcon // 2, window_bottom + licon),
+           rules.LI_SPACING, "li1 space from a jumper's landing on a lower gate pad to the upper pad")
+    margin("jumper_upper_track", min(upper_landing - mcon // 2, window_top - licon) - (window_bottom + licon),
+           rules.LI_SPACING, "li1 space from a jumper's landing on an upper gate pad to the lower pad")
+    margin("jumper_overhang_um", nm["jumper_overhang_um"], rules.MET2_ENCLOSURE_VIA1_ONE_SIDE,
+           "met2 past the via1 at a jumper's end")
 
     # columns
     column_tracks = t.gate_column_tracks + t.contact_column_tracks

@@ -47,13 +47,23 @@ def strap_columns(template):
     return template.first_column, template.first_column + template.column_pitch
 
 
-def _pins(layout, route, template, bits, ports, origin=(0.0, 0.0), prefix=""):
+def _pins(layout, route, template, bits, ports, origin=(0.0, 0.0), prefix="", spines=None):
     """Pin stubs and labels of every bit, drawn in the top cell so that each
-    label sits on metal of that cell."""
+    label sits on metal of that cell, and the spines through every bit."""
     x0, y0 = origin
+    height = bits * template.bit_pitch
+    spines = spines or {}
+    for port in spines:
+        x1, _, x2, _ = route.pins[port]
+        box = (x0 + template.tap_width + x1, y0 + template.spine_margin,
+               x0 + template.tap_width + x2, y0 + height - template.spine_margin)
+        layout.paint("metal2", *box)
+        layout.label(f"{prefix}{port}", "metal2", *box, use=spines[port], direction=ports[port])
     for bit in range(bits):
         y = y0 + bit * template.bit_pitch
         for port in ports:
+            if port in spines:
+                continue
             x1, y1, x2, y2 = route.pins[port]
             if bit % 2 == 1:
                 y1, y2 = template.bit_pitch - y2, template.bit_pitch - y1
@@ -71,7 +81,7 @@ def _straps(layout, template, columns, height):
             layout.label(net, "metal2", *box, use="ground" if net == "VSS" else "power")
 
 
-def slice_layout(name, leaf, route, template, bits, ports):
+def slice_layout(name, leaf, route, template, bits, ports, spines=None):
     layout = Layout(name)
     width = 2 * template.tap_width + route.width
     height = bits * template.bit_pitch
@@ -82,12 +92,12 @@ def slice_layout(name, leaf, route, template, bits, ports):
         layout.place(TAP, f"tap_left_{bit}", 0, y, mirrored)
         layout.place(leaf, f"bit_{bit}", template.tap_width, y, mirrored)
         layout.place(TAP, f"tap_right_{bit}", right, y, mirrored)
-    _pins(layout, route, template, bits, ports)
+    _pins(layout, route, template, bits, ports, spines=spines)
     _straps(layout, template, (0, right), height)
     return layout, width, height
 
 
-def array_layout(name, slice_name, route, template, bits, ports, width, height):
+def array_layout(name, slice_name, route, template, bits, ports, width, height, spines=None):
     """Two by two slices, abutted side by side and stacked, to hold the
     slice's abutment to DRC and LVS."""
     layout = Layout(name)
@@ -95,6 +105,6 @@ def array_layout(name, slice_name, route, template, bits, ports, width, height):
     origins = [(0.0, 0.0), (width, 0.0), (0.0, height), (width, height)]
     for index, origin in enumerate(origins):
         layout.place(slice_name, f"slice_{index}", *origin)
-        _pins(layout, route, template, bits, ports, origin, prefix=f"s{index}_")
+        _pins(layout, route, template, bits, ports, origin, prefix=f"s{index}_", spines=spines)
     _straps(layout, template, (0, right, width, width + right), 2 * height)
     return layout

@@ -38,7 +38,7 @@ def devices_from_columns(cdl_path, cell, columns_path):
             drain, gate, source, bulk = instance.nets
             devices.append(Device(
                 name, "n" if "nfet" in instance.model else "p", instance.model,
-                instance.w, instance.l, float(column), column,
+                instance.w, instance.l, float(column),
                 {"sd1": drain, "gate": gate, "sd2": source, "bulk": bulk},
             ))
     return devices

@@ -14,7 +14,7 @@ PORTS = ["A", "X", "VDD", "VSS"]
 def _device(name, row, x, drain, gate, source, w=0.42, l=0.15, model=None):
     model = model or ("sky130_fd_pr__nfet_01v8" if row == "n" else "sky130_fd_pr__pfet_01v8")
     bulk = "VSS" if row == "n" else "VDD"
-    return Device(name, row, model, w, l, float(x), int(x),
+    return Device(name, row, model, w, l, float(x),
                   {"sd1": drain, "gate": gate, "sd2": source, "bulk": bulk})
 
 

@@ -42,7 +42,7 @@ def test_relative_out_folder(tmp_path, monkeypatch, psbuf_devices):
 
     from matchslice import source
 
-    monkeypatch.setattr(source, "read", lambda name: SimpleNamespace(devices=psbuf_devices))
+    monkeypatch.setattr(source, "read", lambda name, folder: SimpleNamespace(devices=psbuf_devices))
     monkeypatch.chdir(tmp_path)
     retarget.main(["ms_psbuf_2", "--out", "relative/mag"])
     assert sorted(p.name for p in (tmp_path / "relative" / "mag").glob("*.mag")) == [

@@ -126,7 +126,7 @@ def built(tmp_path_factory):
     (root / "cells" / name).mkdir(parents=True)
     for file in ("source.py", f"{name}.cdl"):
         shutil.copy(ROOT / "cells" / name / file, root / "cells" / name / file)
-    return name, root, build(name, root=root)
+    return name, root, build(name, root / "cells", root / "build" / "source")
 
 
 def test_built_source_matches_cdl(built):
@@ -142,7 +142,7 @@ def test_built_source_matches_cdl(built):
     assert {device["name"] for device in record["devices"]} == {
         instance.device for instance in cdl.instances
     }
-    source = read(name, root=root)
+    source = read(name, root / "cells", root / "build" / "source")
     assert len(source.devices) == 22
-    columns = [device.column for device in source.devices]
-    assert columns == sorted(columns) and max(columns) == 12
+    xs = [device.x for device in source.devices]
+    assert xs == sorted(xs) and len(set(xs)) == 12

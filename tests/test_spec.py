@@ -129,7 +129,9 @@ def test_first_vertical_track_must_be_half_a_pitch(tmp_path):
 # each row: key, value on the limit, value past it, the rule named
 TEMPLATE_LIMITS = [
     ("horizontal_track_pitch_um", 0.28, 0.275, "met1.2"),
-    ("vertical_track_pitch_um", 0.28, 0.275, "met2.2"),
+    ("vertical_track_pitch_um", 0.40, 0.395, "met2.2"),
+    ("vertical_track_pitch_um", 0.46, 0.455, "met1.2"),
+    ("jumper_overhang_um", 0.085, 0.08, "met2.5"),
     ("vertical_track_pitch_um", 0.34, 0.33, "li.3"),
     ("rail_width_um", 0.14, 0.13, "met1.1"),
     ("free_met1_first_um", 0.495, 0.49, "met1.2"),

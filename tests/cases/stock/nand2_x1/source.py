@@ -1,0 +1,2 @@
+def build(fab):
+    return fab.nand(drive=1, inputs=2)
