@@ -117,8 +117,9 @@ build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cel
 	$(PYTHON) -m matchslice verilog $*
 	test -s $@
 
-check-tracks: $(foreach s,$(SLICES),build/lef/$(s).lef)
+check-tracks: $(foreach s,$(SLICES) $(STOCK_SLICES),build/lef/$(s).lef)
 	$(foreach s,$(SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml &&) true
+	$(foreach s,$(STOCK_SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef $(STOCK_FOLDER)/$(CELL_$(s))/cell.toml &&) true
 
 # committed views are refreshed only here, never by the build or CI
 views: layout models

@@ -93,13 +93,13 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
    * - R13
      - The router cannot route a crossed gate pair (n = a, p = b beside n = b, p = a), because every n gate pad sits below the p pad and each net keeps one met1 track. mux2_x1, xor2_x0 and dff_x1 fail with "no track assignment fits", and so would every remaining central cell.
      - high
-     - Gate pad level per column, track changes and met2 jumpers.
-     - not built, ``matchslice:router:crossed-gate-pairs`` and ``matchslice:stock``
+     - met2 jumpers from both lower pads or both upper pads of the pair to their nets' tracks, each in its gate's column.
+     - tests/test_place.py (crossed pair on track routes within its span, off track refused naming its columns); mux2_x1_s4, xor2_x0_s4 and dff_x1_s4 in ``signoff run signoff/stock.toml``
    * - R14
      - The source reader needs a ``columns`` attribute that only the project's own source sets, so none of c4m-flexcell's 40 library cells with transistors can be read. A pin may not stand on its own net's pad and blocks both neighbouring columns, so inv_x1, nand2_x1 and nor2_x1 get no pin.
      - high
      - The reader takes devices and their order from the placed layout, and a pin may stand on its own pad.
-     - not built, ``matchslice:stock``
+     - tests/test_source.py (the five stock cells read from their layout); tests/test_place.py (pin on its own gate pad, pins in neighbouring columns); inv_x1_s4 and nand2_x1_s4 in ``signoff run signoff/stock.toml``
    * - R15
      - Gate and contact columns each take a 0.46 um track. The slice is 84.5 um2 a bit, 16.9 times buf_2, with 21.6 fF of wiring a bit, and A's extracted input capacitance is 6.5 fF against 3.5 fF in the schematic.
      - high
@@ -129,7 +129,7 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
      - Track parity. A crossed pair whose gates fall between 0.46 um tracks has no legal met2 jumper inside its span, and every 0.23 um widening flips the parity of all columns to its right. The same holds for spine-fed gates, the CLK stub's gate and a pin on its pad.
      - high
      - Such gates stand on track positions, and the placer inserts 0.23 um where needed.
-     - not built, ``matchslice:router:crossed-gate-pairs`` and ``matchslice:columns:compact-grid``
+     - the router lands jumpers, pins and spine vias only on columns over vertical tracks and refuses a crossed pair off them (tests/test_place.py); the placer's 0.23 um insertion waits for ``matchslice:columns:compact-grid``
    * - R21
      - A split gate column fills both pad levels of the window, and its 0.33 um poly pads are 0.13 um from a neighbour's pad at 0.46 um, against poly.2's 0.21 um.
      - medium

@@ -110,6 +110,26 @@ Template
      - two tracks apart
      - met1.2, 0.14 um
      - 0.45 um
+   * - jumper landing on a lower gate pad
+     - ``jumper_lower_track``
+     - free track 3, y 1.70 um
+     - li.3, 0.17 um
+     - 0.26 um from the landing's li1 to the upper pad
+   * - jumper landing on an upper gate pad
+     - ``jumper_upper_track``
+     - free track 4, y 2.04 um
+     - li.3, 0.17 um
+     - 0.245 um from the landing's li1 to the lower pad
+   * - jumper met2 past its via1
+     - ``jumper_overhang_um``
+     - 0.085 um
+     - met2.5, 0.085 um
+     - 0 (on the limit)
+   * - pins and jumpers in neighbouring columns
+     - ``vertical_track_pitch_um``
+     - 0.46 um
+     - met1.2, 0.14 um, between via1 pads, and met2.2, 0.14 um
+     - 0 (on the limit) between 0.32 um via1 pads on one track, 0.20 um between 0.26 um met2
    * - hvt gate to svt gate
      - ``hvt_svt_gate_spacing_um``, ``hvt_svt_gate_tracks``
      - 0.36 um, two tracks apart
@@ -183,6 +203,29 @@ nets in one column are at least two tracks apart.
 An hvt gate stays at least two tracks from an svt gate, which keeps the 0.36 um
 of hvtp.4.
 
+Crossed gate pairs
+------------------
+
+A transmission gate or a clocked inverter is a crossed pair: a split gate
+column with n = a and p = b next to one with n = b and p = a. In a split column
+the n gate's poly contact sits at the bottom of the window and the p gate's at
+the top, so each net's li1 strap would have to run below the other's in one
+column and above it in the next.
+
+The router first tries to give every net one met1 track. Where that fails, it
+joins both lower pads of the pair, or both upper pads, to their nets' tracks
+with met2 jumpers, one in each column. A jumper lands on its pad with an mcon
+and a via1 on the jumper track of that level, free track 3 for a lower pad
+and free track 4 for an upper pad, and runs on met2 in the gate's own column
+to a second via1 on its net's track. The two pads left keep their li1 straps,
+both below or both above the window. A jumper needs both columns of the pair
+on vertical tracks, and a column with a jumper takes no pin and no spine. The
+LEF covers the jumpers with one met2 obstruction.
+
+A pin may stand on its own net's mcon pad, with the via1 stacked on the mcon.
+Pins and jumpers may take neighbouring columns, because their via1 pads and
+their met2 then keep met1.2 and met2.2.
+
 Long gates
 ----------
 
@@ -243,13 +286,16 @@ slices. Every spine ends at least 0.14 um inside the top and bottom edges of its
 slice, and only the supply straps reach those edges. Stacked slices therefore
 never join their private spines. Stacking two slices whose spines ran to the
 edges would short their ck, ckb and select spines together. Where CLK or S must
-pass between stacked slices, it is joined on met3. No slice with a spine is
-built yet.
+pass between stacked slices, it is joined on met3. The stock test slice
+dff_x1_s4 is the only slice with a spine so far.
 
 A cell's spine tracks are given in the ``[slice]`` table of its
 ``cells/NAME/cell.toml``, as ``spines = {CLK = 3}``, where the number is the
 vertical track k. A port listed in both ``ports`` and ``spines`` is one pin
-through the slice. Every other port is a bus with one bit a row.
+through the slice. Every other port is a bus with one bit a row. The spine's
+track must stand over a gate of its net. In every bit a via1 on that column
+joins the spine to the net's met1 track, at the mcon of the gate's li1 strap,
+and the retargeter names the gate's track when the record gives another.
 
 Checks
 ------

@@ -2,7 +2,7 @@ import argparse
 import time
 from pathlib import Path
 
-from . import BUILD
+from . import BUILD, MatchsliceError
 from . import cells, magic, place, route, tile
 
 
@@ -39,6 +39,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default=str(BUILD / "mag"))
     parser.add_argument("--folder", default=str(cells.CELLS), help="folder of the cells' records")
+    parser.add_argument("--sources", default=str(BUILD / "source"), help="folder of the source records")
     args = parser.parse_args(argv)
 
     from . import source
@@ -46,8 +47,12 @@ def main(argv=None):
     names = args.cells or sorted(p.parent.name for p in folder.glob("*/cell.toml"))
     for name in names:
         start = time.monotonic()
-        devices = source.read(name, folder).devices
-        drawn, width, height = build(name, devices, cell_record(name, folder), template(), Path(args.out))
+        devices = source.read(name, folder, Path(args.sources)).devices
+        record = cell_record(name, folder)
+        try:
+            drawn, width, height = build(name, devices, record, template(), Path(args.out))
+        except MatchsliceError as error:
+            raise MatchsliceError(f"{record.path}: {error}") from None
         print(f"{name}: {len(drawn.layout.rects)} shapes, leaf {drawn.width:.2f} um, "
               f"slice {width:.2f} x {height:.2f} um, {len(drawn.jumpers)} jumpers, "
               f"{time.monotonic() - start:.1f} s")

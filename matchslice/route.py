@@ -264,7 +264,8 @@ class Router:
                 trials[0] += 1
                 if trials[0] > SEARCH_LIMIT:
                     raise MatchsliceError(
-                        f"{self.placement.cell}: track search gave up after {SEARCH_LIMIT} trials"
+                        f"{self.placement.cell}: track search gave up after {SEARCH_LIMIT} trials "
+                        f"for nets {self._spans_text()}"
                     )
                 if self._fits(net, y, tracks):
                     found = search(index + 1, {**tracks, net: y})
@@ -273,6 +274,9 @@ class Router:
             return None
 
         return search(0, {})
+
+    def _spans_text(self):
+        return ", ".join(f"{net} (columns {'%d to %d' % self.span(net)})" for net in self.routed)
 
     def crossed_pairs(self):
         """Neighbouring split gate columns of one pair of nets whose n and p
@@ -351,7 +355,7 @@ class Router:
         )
         raise MatchsliceError(
             f"{self.placement.cell}: no track assignment fits the {len(self.template.tracks)} met1 tracks "
-            f"for nets {', '.join(self.routed)}" + (f"; {crossed}" if crossed else "")
+            f"for nets {self._spans_text()}" + (f"; {crossed}" if crossed else "")
         )
 
     def pin_slots(self, tracks):

@@ -45,6 +45,25 @@ def test_slice_port_without_direction_fails(tmp_path):
         cells.read_cell(path)
 
 
+def test_stock_flop_reads_its_flop_table():
+    cell = cells.read_cell(CASES / "stock" / "dff_x1" / "cell.toml")
+    assert cell.flop == cells.Flop("clk", "i", "q")
+    assert cell.functions == ()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flop_missing_data.toml", r"flop_missing_data.toml: \[flop\] takes clock, data, output; missing data"),
+    ("flop_unknown_key.toml", r"flop_unknown_key.toml: \[flop\] takes clock, data, output; unknown reset"),
+    ("flop_clock_not_input.toml", r"flop_clock_not_input.toml: key flop.clock: 'clk' is not an input"),
+    ("flop_output_with_function.toml",
+     r"flop_output_with_function.toml: q is the output of \[flop\] and has a function too"),
+    ("no_function.toml", r"no_function.toml: function is a string or a list of strings"),
+])
+def test_bad_flop_or_function_records_are_errors(case, message):
+    with pytest.raises(MatchsliceError, match=message):
+        cells.read_cell(CELL / case)
+
+
 def test_retargeter_and_pin_check_read_one_record():
     from matchslice import retarget
     from matchslice.checks import tracks

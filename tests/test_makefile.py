@@ -32,3 +32,22 @@ def test_retarget_runs_once_a_cell():
     targets = ["build/gds/ms_psbuf_2_s4.gds", "build/gds/ms_psbuf_2_s4_2x2.gds", "build/lef/ms_psbuf_2_s4.lef"]
     runs = [line for line in _commands(*targets).splitlines() if "-m matchslice retarget" in line]
     assert [line.split()[-1] for line in runs] == ["ms_psbuf_2"]
+
+
+def test_every_source_is_built_in_one_run():
+    runs = [line for line in _commands("sources", "stock").splitlines() if "-m matchslice source" in line]
+    assert len(runs) == 1
+    assert "--folder cells" in runs[0] and "--folder tests/cases/stock" in runs[0]
+
+
+def test_stock_slices_are_retargeted_from_their_own_folder():
+    runs = [line for line in _commands("stock").splitlines() if "-m matchslice retarget" in line]
+    assert sorted(line.split()[-1] for line in runs) == sorted(
+        ["inv_x1", "nand2_x1", "mux2_x1", "xor2_x0", "dff_x1"]
+    )
+    assert all("--folder tests/cases/stock" in line for line in runs)
+
+
+def test_stock_signoff_runs_only_the_drawn_checks():
+    commands = _commands("stock-signoff").splitlines()
+    assert "signoff run signoff/stock.toml --only drc,lvs,lef,original" in commands

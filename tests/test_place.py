@@ -141,3 +141,97 @@ def test_met1_pads_of_two_nets_two_tracks_apart_are_accepted():
     router = _pad_pair()
     first = TEMPLATE.tracks[3]
     assert router._fits("b", round(first + 2 * TEMPLATE.track_pitch, 3), {"a": first}) is True
+
+
+def _selector():
+    """An inverter on s and two transmission gates, a and b to y, whose gates swap s and sb."""
+    return [
+        _device("inv_n", "n", 0, "sb", "s", "VSS"), _device("inv_p", "p", 0, "sb", "s", "VDD"),
+        _device("pass_a_n", "n", 1, "a", "s", "y"), _device("pass_a_p", "p", 1, "a", "sb", "y"),
+        _device("pass_b_n", "n", 2, "y", "sb", "b"), _device("pass_b_p", "p", 2, "y", "s", "b"),
+    ]
+
+
+SELECTOR_PORTS = ["s", "a", "b", "y", "VDD", "VSS"]
+
+
+def test_crossed_pair_on_track_routes_within_its_span():
+    placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
+    router = Router(placement, TEMPLATE)
+    (left, right, first, second), = router.crossed_pairs()
+    assert {first["n"].net, first["p"].net} == {"s", "sb"}
+    assert first["n"].net == second["p"].net
+    router.assign()
+    assert {slot for _, slot in router.drops} == {left, right}
+    assert {net for net, _ in router.drops} == {"s", "sb"}
+
+    drawn = draw(placement, TEMPLATE)
+    assert len(drawn.jumpers) == 2
+    for net, slot, (x1, y1, x2, y2) in drawn.jumpers:
+        assert left <= slot <= right
+        assert abs((x1 + x2) / 2 - TEMPLATE.x(placement.slots[slot].column)) < 1e-9
+
+
+def test_crossed_pair_without_jumpers_finds_no_tracks():
+    router = Router(place("selector", _selector(), SELECTOR_PORTS, TEMPLATE), TEMPLATE)
+    assert router._search([0]) is None
+
+
+def test_crossed_pair_off_track_is_refused_naming_its_columns():
+    shifted = replace(TEMPLATE, first_column=round(TEMPLATE.first_column + TEMPLATE.vertical_pitch / 2, 3))
+    placement = place("selector", _selector(), SELECTOR_PORTS, shifted)
+    router = Router(placement, shifted)
+    (left, right, _, _), = router.crossed_pairs()
+    with pytest.raises(MatchsliceError, match=rf"crossed gate pair of s and sb in columns {left} and {right}"):
+        router.assign()
+
+
+def test_unroutable_cell_names_its_nets_and_columns():
+    placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
+    narrow = replace(TEMPLATE, tracks=TEMPLATE.tracks[:2])
+    with pytest.raises(MatchsliceError) as caught:
+        Router(placement, narrow).assign()
+    message = str(caught.value)
+    assert "no track assignment fits the 2 met1 tracks" in message
+    assert "sb (columns 0 to " in message and "s and sb crossed in columns" in message
+
+
+def test_pin_stands_on_its_own_gate_pad():
+    # the inverter's input drives one gate column, the only column it spans
+    placement = place("inverter", _inverters(1), PORTS, TEMPLATE)
+    router = Router(placement, TEMPLATE)
+    pins = router.pin_slots(router.assign())
+    gate = next(slot.index for slot in placement.gates)
+    assert pins["A"] == gate
+
+
+def test_pins_take_neighbouring_columns_when_no_rule_keeps_them_apart():
+    # via1 pads 0.46 um apart leave met1.2 on the limit and met2 0.20 um apart
+    devices = [_device("n", "n", 0, "X", "A", "VSS"), _device("p", "p", 0, "X", "A", "VDD")]
+    placement = place("inverter", devices, PORTS, TEMPLATE)
+    router = Router(placement, TEMPLATE)
+    pins = router.pin_slots(router.assign())
+    assert abs(pins["A"] - pins["X"]) == 1
+
+
+def test_pin_is_kept_off_a_jumper_column():
+    placement = place("selector", _selector(), ["s", "a", "b", "y", "VDD", "VSS"], TEMPLATE)
+    router = Router(placement, TEMPLATE)
+    pins = router.pin_slots(router.assign())
+    assert not {slot for _, slot in router.drops} & set(pins.values())
+
+
+def test_spine_over_its_gate_takes_that_column():
+    placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
+    gate = next(slot for slot in placement.gates if slot.finger("n").gate == "s" and slot.finger("p").gate == "s")
+    track = round((TEMPLATE.x(gate.column) + TEMPLATE.tap_width - TEMPLATE.first_track) / TEMPLATE.vertical_pitch)
+    router = Router(placement, TEMPLATE, {"s": track})
+    pins = router.pin_slots(router.assign())
+    assert pins["s"] == gate.index
+    assert "s" not in router.pin_nets
+
+
+def test_spine_off_its_gate_is_refused_naming_the_gate_tracks():
+    placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
+    with pytest.raises(MatchsliceError, match=r"spine s on track 40 stands over no gate of s; its gates stand on tracks 3, "):
+        Router(placement, TEMPLATE, {"s": 40})

@@ -1,3 +1,7 @@
+import json
+import shutil
+from pathlib import Path
+
 import pytest
 
 from matchslice import MatchsliceError, magic, retarget, tools
@@ -42,7 +46,7 @@ def test_relative_out_folder(tmp_path, monkeypatch, psbuf_devices):
 
     from matchslice import source
 
-    monkeypatch.setattr(source, "read", lambda name, folder: SimpleNamespace(devices=psbuf_devices))
+    monkeypatch.setattr(source, "read", lambda name, folder, built: SimpleNamespace(devices=psbuf_devices))
     monkeypatch.chdir(tmp_path)
     retarget.main(["ms_psbuf_2", "--out", "relative/mag"])
     assert sorted(p.name for p in (tmp_path / "relative" / "mag").glob("*.mag")) == [
@@ -88,3 +92,65 @@ def test_layout_template_has_no_numbers_of_its_own():
     assert all(field.default is MISSING and field.default_factory is MISSING for field in fields(Template))
     with pytest.raises(TypeError):
         Template()
+
+
+STOCK = Path(__file__).parent / "cases" / "stock"
+
+INVERTER_CDL = """.subckt inv_x1 i nq VDD VSS
+Xnmos nq i VSS VSS sky130_fd_pr__nfet_01v8 w={w} l={l}
+Xpmos nq i VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+{extra}.ends
+"""
+
+
+def _inverter_record(devices=("nmos", "pmos")):
+    terminals = {
+        "nmos": ("n", "sky130_fd_pr__nfet_01v8", {"sd1": "VSS", "gate": "i", "sd2": "nq", "bulk": "VSS"}),
+        "pmos": ("p", "sky130_fd_pr__pfet_01v8", {"sd1": "VDD", "gate": "i", "sd2": "nq", "bulk": "VDD"}),
+        "spare": ("n", "sky130_fd_pr__nfet_01v8", {"sd1": "VSS", "gate": "i", "sd2": "nq", "bulk": "VSS"}),
+    }
+    return {
+        "cell": "inv_x1", "source_cell": "inv_x1_src", "ports": ["VDD", "VSS", "i", "nq"],
+        "devices": [
+            {"name": name, "row": terminals[name][0], "model": terminals[name][1],
+             "x": 0.475 + 2 * index, "w": 0.84, "l": 0.15, "terminals": terminals[name][2]}
+            for index, name in enumerate(devices)
+        ],
+    }
+
+
+def _bad_cell(tmp_path, record=None, w="0.42", l="0.15", extra=""):
+    folder = tmp_path / "cells" / "inv_x1"
+    folder.mkdir(parents=True)
+    shutil.copy(STOCK / "inv_x1" / "cell.toml", folder / "cell.toml")
+    (folder / "inv_x1.cdl").write_text(INVERTER_CDL.format(w=w, l=l, extra=extra))
+    sources = tmp_path / "source"
+    sources.mkdir()
+    (sources / "inv_x1.json").write_text(json.dumps(record or _inverter_record()))
+    return ["inv_x1", "--folder", str(tmp_path / "cells"), "--sources", str(sources),
+            "--out", str(tmp_path / "mag")]
+
+
+BAD_CELLS = [
+    ({"w": "0.41"}, r"inv_x1\.cdl.*nfet w 0.41 is under 0.42 um"),
+    ({"l": "0.145"}, r"inv_x1\.cdl.*l 0.145 is under 0.15 um"),
+    ({"extra": "Xspare nq i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"},
+     r"device spare is in the CDL but not in the source"),
+    ({"record": _inverter_record(("nmos", "pmos", "spare"))}, r"device spare is in the source but not in the CDL"),
+    ({"w": "32.55"}, r"inv_x1: row is 29\.90 um wide, over the longest row between taps \(28.0 um\)"),
+]
+
+
+@pytest.mark.parametrize("change, message", BAD_CELLS)
+def test_bad_cell_is_refused_and_writes_nothing(tmp_path, change, message):
+    arguments = _bad_cell(tmp_path, **change)
+    with pytest.raises(MatchsliceError, match=message):
+        retarget.main(arguments)
+    assert not (tmp_path / "mag").exists() or not list((tmp_path / "mag").iterdir())
+
+
+def test_good_inverter_record_is_drawn(tmp_path):
+    retarget.main(_bad_cell(tmp_path))
+    assert sorted(path.name for path in (tmp_path / "mag").glob("*.mag")) == [
+        "inv_x1.mag", "inv_x1_s4.mag", "ms_tap.mag",
+    ]

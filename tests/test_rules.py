@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from matchslice import magic, retarget, rules
@@ -8,10 +10,22 @@ N_TOP = TEMPLATE.n_band[1]
 P_BOTTOM = TEMPLATE.p_band[0]
 
 
-def _count(tmp_path, layout, rule):
+# a test cell has no taps, so these fire wherever it has diffusion
+UNTAPPED = {"nwell.4", "LU.2", "LU.3"}
+
+
+def _reasons(tmp_path, layout):
     magic.write([layout], tmp_path)
     _, reasons = magic.drc(tmp_path, layout.name)
-    return sum(int(line.split()[0]) for line in reasons if f"({rule})" in line)
+    return reasons
+
+
+def _count(tmp_path, layout, rule):
+    return sum(int(line.split()[0]) for line in _reasons(tmp_path, layout) if f"({rule})" in line)
+
+
+def _rule_names(tmp_path, layout):
+    return {re.search(r"\(([^()]*)\)$", line).group(1) for line in _reasons(tmp_path, layout)}
 
 
 def _gate(layout, x, row, width=0.42, length=0.15, hvt=False):
@@ -103,6 +117,143 @@ def test_strap_one_column_from_a_contacted_gate_passes(tmp_path):
 def test_strap_half_a_column_from_a_contacted_gate_fails(tmp_path):
     layout = _gate_beside_strap("strap_half", TEMPLATE.column_pitch / 2)
     assert _count(tmp_path, layout, "li.3") > 0
+
+
+# a drawn via1 is the 0.15 um cut grown by its 0.055 um enclosure
+VIA1_CUT = rules.VIA1_WIDTH.value_um
+VIA1_HALF = VIA1_CUT / 2 + rules.MET2_ENCLOSURE_VIA1.value_um
+VIA1_PAD_HALF = VIA1_CUT / 2 + rules.MET1_ENCLOSURE_VIA1_ONE_SIDE.value_um
+MCON_HALF = rules.MCON_WIDTH.value_um / 2
+MCON_PAD_HALF = (
+    MCON_HALF + rules.MET1_ENCLOSURE_MCON_ONE_SIDE.value_um,
+    MCON_HALF + rules.MET1_ENCLOSURE_MCON.value_um,
+)
+STRAP_HALF = rules.LI_WIDTH.value_um / 2
+LOWER_TRACK, UPPER_TRACK = TEMPLATE.jumper_tracks
+
+
+def _mcon(layout, x, y):
+    half_x, half_y = MCON_PAD_HALF
+    layout.paint("metal1", x - half_x, y - half_y, x + half_x, y + half_y)
+    layout.paint("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
+
+
+def _via1(layout, x, y):
+    layout.paint("metal1", x - VIA1_PAD_HALF, y - VIA1_HALF, x + VIA1_PAD_HALF, y + VIA1_HALF)
+    layout.paint("metal2", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
+    layout.paint("via1", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
+
+
+def _pin(layout, x, y):
+    _via1(layout, x, y)
+    half = TEMPLATE.pin_length / 2
+    layout.paint("metal2", x - VIA1_HALF, y - half, x + VIA1_HALF, y + half)
+
+
+def _jumper(layout, x, low, high, overhang):
+    _via1(layout, x, low)
+    _via1(layout, x, high)
+    end = VIA1_CUT / 2 + overhang
+    layout.paint("metal2", x - VIA1_HALF, low - end, x + VIA1_HALF, high + end)
+
+
+def _strap_below_upper_pad(name, gap):
+    low, high = TEMPLATE.window
+    upper = round(high - rules.LICON_WIDTH.value_um, 3)
+    layout = _split_column(name, low, upper)
+    layout.paint("locali", -STRAP_HALF, low, STRAP_HALF, round(upper - gap, 3))
+    return layout
+
+
+def _landing(name, track, strap, far_track):
+    low, high = TEMPLATE.window
+    layout = _split_column(name, low, round(high - rules.LICON_WIDTH.value_um, 3))
+    layout.paint("locali", -STRAP_HALF, strap[0], STRAP_HALF, strap[1])
+    _mcon(layout, 0, track)
+
+    # the jumper's far via sits two tracks off, clear of the landing's met1 pad
+    _jumper(layout, 0, *sorted((track, far_track)), TEMPLATE.jumper_overhang)
+    return layout
+
+
+def test_jumper_strap_at_the_li_spacing_from_the_upper_pad_passes(tmp_path):
+    layout = _strap_below_upper_pad("strap_spaced", rules.LI_SPACING.value_um)
+    assert _count(tmp_path, layout, "li.3") == 0
+
+
+def test_jumper_strap_past_the_li_spacing_from_the_upper_pad_fails(tmp_path):
+    layout = _strap_below_upper_pad("strap_crowded", rules.LI_SPACING.value_um - 0.005)
+    assert _count(tmp_path, layout, "li.3") > 0
+
+
+def test_jumper_landing_on_the_lower_pad_is_clean(tmp_path):
+    low, _ = TEMPLATE.window
+    far_track = round(LOWER_TRACK - 2 * TEMPLATE.track_pitch, 3)
+    layout = _landing("landing_lower", LOWER_TRACK, (low, LOWER_TRACK + MCON_HALF), far_track)
+    assert _rule_names(tmp_path, layout) <= UNTAPPED
+
+
+def test_jumper_landing_on_the_upper_pad_is_clean(tmp_path):
+    _, high = TEMPLATE.window
+    far_track = round(UPPER_TRACK + 2 * TEMPLATE.track_pitch, 3)
+    layout = _landing("landing_upper", UPPER_TRACK, (UPPER_TRACK - MCON_HALF, high), far_track)
+    assert _rule_names(tmp_path, layout) <= UNTAPPED
+
+
+# magic checks met2.5 from the drawn via1 and reports it as met2.5 - met2.4
+def test_jumper_overhang_at_the_met2_enclosure_passes(tmp_path):
+    layout = Layout("overhang_full")
+    _jumper(layout, 0, 1.0, 2.0, rules.MET2_ENCLOSURE_VIA1_ONE_SIDE.value_um)
+    assert _count(tmp_path, layout, "met2.5 - met2.4") == 0
+
+
+def test_jumper_overhang_past_the_met2_enclosure_fails(tmp_path):
+    layout = Layout("overhang_short")
+    _jumper(layout, 0, 1.0, 2.0, rules.MET2_ENCLOSURE_VIA1_ONE_SIDE.value_um - 0.005)
+    assert _count(tmp_path, layout, "met2.5 - met2.4") > 0
+
+
+def _pins_on_one_track(name, pitch):
+    layout = Layout(name)
+    _pin(layout, 0, LOWER_TRACK)
+    _pin(layout, pitch, LOWER_TRACK)
+    return layout
+
+
+def test_pins_one_column_apart_on_one_track_pass(tmp_path):
+    layout = _pins_on_one_track("pins_column", TEMPLATE.vertical_pitch)
+    assert _count(tmp_path, layout, "met1.2") == 0
+
+
+def test_pins_under_a_column_apart_on_one_track_fail(tmp_path):
+    layout = _pins_on_one_track("pins_crowded", TEMPLATE.vertical_pitch - 0.005)
+    assert _count(tmp_path, layout, "met1.2") > 0
+
+
+def _pin_beside_jumper(name, pitch):
+    layout = Layout(name)
+    _jumper(layout, 0, 1.0, 2.0, rules.MET2_ENCLOSURE_VIA1_ONE_SIDE.value_um)
+    _pin(layout, pitch, 1.5)
+    return layout
+
+
+def test_pin_beside_a_jumper_at_the_met2_spacing_passes(tmp_path):
+    layout = _pin_beside_jumper("pin_spaced", 2 * VIA1_HALF + rules.MET2_SPACING.value_um)
+    assert _count(tmp_path, layout, "met2.2") == 0
+
+
+def test_pin_beside_a_jumper_past_the_met2_spacing_fails(tmp_path):
+    layout = _pin_beside_jumper("pin_crowded", 2 * VIA1_HALF + rules.MET2_SPACING.value_um - 0.005)
+    assert _count(tmp_path, layout, "met2.2") > 0
+
+
+def test_pin_on_its_own_mcon_pad_is_clean(tmp_path):
+    layout = Layout("pin_stacked")
+    pitch = TEMPLATE.track_pitch
+    layout.paint("locali", -STRAP_HALF, LOWER_TRACK - pitch, STRAP_HALF, LOWER_TRACK + pitch)
+    _mcon(layout, 0, LOWER_TRACK)
+    _pin(layout, 0, LOWER_TRACK)
+    assert _reasons(tmp_path, layout) == []
 
 
 def _keeper_beside_pfet(name, pitch):

@@ -146,3 +146,66 @@ def test_built_source_matches_cdl(built):
     assert len(source.devices) == 22
     xs = [device.x for device in source.devices]
     assert xs == sorted(xs) and len(set(xs)) == 12
+
+
+def test_alike_devices_sized_alike_pass():
+    source = load("alike", CASES / "alike.json", CASES / "alike.cdl")
+    assert [device.name for device in source.devices] == ["pull_down_a", "pull_up", "pull_down_b"]
+
+
+def test_alike_devices_sized_differently_are_refused_naming_both():
+    with pytest.raises(MatchsliceError, match="devices pull_down_a and pull_down_b cannot be told apart"):
+        load("alike", CASES / "alike.json", CASES / "alike_unequal.cdl")
+
+
+STOCK = Path(__file__).parent / "cases" / "stock"
+STOCK_DEVICES = {"inv_x1": 2, "nand2_x1": 4, "mux2_x1": 12, "xor2_x0": 12, "dff_x1": 24}
+
+
+@pytest.fixture(scope="module")
+def stock(tmp_path_factory):
+    from matchslice.source import build, factory
+
+    out = tmp_path_factory.mktemp("stock")
+    fab = factory()
+    records = {name: build(name, STOCK, out, fab=fab) for name in STOCK_DEVICES}
+    return fab, out, records
+
+
+def test_stock_cells_read_from_the_placed_layout(stock):
+    _, out, records = stock
+    for name, count in STOCK_DEVICES.items():
+        assert records[name]["source_cell"] == f"{name}_src"
+        source = read(name, STOCK, out)
+        assert len(source.devices) == count
+        xs = [device.x for device in source.devices]
+        assert xs == sorted(xs)
+
+
+def test_transmission_gates_keep_their_gate_nets(stock):
+    _, out, _ = stock
+    devices = {device.name: device for device in read("mux2_x1", STOCK, out).devices}
+    assert devices["cmd_n_npass"].x == devices["cmd_ppass"].x < devices["cmd_npass"].x == devices["cmd_n_ppass"].x
+    assert devices["cmd_n_npass"].terminals["gate"] == devices["cmd_n_ppass"].terminals["gate"] == "cmd_n"
+    assert devices["cmd_ppass"].terminals["gate"] == devices["cmd_npass"].terminals["gate"] == "cmd"
+
+
+def test_parallel_fingers_are_marked_alike(stock):
+    from matchslice.source import _record
+
+    fab, _, _ = stock
+    record = _record("inv_x2", fab.inv(drive=2))
+    pull_downs = [device for device in record["devices"] if device["row"] == "n"]
+    assert len(pull_downs) == 2
+    assert all(sorted(device["alike"]) == sorted(d["name"] for d in pull_downs) for device in pull_downs)
+    assert pull_downs[0]["x"] < pull_downs[1]["x"]
+
+
+def test_channel_missing_from_the_layout_is_refused(stock, monkeypatch):
+    from matchslice import source
+
+    fab, _, _ = stock
+    found = source.channels(fab.nand(drive=1, inputs=2))
+    monkeypatch.setattr(source, "channels", lambda cell: found[1:])
+    with pytest.raises(MatchsliceError, match="layout and circuit differ"):
+        source._record("nand2_x1", fab.nand(drive=1, inputs=2))

@@ -174,6 +174,17 @@ def test_template_consistency(values, key):
     assert any(keys[0] == key for keys, _ in breaches_of(**values))
 
 
+def test_lower_jumper_landing_on_the_li_spacing_from_the_upper_pad():
+    # the upper pad then starts at 2.125 - 0.17 = 1.955, exactly li.3 above the landing's strap top 1.785
+    assert named(breaches_of(gate_contact_window_top_um=2.125), "jumper_lower_track", "li.3") == []
+    assert named(breaches_of(gate_contact_window_top_um=2.12), "jumper_lower_track", "li.3") != []
+
+
+def test_jumper_tracks_must_rise():
+    breaches = breaches_of(jumper_lower_track=4, jumper_upper_track=4)
+    assert named(breaches, "jumper_lower_track", "must rise") != []
+
+
 def test_via2_landing_names_its_rules():
     assert named(breaches_of(supply_strap_width_um=0.28), "supply_strap_width_um", "via2.4") == []
     assert named(breaches_of(supply_strap_width_um=0.275), "supply_strap_width_um", "via2.4") != []

@@ -1,0 +1,15 @@
+[ports]
+i = "input"
+clk = "input"
+q = "output"
+
+[slice]
+name = "dff_x1_s4"
+bits = 4
+ports = ["i", "clk", "q"]
+
+[flop]
+clock = "clk"
+data = "i"
+output = "q"
+reset = "rn"

@@ -30,19 +30,22 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 
 | step | command | writes |
 |---|---|---|
-| source | `python -m matchslice source` | build/source/NAME.gds, .spice and .json |
+| source | `python -m matchslice source --folder cells --folder tests/cases/stock` | build/source/NAME.gds, .spice and .json for every source, in one run |
 | source match | `signoff extract signoff/sources.toml` | build/extracted/NAME_src.spice |
-| retarget | `python -m matchslice retarget` | build/mag/LEAF.mag, ms_tap.mag, SLICE.mag and ARRAY.mag |
+| retarget | `python -m matchslice retarget NAME`, with `--folder tests/cases/stock` for a stock cell | build/mag/LEAF.mag, ms_tap.mag, SLICE.mag and ARRAY.mag |
 | stream and abstract | Magic with scripts/mag2gds.tcl and scripts/lef.tcl | build/gds/SLICE.gds, build/lef/SLICE.lef |
 | slice match | `signoff extract signoff/central.toml` | build/extracted/SLICE.spice and ARRAY.spice, with wire resistance and capacitance |
 | kit cells | `signoff extract signoff/kit.toml` | build/extracted/sky130_fd_sc_hd__buf_2.spice, extracted the same way for the comparisons |
 | characterise | `python -m matchslice characterize` | build/lib/matchslice__tt_025C_1v80.lib, build/lib/matchslice__ss_100C_1v60.lib and build/char/ |
 | model | `python -m matchslice verilog` | build/verilog/SLICE.v, with specify delays from the typical library |
 | pin check | `make check-tracks` | nothing; fails on a pin off its track |
+| stock slices | `make stock-signoff` | build/gds and build/lef of the five stock slices, then `signoff run signoff/stock.toml --only drc,lvs,lef,original` |
 
 ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC, LVS and logic so that abutment is checked on every run. Every step writes under build/. The committed views in lef/, lib/ and verilog/ are refreshed only by `make views`, and `signoff run` compares each with the one just built.
 
 `signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
+
+The stock slices inv_x1_s4, nand2_x1_s4, mux2_x1_s4, xor2_x0_s4 and dff_x1_s4 are tests of the retargeter, not library cells. Their sources are c4m-flexcell 0.4.7's own cells from the kit's StdCellFactory, each with a hand-written CDL at nfet W 0.42 um, pfet W 0.63 um and L 0.15 um and a cell record in tests/cases/stock/NAME/. They cover an input that drives one gate column, series devices that share diffusion, crossed gate pairs and a clock spine. CI runs their DRC, LVS, LEF and originality checks after the central run, and nothing else is made of them.
 
 `.venv/bin/python benches/parasitics/run.py`, run by hand after `make`, extracts the slice a second time without wire resistance and compares its delay with the characterised netlist's. The datasheet gives its figures.
 
