@@ -103,3 +103,49 @@ Characterisation
 A corner takes about 435 CPU seconds, three quarters of them in the glitch-expansion search. In the eight-core run the same decks took 462 s at tt and 453 s at ss. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
 
 The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 45 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
+
+Sources and retargeting
+-----------------------
+
+``python -m matchslice source --folder cells --folder tests/cases/stock`` builds every source in one process, so the kit is imported once. The retarget step is one process a cell. The figures come from runs at commit 28ad76a on all eight cores with nothing else running. The source run took 8.05 s of wall time, 6.6 s of it the import of PDKMaster, c4m-flexcell and c4m-pdk-sky130. Retarget time is the whole process, from start to the .mag files written by Magic. Place and route is the mean of five runs in one process, without Magic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - source build, after the import
+     - retarget process
+     - place and route
+   * - ms_psbuf_2
+     - 22
+     - 0.3 s
+     - 1.02 s
+     - 9.5 ms
+   * - inv_x1
+     - 2
+     - under 0.05 s
+     - 1.05 s
+     - 0.7 ms
+   * - nand2_x1
+     - 4
+     - under 0.05 s
+     - 1.19 s
+     - 1.1 ms
+   * - mux2_x1
+     - 12
+     - 0.1 s
+     - 1.04 s
+     - 5.9 ms
+   * - xor2_x0
+     - 12
+     - 0.1 s
+     - 1.02 s
+     - 4.9 ms
+   * - dff_x1
+     - 24
+     - 0.3 s
+     - 1.15 s
+     - 8.3 ms
+
+Each retarget process spends about 0.3 s starting Python and about 0.7 s in Magic writing the four cells. The stock slices' GDS, LEF and ``signoff run signoff/stock.toml --only drc,lvs,lef,original`` took 10.6 s after the central run in a clean clone at commit 28ad76a.

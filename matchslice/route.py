@@ -157,15 +157,14 @@ class Router:
         for net, items in self.by_net.items():
             if net not in SUPPLIES and net not in self.routed and len(items) < 2:
                 raise MatchsliceError(f"{placement.cell}: net {net} has one terminal and no port")
-        self.drops = {}
+        self.jumpers = {}
 
     def x(self, slot):
         return self.template.x(self.placement.slots[slot].column)
 
     def track_number(self, slot):
         """The slice's vertical track over a column, counted from the slice's left edge."""
-        steps = (self.x(slot) + self.template.tap_width - self.template.first_track) / self.template.vertical_pitch
-        return steps
+        return (self.x(slot) + self.template.tap_width - self.template.first_track) / self.template.vertical_pitch
 
     def on_track(self, slot):
         """Whether a column stands on a vertical track, where met2 may land."""
@@ -189,14 +188,14 @@ class Router:
             slots.append(self.spine_slots[net])
         return min(slots), max(slots)
 
-    def drop_level(self, terminal):
+    def landing_track(self, terminal):
         """The track at a gate pad's level, where a jumper's via1 lands on its mcon."""
         lower, upper = self.template.jumper_tracks
         return lower if terminal.level == "lower" else upper
 
     def _y(self, terminal, tracks):
-        if (terminal.net, terminal.slot) in self.drops:
-            return self.drops[(terminal.net, terminal.slot)]
+        if (terminal.net, terminal.slot) in self.jumpers:
+            return self.jumpers[(terminal.net, terminal.slot)]
         return tracks.get(terminal.net)
 
     def slot_spans(self, slot, tracks):
@@ -227,7 +226,7 @@ class Router:
                 other_low, other_high = self.span(other)
                 if not (high < other_low or other_high < low):
                     return False
-        for (other, slot), pad in self.drops.items():
+        for (other, slot), pad in self.jumpers.items():
             if other != net and pad == y and low <= slot <= high:
                 return False
         trial = dict(tracks)
@@ -314,7 +313,7 @@ class Router:
 
     def assign(self):
         trials = [0]
-        self.drops = {}
+        self.jumpers = {}
         tracks = self._search(trials)
         if tracks is not None:
             return tracks
@@ -339,16 +338,16 @@ class Router:
             for pads in options[index]:
                 if any(slot == terminal.slot for _, slot in chosen for terminal in pads):
                     continue
-                added = {(terminal.net, terminal.slot): self.drop_level(terminal) for terminal in pads}
+                added = {(terminal.net, terminal.slot): self.landing_track(terminal) for terminal in pads}
                 yield from combinations(index + 1, {**chosen, **added})
 
-        for drops in (combinations(0, {}) if options else ()):
-            self.drops = drops
+        for jumpers in (combinations(0, {}) if options else ()):
+            self.jumpers = jumpers
             tracks = self._search(trials)
             if tracks is not None:
                 return tracks
 
-        self.drops = {}
+        self.jumpers = {}
         crossed = "; ".join(
             f"{first['n'].net} and {first['p'].net} crossed in columns {left} and {right}"
             for left, right, first, _ in pairs
@@ -361,7 +360,7 @@ class Router:
     def pin_slots(self, tracks):
         pins = {}
         pads = {slot: self.pads(slot, tracks) for slot in range(len(self.placement.slots))}
-        taken = {slot for _, slot in self.drops} | set(self.spine_slots.values())
+        taken = {slot for _, slot in self.jumpers} | set(self.spine_slots.values())
         # a pin keeps its neighbours free only where its met2 or via1 pad would break a spacing
         blocks = max(2 * VIA_HALF + MET2_SPACE, 2 * M1_VIA_HALF_X + M1_SPACE) > self.template.vertical_pitch + 1e-9
         for net in self.pin_nets:
@@ -495,13 +494,13 @@ def draw(placement, template, spines=None):
         layout.paint("metal1", x(low) - M1_PAD_HALF_X, y - M1_WIRE_HALF, x(high) + M1_PAD_HALF_X, y + M1_WIRE_HALF)
         for slot in sorted({t.slot for t in router.by_net[net]}):
             xc = x(slot)
-            pad = router.drops.get((net, slot), y)
+            pad = router.jumpers.get((net, slot), y)
             layout.paint("metal1", xc - M1_PAD_HALF_X, pad - M1_PAD_HALF_Y, xc + M1_PAD_HALF_X, pad + M1_PAD_HALF_Y)
             layout.paint("mcon", xc - MCON_HALF, pad - MCON_HALF, xc + MCON_HALF, pad + MCON_HALF)
 
     # met2 jumpers from a gate pad to its net's track
     jumpers = []
-    for (net, slot), pad in sorted(router.drops.items()):
+    for (net, slot), pad in sorted(router.jumpers.items()):
         xc, y = x(slot), tracks[net]
         _via(layout, xc, pad)
         _via(layout, xc, y)

@@ -162,8 +162,8 @@ def test_crossed_pair_on_track_routes_within_its_span():
     assert {first["n"].net, first["p"].net} == {"s", "sb"}
     assert first["n"].net == second["p"].net
     router.assign()
-    assert {slot for _, slot in router.drops} == {left, right}
-    assert {net for net, _ in router.drops} == {"s", "sb"}
+    assert {slot for _, slot in router.jumpers} == {left, right}
+    assert {net for net, _ in router.jumpers} == {"s", "sb"}
 
     drawn = draw(placement, TEMPLATE)
     assert len(drawn.jumpers) == 2
@@ -218,7 +218,7 @@ def test_pin_is_kept_off_a_jumper_column():
     placement = place("selector", _selector(), ["s", "a", "b", "y", "VDD", "VSS"], TEMPLATE)
     router = Router(placement, TEMPLATE)
     pins = router.pin_slots(router.assign())
-    assert not {slot for _, slot in router.drops} & set(pins.values())
+    assert not {slot for _, slot in router.jumpers} & set(pins.values())
 
 
 def test_spine_over_its_gate_takes_that_column():
