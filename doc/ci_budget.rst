@@ -107,7 +107,7 @@ The central slices still to come carry more arcs and searches than the buffer. T
 Sources and retargeting
 -----------------------
 
-``python -m matchslice source --folder cells --folder tests/cases/stock`` builds every source in one process, so the kit is imported once. The retarget step is one process a cell. The figures come from runs at commit 28ad76a on all eight cores with nothing else running. The source run took 8.05 s of wall time, 6.6 s of it the import of PDKMaster, c4m-flexcell and c4m-pdk-sky130. Retarget time is the whole process, from start to the .mag files written by Magic. Place and route is the mean of five runs in one process, without Magic.
+``python -m matchslice source --folder cells --folder tests/cases/stock`` builds every source in one process, so the kit is imported once. The retarget step is one process a cell. The figures come from runs in the working tree just after commit 28ad76a, on all eight cores with nothing else running. The source run took 8.05 s of wall time, 6.6 s of it the import of PDKMaster, c4m-flexcell and c4m-pdk-sky130. Retarget time is the whole process, from start to the .mag files written by Magic. Place and route is the mean of five runs in one process, without Magic.
 
 .. list-table::
    :header-rows: 1
@@ -148,4 +148,4 @@ Sources and retargeting
      - 1.15 s
      - 8.3 ms
 
-Each retarget process spends about 0.3 s starting Python and about 0.7 s in Magic writing the four cells. The stock slices' GDS, LEF and ``signoff run signoff/stock.toml --only drc,lvs,lef,original`` took 10.6 s after the central run in a clean clone at commit 28ad76a.
+Each retarget process spends about 0.3 s starting Python and about 0.7 s in Magic writing the four cells. The stock slices' GDS, LEF and ``signoff run signoff/stock.toml --only drc,lvs,lef,original`` took 10.6 s after the central run in a clean clone of commit 08ec2ff.
