@@ -1,7 +1,7 @@
 CI budget
 =========
 
-.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run`` in a fresh clone of commit 0bf8448 in /tmp, on six cores of this 8-core machine, and ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of the same commit beside the shared folder, so that the lock check ran too. Both ran at the same time, each on its own cores. Every slice and the kit cell are extracted with wire resistance and capacitance, ``parasitics = "rc"``, and the characterisation and the benches simulate those netlists.
+.ci/run installs the virtual environment and runs the README's test command, ``make test``. Each stage prints its wall time as ``stage NAME: N s``. The table compares the stages with the budget of the architecture. The runs are ``HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run`` in a fresh clone of commit fce0991 in /tmp, on six cores of this 8-core machine, and ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of the same commit beside the shared folder, so that the lock check ran too. Both ran at the same time, each on its own cores. Every slice and the kit cell are extracted with wire resistance and capacitance, ``parasitics = "rc"``, and the characterisation and the benches simulate those netlists.
 
 .. list-table::
    :header-rows: 1
@@ -15,51 +15,56 @@ CI budget
      - 1 min
      - 47 s
      - 2 min
-     - 48 s
-   * - unit tests, 477 tests
+     - 47 s
+   * - unit tests, 522 tests
      - 1 min
-     - 53 s
+     - 93 s
      - 2 min
-     - 57 s
+     - 100 s
    * - sources, source match, retarget, GDS, LEF, slice match and kit cell extraction
      - 2 min
-     - 24 s
+     - 26 s
      - 3 min
-     - 23 s
+     - 28 s
    * - characterisation, both corners
      - 5 min
-     - 204 s
+     - 214 s
      - 17 min
-     - 447 s
-   * - pin track check
+     - 469 s
+   * - pin track check, central and stock slices
      - none set
-     - 1 s
+     - 8 s
      - none set
-     - 0 s
+     - 11 s
    * - signoff run central, slice and abutment array
      - 12 min
-     - 129 s
+     - 153 s
      - 25 min
-     - 285 s
+     - 350 s
+   * - stock slices, GDS, LEF and signoff run of drc, lvs, lef and original
+     - none set
+     - 14 s
+     - none set
+     - 13 s
    * - comparison tests, ``pytest -m built``
      - 1 min
-     - 23 s
-     - 3 min
      - 17 s
+     - 3 min
+     - 15 s
    * - total
      - 22 min
-     - 481 s
+     - 572 s
      - 52 min
-     - 877 s
+     - 1033 s
 
-Earlier pairs of runs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
+The pair before, at commit 0bf8448 with the same characterisation, took 481 s on six cores and 877 s under ``taskset -c 0,1``, with 204 s and 447 s of characterisation and 129 s and 285 s of sign-off. Earlier pairs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
 
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.
 
 Characterisation
 ----------------
 
-``python -m matchslice characterize`` runs one ngspice process a core, each with one thread, in stages that wait for the one before. Every transient drives all four bits. The table gives the decks of one corner and the CPU time that each kind took in the two-core run, from the ``decks`` list of build/char/CORNER/ms_psbuf_2_s4.json.
+``python -m matchslice characterize`` runs one ngspice process a core, each with one thread, in stages that wait for the one before. Every transient drives all four bits. The table gives the decks of one corner and the CPU time that each kind took in the two-core run at commit 0bf8448, from the ``decks`` list of build/char/CORNER/ms_psbuf_2_s4.json.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +105,7 @@ Characterisation
      - 437 s
      - 431 s
 
-A corner takes about 435 CPU seconds, three quarters of them in the glitch-expansion search. In the eight-core run the same decks took 462 s at tt and 453 s at ss. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
+A corner takes about 435 CPU seconds, three quarters of them in the glitch-expansion search. In an eight-core run at that commit the same decks took 462 s at tt and 453 s at ss. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
 
 The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 45 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
 
