@@ -17,6 +17,10 @@ STOCK = inv_x1 nand2_x1 mux2_x1 xor2_x0 dff_x1
 STOCK_SLICES = $(addsuffix _s4,$(STOCK))
 $(foreach c,$(STOCK),$(eval CELL_$(c)_s4 = $(c)))
 
+# folder of each cell's record
+$(foreach c,$(CELLS),$(eval FOLDER_$(c) = cells))
+$(foreach c,$(STOCK),$(eval FOLDER_$(c) = $(STOCK_FOLDER)))
+
 PACKAGE = $(wildcard matchslice/*.py)
 SPEC = specs/slice.toml
 CHARACTERIZER = $(wildcard matchslice/characterize/*.py) matchslice/cells.py matchslice/function.py specs/characterize.toml signoff/central.limits.toml
@@ -84,8 +88,7 @@ $(foreach m,$(1) $(call MEMBERS,$(1)),build/mag/$(m).mag) &: build/source/$(1).j
 	$(PYTHON) -m matchslice retarget --folder $(2) $(1)
 	$(foreach m,$(1) $(call MEMBERS,$(1)),test -s build/mag/$(m).mag &&) true
 endef
-$(foreach c,$(CELLS),$(eval $(call RETARGET,$(c),cells)))
-$(foreach c,$(STOCK),$(eval $(call RETARGET,$(c),$(STOCK_FOLDER))))
+$(foreach c,$(CELLS) $(STOCK),$(eval $(call RETARGET,$(c),$(FOLDER_$(c)))))
 
 .SECONDEXPANSION:
 build/gds/%.gds: build/mag/%.mag scripts/mag2gds.tcl
@@ -118,8 +121,7 @@ build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cel
 	test -s $@
 
 check-tracks: $(foreach s,$(SLICES) $(STOCK_SLICES),build/lef/$(s).lef)
-	$(foreach s,$(SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef cells/$(CELL_$(s))/cell.toml &&) true
-	$(foreach s,$(STOCK_SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef $(STOCK_FOLDER)/$(CELL_$(s))/cell.toml &&) true
+	$(foreach s,$(SLICES) $(STOCK_SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef $(FOLDER_$(CELL_$(s)))/$(CELL_$(s))/cell.toml &&) true
 
 # committed views are refreshed only here, never by the build or CI
 views: layout models

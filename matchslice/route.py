@@ -371,8 +371,7 @@ class Router:
             for slot in choices:
                 if slot in taken or not self.on_track(slot):
                     continue
-                if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and other != net
-                       for track, other in pads[slot]):
+                if not _via_clears(pads[slot], y, net):
                     continue
                 pins[net] = slot
                 taken.update({slot - 1, slot, slot + 1} if blocks else {slot})
@@ -381,14 +380,18 @@ class Router:
                 raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
         for net, slot in self.spine_slots.items():
             y = tracks[net]
-            if any(abs(track - y) < 2 * VIA_HALF + M1_SPACE - 1e-9 and other != net
-                   for track, other in pads[slot]):
+            if not _via_clears(pads[slot], y, net):
                 raise MatchsliceError(
                     f"{self.placement.cell}: the via of spine {net} in column {slot} is too near "
                     f"a pad of another net"
                 )
             pins[net] = slot
         return pins
+
+
+def _via_clears(pads, y, net):
+    """Whether a via1 pad on track y keeps met1.2 from the pads of other nets in its column."""
+    return all(abs(track - y) >= 2 * VIA_HALF + M1_SPACE - 1e-9 or other == net for track, other in pads)
 
 
 def rail_contact(layout, xc, net, template):
@@ -407,9 +410,7 @@ def draw(placement, template, spines=None):
     pins = router.pin_slots(tracks)
     width = round((placement.slots[-1].column + 1) * template.column_pitch, 3)
     layout = Layout(placement.cell)
-
-    def x(index):
-        return template.x(placement.slots[index].column)
+    x = router.x
 
     n_top = template.n_band[1]
     p_bottom = template.p_band[0]

@@ -4,8 +4,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, MatchsliceError, write_atomic
+from . import BUILD, MatchsliceError, write_atomic
 from .cdl import read_cdl
+from .cells import CELLS
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -15,7 +16,6 @@ MODELS = {
 MIN_NFET_W = 0.42
 MIN_L = 0.15
 TOLERANCE = 1e-6
-CELLS = ROOT / "cells"
 
 # flexcell names the supplies in lower case, the CDL in upper case
 SUPPLIES = {"vdd": "VDD", "vss": "VSS"}
