@@ -16,9 +16,9 @@ ORDER = [
     "ndiff", "pdiff", "psd", "nsd",
     "poly",
     "nmos", "pmos", "pfethvt",
-    "locali", "metal1", "metal2",
+    "locali", "metal1", "metal2", "metal3",
     "ndc", "pdc", "psc", "nsc", "pc",
-    "mcon", "via1",
+    "mcon", "via1", "via2",
 ]
 
 

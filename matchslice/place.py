@@ -25,6 +25,9 @@ class Template:
     window: tuple
     longest_row: float
     pin_length: float
+    pin_width: float
+    met3_first_track: float
+    met3_pitch: float
     tap_width: float
     strap_width: float
     spine_margin: float
@@ -41,6 +44,14 @@ class Template:
 
     def x(self, column):
         return round(self.first_column + column * self.column_pitch, 3)
+
+    def pin_span(self, y, reach=0):
+        from .spec import pin_span
+        return pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
+
+    def via2_sites(self, low, high):
+        from .spec import via2_sites
+        return via2_sites(low, high, self.met3_first_track, self.met3_pitch)
 
     def gate_half_span(self, length):
         """Columns from a gate to each of its contacts. A long gate spreads,

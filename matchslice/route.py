@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from . import MatchsliceError, rules
 from .magic import Layout
 from .place import SUPPLIES
+from .spec import via2_clearance
 
 LICON = rules.LICON_WIDTH.value_um
 LI_SPACE = rules.LI_SPACING.value_um
@@ -362,7 +363,7 @@ class Router:
         pads = {slot: self.pads(slot, tracks) for slot in range(len(self.placement.slots))}
         taken = {slot for _, slot in self.jumpers} | set(self.spine_slots.values())
         # a pin keeps its neighbours free only where its met2 or via1 pad would break a spacing
-        blocks = max(2 * VIA_HALF + MET2_SPACE, 2 * M1_VIA_HALF_X + M1_SPACE) > self.template.vertical_pitch + 1e-9
+        blocks = max(self.template.pin_width + MET2_SPACE, 2 * M1_VIA_HALF_X + M1_SPACE) > self.template.vertical_pitch + 1e-9
         for net in self.pin_nets:
             y = tracks[net]
             low, high = self.span(net)
@@ -387,6 +388,23 @@ class Router:
                 )
             pins[net] = slot
         return pins
+
+    def pin_spans(self, pins, tracks):
+        """Ends of every pin stub. Two pins whose columns are too close for two
+        met3 pads cannot take via2 on one met3 track, so where a pin's only via2
+        site is also a neighbour's only site it stretches to a second met3 track,
+        towards the middle of the bit."""
+        spans, sites = {}, {}
+        for net in sorted((net for net in pins if net not in self.spines), key=lambda net: (pins[net], net)):
+            y = tracks[net]
+            span = self.template.pin_span(y)
+            for other, (other_site,) in ((other, found) for other, found in sites.items() if len(found) == 1):
+                near = abs(self.x(pins[other]) - self.x(pins[net])) < via2_clearance() - 1e-9
+                if near and self.template.via2_sites(*span) == (other_site,):
+                    span = self.template.pin_span(y, 1 if y < self.template.bit_pitch / 2 else -1)
+            spans[net] = span
+            sites[net] = self.template.via2_sites(*span)
+        return spans
 
 
 def _via_clears(pads, y, net):
@@ -512,15 +530,17 @@ def draw(placement, template, spines=None):
 
     # pins and spine vias
     pin_boxes = {}
-    half_length = template.pin_length / 2
+    half_width = template.pin_width / 2
+    spans = router.pin_spans(pins, tracks)
     for net, slot in pins.items():
         xc, y = x(slot), tracks[net]
         _via(layout, xc, y)
         if net in router.spines:
-            pin_boxes[net] = (xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
+            pin_boxes[net] = (xc - half_width, y - VIA_HALF, xc + half_width, y + VIA_HALF)
             continue
-        layout.paint("metal2", xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
-        pin_boxes[net] = (xc - VIA_HALF, y - half_length, xc + VIA_HALF, y + half_length)
+        low, high = spans[net]
+        layout.paint("metal2", xc - half_width, low, xc + half_width, high)
+        pin_boxes[net] = (xc - half_width, low, xc + half_width, high)
 
     return Route(layout, tracks, pin_boxes, width, jumpers)
 

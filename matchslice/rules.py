@@ -79,6 +79,11 @@ MET2_ENCLOSURE_VIA1_ONE_SIDE = Rule("met2.5", 0.085)
 # via2
 VIA2_WIDTH = Rule("via2.1a", 0.20)
 MET2_ENCLOSURE_VIA2 = Rule("via2.4", 0.04)
+MET2_ENCLOSURE_VIA2_ONE_SIDE = Rule("via2.4a", 0.085)
+
+# met3
+MET3_SPACING = Rule("met3.2", 0.30)
+MET3_ENCLOSURE_VIA2 = Rule("met3.4", 0.065)
 
 # devices outside areaid.standardc
 TRANSISTOR_MIN_WIDTH = Rule("difftap.2", 0.42)

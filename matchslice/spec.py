@@ -51,8 +51,10 @@ class Slice:
     tap_width_um: float
     supply_strap_width_um: float
     signal_pin_layer: str
+    least_pin_width_um: float
     least_pin_length_um: float
     met3_track_pitch_um: float
+    met3_first_track_um: float
     spine_end_margin_um: float
 
     @property
@@ -68,6 +70,9 @@ class Slice:
 
     def vertical_track_x(self, index: int) -> float:
         return round(self.first_vertical_track_um + index * self.vertical_track_pitch_um, 3)
+
+    def via2_sites(self, low_um: float, high_um: float) -> tuple[float, ...]:
+        return via2_sites(low_um, high_um, self.met3_first_track_um, self.met3_track_pitch_um)
 
     def nearest_vertical_track(self, x_um: float) -> tuple[int, float]:
         """Index of the vertical track nearest to x and the offset of x from it, in um."""
@@ -126,6 +131,47 @@ def load(path=None) -> Slice:
     return template
 
 
+def via2_site_margin() -> float:
+    """How far a via2 centre stands inside each end of a met2 pin."""
+    return round(rules.VIA2_WIDTH.value_um / 2 + rules.MET2_ENCLOSURE_VIA2_ONE_SIDE.value_um, 3)
+
+
+def via2_clearance() -> float:
+    """Least distance in x between two via2 on one met3 track, pad to pad at met3.2."""
+    pad = rules.VIA2_WIDTH.value_um + 2 * rules.MET3_ENCLOSURE_VIA2.value_um
+    return round(pad + rules.MET3_SPACING.value_um, 3)
+
+
+def via2_sites(low_um, high_um, first_um, pitch_um) -> tuple[float, ...]:
+    """Heights of the met3 tracks on which a via2 lands inside met2 from low to high."""
+    margin, first, pitch = _nm(via2_site_margin()), _nm(first_um), _nm(pitch_um)
+    low, high = _nm(low_um) + margin, _nm(high_um) - margin
+    if high < low:
+        return ()
+    start = -(-(low - first) // pitch)
+    return tuple(round((first + index * pitch) / 1000, 3) for index in range(start, (high - first) // pitch + 1))
+
+
+def pin_span(y_um, first_um, pitch_um, least_length_um, reach=0) -> tuple[float, float]:
+    """Ends of a pin whose via1 sits on met1 track y. A pin on a met3 track is
+    centred on it. A pin between two met3 tracks reaches both, and reach +1 or -1
+    stretches a pin on a track to the next met3 track up or down, so that it too
+    holds two via2 sites."""
+    margin, first, pitch = _nm(via2_site_margin()), _nm(first_um), _nm(pitch_um)
+    grid = _nm(rules.MANUFACTURING_GRID.value_um)
+    y, half = _nm(y_um), -(-max(_nm(least_length_um), 2 * margin) // (2 * grid)) * grid
+    below = first + (y - first) // pitch * pitch
+    if below != y:
+        low, high = min(below - margin, y - half), max(below + pitch + margin, y + half)
+    elif reach > 0:
+        low, high = y - margin, y + pitch + margin
+    elif reach < 0:
+        low, high = y - pitch - margin, y + margin
+    else:
+        low, high = y - half, y + half
+    return low / 1000, high / 1000
+
+
 def template(slice_template: Slice):
     """The placer's and router's view of the template (matchslice.place.Template)."""
     from matchslice.place import Template
@@ -146,6 +192,9 @@ def template(slice_template: Slice):
         window=(t.gate_contact_window_bottom_um, t.gate_contact_window_top_um),
         longest_row=t.longest_row_um,
         pin_length=t.least_pin_length_um,
+        pin_width=t.least_pin_width_um,
+        met3_first_track=t.met3_first_track_um,
+        met3_pitch=t.met3_track_pitch_um,
         tap_width=t.tap_width_um,
         strap_width=t.supply_strap_width_um,
         spine_margin=t.spine_end_margin_um,
@@ -330,12 +379,32 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
          f"{t.signal_pin_layer!r} is not one of {', '.join(ROUTING_LAYERS)}")
     margin("spine_end_margin_um", nm["spine_end_margin_um"], rules.MET2_SPACING,
            "spine end margin to the slice edge")
+    pin_width = nm["least_pin_width_um"]
+    via2_landing = _nm(rules.VIA2_WIDTH.value_um) + 2 * _nm(rules.MET2_ENCLOSURE_VIA2.value_um)
+    need(pin_width >= via2_landing, "least_pin_width_um",
+         f"least pin width {t.least_pin_width_um} um is under the {via2_landing / 1000:.2f} um that via2 "
+         f"lands on ({rules.VIA2_WIDTH.name}, {rules.MET2_ENCLOSURE_VIA2.name})")
+    margin(("least_pin_width_um", "vertical_track_pitch_um"), vertical - pin_width, rules.MET2_SPACING,
+           "met2 space between pins on neighbouring vertical tracks")
     pin = nm["least_pin_length_um"]
-    need(pin >= nm["met3_track_pitch_um"], ("least_pin_length_um", "met3_track_pitch_um"),
+    met3_pitch, met3_first = nm["met3_track_pitch_um"], nm["met3_first_track_um"]
+    need(pin >= met3_pitch, ("least_pin_length_um", "met3_track_pitch_um"),
          f"least pin length {t.least_pin_length_um} um is under one met3 pitch, "
          f"{t.met3_track_pitch_um} um, so a met3 track could miss a pin")
-    margin(("least_pin_length_um", "free_met1_first_um"), 2 * first_free - pin, rules.MET2_SPACING,
-           "met2 space between pins on the first free track of two mirrored bits")
+    need(2 * met3_first == met3_pitch, ("met3_first_track_um", "met3_track_pitch_um"),
+         f"first met3 track {t.met3_first_track_um} um is not half the met3 pitch "
+         f"{t.met3_track_pitch_um} um, so a slice placed MX would move its pins off the met3 tracks")
+    need(bit % met3_pitch == 0, ("bit_pitch_um", "met3_track_pitch_um"),
+         f"bit pitch {t.bit_pitch_um} um is not a whole number of {t.met3_track_pitch_um} um "
+         f"met3 tracks, so bits would differ in their via2 sites")
+
+    # pins of two mirrored bits, at their longest
+    spans = [pin_span(y, t.met3_first_track_um, t.met3_track_pitch_um, t.least_pin_length_um, reach)
+             for y in t.free_met1_track_ys for reach in (-1, 0, 1)]
+    margin(("least_pin_length_um", "met3_track_pitch_um", "free_met1_first_um"), 2 * min(_nm(low) for low, _ in spans),
+           rules.MET2_SPACING, "met2 space between the lowest pins of two mirrored bits")
+    margin(("least_pin_length_um", "met3_track_pitch_um", "free_met1_last_um"), 2 * (bit - max(_nm(high) for _, high in spans)),
+           rules.MET2_SPACING, "met2 space between the highest pins of two mirrored bits")
     return breaches
 
 

@@ -235,3 +235,74 @@ def test_spine_off_its_gate_is_refused_naming_the_gate_tracks():
     placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
     with pytest.raises(MatchsliceError, match=r"spine s on track 40 stands over no gate of s; its gates stand on tracks 3, "):
         Router(placement, TEMPLATE, {"s": 40})
+
+
+def _chain_router():
+    placement = place("chain", _inverters(3), PORTS, TEMPLATE)
+    return Router(placement, TEMPLATE)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_jumper_in_a_nets_end_column_on_its_track_is_refused(end):
+    router = _chain_router()
+    low, high = router.span("n1")
+    y = TEMPLATE.tracks[0]
+    router.jumpers = {("other", low if end == "low" else high): y}
+    assert router._fits("n1", y, {}) is False
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_jumper_one_column_past_a_nets_end_is_accepted(end):
+    router = _chain_router()
+    low, high = router.span("n1")
+    y = TEMPLATE.tracks[0]
+    router.jumpers = {("other", low - 1 if end == "low" else high + 1): y}
+    assert router._fits("n1", y, {}) is True
+
+
+def test_drawn_pins_are_wide_enough_for_via2_and_hold_a_site(psbuf_devices):
+    drawn = draw(place("ms_psbuf_2", psbuf_devices, PORTS, TEMPLATE), TEMPLATE)
+    for net, (x1, y1, x2, y2) in drawn.pins.items():
+        assert round(x2 - x1, 3) >= TEMPLATE.pin_width
+        assert TEMPLATE.via2_sites(y1, y2), net
+
+
+@pytest.mark.parametrize("y, span, sites", [
+    (1.02, (0.68, 1.36), (1.02,)),
+    (1.36, (0.835, 1.885), (1.02, 1.7)),
+    (3.40, (2.875, 3.925), (3.06, 3.74)),
+])
+def test_pin_on_a_met3_track_is_centred_and_one_between_reaches_both(y, span, sites):
+    assert TEMPLATE.pin_span(y) == span
+    assert TEMPLATE.via2_sites(*span) == sites
+
+
+def _pin_spans(pins, tracks):
+    router = Router(place("inverter", _inverters(1), PORTS, TEMPLATE), TEMPLATE)
+    assert all(router.on_track(slot) for slot in pins.values())
+    return router.pin_spans(pins, tracks)
+
+
+@pytest.mark.parametrize("pins, stretched", [({"A": 1, "X": 2}, "X"), ({"A": 2, "X": 1}, "A")])
+def test_neighbour_sharing_the_only_via2_site_stretches_up(pins, stretched):
+    spans = _pin_spans(pins, {"A": 1.02, "X": 1.02})
+    kept = ({"A", "X"} - {stretched}).pop()
+    assert spans[kept] == (0.68, 1.36)
+    assert spans[stretched] == (0.835, 1.885)
+
+
+def test_neighbour_sharing_the_only_via2_site_above_the_middle_stretches_down():
+    spans = _pin_spans({"A": 1, "X": 2}, {"A": 3.06, "X": 3.06})
+    assert spans["X"] == (2.195, 3.245)
+    assert TEMPLATE.via2_sites(*spans["X"]) == (2.38, 3.06)
+
+
+@pytest.mark.parametrize("pins, tracks", [
+    ({"A": 0, "X": 2}, {"A": 1.02, "X": 1.02}),
+    ({"A": 1, "X": 2}, {"A": 1.02, "X": 1.70}),
+    ({"A": 1, "X": 2}, {"A": 1.36, "X": 1.02}),
+])
+def test_pins_with_room_for_their_met3_pads_keep_their_length(pins, tracks):
+    spans = _pin_spans(pins, tracks)
+    for net, y in tracks.items():
+        assert spans[net] == TEMPLATE.pin_span(y)

@@ -72,7 +72,8 @@ def test_template_keys_reach_the_drawn_slice(tmp_path, psbuf_devices):
 
     committed = spec.template(spec.load())
     changed = spec.template(spec.load(edited(
-        tmp_path, tap_width_um="1.38", supply_strap_width_um="0.32", least_pin_length_um="1.02",
+        tmp_path, tap_width_um="1.38", supply_strap_width_um="0.32", least_pin_length_um="1.22",
+        least_pin_width_um="0.32",
     )))
     before, before_width = _slice_of(committed, psbuf_devices)
     after, after_width = _slice_of(changed, psbuf_devices)
@@ -80,8 +81,8 @@ def test_template_keys_reach_the_drawn_slice(tmp_path, psbuf_devices):
     assert after_width == pytest.approx(before_width + 2 * 0.46)
     assert _labelled(before, "VDD") == {(0.30, 16.32)}
     assert _labelled(after, "VDD") == {(0.32, 16.32)}
-    assert _labelled(before, "A[0]") == {(0.26, 0.68)}
-    assert _labelled(after, "A[0]") == {(0.26, 1.02)}
+    assert _labelled(before, "A[0]") == {(0.28, 1.05)}
+    assert _labelled(after, "A[0]") == {(0.32, 1.22)}
 
 
 def test_layout_template_has_no_numbers_of_its_own():

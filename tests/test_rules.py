@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from matchslice import magic, retarget, rules
+from matchslice import magic, retarget, rules, spec
 from matchslice.magic import Layout
 
 TEMPLATE = retarget.template()
@@ -146,8 +146,19 @@ def _via1(layout, x, y):
 
 def _pin(layout, x, y):
     _via1(layout, x, y)
-    half = TEMPLATE.pin_length / 2
-    layout.paint("metal2", x - VIA1_HALF, y - half, x + VIA1_HALF, y + half)
+    low, high = TEMPLATE.pin_span(y)
+    layout.paint("metal2", x - TEMPLATE.pin_width / 2, low, x + TEMPLATE.pin_width / 2, high)
+    return low, high
+
+
+# a drawn via2 is the 0.20 um cut grown by its 0.04 um enclosure; magic grows met3 0.025 um past it
+VIA2_HALF = rules.VIA2_WIDTH.value_um / 2 + rules.MET2_ENCLOSURE_VIA2.value_um
+MET3_PAD_HALF = rules.VIA2_WIDTH.value_um / 2 + rules.MET3_ENCLOSURE_VIA2.value_um
+
+
+def _via2(layout, x, y):
+    layout.paint("metal3", x - MET3_PAD_HALF, y - MET3_PAD_HALF, x + MET3_PAD_HALF, y + MET3_PAD_HALF)
+    layout.paint("via2", x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF)
 
 
 def _jumper(layout, x, low, high, overhang):
@@ -237,14 +248,71 @@ def _pin_beside_jumper(name, pitch):
     return layout
 
 
+PIN_BESIDE_JUMPER = VIA1_HALF + TEMPLATE.pin_width / 2 + rules.MET2_SPACING.value_um
+
+
 def test_pin_beside_a_jumper_at_the_met2_spacing_passes(tmp_path):
-    layout = _pin_beside_jumper("pin_spaced", 2 * VIA1_HALF + rules.MET2_SPACING.value_um)
+    layout = _pin_beside_jumper("pin_spaced", PIN_BESIDE_JUMPER)
     assert _count(tmp_path, layout, "met2.2") == 0
 
 
 def test_pin_beside_a_jumper_past_the_met2_spacing_fails(tmp_path):
-    layout = _pin_beside_jumper("pin_crowded", 2 * VIA1_HALF + rules.MET2_SPACING.value_um - 0.005)
+    layout = _pin_beside_jumper("pin_crowded", PIN_BESIDE_JUMPER - 0.005)
     assert _count(tmp_path, layout, "met2.2") > 0
+
+
+# two pins between met3 tracks, so that their via1 pads are apart in height
+def _pins_side_by_side(name, pitch):
+    layout = Layout(name)
+    _pin(layout, 0, 1.36)
+    _pin(layout, pitch, 2.04)
+    return layout
+
+
+def test_pins_at_the_met2_spacing_pass(tmp_path):
+    layout = _pins_side_by_side("pins_spaced", TEMPLATE.pin_width + rules.MET2_SPACING.value_um)
+    assert _count(tmp_path, layout, "met2.2") == 0
+
+
+def test_pins_past_the_met2_spacing_fail(tmp_path):
+    layout = _pins_side_by_side("pins_touching", TEMPLATE.pin_width + rules.MET2_SPACING.value_um - 0.005)
+    assert _count(tmp_path, layout, "met2.2") > 0
+
+
+def _via2_near_pin_end(name, inset):
+    layout = Layout(name)
+    low, _ = _pin(layout, 0, 1.02)
+    _via2(layout, 0, round(low + inset, 3))
+    return layout
+
+
+def test_via2_at_its_site_margin_inside_a_pin_passes(tmp_path):
+    layout = _via2_near_pin_end("via2_inside", spec.via2_site_margin())
+    assert _count(tmp_path, layout, "via2.4a - via2.4") == 0
+
+
+def test_via2_past_its_site_margin_inside_a_pin_fails(tmp_path):
+    layout = _via2_near_pin_end("via2_overhung", spec.via2_site_margin() - 0.005)
+    assert _count(tmp_path, layout, "via2.4a - via2.4") > 0
+
+
+# met3 pads of pins on neighbouring vertical tracks, each with via2 on a met3 track
+def _neighbour_via2(name, rise):
+    layout = Layout(name)
+    for x, y in ((0, 1.02), (TEMPLATE.vertical_pitch, round(1.02 + rise, 3))):
+        _pin(layout, x, y)
+        _via2(layout, x, y)
+    return layout
+
+
+def test_neighbour_pins_take_via2_a_met3_pitch_apart(tmp_path):
+    layout = _neighbour_via2("via2_staggered", TEMPLATE.met3_pitch)
+    assert _count(tmp_path, layout, "met3.2") == 0
+
+
+def test_neighbour_pins_cannot_take_via2_on_one_met3_track(tmp_path):
+    layout = _neighbour_via2("via2_shared", 0)
+    assert _count(tmp_path, layout, "met3.2") > 0
 
 
 def test_pin_on_its_own_mcon_pad_is_clean(tmp_path):

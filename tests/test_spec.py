@@ -146,6 +146,8 @@ TEMPLATE_LIMITS = [
     ("supply_strap_width_um", 0.32, 0.325, "met2.2"),
     ("least_pin_length_um", 0.68, 0.675, "one met3 pitch"),
     ("least_pin_length_um", 1.22, 1.225, "met2.2"),
+    ("least_pin_width_um", 0.28, 0.275, "via2.4"),
+    ("least_pin_width_um", 0.32, 0.325, "met2.2"),
 ]
 
 
@@ -169,6 +171,8 @@ def test_template_rule_limits(key, on_limit, past, rule):
     ({"signal_pin_layer": "met7"}, "signal_pin_layer"),
     ({"tap_width_um": 0.46}, "tap_width_um"),
     ({"tap_width_um": 1.15}, "tap_width_um"),
+    ({"met3_first_track_um": 0.68}, "met3_first_track_um"),
+    ({"met3_track_pitch_um": 0.72, "met3_first_track_um": 0.36}, "bit_pitch_um"),
 ])
 def test_template_consistency(values, key):
     assert any(keys[0] == key for keys, _ in breaches_of(**values))

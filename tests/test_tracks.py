@@ -47,13 +47,13 @@ def test_pin_off_its_track_fails():
 
 
 @pytest.mark.parametrize("x1, x2, passes", [
-    ("0.621", "0.761", True),
-    ("0.619", "0.759", True),
-    ("0.622", "0.762", False),
-    ("0.618", "0.758", False),
+    ("0.551", "0.831", True),
+    ("0.549", "0.829", True),
+    ("0.552", "0.832", False),
+    ("0.548", "0.828", False),
 ])
 def test_track_tolerance_both_sides(tmp_path, x1, x2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 5.100 0.760 6.120 ;",
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 5.100 0.830 6.120 ;",
                  f"RECT {x1} 5.100 {x2} 6.120 ;")
     _, failures = run(lef, BUFFER)
     assert (failures == []) == passes
@@ -79,8 +79,8 @@ def test_spine_near_the_slice_edge_fails():
 
 @pytest.mark.parametrize("y2, passes", [("16.180", True), ("16.190", False)])
 def test_spine_top_margin(tmp_path, y2, passes):
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.540 0.140 1.680 16.180 ;",
-                 f"RECT 1.540 0.140 1.680 {y2} ;")
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                 f"RECT 1.470 0.140 1.750 {y2} ;")
     _, failures = run(lef, FLOP)
     assert (failures == []) == passes
 
@@ -118,8 +118,8 @@ def test_garbled_lef_is_an_error():
 
 @pytest.mark.parametrize("old, new", [
     ("  SIZE 5.520 BY 16.320 ;", "  SIZE 5.520 16.320 ;"),
-    ("    USE SIGNAL ;\n    PORT\n      LAYER met2 ;\n        RECT 4.760 1.020",
-     "    USE SIGNAL\n    PORT\n      LAYER met2 ;\n        RECT 4.760 1.020"),
+    ("    USE SIGNAL ;\n    PORT\n      LAYER met2 ;\n        RECT 4.690 1.020",
+     "    USE SIGNAL\n    PORT\n      LAYER met2 ;\n        RECT 4.690 1.020"),
     ("  END X[1]", "  END X[2]"),
     ("END LIBRARY", "END LIBRARY\nMACRO"),
     ("  CLASS BLOCK ;", "  CLASS BLOCK ;\n  RING 0 0 ;"),
@@ -140,16 +140,95 @@ def test_truncated_lef_is_an_error(tmp_path):
 
 def test_too_short_pin_fails():
     _, failures = run(LEF / "short_pin.lef", BUFFER)
-    assert len(failures) == 1
-    assert "PIN X[3]: 0.450 um long, under the least pin length 0.68 um" in failures[0]
+    assert len(failures) == 2
+    assert "PIN X[3]: 0.450 um long, under the least pin length 0.68 um" in failures[1]
+    assert "PIN X[3]: y 13.260 to 13.710 um holds no via2 on a met3 track" in failures[0]
 
 
-@pytest.mark.parametrize("y2, passes", [("13.940", True), ("13.935", False)])
-def test_pin_length_limit(tmp_path, y2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.760 13.260 4.900 14.280 ;",
-                 f"RECT 4.760 13.260 4.900 {y2} ;")
+# centred on the met3 track at 13.94 um, so only the length is at its limit
+@pytest.mark.parametrize("y1, passes", [("13.600", True), ("13.605", False)])
+def test_pin_length_limit(tmp_path, y1, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
+                 f"RECT 4.690 {y1} 4.970 14.280 ;")
     _, failures = run(lef, BUFFER)
     assert (failures == []) == passes
+    if not passes:
+        assert len(failures) == 1 and "under the least pin length" in failures[0]
+
+
+@pytest.mark.parametrize("x1, x2, passes", [("0.550", "0.830", True), ("0.5525", "0.8275", False)])
+def test_pin_width_limit(tmp_path, x1, x2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 1.020 0.830 2.040 ;",
+                 f"RECT {x1} 1.020 {x2} 2.040 ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+    if not passes:
+        assert failures == [f"{lef}:15: PIN A[0]: 0.275 um wide, under the least pin width 0.28 um"]
+
+
+def test_narrow_spine_fails(tmp_path):
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                 "RECT 1.480 0.140 1.740 16.180 ;")
+    _, failures = run(lef, FLOP)
+    assert len(failures) == 1 and "PIN CLK: 0.260 um wide, under the least pin width" in failures[0]
+
+
+# the met3 track at 13.94 um stands 0.185 um inside the lower end, then 0.005 um less
+@pytest.mark.parametrize("y1, y2, passes", [("13.755", "14.435", True), ("13.760", "14.440", False)])
+def test_via2_site_limit(tmp_path, y1, y2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
+                 f"RECT 4.690 {y1} 4.970 {y2} ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+    if not passes:
+        assert len(failures) == 1
+        assert "PIN X[3]: y 13.760 to 14.440 um holds no via2 on a met3 track" in failures[0]
+
+
+def test_via2_sites_fall_on_met3_tracks_from_the_slice_edge():
+    template = tracks.spec.load()
+    assert template.via2_sites(1.02, 2.04) == (1.70,)
+    assert template.via2_sites(1.515, 2.565) == (1.70, 2.38)
+    assert template.via2_sites(1.02, 1.70) == ()
+    assert template.via2_sites(0.155, 1.205) == (0.34, 1.02)
+
+
+# X[0] moved to the track beside A[0], whose only via2 site is at 1.70 um
+@pytest.mark.parametrize("y1, y2, passes", [
+    ("1.020", "2.040", False),
+    ("1.360", "2.380", False),
+    ("1.700", "2.720", True),
+    ("1.515", "2.565", True),
+    ("1.355", "2.405", False),
+])
+def test_neighbour_pins_need_via2_sites_of_their_own(tmp_path, y1, y2, passes):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 1.020 4.970 2.040 ;",
+                 f"RECT 1.010 {y1} 1.290 {y2} ;")
+    _, failures = run(lef, BUFFER)
+    assert (failures == []) == passes
+    if not passes:
+        assert failures == [f"{lef}: pins A[0] (line 15), X[0] (line 47) cannot each take via2 on a met3 "
+                            f"track of its own, their met3 pads would be under met3.2 apart"]
+
+
+# the same pair with A[0] given the two sites, so the pin that yields comes second
+def test_neighbour_pins_in_the_other_order(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 1.020 4.970 2.040 ;", "RECT 1.010 1.020 1.290 2.040 ;")
+    assert run(lef, BUFFER)[1] != []
+    lef.write_text(lef.read_text().replace("RECT 0.550 1.020 0.830 2.040 ;", "RECT 0.550 1.515 0.830 2.565 ;"))
+    assert run(lef, BUFFER)[1] == []
+
+
+def test_pins_two_tracks_apart_share_a_via2_track(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 1.020 4.970 2.040 ;", "RECT 1.470 1.020 1.750 2.040 ;")
+    assert run(lef, BUFFER)[1] == []
+
+
+def test_undecided_site_search_is_an_error(tmp_path, monkeypatch):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 1.020 4.970 2.040 ;", "RECT 1.010 1.515 1.290 2.565 ;")
+    monkeypatch.setattr(tracks, "SITE_SEARCH_LIMIT", 1)
+    with pytest.raises(MatchsliceError, match="via2 site search gave up after 1 trials"):
+        run(lef, BUFFER)
 
 
 def test_unknown_layer_is_an_error():
@@ -197,7 +276,7 @@ def test_renamed_pin_is_an_error(tmp_path):
 
 def test_extra_pin_fails(tmp_path):
     lef = edited(tmp_path, LEF / "good.lef", "  PIN VDD\n",
-                 "  PIN EN\n    PORT\n      LAYER met2 ;\n        RECT 1.080 1.020 1.220 2.040 ;\n"
+                 "  PIN EN\n    PORT\n      LAYER met2 ;\n        RECT 1.010 1.020 1.290 2.040 ;\n"
                  "    END\n  END EN\n  PIN VDD\n")
     _, failures = run(lef, BUFFER)
     assert any("PIN EN: not a port of cell ms_psbuf_2_s4" in line for line in failures)
@@ -267,23 +346,23 @@ def test_power_strap_on_a_spine_track_fails(tmp_path):
 def test_spine_beyond_the_slice_fails(tmp_path):
     cell = tmp_path / "cell.toml"
     cell.write_text(FLOP.read_text().replace("CLK = 3", "CLK = 12"))
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.540 0.140 1.680 16.180 ;",
-                 "RECT 5.680 0.140 5.820 16.180 ;")
+    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                 "RECT 5.610 0.140 5.890 16.180 ;")
     _, failures = run(lef, cell)
     assert any("spine CLK on track 12, beyond the 12 tracks" in line for line in failures)
     assert any("PIN CLK: track 12 is outside the slice" in line for line in failures)
 
 
 def test_pin_left_of_the_slice_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 1.020 0.760 2.040 ;",
-                 "RECT -0.300 1.020 -0.160 2.040 ;")
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 1.020 0.830 2.040 ;",
+                 "RECT -0.370 1.020 -0.090 2.040 ;")
     _, failures = run(lef, BUFFER)
     assert failures == [f"{lef}:15: PIN A[0]: track -1 is outside the slice"]
 
 
 def test_polygon_pin_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.620 1.020 0.760 2.040 ;",
-                 "POLYGON 0.620 1.020 0.760 1.020 0.760 2.040 0.620 2.040 ;")
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 1.020 0.830 2.040 ;",
+                 "POLYGON 0.550 1.020 0.830 1.020 0.830 2.040 0.550 2.040 ;")
     _, failures = run(lef, BUFFER)
     assert any("PIN A[0]: a polygon, pins are rectangles" in line for line in failures)
     assert any("PIN A[0]: no rectangle on met2" in line for line in failures)

@@ -17,6 +17,9 @@ LEF_LAYERS = (
 # centring tolerance of a pin on its track
 TRACK_TOLERANCE_UM = 0.001
 
+# trials of the via2 site assignment before the check gives up undecided
+SITE_SEARCH_LIMIT = 10_000
+
 TOP_STATEMENTS = {
     "VERSION", "NAMESCASESENSITIVE", "NOWIREEXTENSIONATPIN", "BUSBITCHARS", "DIVIDERCHAR",
     "MANUFACTURINGGRID", "USEMINSPACING", "CLEARANCEMEASURE",
@@ -229,6 +232,7 @@ def check(macro: Macro, cell: CellSlice, template: spec.Slice,
                             f"{width_tracks} tracks of the slice")
     reserved = {track: name for name, track in cell.spines.items()}
     known = set(expected_pins(cell)) | set(cell.spines)
+    stubs = []
 
     # pins
     for pin in macro.pins.values():
@@ -273,6 +277,15 @@ def check(macro: Macro, cell: CellSlice, template: spec.Slice,
                     failures.append(f"{rect_at}: strap {strap:.3f} um wide, under the supply strap width "
                                     f"{template.supply_strap_width_um} um")
                 continue
+            if rect.x2 - rect.x1 < template.least_pin_width_um - 1e-9:
+                failures.append(f"{rect_at}: {rect.x2 - rect.x1:.3f} um wide, under the least pin width "
+                                f"{template.least_pin_width_um} um")
+            sites = template.via2_sites(y1, y2)
+            if not sites:
+                failures.append(f"{rect_at}: y {y1:.3f} to {y2:.3f} um holds no via2 on a met3 track "
+                                f"({template.met3_first_track_um} um and every {template.met3_track_pitch_um} um "
+                                f"from the slice's bottom edge, {spec.via2_site_margin()} um inside each end)")
+            stubs.append((pin.name, rect, x, sites))
             if length < template.least_pin_length_um - 1e-9:
                 failures.append(f"{rect_at}: {length:.3f} um long, under the least pin length "
                                 f"{template.least_pin_length_um} um")
@@ -286,7 +299,55 @@ def check(macro: Macro, cell: CellSlice, template: spec.Slice,
                     failures.append(f"{rect_at}: y {y1:.3f} to {y2:.3f} um leaves bit row {bit} "
                                     f"({row_bottom:.3f} to {row_top:.3f} um)")
         report.append(f"{pin.name} {layer} " + "; ".join(placed))
+    failures.extend(_shared_sites(stubs, lef_path))
     return report, failures
+
+
+def _shared_sites(stubs, lef_path) -> list[str]:
+    """Failures where pins too close for two met3 pads cannot each take via2 on a
+    met3 track of its own; raises MatchsliceError where the search gives up."""
+    near = {index: set() for index in range(len(stubs))}
+    for first, (_, _, x, sites) in enumerate(stubs):
+        for second in range(first + 1, len(stubs)):
+            _, _, other_x, other_sites = stubs[second]
+            if abs(x - other_x) < spec.via2_clearance() - 1e-9 and set(sites) & set(other_sites):
+                near[first].add(second)
+                near[second].add(first)
+
+    failures = []
+    seen = set()
+    trials = [0]
+    for start in range(len(stubs)):
+        if start in seen or not near[start]:
+            continue
+        group, todo = [], [start]
+        while todo:
+            index = todo.pop()
+            if index not in seen:
+                seen.add(index)
+                group.append(index)
+                todo.extend(near[index])
+        group.sort()
+        if _assign(group, near, stubs, {}, trials) is None:
+            names = ", ".join(f"{stubs[index][0]} (line {stubs[index][1].line})" for index in group)
+            failures.append(f"{lef_path}: pins {names} cannot each take via2 on a met3 track of its own, "
+                            f"their met3 pads would be under met3.2 apart")
+    return failures
+
+
+def _assign(group, near, stubs, chosen, trials):
+    if len(chosen) == len(group):
+        return chosen
+    index = group[len(chosen)]
+    for site in stubs[index][3]:
+        trials[0] += 1
+        if trials[0] > SITE_SEARCH_LIMIT:
+            raise MatchsliceError(f"via2 site search gave up after {SITE_SEARCH_LIMIT} trials at PIN {stubs[index][0]}")
+        if all(chosen.get(other) != site for other in near[index]):
+            found = _assign(group, near, stubs, {**chosen, index: site}, trials)
+            if found is not None:
+                return found
+    return None
 
 
 def check_files(lef_path, cell_toml_path, spec_path=None) -> tuple[list[str], list[str]]:
