@@ -111,6 +111,20 @@ def test_missing_power_pin_is_an_error(tmp_path):
         run(lef, BUFFER)
 
 
+def test_obstructions_are_read():
+    macro = tracks.read_lef(LEF / "good.lef")["ms_psbuf_2_s4"]
+    assert [(rect.layer, rect.x1, rect.y1, rect.x2, rect.y2, rect.line) for rect in macro.obstructions] == [
+        ("li1", 0.0, 0.0, 5.52, 16.32, 99),
+        ("met1", 0.0, 0.24, 5.52, 3.84, 101),
+    ]
+
+
+def test_garbled_obstruction_is_an_error(tmp_path):
+    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.000 0.240 5.520 3.840 ;", "RECT 0.000 0.240 5.520 ;")
+    with pytest.raises(MatchsliceError, match=r"good.lef:101: garbled LEF line in MACRO ms_psbuf_2_s4"):
+        tracks.read_lef(lef)
+
+
 def test_garbled_lef_is_an_error():
     with pytest.raises(MatchsliceError, match=r"garbled.lef:15: garbled LEF line in PIN A\[0\]"):
         run(LEF / "garbled.lef", BUFFER)

@@ -62,6 +62,7 @@ class Macro:
     size: tuple[float, float] | None = None
     origin: tuple[float, float] = (0.0, 0.0)
     pins: dict[str, Pin] = field(default_factory=dict)
+    obstructions: list[Rect] = field(default_factory=list)
 
 
 def read_lef(path) -> dict[str, Macro]:
@@ -167,7 +168,9 @@ def read_lef(path) -> dict[str, Macro]:
                     pin.rects.append(Rect(layer, min(x1, x2), min(y1, y2),
                                           max(x1, x2), max(y1, y2), number))
                 elif keyword == "RECT":
-                    _numbers(body, 4, lambda reason: garbled(number, line, reason))
+                    x1, y1, x2, y2 = _numbers(body, 4, lambda reason: garbled(number, line, reason))
+                    macro.obstructions.append(Rect(layer, min(x1, x2), min(y1, y2),
+                                                   max(x1, x2), max(y1, y2), number))
                 elif keyword == "POLYGON" and state == "port":
                     pin.polygon_lines.append(number)
             else:
