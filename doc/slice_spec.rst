@@ -220,7 +220,8 @@ and free track 4 for an upper pad, and runs on met2 in the gate's own column
 to a second via1 on its net's track. The two pads left keep their li1 straps,
 both below or both above the window. A jumper needs both columns of the pair
 on vertical tracks, and a column with a jumper takes no pin and no spine. The
-LEF covers the jumpers with one met2 obstruction.
+LEF obstructs each jumper's met2 as drawn, so a router sees the real 0.20 um
+between a jumper and a pin on the next track.
 
 A pin may stand on its own net's mcon pad, with the via1 stacked on the mcon.
 Pins and jumpers may take neighbouring columns, because their via1 pads and
