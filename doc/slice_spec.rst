@@ -129,7 +129,7 @@ Template
      - ``vertical_track_pitch_um``
      - 0.46 um
      - met1.2, 0.14 um, between via1 pads, and met2.2, 0.14 um
-     - 0 (on the limit) between 0.32 um via1 pads on one track, 0.20 um between 0.26 um met2
+     - 0 (on the limit) between 0.32 um via1 pads on one track, 0.18 um between 0.28 um pins and 0.19 um from a pin to a 0.26 um jumper
    * - hvt gate to svt gate
      - ``hvt_svt_gate_spacing_um``, ``hvt_svt_gate_tracks``
      - 0.36 um, two tracks apart
@@ -161,10 +161,15 @@ Template
      - via2.1a and via2.4, 0.28 um for via2 to land, and 0.30 um, the narrowest strap that a block's power grid has landed on
      - 0.02 um over the landing, 0.16 um between the two straps of a tap (met2.2, 0.14 um)
    * - signal pins
-     - ``signal_pin_layer``, ``least_pin_length_um``, ``met3_track_pitch_um``
-     - met2, at least 0.68 um long
-     - one met3 pitch of the kit's routing grid, 0.68 um, and centred on a vertical track
-     - 0 (on the limit), tolerance 0.001 um, and 0.68 um of met2 between pins of two mirrored bits on the first free track
+     - ``signal_pin_layer``, ``least_pin_width_um``, ``least_pin_length_um``
+     - met2, at least 0.28 um wide and 0.68 um long
+     - via2.1a and via2.4, 0.28 um for via2 to land, one met3 pitch of the kit's routing grid, 0.68 um, and centred on a vertical track
+     - 0 (on the limit), tolerance 0.001 um, and 0.31 um of met2 between the pins of two mirrored bits
+   * - via2 sites on pins
+     - ``met3_track_pitch_um``, ``met3_first_track_um``
+     - met3 tracks 0.34 um and every 0.68 um from the slice's bottom edge
+     - via2.4a, 0.085 um of met2 past the 0.20 um cut, so a via2 centre stands 0.185 um inside each end of a pin, and met3.2, 0.30 um, between met3 pads
+     - 0 (on the limit) for a 0.68 um pin centred on a met3 track
    * - spine end margin
      - ``spine_end_margin_um``
      - 0.14 um
@@ -220,7 +225,7 @@ and free track 4 for an upper pad, and runs on met2 in the gate's own column
 to a second via1 on its net's track. The two pads left keep their li1 straps,
 both below or both above the window. A jumper needs both columns of the pair
 on vertical tracks, and a column with a jumper takes no pin and no spine. The
-LEF obstructs each jumper's met2 as drawn, so a router sees the real 0.20 um
+LEF obstructs each jumper's met2 as drawn, so a router sees the real 0.19 um
 between a jumper and a pin on the next track.
 
 A pin may stand on its own net's mcon pad, with the via1 stacked on the mcon.
@@ -277,9 +282,40 @@ diffusion within 14 um of a tap, under the tap distance of 15 um.
 Pins and spines
 ---------------
 
-Signal pins are met2 stubs, centred on a vertical track, inside their own bit
-row and at least 0.68 um long, one met3 pitch. A met3 track therefore crosses
-every pin wherever the slice is placed, and a router reaches it with one via2.
+Signal pins are met2 stubs 0.28 um wide, centred on a vertical track and inside
+their own bit row, so that a via2 with its 0.04 um of met2 either side lands
+across a pin. A block whose rows start on the 2.72 um grid places a slice with
+its origin on that grid, R0 or MX, and its met3 tracks then fall 0.34 um and
+every 0.68 um from the slice's bottom edge. The bit pitch is six met3 pitches,
+so every bit and its mirror see the same tracks. A via2 needs 0.085 um of met2
+beyond its cut at both ends of the pin (via2.4a), so its centre stands 0.185 um
+inside each end, and each pin holds such a site on a met3 track.
+
+A pin's via1 sits on its net's met1 track. Where that track is a met3 track,
+the pin is 0.68 um long and centred on it, with one via2 site. Where it lies
+between two met3 tracks, the pin reaches 0.185 um past both and is 1.05 um
+long, with two sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - met1 track in the bit
+     - pin
+     - via2 sites
+   * - 1.02, 1.70, 2.38 or 3.06 um
+     - 0.68 um, centred on the track
+     - the track itself
+   * - 0.68, 1.36, 2.04, 2.72 or 3.40 um
+     - 1.05 um, centred on the track
+     - 0.34 um below and above it
+
+Two pins on neighbouring vertical tracks cannot both take via2 on one met3
+track. Their met3 pads, 0.33 um wide (met3.4), would stand 0.13 um apart
+against met3.2's 0.30 um, and only pins 0.63 um or more apart in x can share a
+track. Where a pin's only site is also the only site of a pin in the column
+next to it, the router stretches the later pin by one met3 pitch towards the
+middle of the bit, to 1.05 um with two sites. The longest pins reach 0.155 um
+from the bit's edge, so the pins of two mirrored bits stay 0.31 um apart.
 
 Spines are met2 wires on reserved vertical tracks through every bit: CLK on
 single-bit flop slices, S on the mux slice, and ck and ckb on shared-clock
@@ -327,9 +363,13 @@ The track check reads a LEF written by Magic's ``lef write`` and the cell's
     python -m matchslice.checks.tracks build/lef/SLICE.lef cells/NAME/cell.toml
 
 It prints one line a pin and exits 0 when every signal pin rectangle on met2 is
-centred within 0.001 um on a vertical track, is at least 0.68 um long, lies
-inside its bit row and at least 0.14 um inside the slice's top and bottom
-edges, and every spine pin is on its reserved track while no other pin is. The
+centred within 0.001 um on a vertical track, is at least 0.28 um wide and
+0.68 um long, holds a via2 site on a met3 track, lies inside its bit row and at
+least 0.14 um inside the slice's top and bottom edges, and every spine pin is
+on its reserved track while no other pin is. Signal pins and spines closer in
+x than 0.63 um that share a site must each be able to take a site of its own.
+The check tries every choice of site for such a group, up to 10,000 trials, and
+an undecided search is an error. The
 VDD and VSS straps must be on vertical tracks too and at least 0.30 um wide, and the slice must be a
 whole number of vertical tracks wide and its bits high. It exits 1 with the
 reasons otherwise. A missing file, a garbled LEF line, a PIN section missing

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from matchslice import ROOT, magic, rules, spec
+from matchslice import ROOT, magic, spec
 from matchslice.checks import tracks
 from matchslice.magic import GRID, Layout
+from test_rules import VIA1_CUT, VIA1_HALF, _via1
 
 SCRIPT = ROOT / "scripts" / "lef.tcl"
 WRITE = "lef write $out.tmp -pinonly\n"
@@ -17,25 +18,15 @@ CELL = "pin_beside_jumper"
 PIN = "A"
 PIN_X = SLICE.vertical_track_x(1)
 JUMPER_X = SLICE.vertical_track_x(2)
-PIN_HALF = 0.14
+PIN_HALF = SLICE.least_pin_width_um / 2
 PIN_LENGTH = SLICE.least_pin_length_um
 
-# via1 is drawn as its 0.15 um cut grown by the 0.055 um met2 enclosure
-VIA1_CUT = rules.VIA1_WIDTH.value_um
-VIA1_HALF = VIA1_CUT / 2 + rules.MET2_ENCLOSURE_VIA1.value_um
-VIA1_PAD_HALF = VIA1_CUT / 2 + rules.MET1_ENCLOSURE_VIA1_ONE_SIDE.value_um
 JUMPER_ENDS = (0.5, 1.5)
 JUMPER_OVERHANG = VIA1_CUT / 2 + SLICE.jumper_overhang_um
 MIDDLE = sum(JUMPER_ENDS) / 2
 STUB = (PIN_X - PIN_HALF, MIDDLE - PIN_LENGTH / 2, PIN_X + PIN_HALF, MIDDLE + PIN_LENGTH / 2)
 
 MET2 = ("metal2", "via1")
-
-
-def _via1(layout, x, y):
-    layout.paint("metal1", x - VIA1_PAD_HALF, y - VIA1_HALF, x + VIA1_PAD_HALF, y + VIA1_HALF)
-    layout.paint("metal2", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
-    layout.paint("via1", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
 
 
 def _cell():
