@@ -158,6 +158,78 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
 
 No requirement was eased in this round.
 
+Findings of the review of every flexcell cell
+---------------------------------------------
+
+Main was built at bef602b in a clean clone with an empty HOME and probed three ways: the 35 library cells of c4m-flexcell 0.4.7 beyond the five stock slices, each with a CDL written from its circuit, through the retargeter and ``signoff run --only drc,lvs,lef,original``; four ms_psbuf_2_s4 as hard macros in a 99 by 98 um OpenROAD-flow-scripts sky130hd block with 35 kit cells; and twenty seeded mutants of the generator and the characteriser (seed 20261221). 29 of the 35 cells passed all four checks, every slice pin routed, and all 20 mutants were caught. The changed plan was then read against the requirements, which found R33 to R36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - Signal pins were 0.26 um wide, and a via2 needs 0.28 um of met2 across it. The block's router reached every pin only by running met2 across the slice, which a slice with met2 jumpers would not allow.
+     - medium
+     - Signal pins and spines 0.28 um wide, ``least_pin_width_um`` in specs/slice.toml.
+     - tests/test_spec.py (0.28 um passes, 0.275 um fails via2.4, and 0.32 um passes, 0.325 um fails met2.2 between neighbours), tests/test_tracks.py (test_pin_width_limit at 0.28 and 0.275 um, test_narrow_spine_fails), tests/test_rules.py (pins at and past met2.2 through Magic DRC), and ``make check-tracks`` on the built LEF
+   * - R27
+     - A block that uses the slices fails signoff's corners check, one slow corner and no fast one, because the slices have no fast-corner Liberty.
+     - high
+     - ff_n40C_1v95 tables with the block.
+     - not built, ``matchslice:corner:ff``
+   * - R28
+     - The platform's macro grid joins only met4 and met5, so it never reaches the slices' met2 straps, and its fixed tap columns left the row pieces beside two slices untapped (123 Magic errors, nwell.4 and LU.3).
+     - medium
+     - A macro grid with met3 stripes in the pin-free bands and via2 onto the straps, and tap cells at both ends of every row piece.
+     - not built, ``matchslice:block``
+   * - R29
+     - Route._fits with ``low <= slot < high`` in place of ``low <= slot <= high`` passed every test and built every slice unchanged, because no case had another net's jumper in a net's last column on its track.
+     - medium
+     - Router cases at that column and one past it, at both ends of the span.
+     - tests/test_place.py (test_jumper_in_a_nets_end_column_on_its_track_is_refused and test_jumper_one_column_past_a_nets_end_is_accepted, each at the low and the high end); with ``<`` in place of either ``<=`` in the working tree, the end case of that side failed
+   * - R30
+     - c4m-flexcell's zero_x1, one_x1, zeroone_x1 and decap_w0 are refused, because a constant has no function in a cell record and the two tie nets that cross in one gate column get no track. Its set-reset latches have no record.
+     - medium
+     - Constant functions and latch records, and a route for the crossing tie nets, built with ms_tiehi and ms_tielo.
+     - not built, ``matchslice:records:constants-and-latches``, ``matchslice:cell:ms_tiehi`` and ``matchslice:cell:ms_tielo``
+   * - R31
+     - CI on two cores took 1033 s with one slice, about 400 s of it characterisation and 177 s sign-off. Scaled to the six central slices it passes 60 minutes.
+     - high
+     - A CPU-second budget a slice and corner, a glitch search that shares transients, benches that reuse the characteriser's decks, and simulator settings chosen by a measured study.
+     - not built, ``matchslice:ci:two-core-budget``
+   * - R32
+     - At the light loads the glitch search stops at its floor of about 0.24 of its reference width, 394 ps at tt, so those points report no width down to 393.7 ps. The Liberty value is the widest over the searched points, a safe bound, but the light-load width is not measured.
+     - low
+     - Each searched point goes down to the full ramp.
+     - not built, ``matchslice:case:glitch-floor``
+   * - R33
+     - The CI table's two-core column left out the later slices, their three corners and the library run. Recounted at the measured rates the whole library with its block is near two hours on two cores.
+     - high
+     - The two-core column binds at 55 minutes for nine slices at three corners, and a measured or projected two-core total over 60 minutes is a pending row.
+     - ``matchslice:ci:two-core-budget``
+   * - R34
+     - Nothing would simulate the ff Liberty again. The block's macro check compares pins only, and adding ff to the central corners would ask every thesis row to hold at ff.
+     - high
+     - ff joins the central and library corners, and the thesis rows keep to tt and ss through their corners key.
+     - not built, ``matchslice:corner:ff``
+   * - R35
+     - Met3 tracks of a block whose rows start on the 2.72 um grid fall at odd multiples of 0.34 um from the slice's edge, and every pin was centred on an even multiple, so no via2 fitted inside any pin. Two pins on neighbouring tracks at one height cannot both take via2 on one met3 track.
+     - medium
+     - A pin on a met3 track is centred on it. A pin between two met3 tracks reaches both, 1.05 um long. A pin whose only site is a neighbour's only site stretches to a second track.
+     - tests/test_spec.py (the met3 tracks against the bit pitch and the mirror, and the longest pins of mirrored bits at met2.2), tests/test_place.py (pin spans and the stretch in both column orders, up and down), tests/test_tracks.py (test_via2_site_limit at 0.185 and 0.180 um inside the end, test_neighbour_pins_need_via2_sites_of_their_own, test_neighbour_pins_in_the_other_order), tests/test_rules.py (via2 at its site margin and 0.005 um past, and met3 pads of neighbours on one track and a pitch apart, through Magic DRC), and ``make check-tracks`` on the built LEF
+   * - R36
+     - ``lef write -hide`` cut a keep-out around each pin out of the met2 obstruction, so the near edge of a jumper on the next track lay under neither PIN nor OBS, four 0.08 by 1.24 um strips in mux2_x1_s4. signoff's lef cover check counts whole pieces of metal and passed.
+     - medium
+     - The LEF is written with ``lef write -pinonly`` alone, so every obstruction is the drawn metal.
+     - tests/test_lef_write.py, a pin beside a jumper written through scripts/lef.tcl, with every drawn met2 under a PIN or OBS rectangle, and the same cell written with ``-hide`` uncovering the jumper's edge
+
+No requirement was eased in this round.
+
 Cases of the second review
 --------------------------
 

@@ -38,7 +38,7 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 | kit cells | `signoff extract signoff/kit.toml` | build/extracted/sky130_fd_sc_hd__buf_2.spice, extracted the same way for the comparisons |
 | characterise | `python -m matchslice characterize` | build/lib/matchslice__tt_025C_1v80.lib, build/lib/matchslice__ss_100C_1v60.lib and build/char/ |
 | model | `python -m matchslice verilog` | build/verilog/SLICE.v, with specify delays from the typical library |
-| pin check | `make check-tracks` | nothing; fails on a pin off its track |
+| pin check | `make check-tracks` | nothing; fails on a pin off its track or one without a via2 site of its own on a met3 track |
 | stock slices | `make stock-signoff` | build/gds and build/lef of the five stock slices, then `signoff run signoff/stock.toml --only drc,lvs,lef,original` |
 
 ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC, LVS and logic so that abutment is checked on every run. Every step writes under build/. The committed views in lef/, lib/ and verilog/ are refreshed only by `make views`, and `signoff run` compares each with the one just built.
