@@ -131,36 +131,36 @@ library ("matchslice__ss_100C_1v60") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00641793;
-        rise_capacitance : 0.0064327;
-        fall_capacitance : 0.00640316;
+        capacitance : 0.00645287;
+        rise_capacitance : 0.00646796;
+        fall_capacitance : 0.00643778;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21334;
-        min_pulse_width_low : 0.981328;
+        min_pulse_width_high : 1.21462;
+        min_pulse_width_low : 0.982034;
       }
       pin ("A[1]") {
-        capacitance : 0.00641554;
-        rise_capacitance : 0.00643039;
-        fall_capacitance : 0.00640069;
+        capacitance : 0.00645093;
+        rise_capacitance : 0.00646569;
+        fall_capacitance : 0.00643616;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21334;
-        min_pulse_width_low : 0.981328;
+        min_pulse_width_high : 1.21462;
+        min_pulse_width_low : 0.982034;
       }
       pin ("A[2]") {
-        capacitance : 0.00641598;
-        rise_capacitance : 0.00643085;
-        fall_capacitance : 0.00640111;
+        capacitance : 0.00645099;
+        rise_capacitance : 0.0064662;
+        fall_capacitance : 0.00643579;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21334;
-        min_pulse_width_low : 0.981328;
+        min_pulse_width_high : 1.21462;
+        min_pulse_width_low : 0.982034;
       }
       pin ("A[3]") {
-        capacitance : 0.00641783;
-        rise_capacitance : 0.00643225;
-        fall_capacitance : 0.0064034;
+        capacitance : 0.00645369;
+        rise_capacitance : 0.00646819;
+        fall_capacitance : 0.00643919;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21334;
-        min_pulse_width_low : 0.981328;
+        min_pulse_width_high : 1.21462;
+        min_pulse_width_low : 0.982034;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
-              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
-              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
-              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
-              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
+              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
+              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
+              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
+              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
+              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
-              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
-              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
-              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
-              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
+              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
+              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
+              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
+              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
+              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
-              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
-              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
-              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
-              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
+              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
+              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
+              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
+              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
+              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
-              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
-              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
-              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
-              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
+              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
+              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
+              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
+              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
+              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
-              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
-              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
-              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
-              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
+              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
+              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
+              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
+              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
+              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
-              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
-              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
-              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
-              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
+              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
+              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
+              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
+              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
+              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
-              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
-              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
-              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
-              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
+              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
+              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
+              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
+              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
+              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
-              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
-              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
-              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
-              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
+              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
+              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
+              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
+              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
+              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
-              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
-              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
-              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
-              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
+              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
+              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
+              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
+              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
+              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
-              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
-              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
-              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
-              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
+              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
+              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
+              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
+              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
+              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
-              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
-              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
-              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
-              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
+              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
+              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
+              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
+              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
+              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
-              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
-              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
-              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
-              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
+              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
+              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
+              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
+              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
+              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
-              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
-              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
-              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
-              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
+              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
+              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
+              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
+              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
+              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
-              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
-              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
-              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
-              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
+              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
+              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
+              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
+              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
+              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
-              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
-              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
-              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
-              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
+              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
+              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
+              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
+              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
+              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
-              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
-              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
-              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
-              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
+              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
+              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
+              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
+              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
+              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
-              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
-              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
-              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
-              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
+              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
+              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
+              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
+              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
+              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
-              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
-              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
-              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
-              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
+              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
+              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
+              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
+              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
+              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.23049, 0.252181, 0.292811, 0.364158, 0.491695", \
-              "0.245214, 0.268613, 0.310202, 0.379966, 0.507619", \
-              "0.289421, 0.312215, 0.350571, 0.421676, 0.552199", \
-              "0.408962, 0.43239, 0.475353, 0.542557, 0.673029", \
-              "0.634448, 0.666137, 0.722398, 0.81096, 0.953932");
+              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
+              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
+              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
+              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
+              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.251753, 0.266086, 0.292163, 0.338541, 0.420381", \
-              "0.267346, 0.281675, 0.308482, 0.354358, 0.436117", \
-              "0.311216, 0.325312, 0.351035, 0.397106, 0.479324", \
-              "0.43655, 0.450594, 0.477181, 0.521278, 0.602162", \
-              "0.658957, 0.67493, 0.706468, 0.761358, 0.852382");
+              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
+              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
+              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
+              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
+              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102315, 0.115164, 0.144835, 0.211013, 0.371684", \
-              "0.100585, 0.115445, 0.145167, 0.21119, 0.371686", \
-              "0.0984191, 0.112985, 0.142058, 0.209508, 0.37181", \
-              "0.102301, 0.116832, 0.146655, 0.210699, 0.371594", \
-              "0.149012, 0.164438, 0.193785, 0.251073, 0.396425");
+              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
+              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
+              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
+              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
+              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0734627, 0.0800366, 0.0990319, 0.139934, 0.21776", \
-              "0.071056, 0.0816333, 0.101881, 0.140221, 0.217815", \
-              "0.0717508, 0.081256, 0.0976502, 0.138847, 0.220061", \
-              "0.0697756, 0.0786601, 0.0996206, 0.134405, 0.214783", \
-              "0.0990781, 0.104823, 0.123412, 0.164264, 0.243602");
+              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
+              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
+              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
+              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
+              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.11247, 0.113848, 0.116077, 0.119715, 0.126356", \
-              "0.112693, 0.112978, 0.115928, 0.119886, 0.126074", \
-              "0.11203, 0.113293, 0.115648, 0.119551, 0.126039", \
-              "0.113329, 0.114548, 0.116941, 0.12096, 0.127723", \
-              "0.11661, 0.118676, 0.121674, 0.126264, 0.133559");
+              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
+              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
+              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
+              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
+              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0950931, 0.0953732, 0.0960821, 0.0971038, 0.0992905", \
-              "0.0945912, 0.0949433, 0.0956542, 0.0970627, 0.0989107", \
-              "0.0941795, 0.0948807, 0.0955367, 0.0966118, 0.0988005", \
-              "0.0948782, 0.0953552, 0.0962866, 0.0974492, 0.0994158", \
-              "0.096731, 0.0974485, 0.0984905, 0.100016, 0.102587");
+              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
+              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
+              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
+              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
+              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
           }
         }
       }

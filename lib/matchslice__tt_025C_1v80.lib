@@ -131,36 +131,36 @@ library ("matchslice__tt_025C_1v80") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00650372;
-        rise_capacitance : 0.0065168;
-        fall_capacitance : 0.00649063;
+        capacitance : 0.00653959;
+        rise_capacitance : 0.00655233;
+        fall_capacitance : 0.00652685;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762319;
-        min_pulse_width_low : 0.686236;
+        min_pulse_width_high : 0.763129;
+        min_pulse_width_low : 0.686736;
       }
       pin ("A[1]") {
-        capacitance : 0.00650142;
-        rise_capacitance : 0.00651497;
-        fall_capacitance : 0.00648787;
+        capacitance : 0.00653739;
+        rise_capacitance : 0.00655075;
+        fall_capacitance : 0.00652403;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762319;
-        min_pulse_width_low : 0.686236;
+        min_pulse_width_high : 0.763129;
+        min_pulse_width_low : 0.686736;
       }
       pin ("A[2]") {
-        capacitance : 0.0065016;
-        rise_capacitance : 0.00651474;
-        fall_capacitance : 0.00648845;
+        capacitance : 0.00653731;
+        rise_capacitance : 0.00655059;
+        fall_capacitance : 0.00652404;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762319;
-        min_pulse_width_low : 0.686236;
+        min_pulse_width_high : 0.763129;
+        min_pulse_width_low : 0.686736;
       }
       pin ("A[3]") {
-        capacitance : 0.00650413;
-        rise_capacitance : 0.00651717;
-        fall_capacitance : 0.00649109;
+        capacitance : 0.00653962;
+        rise_capacitance : 0.00655247;
+        fall_capacitance : 0.00652678;
         max_transition : 1.5;
-        min_pulse_width_high : 0.762319;
-        min_pulse_width_low : 0.686236;
+        min_pulse_width_high : 0.763129;
+        min_pulse_width_low : 0.686736;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
-              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
-              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
-              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
-              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
+              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
+              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
+              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
+              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
+              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
-              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
-              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
-              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
-              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
+              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
+              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
+              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
+              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
+              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
-              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
-              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
-              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
-              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
+              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
+              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
+              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
+              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
+              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
-              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
-              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
-              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
-              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
+              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
+              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
+              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
+              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
+              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
-              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
-              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
-              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
-              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
+              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
+              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
+              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
+              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
+              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
-              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
-              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
-              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
-              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
+              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
+              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
+              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
+              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
+              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
-              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
-              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
-              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
-              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
+              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
+              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
+              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
+              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
+              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
-              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
-              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
-              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
-              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
+              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
+              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
+              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
+              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
+              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
-              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
-              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
-              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
-              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
+              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
+              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
+              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
+              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
+              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
-              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
-              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
-              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
-              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
+              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
+              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
+              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
+              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
+              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
-              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
-              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
-              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
-              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
+              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
+              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
+              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
+              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
+              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
-              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
-              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
-              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
-              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
+              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
+              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
+              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
+              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
+              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
-              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
-              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
-              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
-              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
+              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
+              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
+              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
+              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
+              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
-              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
-              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
-              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
-              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
+              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
+              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
+              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
+              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
+              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
-              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
-              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
-              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
-              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
+              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
+              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
+              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
+              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
+              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
-              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
-              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
-              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
-              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
+              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
+              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
+              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
+              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
+              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
-              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
-              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
-              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
-              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
+              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
+              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
+              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
+              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
+              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
-              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
-              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
-              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
-              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
+              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
+              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
+              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
+              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
+              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150471, 0.16592, 0.195053, 0.246937, 0.345106", \
-              "0.162806, 0.179181, 0.208732, 0.259903, 0.358095", \
-              "0.199944, 0.21615, 0.243902, 0.295972, 0.396094", \
-              "0.280311, 0.301045, 0.336749, 0.390831, 0.493081", \
-              "0.374334, 0.410679, 0.472258, 0.55831, 0.67835");
+              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
+              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
+              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
+              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
+              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.175693, 0.187276, 0.207028, 0.24106, 0.300066", \
-              "0.190668, 0.201849, 0.222004, 0.255785, 0.314812", \
-              "0.23491, 0.245654, 0.265058, 0.29857, 0.357429", \
-              "0.351649, 0.36336, 0.384632, 0.418873, 0.478797", \
-              "0.554111, 0.56904, 0.596828, 0.642567, 0.713677");
+              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
+              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
+              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
+              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
+              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.070311, 0.0804594, 0.10408, 0.157959, 0.288759", \
-              "0.0688804, 0.0803635, 0.10402, 0.158017, 0.288694", \
-              "0.0686889, 0.0798281, 0.102747, 0.157195, 0.288912", \
-              "0.0917884, 0.101977, 0.122477, 0.169141, 0.293371", \
-              "0.154859, 0.17437, 0.201258, 0.235705, 0.330426");
+              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
+              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
+              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
+              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
+              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0562434, 0.0608751, 0.0739801, 0.102302, 0.155182", \
-              "0.054407, 0.0618903, 0.0760631, 0.102507, 0.155188", \
-              "0.0537252, 0.0604257, 0.0718504, 0.100561, 0.15633", \
-              "0.0593025, 0.0654071, 0.0801103, 0.103625, 0.156977", \
-              "0.0928318, 0.0962851, 0.109, 0.136757, 0.189958");
+              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
+              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
+              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
+              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
+              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.142589, 0.144489, 0.147823, 0.153257, 0.163119", \
-              "0.142199, 0.14382, 0.147139, 0.153008, 0.162751", \
-              "0.141906, 0.143973, 0.147346, 0.152948, 0.163154", \
-              "0.1447, 0.146953, 0.150679, 0.156807, 0.167194", \
-              "0.145475, 0.151161, 0.1583, 0.166808, 0.179029");
+              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
+              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
+              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
+              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
+              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118427, 0.119129, 0.120351, 0.122099, 0.125352", \
-              "0.11789, 0.118601, 0.119768, 0.121913, 0.124864", \
-              "0.117714, 0.118741, 0.119915, 0.121716, 0.125001", \
-              "0.119626, 0.120493, 0.122063, 0.124035, 0.127174", \
-              "0.123295, 0.124615, 0.126727, 0.129719, 0.1341");
+              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
+              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
+              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
+              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
+              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
           }
         }
       }
