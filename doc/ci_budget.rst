@@ -57,6 +57,8 @@ CI budget
      - 52 min
      - 1033 s
 
+A later run with the 0.28 um pins and the LEF obstruction as drawn, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone of commit b5bf2ca while other work used four of the remaining cores, took 1015 s. Its stages took 38 s to install, 91 s for 566 unit tests, 23 s to build, 452 s to characterise, 10 s for the pin track check, 370 s for the central sign-off run, 15 s for the stock slices and 16 s for the comparison tests.
+
 The pair before, at commit 0bf8448 with the same characterisation, took 481 s on six cores and 877 s under ``taskset -c 0,1``, with 204 s and 447 s of characterisation and 129 s and 285 s of sign-off. Earlier pairs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
 
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.

@@ -9,8 +9,11 @@ Circuits, 3.3. The four bits share VDD and VSS and nothing else.
 Ports
 -----
 
-Pins are met2 rectangles on the slice tracks. The table gives them in um from
-the slice's bottom-left corner, as the slice's LEF abstract draws them.
+Pins are met2 rectangles 0.28 um wide on the slice tracks. The table gives
+them in um from the slice's bottom-left corner, as the slice's LEF abstract
+draws them. Every signal pin is 1.05 um long and reaches two met3 tracks of a
+block whose rows start on the 2.72 um grid, so a router lands via2 on either,
+for A[0] at 2.38 or 3.06 um.
 
 .. list-table::
    :header-rows: 1
@@ -23,11 +26,11 @@ the slice's bottom-left corner, as the slice's LEF abstract draws them.
    * - A[0], A[1], A[2], A[3]
      - input
      - data in of bits 0 to 3
-     - 8.38 to 8.64 by 2.38 to 3.06, 5.10 to 5.78, 10.54 to 11.22 and 13.26 to 13.94
+     - 8.37 to 8.65 by 2.195 to 3.245, 4.915 to 5.965, 10.355 to 11.405 and 13.075 to 14.125
    * - X[0], X[1], X[2], X[3]
      - output
      - X[n] = A[n]
-     - 11.14 to 11.40 by 1.02 to 1.70, 6.46 to 7.14, 9.18 to 9.86 and 14.62 to 15.30
+     - 11.13 to 11.41 by 0.835 to 1.885, 6.275 to 7.325, 8.995 to 10.045 and 14.435 to 15.485
    * - VDD
      - supply
      - 1.8 V at tt, 1.6 V at ss
@@ -99,81 +102,81 @@ and the same command with ``--corner ss``.
      - ratio, ss
    * - delay, output rising
      - ps
-     - 179.2
+     - 179.6
      - 118.1
-     - 1.517
-     - 268.6
+     - 1.521
+     - 269.3
      - 175.2
-     - 1.533
+     - 1.537
    * - delay, output falling
      - ps
-     - 201.8
+     - 202.2
      - 152.2
-     - 1.326
-     - 281.7
+     - 1.328
+     - 282.2
      - 217.9
-     - 1.292
+     - 1.295
    * - slew, output rising
      - ps
-     - 80.36
+     - 80.51
      - 52.23
-     - 1.539
-     - 115.4
+     - 1.541
+     - 115.6
      - 73.16
-     - 1.578
+     - 1.581
    * - slew, output falling
      - ps
-     - 61.89
+     - 61.97
      - 38.35
-     - 1.614
-     - 81.63
+     - 1.616
+     - 81.74
      - 55.49
-     - 1.471
+     - 1.473
    * - input capacitance of A
      - fF
-     - 6.5
+     - 6.536
      - 1.921
-     - 3.384
-     - 6.411
+     - 3.402
+     - 6.447
      - 1.877
-     - 3.416
+     - 3.435
    * - internal energy, output rising
      - fJ
-     - 143.8
+     - 144.1
      - 11.28
-     - 12.75
-     - 113
+     - 12.78
+     - 113.2
      - 9.297
-     - 12.15
+     - 12.17
    * - internal energy, output falling
      - fJ
-     - 118.6
+     - 118.9
      - 17.35
-     - 6.837
-     - 94.94
+     - 6.853
+     - 95.16
      - 13.85
-     - 6.857
+     - 6.873
    * - supply energy, output rising
      - fJ
-     - 163.3
+     - 163.5
      - 30.72
-     - 5.315
-     - 128.3
+     - 5.324
+     - 128.5
      - 24.66
-     - 5.205
+     - 5.213
    * - supply energy, output falling
      - fJ
-     - 118.6
+     - 118.9
      - 17.35
-     - 6.837
-     - 94.94
+     - 6.853
+     - 95.16
      - 13.85
-     - 6.857
+     - 6.873
 
 The same runs measure two more points. Under a heavy load of 80 fF at 60 ps
 input slew, the slice drives a rising output faster than buf_2, whose pull-up
 is 2.0 um wide against the slice's 2.66 um. At a slow input of 540 ps into 15 fF, the gap narrows from the one at the
-nominal point. The input capacitance ratio stays between 3.38 and 3.42 at every
+nominal point. The input capacitance ratio stays between 3.40 and 3.44 at every
 point. Both runs print the raw figures of each cell beside these ratios.
 
 .. list-table::
@@ -186,45 +189,45 @@ point. Both runs print the raw figures of each cell beside these ratios.
      - 540 ps, tt
      - 540 ps, ss
    * - delay, output rising
-     - 0.8562
-     - 0.8683
-     - 1.296
-     - 1.179
+     - 0.8571
+     - 0.8693
+     - 1.298
+     - 1.18
    * - delay, output falling
-     - 1.048
-     - 1.001
-     - 1.025
-     - 0.9919
+     - 1.049
+     - 1.002
+     - 1.026
+     - 0.9929
    * - slew, output rising
-     - 0.5972
-     - 0.5737
-     - 1.131
-     - 1.009
+     - 0.5975
+     - 0.5741
+     - 1.132
+     - 1.01
    * - slew, output falling
-     - 0.759
-     - 0.7151
-     - 1.156
-     - 1.092
+     - 0.7596
+     - 0.7157
+     - 1.157
+     - 1.094
    * - internal energy, output rising
-     - 14.09
-     - 13.09
-     - 13.79
-     - 13.14
+     - 14.12
+     - 13.11
+     - 13.81
+     - 13.16
    * - internal energy, output falling
-     - 6.879
-     - 6.805
-     - 7.075
-     - 7.068
+     - 6.893
+     - 6.82
+     - 7.09
+     - 7.084
    * - supply energy, output rising
-     - 1.558
-     - 1.543
-     - 3.346
-     - 3.273
+     - 1.559
+     - 1.544
+     - 3.35
+     - 3.277
    * - supply energy, output falling
-     - 6.879
-     - 6.805
-     - 7.075
-     - 7.068
+     - 6.893
+     - 6.82
+     - 7.09
+     - 7.084
 
 Pulse widths
 ------------
@@ -295,13 +298,13 @@ same tables, and the seventh transient gives their spread.
      - tt
      - ss
    * - delay, output rising and falling
-     - 0.94 and 0.23 ps
-     - 1.54 and 0.33 ps
+     - 0.94 and 0.21 ps
+     - 1.55 and 0.33 ps
    * - slew, output rising and falling
-     - 0.82 and 1.99 ps
-     - 1.29 and 2.70 ps
+     - 0.79 and 1.97 ps
+     - 1.28 and 2.66 ps
    * - internal energy, output rising and falling
-     - 0.25 and 0.24 fJ
+     - 0.26 and 0.24 fJ
      - 0.22 and 0.36 fJ
 
 The largest spread is 3.2% of the falling slew at tt and 3.3% at ss, and each
@@ -318,23 +321,23 @@ agreed within 2.8 ps, every pin capacitance within 1%, and every energy within
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
    * - delay A to X at 60 ps and 6 fF, rising and falling
-     - 179.2 and 201.8 ps
-     - 268.6 and 281.7 ps
+     - 179.6 and 202.2 ps
+     - 269.3 and 282.2 ps
    * - delay at 1500 ps and 80 fF, rising and falling
-     - 678.4 and 713.7 ps
-     - 953.9 and 852.4 ps
+     - 678.9 and 714.2 ps
+     - 954.6 and 853.0 ps
    * - input capacitance of A
-     - 6.50 fF
-     - 6.42 fF
+     - 6.54 fF
+     - 6.45 fF
    * - leakage over the 16 states
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 762.3 ps
-     - 1213.3 ps
+     - 763.1 ps
+     - 1214.6 ps
    * - min_pulse_width_low
-     - 686.2 ps
-     - 981.3 ps
+     - 686.7 ps
+     - 982.0 ps
 
 Wire resistance
 ~~~~~~~~~~~~~~~
@@ -418,55 +421,55 @@ drives them, and the Liberty value is the widest of the four boundaries.
      - high, ss
      - low, ss
    * - 20 ps, 2 fF
-     - none down to 393.7
-     - 476.0
-     - none down to 611.6
-     - 672.9
+     - none down to 394.0
+     - 477.2
+     - none down to 612.2
+     - 674.4
    * - 20 ps, 6 fF
-     - none down to 396.3
-     - 520.9
-     - 756.1
-     - 737.2
+     - none down to 396.6
+     - 521.6
+     - 760.2
+     - 738.3
    * - 20 ps, 15 fF
-     - 568.7
-     - 556.2
-     - 909.6
-     - 796.1
+     - 570.0
+     - 556.8
+     - 911.1
+     - 796.9
    * - 20 ps, 35 fF
-     - 655.2
-     - 602.5
-     - 1031.3
-     - 863.5
+     - 656.0
+     - 603.1
+     - 1032.6
+     - 864.3
    * - 20 ps, 80 fF
-     - 762.9
-     - 680.5
-     - 1194.8
-     - 972.2
+     - 763.8
+     - 681.1
+     - 1196.2
+     - 972.9
    * - 60 ps, 80 fF
-     - 759.3
-     - 679.8
-     - 1191.3
-     - 971.0
+     - 760.0
+     - 680.3
+     - 1192.6
+     - 971.7
    * - 180 ps, 80 fF
-     - 758.4
-     - 685.0
-     - 1196.8
-     - 970.1
+     - 759.3
+     - 685.5
+     - 1198.2
+     - 970.8
    * - 540 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
-     - 1212.6
-     - 981.9
+     - 1213.9
+     - 982.7
    * - 1500 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
    * - all four bits at the widest point
-     - 760.7 to 762.3
-     - 684.2 to 686.2
-     - 1211.4 to 1213.3
-     - 978.7 to 981.3
+     - 761.5 to 763.1
+     - 684.7 to 686.7
+     - 1212.6 to 1214.6
+     - 979.4 to 982.0
 
 The width grows with the load at every searched point and changes by less than
 1% from 20 to 180 ps of input slew at 80 fF. The other 16 points of the grid
@@ -492,27 +495,27 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
      - -0.006
-     - -0.029
+     - 0.002
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
      - 0.417
      - 0.430
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
-     - -0.002
-     - -0.011
+     - -0.009
+     - -0.015
    * - psglitch.psbuf_low_disturbance_at_0p7
      - at least 0.3
      - 0.487
-     - 0.351
+     - 0.352
    * - psorder.psbuf_res_rise_margin_ps
      - at least 1
-     - 181.51
-     - 280.85
+     - 181.73
+     - 281.24
    * - psorder.psbuf_res_fall_margin_ps
      - at least 1
-     - 106.24
-     - 140.82
+     - 106.30
+     - 140.89
 
 tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
 same way, through the trains and measures that the bench used at each corner.
