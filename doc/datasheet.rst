@@ -382,7 +382,7 @@ model load included, with four decks running side by side.
      - 9.8 s
 
 Wire resistance adds 10.9% to the rising delay and 7.5% to the falling delay
-at tt, and 8.3% and 6.2% at ss. The rc rows agree with the Liberty tables at
+at tt, and 8.3% and 6.2% at ss. The rc rows agree with the Liberty tables of that commit at
 that point, 179.18 and 201.85 ps at tt, within 0.01 ps, which is the same
 simulation of the same netlist. Each rc transient takes about three times as
 long as a c transient.
