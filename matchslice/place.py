@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import MatchsliceError, rules
+from . import MatchsliceError, rules, spec
 from .magic import GRID
 
 SUPPLIES = ("VDD", "VSS")
@@ -46,12 +46,10 @@ class Template:
         return round(self.first_column + column * self.column_pitch, 3)
 
     def pin_span(self, y, reach=0):
-        from .spec import pin_span
-        return pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
+        return spec.pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
 
     def via2_sites(self, low, high):
-        from .spec import via2_sites
-        return via2_sites(low, high, self.met3_first_track, self.met3_pitch)
+        return spec.via2_sites(low, high, self.met3_first_track, self.met3_pitch)
 
     def gate_half_span(self, length):
         """Columns from a gate to each of its contacts. A long gate spreads,

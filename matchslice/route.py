@@ -398,10 +398,12 @@ class Router:
         for net in sorted((net for net in pins if net not in self.spines), key=lambda net: (pins[net], net)):
             y = tracks[net]
             span = self.template.pin_span(y)
-            for other, (other_site,) in ((other, found) for other, found in sites.items() if len(found) == 1):
-                near = abs(self.x(pins[other]) - self.x(pins[net])) < via2_clearance() - 1e-9
-                if near and self.template.via2_sites(*span) == (other_site,):
-                    span = self.template.pin_span(y, 1 if y < self.template.bit_pitch / 2 else -1)
+            only = self.template.via2_sites(*span)
+            if len(only) == 1 and any(
+                found == only and abs(self.x(pins[other]) - self.x(pins[net])) < via2_clearance() - 1e-9
+                for other, found in sites.items()
+            ):
+                span = self.template.pin_span(y, 1 if y < self.template.bit_pitch / 2 else -1)
             spans[net] = span
             sites[net] = self.template.via2_sites(*span)
         return spans
