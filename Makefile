@@ -27,7 +27,7 @@ CHARACTERIZER = $(wildcard matchslice/characterize/*.py) matchslice/cells.py mat
 LIBS = build/lib/matchslice__tt_025C_1v80.lib build/lib/matchslice__ss_100C_1v60.lib
 
 all: tools
-.PHONY: venv tools all sources extract layout models views check-tracks test unit built signoff stock stock-signoff clean
+.PHONY: venv tools all sources extract layout models views check-tracks check-cover test unit built signoff stock stock-signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -49,6 +49,7 @@ test: | $(VENV)
 	scripts/timed.sh build $(MAKE) sources layout extract
 	scripts/timed.sh characterize $(MAKE) models
 	scripts/timed.sh check-tracks $(MAKE) check-tracks
+	scripts/timed.sh check-cover $(MAKE) check-cover
 	scripts/timed.sh signoff $(MAKE) signoff
 	scripts/timed.sh stock $(MAKE) stock-signoff
 	scripts/timed.sh built $(MAKE) built
@@ -122,6 +123,10 @@ build/verilog/%.v: build/lib/matchslice__tt_025C_1v80.lib cells/$$(CELL_$$*)/cel
 
 check-tracks: $(foreach s,$(SLICES) $(STOCK_SLICES),build/lef/$(s).lef)
 	$(foreach s,$(SLICES) $(STOCK_SLICES),$(PYTHON) -m matchslice.checks.tracks build/lef/$(s).lef $(FOLDER_$(CELL_$(s)))/$(CELL_$(s))/cell.toml &&) true
+
+# signoff's lef cover item passes metal that a PIN or OBS covers only in part, so this stands in
+check-cover: $(foreach s,$(SLICES) $(STOCK_SLICES),build/gds/$(s).gds build/lef/$(s).lef)
+	$(foreach s,$(SLICES) $(STOCK_SLICES),$(PYTHON) -m matchslice.checks.cover build/gds/$(s).gds build/lef/$(s).lef &&) true
 
 # committed views are refreshed only here, never by the build or CI
 views: layout models

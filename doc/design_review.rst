@@ -225,8 +225,8 @@ Main was built at bef602b in a clean clone with an empty HOME and probed three w
    * - R36
      - ``lef write -hide`` cut a keep-out around each pin out of the met2 obstruction, so the near edge of a jumper on the next track lay under neither PIN nor OBS, four 0.08 by 1.24 um strips in mux2_x1_s4. signoff's lef cover check counts whole pieces of metal and passed.
      - medium
-     - The LEF is written with ``lef write -pinonly`` alone, so every obstruction is the drawn metal.
-     - tests/test_lef_write.py, a pin beside a jumper written through scripts/lef.tcl, with every drawn met2 under a PIN or OBS rectangle, and the same cell written with ``-hide`` uncovering the jumper's edge
+     - The LEF is written with ``lef write -pinonly`` alone, so every obstruction is the drawn metal. ``make check-cover`` subtracts each built slice's LEF pins and obstructions from its GDS metal and fails on any remainder, standing in for signoff's cover item, which stays open as ``matchslice:tool:lef-cover``. Written with ``-hide``, mux2_x1_s4 gives four met2 strips 0.09 by 1.24 um at x 3.32 to 3.41 um in that check, and signoff 1.6c passed the same LEF.
+     - tests/test_lef_write.py, a pin beside a jumper streamed and written through scripts/mag2gds.tcl and scripts/lef.tcl, with the cover check clean and the same cell written with ``-hide`` failing at the jumper's edge. tests/test_cover.py, metal covered by a pin and two overlapping obstructions, an obstruction 0.005 um short (fails), cover on the wrong layer (fails), and a missing or garbled GDS or LEF, a FOREIGN offset and a macro absent from the GDS (errors)
 
 No requirement was eased in this round.
 

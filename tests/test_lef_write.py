@@ -4,12 +4,15 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as klayout
+
 from matchslice import ROOT, magic, spec
-from matchslice.checks import tracks
+from matchslice.checks import cover, tracks
 from matchslice.magic import GRID, Layout
 from test_rules import VIA1_CUT, VIA1_HALF, _via1
 
 SCRIPT = ROOT / "scripts" / "lef.tcl"
+STREAM = ROOT / "scripts" / "mag2gds.tcl"
 WRITE = "lef write $out.tmp -pinonly\n"
 HIDDEN = "lef write $out.tmp -hide -pinonly\n"
 
@@ -27,6 +30,7 @@ MIDDLE = sum(JUMPER_ENDS) / 2
 STUB = (PIN_X - PIN_HALF, MIDDLE - PIN_LENGTH / 2, PIN_X + PIN_HALF, MIDDLE + PIN_LENGTH / 2)
 
 MET2 = ("metal2", "via1")
+DBU = 0.001
 
 
 def _cell():
@@ -49,25 +53,14 @@ def _grid(rect):
     return tuple(round(value / GRID) for value in (rect.x1, rect.y1, rect.x2, rect.y2))
 
 
-def _uncovered(drawn, cover):
-    """Area of DRAWN under no rectangle of COVER, in squares of the 0.005 um grid."""
-    drawn = [_grid(rect) for rect in drawn]
-    cover = [_grid(rect) for rect in cover]
-    xs = sorted({x for rect in drawn + cover for x in (rect[0], rect[2])})
-    ys = sorted({y for rect in drawn + cover for y in (rect[1], rect[3])})
-
-    def inside(rects, x, y):
-        return any(x1 <= x < x2 and y1 <= y < y2 for x1, y1, x2, y2 in rects)
-
-    area = 0
-    for left, right in zip(xs, xs[1:]):
-        for bottom, top in zip(ys, ys[1:]):
-            if inside(drawn, left, bottom) and not inside(cover, left, bottom):
-                area += (right - left) * (top - bottom)
-    return area
+def _region(rects):
+    region = klayout.Region()
+    for rect in rects:
+        region.insert(klayout.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(DBU))
+    return region.merged()
 
 
-def _write_lef(script, mag, out):
+def _run_magic(script, mag, out):
     environment = dict(os.environ, CELL=CELL, OUT=str(out), MAG=str(mag))
     result = subprocess.run(
         magic.magic_command() + [str(script)], env=environment, cwd=out.parent,
@@ -75,7 +68,7 @@ def _write_lef(script, mag, out):
     )
     assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
     assert not Path(f"{out}.tmp").exists()
-    return tracks.read_lef(out)[CELL]
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -83,13 +76,19 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lef_write")
     layout = _cell()
     magic.write([layout], folder / "mag")
+    _run_magic(STREAM, folder / "mag" / f"{CELL}.mag", folder / f"{CELL}.gds")
     return layout, folder
+
+
+def _lef(folder, script, name):
+    path = _run_magic(script, folder / "mag" / f"{CELL}.mag", folder / name)
+    return path, tracks.read_lef(path)[CELL]
 
 
 @pytest.fixture(scope="module")
 def written(drawn):
     _, folder = drawn
-    return _write_lef(SCRIPT, folder / "mag" / f"{CELL}.mag", folder / f"{CELL}.lef")
+    return _lef(folder, SCRIPT, f"{CELL}.lef")
 
 
 @pytest.fixture(scope="module")
@@ -99,44 +98,41 @@ def hidden(drawn):
     assert text.count(WRITE) == 1
     script = folder / "lef_hidden.tcl"
     script.write_text(text.replace(WRITE, HIDDEN))
-    return _write_lef(script, folder / "mag" / f"{CELL}.mag", folder / f"{CELL}_hidden.lef")
-
-
-def _met2(layout):
-    return [rect for rect in layout.rects if rect.layer in MET2]
+    return _lef(folder, script, f"{CELL}_hidden.lef")
 
 
 def _jumper(layout):
-    return [rect for rect in _met2(layout) if rect.x1 > PIN_X + PIN_HALF]
+    return [rect for rect in layout.rects if rect.layer in MET2 and rect.x1 > PIN_X + PIN_HALF]
 
 
-def _pins_and_obstructions(macro):
-    rects = [rect for pin in macro.pins.values() for rect in pin.rects] + macro.obstructions
-    return [rect for rect in rects if rect.layer == "met2"]
-
-
-def test_drawn_met2_lies_under_pin_or_obstruction(drawn, written):
-    layout, _ = drawn
-    assert _uncovered(_met2(layout), _pins_and_obstructions(written)) == 0
+def test_drawn_metal_lies_under_pin_or_obstruction(drawn, written):
+    _, folder = drawn
+    path, _ = written
+    report, failures = cover.check_files(folder / f"{CELL}.gds", path)
+    assert failures == []
+    assert report == [f"{CELL}: all drawn metal lies under a PIN or OBS"]
 
 
 def test_met2_obstruction_is_the_jumper_as_drawn(drawn, written):
     layout, _ = drawn
-    obstruction = [rect for rect in written.obstructions if rect.layer == "met2"]
-    assert _uncovered(obstruction, _jumper(layout)) == 0
-    assert _uncovered(_jumper(layout), obstruction) == 0
+    _, macro = written
+    obstruction = _region(rect for rect in macro.obstructions if rect.layer == "met2")
+    assert (obstruction ^ _region(_jumper(layout))).is_empty()
 
 
 def test_pin_is_its_labelled_stub(written):
-    assert list(written.pins) == [PIN]
-    assert [(rect.layer, *_grid(rect)) for rect in written.pins[PIN].rects] == [
+    _, macro = written
+    assert list(macro.pins) == [PIN]
+    assert [(rect.layer, *_grid(rect)) for rect in macro.pins[PIN].rects] == [
         ("met2", *(round(value / GRID) for value in STUB)),
     ]
 
 
 def test_hidden_obstruction_uncovers_the_jumper_edge(drawn, hidden):
-    layout, _ = drawn
-    cover = _pins_and_obstructions(hidden)
-    pin = [rect for rect in _met2(layout) if rect not in _jumper(layout)]
-    assert _uncovered(pin, cover) == 0
-    assert _uncovered(_jumper(layout), cover) > 0
+    layout, folder = drawn
+    path, _ = hidden
+    _, failures = cover.check_files(folder / f"{CELL}.gds", path)
+    jumper_left = min(rect.x1 for rect in _jumper(layout))
+    assert failures
+    assert all(" met2 " in failure for failure in failures)
+    assert f"met2 at {jumper_left:.3f} " in failures[0]

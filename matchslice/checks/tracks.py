@@ -61,6 +61,7 @@ class Macro:
     line: int
     size: tuple[float, float] | None = None
     origin: tuple[float, float] = (0.0, 0.0)
+    foreign: tuple[float, float, str] = (0.0, 0.0, "N")
     pins: dict[str, Pin] = field(default_factory=dict)
     obstructions: list[Rect] = field(default_factory=list)
 
@@ -118,6 +119,11 @@ def read_lef(path) -> dict[str, Macro]:
             if keyword in MACRO_STATEMENTS and ended:
                 if keyword == "ORIGIN":
                     macro.origin = _numbers(body, 2, lambda reason: garbled(number, line, reason))
+                elif keyword == "FOREIGN" and len(body) > 1:
+                    if len(body) not in (3, 4):
+                        raise garbled(number, line, "FOREIGN is not 'FOREIGN name [x y [orient]] ;'")
+                    x, y = _numbers(body[1:3], 2, lambda reason: garbled(number, line, reason))
+                    macro.foreign = (x, y, body[3].upper() if len(body) == 4 else "N")
                 elif keyword == "SIZE":
                     if len(body) != 3 or body[1].upper() != "BY":
                         raise garbled(number, line, "SIZE is not 'SIZE w BY h ;'")

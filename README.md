@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from the repository's root:
 | main job: build the central slices and their views under build/ | `make` |
 | tests: unit tests, the build, characterisation, the sign-off run and the comparison tests | `make test` |
 
-Both create the Python 3.11 virtual environment `.venv` themselves and install the package with its pinned dependencies (PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-sky130 0.2.7). PDKMaster loads on this machine and builds the sources, so no fallback to plain gdstk is used.
+Both create the Python 3.11 virtual environment `.venv` themselves and install the package with its pinned dependencies (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7 and the klayout 0.30.8 Python module, which the metal cover check reads GDS with). PDKMaster loads on this machine and builds the sources, so no fallback to plain gdstk is used.
 
 ## Tools
 
@@ -39,6 +39,7 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 | characterise | `python -m matchslice characterize` | build/lib/matchslice__tt_025C_1v80.lib, build/lib/matchslice__ss_100C_1v60.lib and build/char/ |
 | model | `python -m matchslice verilog` | build/verilog/SLICE.v, with specify delays from the typical library |
 | pin check | `make check-tracks` | nothing; fails on a pin off its track or one without a via2 site of its own on a met3 track |
+| cover check | `make check-cover` | nothing; fails where any drawn metal of a slice's GDS lies outside its LEF's PIN and OBS rectangles |
 | stock slices | `make stock-signoff` | build/gds and build/lef of the five stock slices, then `signoff run signoff/stock.toml --only drc,lvs,lef,original` |
 
 ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC, LVS and logic so that abutment is checked on every run. Every step writes under build/. The committed views in lef/, lib/ and verilog/ are refreshed only by `make views`, and `signoff run` compares each with the one just built.
