@@ -4,8 +4,6 @@ from pathlib import Path
 
 import pytest
 
-import klayout.db as klayout
-
 from matchslice import ROOT, magic, spec
 from matchslice.checks import cover, tracks
 from matchslice.magic import GRID, Layout
@@ -51,13 +49,6 @@ def _cell():
 
 def _grid(rect):
     return tuple(round(value / GRID) for value in (rect.x1, rect.y1, rect.x2, rect.y2))
-
-
-def _region(rects):
-    region = klayout.Region()
-    for rect in rects:
-        region.insert(klayout.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(DBU))
-    return region.merged()
 
 
 def _run_magic(script, mag, out):
@@ -116,8 +107,8 @@ def test_drawn_metal_lies_under_pin_or_obstruction(drawn, written):
 def test_met2_obstruction_is_the_jumper_as_drawn(drawn, written):
     layout, _ = drawn
     _, macro = written
-    obstruction = _region(rect for rect in macro.obstructions if rect.layer == "met2")
-    assert (obstruction ^ _region(_jumper(layout))).is_empty()
+    obstruction = cover.region([rect for rect in macro.obstructions if rect.layer == "met2"], DBU)
+    assert (obstruction ^ cover.region(_jumper(layout), DBU)).is_empty()
 
 
 def test_pin_is_its_labelled_stub(written):

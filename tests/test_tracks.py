@@ -26,6 +26,10 @@ def edited(tmp_path, source, old, new):
     return path
 
 
+def failures_of(tmp_path, source, old, new, cell):
+    return run(edited(tmp_path, source, old, new), cell)[1]
+
+
 def test_good_buffer_slice_passes():
     report, failures = run(LEF / "good.lef", BUFFER)
     assert failures == []
@@ -53,9 +57,8 @@ def test_pin_off_its_track_fails():
     ("0.548", "0.828", False),
 ])
 def test_track_tolerance_both_sides(tmp_path, x1, x2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 5.100 0.830 6.120 ;",
-                 f"RECT {x1} 5.100 {x2} 6.120 ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "RECT 0.550 5.100 0.830 6.120 ;",
+                           f"RECT {x1} 5.100 {x2} 6.120 ;", BUFFER)
     assert (failures == []) == passes
 
 
@@ -79,9 +82,8 @@ def test_spine_near_the_slice_edge_fails():
 
 @pytest.mark.parametrize("y2, passes", [("16.180", True), ("16.190", False)])
 def test_spine_top_margin(tmp_path, y2, passes):
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
-                 f"RECT 1.470 0.140 1.750 {y2} ;")
-    _, failures = run(lef, FLOP)
+    failures = failures_of(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                           f"RECT 1.470 0.140 1.750 {y2} ;", FLOP)
     assert (failures == []) == passes
 
 
@@ -162,9 +164,8 @@ def test_too_short_pin_fails():
 # centred on the met3 track at 13.94 um, so only the length is at its limit
 @pytest.mark.parametrize("y1, passes", [("13.600", True), ("13.605", False)])
 def test_pin_length_limit(tmp_path, y1, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
-                 f"RECT 4.690 {y1} 4.970 14.280 ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
+                           f"RECT 4.690 {y1} 4.970 14.280 ;", BUFFER)
     assert (failures == []) == passes
     if not passes:
         assert len(failures) == 1 and "under the least pin length" in failures[0]
@@ -181,18 +182,16 @@ def test_pin_width_limit(tmp_path, x1, x2, passes):
 
 
 def test_narrow_spine_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
-                 "RECT 1.480 0.140 1.740 16.180 ;")
-    _, failures = run(lef, FLOP)
+    failures = failures_of(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                           "RECT 1.480 0.140 1.740 16.180 ;", FLOP)
     assert len(failures) == 1 and "PIN CLK: 0.260 um wide, under the least pin width" in failures[0]
 
 
 # the met3 track at 13.94 um stands 0.185 um inside the lower end, then 0.005 um less
 @pytest.mark.parametrize("y1, y2, passes", [("13.755", "14.435", True), ("13.760", "14.440", False)])
 def test_via2_site_limit(tmp_path, y1, y2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
-                 f"RECT 4.690 {y1} 4.970 {y2} ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "RECT 4.690 13.260 4.970 14.280 ;",
+                           f"RECT 4.690 {y1} 4.970 {y2} ;", BUFFER)
     assert (failures == []) == passes
     if not passes:
         assert len(failures) == 1
@@ -263,9 +262,8 @@ def test_pin_outside_its_bit_row_fails():
 
 @pytest.mark.parametrize("x1, x2, passes", [("0.080", "0.380", True), ("0.090", "0.390", False)])
 def test_power_pin_off_its_track_fails(tmp_path, x1, x2, passes):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.080 0.000 0.380 16.320 ;",
-                 f"RECT {x1} 0.000 {x2} 16.320 ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "RECT 0.080 0.000 0.380 16.320 ;",
+                           f"RECT {x1} 0.000 {x2} 16.320 ;", BUFFER)
     assert (failures == []) == passes
 
 
@@ -275,7 +273,7 @@ def test_power_pin_off_its_track_fails(tmp_path, x1, x2, passes):
     ("RECT 5.140 0.000 5.440 16.320 ;", "RECT 5.145 0.000 5.435 16.320 ;", False),
 ])
 def test_supply_strap_width(tmp_path, old, new, passes):
-    _, failures = run(edited(tmp_path, LEF / "good.lef", old, new), BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", old, new, BUFFER)
     assert (failures == []) == passes
     if not passes:
         assert len(failures) == 1 and "0.290 um wide, under the supply strap width 0.3 um" in failures[0]
@@ -301,8 +299,7 @@ def test_extra_pin_fails(tmp_path):
     ("SIZE 5.520 BY 16.320", "SIZE 5.520 BY 16.330", "is not 4 bits of 4.08 um"),
 ])
 def test_slice_outline(tmp_path, old, new, reason):
-    lef = edited(tmp_path, LEF / "good.lef", old, new)
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", old, new, BUFFER)
     assert any(reason in line for line in failures)
 
 
@@ -351,18 +348,16 @@ def test_command_needs_two_arguments(capsys):
 
 
 def test_power_strap_on_a_spine_track_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 0.080 0.000 0.380 16.320 ;",
-                 "RECT 1.460 0.000 1.760 16.320 ;")
-    _, failures = run(lef, FLOP)
+    failures = failures_of(tmp_path, LEF / "good_spine.lef", "RECT 0.080 0.000 0.380 16.320 ;",
+                           "RECT 1.460 0.000 1.760 16.320 ;", FLOP)
     assert any("PIN VSS: on track 3, reserved for spine CLK" in line for line in failures)
 
 
 def test_spine_beyond_the_slice_fails(tmp_path):
     cell = tmp_path / "cell.toml"
     cell.write_text(FLOP.read_text().replace("CLK = 3", "CLK = 12"))
-    lef = edited(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
-                 "RECT 5.610 0.140 5.890 16.180 ;")
-    _, failures = run(lef, cell)
+    failures = failures_of(tmp_path, LEF / "good_spine.lef", "RECT 1.470 0.140 1.750 16.180 ;",
+                           "RECT 5.610 0.140 5.890 16.180 ;", cell)
     assert any("spine CLK on track 12, beyond the 12 tracks" in line for line in failures)
     assert any("PIN CLK: track 12 is outside the slice" in line for line in failures)
 
@@ -375,9 +370,8 @@ def test_pin_left_of_the_slice_fails(tmp_path):
 
 
 def test_polygon_pin_fails(tmp_path):
-    lef = edited(tmp_path, LEF / "good.lef", "RECT 0.550 1.020 0.830 2.040 ;",
-                 "POLYGON 0.550 1.020 0.830 1.020 0.830 2.040 0.550 2.040 ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "RECT 0.550 1.020 0.830 2.040 ;",
+                           "POLYGON 0.550 1.020 0.830 1.020 0.830 2.040 0.550 2.040 ;", BUFFER)
     assert any("PIN A[0]: a polygon, pins are rectangles" in line for line in failures)
     assert any("PIN A[0]: no rectangle on met2" in line for line in failures)
 
@@ -390,6 +384,5 @@ def test_missing_size_is_an_error(tmp_path):
 
 def test_slice_origin_shifts_the_tracks(tmp_path):
     # magic writes ORIGIN as the negated lower-left corner of the cell's box
-    lef = edited(tmp_path, LEF / "good.lef", "ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;")
-    _, failures = run(lef, BUFFER)
+    failures = failures_of(tmp_path, LEF / "good.lef", "ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;", BUFFER)
     assert any("PIN A[0]: centre x 0.695 um is +0.005 um off track 1" in line for line in failures)

@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 
 from matchslice import MatchsliceError
-from matchslice.checks.tracks import Macro, read_lef
+from matchslice.checks import command
+from matchslice.checks.tracks import Macro, Rect, read_lef
 
 # drawing purpose of each routing layer that a LEF abstract may carry
 METAL_LAYERS = {
@@ -17,7 +18,7 @@ METAL_LAYERS = {
 }
 
 
-def read_gds(path, cell_name) -> tuple[db.Layout, db.Cell]:
+def read_gds(path) -> db.Layout:
     path = Path(path)
     if not path.is_file():
         raise MatchsliceError(f"{path}: no such GDS file")
@@ -26,9 +27,14 @@ def read_gds(path, cell_name) -> tuple[db.Layout, db.Cell]:
         layout.read(str(path))
     except RuntimeError as error:
         raise MatchsliceError(f"{path}: cannot read the GDS ({error})") from None
-    if not layout.has_cell(cell_name):
-        raise MatchsliceError(f"{path}: no cell {cell_name}")
-    return layout, layout.cell(cell_name)
+    return layout
+
+
+def region(rects: list[Rect], dbu: float) -> db.Region:
+    result = db.Region()
+    for rect in rects:
+        result.insert(db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(dbu))
+    return result.merged()
 
 
 def uncovered(layout: db.Layout, cell: db.Cell, macro: Macro) -> dict[str, db.Region]:
@@ -40,17 +46,13 @@ def uncovered(layout: db.Layout, cell: db.Cell, macro: Macro) -> dict[str, db.Re
         raise MatchsliceError(f"MACRO {macro.name} places its FOREIGN cell at {x} {y} {orient}; "
                               "only a foreign cell at 0 0 N is compared")
 
-    cover: dict[str, db.Region] = {layer: db.Region() for layer in METAL_LAYERS}
     rects = [rect for pin in macro.pins.values() for rect in pin.rects] + macro.obstructions
-    for rect in rects:
-        if rect.layer in cover:
-            cover[rect.layer].insert(db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(layout.dbu))
-
     result = {}
     for layer, (number, purpose) in METAL_LAYERS.items():
         index = layout.find_layer(number, purpose)
         drawn = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        result[layer] = (drawn - cover[layer]).merged()
+        cover = region([rect for rect in rects if rect.layer == layer], layout.dbu)
+        result[layer] = (drawn - cover).merged()
     return result
 
 
@@ -59,17 +61,19 @@ def check_files(gds, lef) -> tuple[list[str], list[str]]:
     if not macros:
         raise MatchsliceError(f"{lef}: no MACRO")
 
+    layout = read_gds(gds)
     report, failures = [], []
     for name, macro in macros.items():
-        layout, cell = read_gds(gds, name)
+        if not layout.has_cell(name):
+            raise MatchsliceError(f"{gds}: no cell {name}")
         found = []
-        for layer, region in uncovered(layout, cell, macro).items():
-            for polygon in region.each():
+        for layer, left in uncovered(layout, layout.cell(name), macro).items():
+            for polygon in left.each():
                 box = polygon.to_dtype(layout.dbu).bbox()
                 found.append(f"{name}: {layer} at {box.left:.3f} {box.bottom:.3f} {box.right:.3f} "
                              f"{box.top:.3f} is under no PIN or OBS")
-            if not region.is_empty():
-                found.append(f"{name}: {region.area() * layout.dbu ** 2:.4f} um2 of {layer} uncovered")
+            if not left.is_empty():
+                found.append(f"{name}: {left.area() * layout.dbu ** 2:.4f} um2 of {layer} uncovered")
         failures += found
         if not found:
             report.append(f"{name}: all drawn metal lies under a PIN or OBS")
@@ -77,22 +81,7 @@ def check_files(gds, lef) -> tuple[list[str], list[str]]:
 
 
 def main(argv=None) -> int:
-    arguments = sys.argv[1:] if argv is None else list(argv)
-    if len(arguments) != 2:
-        print("usage: python -m matchslice.checks.cover GDS LEF", file=sys.stderr)
-        return 1
-    try:
-        report, failures = check_files(*arguments)
-    except MatchsliceError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    if failures:
-        for failure in failures:
-            print(f"fail: {failure}", file=sys.stderr)
-        return 1
-    for line in report:
-        print(line)
-    return 0
+    return command(check_files, "matchslice.checks.cover", ("GDS", "LEF"), argv)
 
 
 if __name__ == "__main__":

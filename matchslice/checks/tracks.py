@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from matchslice import MatchsliceError
-from matchslice import spec
+from matchslice import rules, spec
+from matchslice.checks import command
 from matchslice.cells import CellSlice, read_cell_slice
 
 POWER_PINS = ("VDD", "VSS")
@@ -340,7 +341,7 @@ def _shared_sites(stubs, lef_path) -> list[str]:
         if _assign(group, near, stubs, {}, trials) is None:
             names = ", ".join(f"{stubs[index][0]} (line {stubs[index][1].line})" for index in group)
             failures.append(f"{lef_path}: pins {names} cannot each take via2 on a met3 track of its own, "
-                            f"their met3 pads would be under met3.2 apart")
+                            f"their met3 pads would be under {rules.MET3_SPACING.name} apart")
     return failures
 
 
@@ -369,22 +370,7 @@ def check_files(lef_path, cell_toml_path, spec_path=None) -> tuple[list[str], li
 
 
 def main(argv=None) -> int:
-    arguments = sys.argv[1:] if argv is None else list(argv)
-    if len(arguments) != 2:
-        print("usage: python -m matchslice.checks.tracks LEF CELL_TOML", file=sys.stderr)
-        return 1
-    try:
-        report, failures = check_files(*arguments)
-    except MatchsliceError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    if failures:
-        for failure in failures:
-            print(f"fail: {failure}", file=sys.stderr)
-        return 1
-    for line in report:
-        print(line)
-    return 0
+    return command(check_files, "matchslice.checks.tracks", ("LEF", "CELL_TOML"), argv)
 
 
 def _numbers(words, count, error):
