@@ -13,7 +13,7 @@ Pins are met2 rectangles 0.28 um wide on the slice tracks. The table gives
 them in um from the slice's bottom-left corner, as the slice's LEF abstract
 draws them. Every signal pin is 1.05 um long and reaches two met3 tracks of a
 block whose rows start on the 2.72 um grid, so a router lands via2 on either,
-for A[0] at 2.38 or 3.06 um.
+for A[0] at 1.02 or 1.70 um.
 
 .. list-table::
    :header-rows: 1
@@ -26,19 +26,19 @@ for A[0] at 2.38 or 3.06 um.
    * - A[0], A[1], A[2], A[3]
      - input
      - data in of bits 0 to 3
-     - 8.37 to 8.65 by 2.195 to 3.245, 4.915 to 5.965, 10.355 to 11.405 and 13.075 to 14.125
+     - 7.45 to 7.73 by 0.835 to 1.885, 6.275 to 7.325, 8.995 to 10.045 and 14.435 to 15.485
    * - X[0], X[1], X[2], X[3]
      - output
      - X[n] = A[n]
-     - 11.13 to 11.41 by 0.835 to 1.885, 6.275 to 7.325, 8.995 to 10.045 and 14.435 to 15.485
+     - 12.05 to 12.33 by 1.515 to 2.565, 5.595 to 6.645, 9.675 to 10.725 and 13.755 to 14.805
    * - VDD
      - supply
      - 1.8 V at tt, 1.6 V at ss
-     - two full-height stripes, 0.54 to 0.84 and 20.32 to 20.62
+     - two full-height stripes, 0.54 to 0.84 and 18.48 to 18.78
    * - VSS
      - ground
      - 0 V
-     - two full-height stripes, 0.08 to 0.38 and 19.86 to 20.16
+     - two full-height stripes, 0.08 to 0.38 and 18.02 to 18.32
 
 Area
 ----
@@ -54,15 +54,15 @@ the kit's LEF.
    * - bits
      - 4
    * - width by height
-     - 20.70 by 16.32 um
+     - 18.86 by 16.32 um
    * - area of the slice
-     - 337.824 um2
+     - 307.795 um2
    * - area a bit
-     - 84.456 um2
+     - 76.949 um2
    * - sky130_fd_sc_hd__buf_2, from the kit's LEF
      - 5.0048 um2
    * - area a bit over buf_2
-     - 16.88
+     - 15.38
 
 Comparison with sky130_fd_sc_hd__buf_2
 --------------------------------------
@@ -85,8 +85,9 @@ keeps the load's share.
 
 The figures below are at 60 ps input slew and 6 fF load, the second slew and
 second load of the characterisation grid, where the Verilog specify delays are
-read. They come from ``signoff sim signoff/central.toml kitcompare --corner tt``
-and the same command with ``--corner ss``.
+read. They come from the kitcompare bench in ``signoff run
+signoff/central.toml`` on the slice of the compact column model, at both
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -102,81 +103,81 @@ and the same command with ``--corner ss``.
      - ratio, ss
    * - delay, output rising
      - ps
-     - 179.6
+     - 169.2
      - 118.1
-     - 1.521
-     - 269.3
+     - 1.433
+     - 252.1
      - 175.2
-     - 1.537
+     - 1.439
    * - delay, output falling
      - ps
-     - 202.2
+     - 188.7
      - 152.2
-     - 1.328
-     - 282.2
+     - 1.239
+     - 267
      - 217.9
-     - 1.295
+     - 1.225
    * - slew, output rising
      - ps
-     - 80.51
+     - 83.86
      - 52.23
-     - 1.541
-     - 115.6
+     - 1.606
+     - 121.3
      - 73.16
-     - 1.581
+     - 1.658
    * - slew, output falling
      - ps
-     - 61.97
+     - 73.63
      - 38.35
-     - 1.616
-     - 81.74
+     - 1.92
+     - 95.8
      - 55.49
-     - 1.473
+     - 1.726
    * - input capacitance of A
      - fF
-     - 6.536
+     - 4.843
      - 1.921
-     - 3.402
-     - 6.447
+     - 2.521
+     - 4.75
      - 1.877
-     - 3.435
+     - 2.531
    * - internal energy, output rising
      - fJ
-     - 144.1
+     - 148.2
      - 11.28
-     - 12.78
-     - 113.2
+     - 13.14
+     - 116.4
      - 9.297
-     - 12.17
+     - 12.52
    * - internal energy, output falling
      - fJ
-     - 118.9
+     - 105
      - 17.35
-     - 6.853
-     - 95.16
+     - 6.051
+     - 84.44
      - 13.85
-     - 6.873
+     - 6.098
    * - supply energy, output rising
      - fJ
-     - 163.5
+     - 167.6
      - 30.72
-     - 5.324
-     - 128.5
+     - 5.456
+     - 131.8
      - 24.66
-     - 5.213
+     - 5.346
    * - supply energy, output falling
      - fJ
-     - 118.9
+     - 105
      - 17.35
-     - 6.853
-     - 95.16
+     - 6.051
+     - 84.44
      - 13.85
-     - 6.873
+     - 6.098
 
 The same runs measure two more points. Under a heavy load of 80 fF at 60 ps
 input slew, the slice drives a rising output faster than buf_2, whose pull-up
 is 2.0 um wide against the slice's 2.66 um. At a slow input of 540 ps into 15 fF, the gap narrows from the one at the
-nominal point. The input capacitance ratio stays between 3.40 and 3.44 at every
+nominal point. The input capacitance ratio stays between 2.52 and 2.54 at every
 point. Both runs print the raw figures of each cell beside these ratios.
 
 .. list-table::
@@ -189,45 +190,151 @@ point. Both runs print the raw figures of each cell beside these ratios.
      - 540 ps, tt
      - 540 ps, ss
    * - delay, output rising
-     - 0.8571
-     - 0.8693
-     - 1.298
-     - 1.18
+     - 0.8488
+     - 0.8547
+     - 1.253
+     - 1.142
    * - delay, output falling
-     - 1.049
-     - 1.002
-     - 1.026
-     - 0.9929
+     - 1.047
+     - 0.9994
+     - 0.9887
+     - 0.9661
    * - slew, output rising
-     - 0.5975
-     - 0.5741
-     - 1.132
-     - 1.01
+     - 0.6169
+     - 0.5915
+     - 1.265
+     - 1.084
    * - slew, output falling
-     - 0.7596
-     - 0.7157
-     - 1.157
-     - 1.094
+     - 0.7931
+     - 0.7389
+     - 1.316
+     - 1.178
    * - internal energy, output rising
-     - 14.12
-     - 13.11
-     - 13.81
-     - 13.16
+     - 14.48
+     - 13.49
+     - 14.22
+     - 13.6
    * - internal energy, output falling
-     - 6.893
-     - 6.82
-     - 7.09
-     - 7.084
+     - 6.178
+     - 6.11
+     - 6.299
+     - 6.316
    * - supply energy, output rising
-     - 1.559
-     - 1.544
-     - 3.35
-     - 3.277
+     - 1.575
+     - 1.561
+     - 3.425
+     - 3.358
    * - supply energy, output falling
-     - 6.893
-     - 6.82
-     - 7.09
-     - 7.084
+     - 6.178
+     - 6.11
+     - 6.299
+     - 6.316
+
+Compact column model
+--------------------
+
+The slice was first drawn with every gate and contact column on a 0.46 um track
+of its own, so contacted gates stood 0.92 um apart. It is now drawn on the
+compact column model of the slice template, with columns on a 0.23 um grid, and
+its source orders its columns as the fall path, the rise path, the output stage
+and the reset chain. The leaf is 17.02 um wide where it was 18.86 um.
+
+The table compares the slice before and after this change with
+sky130_fd_sc_hd__buf_2 extracted the same way, with wire resistance and
+capacitance. It comes from ``.venv/bin/python benches/columns/run.py --before
+e5e9cdc`` after ``make`` and ``signoff run signoff/central.toml``. The bench
+builds the slice of commit e5e9cdc in a worktree of its own and signs off its
+drc, lvs and pex there. Area and wiring come from signoff's figures of each
+build, and the wiring of buf_2 is the sum of the capacitors in its extracted
+netlist, which for the slice agrees with signoff's figure
+(tests/test_columns_study.py). Every bit of the slice takes each point at 60 ps
+input slew. The input capacitance is the mean over both loads, and the energy is
+the supply's energy for one output edge at 10 fF, the load's share included.
+
+.. list-table:: ms_psbuf_2_s4 before and after, a bit, against buf_2 at tt
+   :header-rows: 1
+   :widths: 28 8 11 11 11 15 15
+
+   * - figure
+     - unit
+     - before
+     - after
+     - buf_2
+     - before over buf_2
+     - after over buf_2
+   * - area
+     - um2
+     - 84.46
+     - 76.95
+     - 5.00
+     - 16.88
+     - 15.38
+   * - wiring capacitance
+     - fF
+     - 21.82
+     - 18.66
+     - 2.54
+     - 8.60
+     - 7.36
+   * - input capacitance of A
+     - fF
+     - 6.54
+     - 4.84
+     - 1.92
+     - 3.40
+     - 2.52
+   * - delay at 10 fF, output rising
+     - ps
+     - 193.40
+     - 183.57
+     - 135.34
+     - 1.43
+     - 1.36
+   * - delay at 10 fF, output falling
+     - ps
+     - 211.71
+     - 200.95
+     - 163.83
+     - 1.29
+     - 1.23
+   * - delay at 30 fF, output rising
+     - ps
+     - 247.65
+     - 239.82
+     - 217.31
+     - 1.14
+     - 1.10
+   * - delay at 30 fF, output falling
+     - ps
+     - 248.25
+     - 243.30
+     - 208.45
+     - 1.19
+     - 1.17
+   * - supply energy at 10 fF, output rising
+     - fJ
+     - 178.08
+     - 182.16
+     - 43.84
+     - 4.06
+     - 4.16
+   * - supply energy at 10 fF, output falling
+     - fJ
+     - 119.49
+     - 105.73
+     - 17.58
+     - 6.80
+     - 6.01
+
+At ss the same run gives delay ratios within 0.05 of these, and the input
+capacitance of A falls from 6.45 to 4.75 fF. The input capacitance falls
+by a quarter, because A's two gate columns now stand side by side and its met1
+track runs 1.61 um between its end columns where it ran 11.04 um. Every delay falls, by 5 to 11 ps
+at tt and by 6 to 16 ps at ss, and the falling edge's energy by 12%. The rising edge's energy grows by 2%. The
+slice meets neither goal of signoff/central.toml, 240 um2 and 48 fF for the
+slice. fall_keeper, 2.97 um long, and outf_n, 1.15 um long, take 5.52 um of
+the leaf between their contacts, and the p row holds nothing above
+fall_keeper. Both rows stay on signoff/pending with their measured values.
 
 Pulse widths
 ------------
@@ -237,15 +344,16 @@ and through buf_2 at tt and draws the output width against the input width.
 Each polarity runs at the grid point where the characteriser found the slice's
 widest glitch-expansion width, 20 ps input slew into 80 fF for high pulses and
 180 ps into 80 fF for low pulses, and both cells see the same pulses. The plot
-comes from ``.venv/bin/python doc/plots/glitch_widths.py`` after ``make``.
+comes from ``.venv/bin/python doc/plots/glitch_widths.py`` after ``make``, on
+the slice of the compact column model.
 
 .. image:: glitch_widths.png
    :alt: output pulse width against input pulse width for ms_psbuf_2_s4 and sky130_fd_sc_hd__buf_2, high and low pulses
 
 Above about 0.9 ns both cells follow the diagonal, each with a small fixed
-offset. Below it the slice stretches pulses. High pulses from 0.32 to 0.72 ns
-leave it 0.36 to 0.78 ns wide, and low pulses from 0.38 to 0.72 ns leave it
-0.67 to 0.80 ns wide. buf_2 narrows every high pulse by 0.12 ns or more and
+offset. Below it the slice stretches pulses. High pulses from 0.38 to 0.72 ns
+leave it 0.42 to 0.75 ns wide, and low pulses from 0.38 to 0.72 ns leave it
+0.71 to 0.82 ns wide. buf_2 narrows every high pulse by 0.12 ns or more and
 widens low pulses of 0.6 ns and more by about 0.1 ns. The narrowest pulses are lost, where
 the output never reaches half supply. The slice loses high pulses of 0.23 ns
 and less and low pulses of 0.32 ns and less, and buf_2 loses high pulses of
@@ -298,21 +406,21 @@ same tables, and the seventh transient gives their spread.
      - tt
      - ss
    * - delay, output rising and falling
-     - 0.94 and 0.21 ps
-     - 1.55 and 0.33 ps
+     - 0.90 and 0.24 ps
+     - 1.53 and 0.05 ps
    * - slew, output rising and falling
-     - 0.79 and 1.97 ps
-     - 1.28 and 2.66 ps
+     - 0.70 and 1.73 ps
+     - 1.05 and 2.64 ps
    * - internal energy, output rising and falling
-     - 0.26 and 0.24 fJ
-     - 0.22 and 0.36 fJ
+     - 0.22 and 0.28 fJ
+     - 0.10 and 0.38 fJ
 
-The largest spread is 3.2% of the falling slew at tt and 3.3% at ss, and each
+The largest spread is 2.3% of the falling slew at tt and 2.8% at ss, and each
 bit lies within half of it from the mean that the tables hold. signoff's arcs
 check compares every bit with fresh ngspice runs at a grid point of its own
 choosing, and in ``signoff run signoff/central.toml`` every delay and slew
-agreed within 2.8 ps, every pin capacitance within 1%, and every energy within
-2.5%.
+agreed within 2.7 ps, every pin capacitance within 1%, and every energy within
+2.3%.
 
 .. list-table:: figures from the Liberty files
    :header-rows: 1
@@ -321,23 +429,23 @@ agreed within 2.8 ps, every pin capacitance within 1%, and every energy within
      - tt, 1.8 V, 25 C
      - ss, 1.6 V, 100 C
    * - delay A to X at 60 ps and 6 fF, rising and falling
-     - 179.6 and 202.2 ps
-     - 269.3 and 282.2 ps
+     - 169.2 and 188.7 ps
+     - 252.1 and 267.0 ps
    * - delay at 1500 ps and 80 fF, rising and falling
-     - 678.9 and 714.2 ps
-     - 954.6 and 853.0 ps
+     - 669.9 and 701.2 ps
+     - 944.2 and 839.2 ps
    * - input capacitance of A
-     - 6.54 fF
-     - 6.45 fF
+     - 4.84 fF
+     - 4.76 fF
    * - leakage over the 16 states
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 763.1 ps
-     - 1214.6 ps
+     - 724.6 ps
+     - 1163.1 ps
    * - min_pulse_width_low
-     - 686.7 ps
-     - 982.0 ps
+     - 722.2 ps
+     - 1030.6 ps
 
 Wire resistance
 ~~~~~~~~~~~~~~~
@@ -421,58 +529,58 @@ drives them, and the Liberty value is the widest of the four boundaries.
      - high, ss
      - low, ss
    * - 20 ps, 2 fF
-     - none down to 394.0
-     - 477.2
-     - none down to 612.2
-     - 674.4
+     - none down to 386.9
+     - 451.9
+     - none down to 603.7
+     - 621.7
    * - 20 ps, 6 fF
-     - none down to 396.6
-     - 521.6
-     - 760.2
-     - 738.3
+     - none down to 389.4
+     - 533.8
+     - none down to 607.9
+     - 747.7
    * - 20 ps, 15 fF
-     - 570.0
-     - 556.8
-     - 911.1
-     - 796.9
+     - 433.1
+     - 582.9
+     - 819.3
+     - 836.2
    * - 20 ps, 35 fF
-     - 656.0
-     - 603.1
-     - 1032.6
-     - 864.3
+     - 614.9
+     - 633.5
+     - 977.3
+     - 906.9
    * - 20 ps, 80 fF
-     - 763.8
-     - 681.1
-     - 1196.2
-     - 972.9
+     - 725.6
+     - 715.9
+     - 1140.4
+     - 1024.7
    * - 60 ps, 80 fF
-     - 760.0
-     - 680.3
-     - 1192.6
-     - 971.7
+     - 720.8
+     - 715.3
+     - 1135.9
+     - 1025.3
    * - 180 ps, 80 fF
-     - 759.3
-     - 685.5
-     - 1198.2
-     - 970.8
+     - 725.6
+     - 720.8
+     - 1152.1
+     - 1022.5
    * - 540 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
-     - 1213.9
-     - 982.7
+     - 1164.6
+     - 1030.3
    * - 1500 ps, 80 fF
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
      - none down to the ramp
    * - all four bits at the widest point
-     - 761.5 to 763.1
-     - 684.7 to 686.7
-     - 1212.6 to 1214.6
-     - 979.4 to 982.0
+     - 723.4 to 724.6
+     - 720.2 to 722.2
+     - 1161.2 to 1163.1
+     - 1027.8 to 1030.6
 
 The width grows with the load at every searched point and changes by less than
-1% from 20 to 180 ps of input slew at 80 fF. The other 16 points of the grid
+1.5% from 20 to 180 ps of input slew at 80 fF. The other 16 points of the grid
 are not searched. A slow edge at the 540 and 1500 ps slews makes every
 full-swing pulse long enough to pass, so those slews set a bound only where the
 reset path is slow, as at ss.
@@ -494,32 +602,32 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
      - ss
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
-     - -0.006
-     - 0.002
+     - 0.014
+     - -0.011
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
-     - 0.417
-     - 0.430
+     - 0.372
+     - 0.372
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
-     - -0.009
-     - -0.015
+     - -0.003
+     - -0.027
    * - psglitch.psbuf_low_disturbance_at_0p7
      - at least 0.3
-     - 0.487
-     - 0.352
+     - 0.486
+     - 0.470
    * - psorder.psbuf_res_rise_margin_ps
      - at least 1
-     - 181.73
-     - 281.24
+     - 168.55
+     - 261.96
    * - psorder.psbuf_res_fall_margin_ps
      - at least 1
-     - 106.30
-     - 140.89
+     - 155.64
+     - 209.64
 
 tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
 same way, through the trains and measures that the bench used at each corner.
 From the Liberty value up, buf_2 changes no pulse by more than a tenth of its
 width, and it widens none. At 0.7 times the value and 80 fF it narrows high
-pulses by up to 17% at tt and loses the 687 ps low pulse at ss, which is
-filtering and not expansion.
+pulses by 19% at tt and 15% at ss, and low pulses by 8% at tt and 62% at ss,
+which is filtering and not expansion.

@@ -48,8 +48,8 @@ Findings of the architecture review
    * - R7
      - A 1.0 um gap cannot hold two stacked poly contacts, a contacted gate next to an li1 strap breaks li.3 at 0.46 um, and an hvt gate next to an svt gate breaks hvtp.4.
      - medium
-     - Bands at 0.30 to 1.35 um and 2.45 to 3.78 um with a 0.675 um window. Gate and contact columns each take a vertical track, so a contacted gate is 0.46 um from any strap and an hvt gate at least 0.92 um from an svt gate.
-     - tests/test_rules.py, drawn through Magic DRC (two contacts at the window and at the poly.2 limit pass, 0.005 um past fails; a strap one column from a contacted gate passes and half a column fails li.3; an hvt gate two columns from an svt gate passes and one column fails hvtp.4)
+     - Bands at 0.30 to 1.35 um and 2.45 to 3.78 um with a 0.675 um window. Columns stand on a 0.23 um grid, a contacted gate 0.46 um from a strap that passes its pad and an hvt pfet gate 0.69 um from an svt pfet gate.
+     - tests/test_rules.py, drawn through Magic DRC (two contacts at the window and at the poly.2 limit pass, 0.005 um past fails; a strap 0.46 um from a contacted gate passes and 0.23 um fails li.3; an hvt gate 0.69 um from an svt gate passes and 0.46 um fails hvtp.4)
    * - R8
      - The VDD rails of a 4-bit slice sit in separate nwells with no metal between them, so LVS reports VDD open.
      - medium
@@ -104,7 +104,7 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
      - Gate and contact columns each take a 0.46 um track. The slice is 84.5 um2 a bit, 16.9 times buf_2, with 21.6 fF of wiring a bit, and A's extracted input capacitance is 6.5 fF against 3.5 fF in the schematic.
      - high
      - Columns on a 0.23 um grid, widened only beside a strap that crosses the gate-contact window.
-     - not built, ``matchslice:columns:compact-grid``; the datasheet's kitcompare ratios give today's figures
+     - the compact column model of doc/slice_spec.rst; the datasheet's before and after table gives 76.9 um2 and 18.7 fF of wiring a bit and 4.84 fF on A. The goals of 60 um2 and 12 fF a bit are not met and stay on signoff/pending
    * - R16
      - The slices were extracted with parasitics "c", so li1 and met1 resistance was missing from every simulated figure.
      - medium
@@ -129,12 +129,12 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
      - Track parity. A crossed pair whose gates fall between 0.46 um tracks has no legal met2 jumper inside its span, and every 0.23 um widening flips the parity of all columns to its right. The same holds for spine-fed gates, the CLK stub's gate and a pin on its pad.
      - high
      - Such gates stand on track positions, and the placer inserts 0.23 um where needed.
-     - the router lands jumpers, pins and spine vias only on columns over vertical tracks and refuses a crossed pair off them (tests/test_place.py); the placer's 0.23 um insertion waits for ``matchslice:columns:compact-grid``
+     - the compactor moves a jumper's, a spine's or a pin's column one grid step where it falls between tracks, with every column to its right (tests/test_place.py, a selector's crossed pair with the first column in both parities, and tests/test_compact.py)
    * - R21
      - A split gate column fills both pad levels of the window, and its 0.33 um poly pads are 0.13 um from a neighbour's pad at 0.46 um, against poly.2's 0.21 um.
      - medium
      - Two columns with pads at one level need 0.69 um.
-     - not built, ``matchslice:columns:compact-grid``; today's columns keep a contact column between two gates, 0.92 um apart
+     - the compactor's shape comparison; tests/test_compact.py compacts two split gates on a shared contact to 0.69 um, and tests/test_rules.py draws two split gate columns 0.69 um apart (passes) and 0.46 um apart (fails poly.2)
    * - R22
      - rc extraction doubles the transient time, 5.6 s with "c" and 11.2 s with "rc" for one transient of the slice, where the first estimate had assumed 1 to 2 s.
      - medium
@@ -144,7 +144,7 @@ The first slice, ms_psbuf_2_s4, was built in a fresh clone at ce5cf31 and probed
      - hvtp.4 was read as a 0.36 um pitch, where it is an edge spacing, 0.69 um pitch at L 0.15 um.
      - low
      - Stated as an edge spacing.
-     - tests/test_rules.py draws an hvt gate 0.92 um from an svt gate (passes) and 0.46 um (fails hvtp.4); the 0.69 um case waits for ``matchslice:columns:compact-grid``
+     - tests/test_rules.py draws an hvt gate 0.69 um from an svt gate (passes) and 0.46 um (fails hvtp.4), and tests/test_compact.py holds hvt and svt gates 0.69 um apart in both orders
    * - R24
      - The block's power grid could not land via2 on the 0.26 um met2 supply straps, which need 0.28 um for a 0.20 um cut with 0.04 um around it, so every slice was left unpowered. Straps widened to 0.30 um in a copy of the LEF connected.
      - high

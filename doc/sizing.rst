@@ -215,16 +215,17 @@ cross half supply exactly once in each direction, within the window of its own
 input edge, or the run fails. The bench prints the least margin over the bits
 under the names that the specification judges, then each bit's margins, and it
 writes the waveform as psbuf/psorder.raw in its run folder. The figures below
-come from ``signoff run signoff/central.toml`` on the slice built by ``make``.
+come from ``signoff run signoff/central.toml`` on the slice of the compact
+column model built by ``make``.
 
 =====  ================  ================  ================  ================
 bit    res rise, tt      res fall, tt      res rise, ss      res fall, ss
 =====  ================  ================  ================  ================
-0      181.51 ps         108.92 ps         280.85 ps         144.67 ps
-1      181.93 ps         109.25 ps         281.35 ps         145.03 ps
-2      183.88 ps         108.86 ps         283.65 ps         142.81 ps
-3      183.02 ps         106.24 ps         282.94 ps         140.82 ps
-least  181.51 ps         106.24 ps         280.85 ps         140.82 ps
+0      168.92 ps         155.64 ps         261.97 ps         210.86 ps
+1      169.49 ps         157.29 ps         262.93 ps         212.00 ps
+2      170.08 ps         158.08 ps         263.48 ps         211.54 ps
+3      168.55 ps         155.85 ps         261.96 ps         209.64 ps
+least  168.55 ps         155.64 ps         261.96 ps         209.64 ps
 =====  ================  ================  ================  ================
 
 Both margins are larger than the schematic figures above at both corners.

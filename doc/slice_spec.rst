@@ -7,9 +7,11 @@ tracks, met1 wiring on horizontal tracks, and a tap at both ends of every row.
 ``matchslice/spec.py`` loads the template and refuses it unless every margin
 below holds against the rule values in ``matchslice/rules.py``.
 
-The values are the starting values of the architecture with the column model below. The
-drawn margins are the template's own arithmetic, which ``matchslice/spec.py``
-checks in ``.venv/bin/python -m pytest -q tests/test_spec.py``. The first slice,
+The values are those of the architecture with the compact column model below.
+The drawn margins are the template's own arithmetic, which ``matchslice/spec.py``
+checks in ``.venv/bin/python -m pytest -q tests/test_spec.py``, and
+``tests/test_rules.py`` draws each column spacing through Magic DRC at its
+value, where it passes, and a grid step nearer, where it fails. The first slice,
 ms_psbuf_2_s4, is drawn on these values and passes Magic's and KLayout's DRC in
 ``signoff run signoff/central.toml``, which confirms them for that slice.
 
@@ -95,21 +97,46 @@ Template
      - 2.45 um to 3.78 um
      - difftap.3, 0.27 um
      - 0.60 um to the mirrored p band, and 1.33 um for the widest unfolded pfet
-   * - gate and contact columns
-     - ``gate_column_tracks``, ``contact_column_tracks``
-     - one track each
-     - li.3, 0.17 um
-     - 0.29 um from a contacted gate pad to the next strap
-   * - contacted gate pitch
-     - ``contacted_gate_pitch_um``
-     - 0.92 um
-     - two vertical tracks
+   * - column grid
+     - ``column_grid_um``
+     - 0.23 um
+     - half the vertical track pitch
      - exact
-   * - mcon pads of different nets in one column
+   * - gate to diffusion contact
+     - ``gate_contact_spacing_um``
+     - 0.23 um
+     - licon.11, 0.055 um, and poly.7, 0.25 um
+     - 0.015 um from a 0.15 um gate to the contact, and 0.03 um of diffusion past the gate at an end contact
+   * - gate to a contact where the diffusion widens
+     - ``width_step_spacing_um``
+     - 0.46 um
+     - poly.4, 0.075 um
+     - 0.185 um from the narrower finger's poly to the wider diffusion
+   * - gate pad to a contact strap beside it
+     - ``strap_beside_pad_spacing_um``
+     - 0.46 um
+     - li.3, 0.17 um, and met1.2, 0.14 um
+     - 0.04 um from the 0.33 um pad to a 0.17 um strap, and 0.03 um between mcon pads on one track
+   * - series gates sharing diffusion with no contact
+     - ``uncontacted_gate_pitch_um``
+     - 0.46 um
+     - poly.2, 0.21 um
+     - 0.10 um at L 0.15 um
+   * - gates with pads at one level
+     - ``split_gate_pitch_um``
+     - 0.69 um
+     - poly.2, 0.21 um, and li.3, 0.17 um
+     - 0.15 um between 0.33 um poly pads, 0.19 um between their li1
+   * - contacts on either side of a break
+     - ``diffusion_break_pitch_um``
+     - 0.69 um
+     - difftap.3, 0.27 um
+     - 0.17 um between the two contacts' diffusion
+   * - mcon pads of different nets in one column or in neighbouring columns
      - ``mcon_column_spacing_tracks``
      - two tracks apart
-     - met1.2, 0.14 um
-     - 0.45 um
+     - met1.2, 0.14 um, and mcon.2, 0.19 um
+     - 0.31 um between pads and 0.32 um between mcons
    * - jumper landing on a lower gate pad
      - ``jumper_lower_track``
      - free track 3, y 1.70 um
@@ -130,11 +157,11 @@ Template
      - 0.46 um
      - met1.2, 0.14 um, between via1 pads, and met2.2, 0.14 um
      - 0 (on the limit) between 0.32 um via1 pads on one track, 0.18 um between 0.28 um pins and 0.19 um from a pin to a 0.26 um jumper
-   * - hvt gate to svt gate
-     - ``hvt_svt_gate_spacing_um``, ``hvt_svt_gate_tracks``
-     - 0.36 um, two tracks apart
+   * - hvt pfet gate to svt pfet gate
+     - ``hvt_svt_gate_spacing_um``, ``hvt_svt_gate_pitch_um``
+     - 0.36 um, 0.69 um apart
      - hvtp.4, 0.36 um
-     - 0.77 um at L 0.15 um
+     - 0.18 um at L 0.15 um
    * - least nfet width
      - ``min_nfet_width_um``
      - 0.42 um
@@ -188,25 +215,58 @@ No slice is drawn inside ``areaid.standardc``, so every nfet is at least
 Columns
 -------
 
-A row is a sequence of columns, each on one vertical track. A gate column holds
-the poly of one n device, one p device or both, and a contact column holds the
-diffusion contacts and li1 strap between two gates. Gate and contact columns
-each take a whole track, so contacted gates are 0.92 um apart.
+A row is a sequence of gate and contact columns. A gate column holds the poly
+of one n device, one p device or both, and a contact column holds the diffusion
+contacts and li1 straps between two gates. Columns stand on a 0.23 um grid,
+half the vertical track pitch, so every other grid step is a vertical track.
+Pins, spines, supply straps and the slice's width stay on the 0.46 um tracks.
 
-The reason is li.3. If two gates sat on neighbouring tracks with their shared
-contact between them, the contact's li1 strap would run 0.23 um from the centre
-of a contacted gate's li1 pad. Both are at least 0.17 um wide (li.1), which
-leaves 0.06 um of li1 against the 0.17 um that li.3 asks for. With the contact
-on its own track the gap is 0.29 um.
+The retargeter first routes the row, then compacts it. Each column stands as
+far left as two sets of limits allow. The devices set the first, from the
+table above: a gate stands 0.23 um from a contact beside it, or 0.46 um where
+the diffusion beyond that contact is wider than the gate's own, two gates that
+share diffusion with no contact between them stand 0.46 um apart, an hvt pfet
+gate stands 0.69 um from an svt pfet gate, and the contacts on either side of a
+break stand 0.69 um apart. A gate longer than 0.18 um widens these by its own
+length, so a gate of length L stands L / 2 + 0.14 um from a contact, or
+L / 2 + 0.20 um where the diffusion beyond is wider, rounded up to the grid.
+fall_keeper of ms_psbuf_2, 2.97 um long, stands eight grid steps from each of
+its contacts.
+
+The drawn shapes set the second. For every pair of columns that could come
+within a spacing, the compactor compares their poly, licon, li1, mcon and met1
+and moves the right-hand column a grid step further while any two shapes of
+different nets break poly.2, licon.2, li.3, mcon.2 or met1.2. A corner counts
+as near as an edge, as in Magic, and met1 of one net may overlap, as the pads
+on a net's own track do. This gives the two spacings of the table that depend
+on routing. A gate's 0.33 um li1 pad needs 0.46 um from a contact column whose
+strap passes it, which every contact that joins an n and a p diffusion of one
+net has, while a supply contact or a contact whose strap stays in its band may
+stand 0.23 um away. Two gates with pads at one level need 0.69 um, and a split
+gate column has pads at both levels.
+
+The track search therefore counts, for every assignment it tries, the grid
+steps that the straps and pads of each pair of neighbouring columns add to the
+distance their devices need, and keeps the assignment with the fewest. It
+tries each net's tracks in the order of the neighbours they would crowd, then
+of their distance from the net's terminals, and it keeps the best assignment
+once 5,000 more trials have found none better.
+
+A column that must stand on a vertical track, a crossed pair's gate with its
+jumper, a spine's gate and a pin's column, moves one more grid step where the
+compaction leaves it between tracks, and every column to its right moves with
+it. A pin takes a column in its net's span, the net's own columns first and
+then those nearest the middle of the span. It takes the first of them that
+already stands on a track with room for its via1 pad beside its neighbours.
+Where none does, it takes the first column of that order, and the row is
+compacted again with the pin's via1 pad in place and its column held on a
+track.
 
 Horizontal nets run on the nine free met1 tracks as 0.14 um wires. An mcon pad
 is 0.23 um tall, a 0.17 um mcon (ct.1) with 0.03 um of met1 around it
 (met1.4). Pads of different nets on neighbouring tracks, 0.34 um apart, would
 leave 0.11 um of met1 against met1.2's 0.14 um, so two mcon pads of different
-nets in one column are at least two tracks apart.
-
-An hvt gate stays at least two tracks from an svt gate, which keeps the 0.36 um
-of hvtp.4.
+nets in one column, or in columns 0.23 um apart, are at least two tracks apart.
 
 Crossed gate pairs
 ------------------
@@ -223,23 +283,14 @@ with met2 jumpers, one in each column. A jumper lands on its pad with an mcon
 and a via1 on the jumper track of that level, free track 3 for a lower pad
 and free track 4 for an upper pad, and runs on met2 in the gate's own column
 to a second via1 on its net's track. The two pads left keep their li1 straps,
-both below or both above the window. A jumper needs both columns of the pair
-on vertical tracks, and a column with a jumper takes no pin and no spine. The
+both below or both above the window. Both columns of the pair stand on vertical
+tracks, and a column with a jumper takes no pin and no spine. The
 LEF obstructs each jumper's met2 as drawn, so a router sees the real 0.19 um
 between a jumper and a pin on the next track.
 
 A pin may stand on its own net's mcon pad, with the via1 stacked on the mcon.
 Pins and jumpers may take neighbouring columns, because their via1 pads and
 their met2 then keep met1.2 and met2.2.
-
-Long gates
-----------
-
-A gate longer than 0.52 um moves its contact columns out by whole tracks. A
-contact column's diffusion reaches 0.125 um from the contact centre, and where
-it is wider than the gate's own diffusion poly.4 keeps the gate 0.075 um from
-it, so a gate of length L has its contacts ceil((L / 2 + 0.20) / 0.46) tracks
-away on each side. fall_keeper of ms_psbuf_2, 2.97 um long, takes eight tracks.
 
 Rows
 ----
@@ -330,9 +381,11 @@ A cell's spine tracks are given in the ``[slice]`` table of its
 ``cells/NAME/cell.toml``, as ``spines = {CLK = 3}``, where the number is the
 vertical track k. A port listed in both ``ports`` and ``spines`` is one pin
 through the slice. Every other port is a bus with one bit a row. The spine's
-track must stand over a gate of its net. In every bit a via1 on that column
+track must be the one that a gate of its net reaches after compaction, moved
+onto a track where it falls between two. In every bit a via1 on that column
 joins the spine to the net's met1 track, at the mcon of the gate's li1 strap,
-and the retargeter names the gate's track when the record gives another.
+and the retargeter names the tracks that the net's gates reach when the record
+gives another.
 
 Checks
 ------

@@ -51,71 +51,71 @@ library ("matchslice__ss_100C_1v60") {
     downto : true;
   }
   cell ("ms_psbuf_2_s4") {
-    area : 337.824;
-    cell_leakage_power : 26.3926;
+    area : 307.795;
+    cell_leakage_power : 26.3879;
     leakage_power () {
       when : "!A[0]&!A[1]&!A[2]&!A[3]";
-      value : 35.2443;
+      value : 35.2376;
     }
     leakage_power () {
       when : "!A[0]&!A[1]&!A[2]&A[3]";
-      value : 30.8184;
+      value : 30.8127;
     }
     leakage_power () {
       when : "!A[0]&!A[1]&A[2]&!A[3]";
-      value : 30.8184;
+      value : 30.8127;
     }
     leakage_power () {
       when : "!A[0]&!A[1]&A[2]&A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&!A[3]";
-      value : 30.8184;
+      value : 30.8127;
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "!A[0]&A[1]&A[2]&!A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "!A[0]&A[1]&A[2]&A[3]";
-      value : 21.9668;
+      value : 21.963;
     }
     leakage_power () {
       when : "A[0]&!A[1]&!A[2]&!A[3]";
-      value : 30.8184;
+      value : 30.8127;
     }
     leakage_power () {
       when : "A[0]&!A[1]&!A[2]&A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "A[0]&!A[1]&A[2]&!A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "A[0]&!A[1]&A[2]&A[3]";
-      value : 21.9668;
+      value : 21.963;
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&!A[3]";
-      value : 26.3926;
+      value : 26.3879;
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&A[3]";
-      value : 21.9668;
+      value : 21.963;
     }
     leakage_power () {
       when : "A[0]&A[1]&A[2]&!A[3]";
-      value : 21.9668;
+      value : 21.963;
     }
     leakage_power () {
       when : "A[0]&A[1]&A[2]&A[3]";
-      value : 17.5409;
+      value : 17.5381;
     }
     pg_pin ("VDD") {
       pg_type : primary_power;
@@ -131,36 +131,36 @@ library ("matchslice__ss_100C_1v60") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00645287;
-        rise_capacitance : 0.00646796;
-        fall_capacitance : 0.00643778;
+        capacitance : 0.00475707;
+        rise_capacitance : 0.0047727;
+        fall_capacitance : 0.00474143;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21462;
-        min_pulse_width_low : 0.982034;
+        min_pulse_width_high : 1.16312;
+        min_pulse_width_low : 1.03063;
       }
       pin ("A[1]") {
-        capacitance : 0.00645093;
-        rise_capacitance : 0.00646569;
-        fall_capacitance : 0.00643616;
+        capacitance : 0.00475834;
+        rise_capacitance : 0.00477342;
+        fall_capacitance : 0.00474326;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21462;
-        min_pulse_width_low : 0.982034;
+        min_pulse_width_high : 1.16312;
+        min_pulse_width_low : 1.03063;
       }
       pin ("A[2]") {
-        capacitance : 0.00645099;
-        rise_capacitance : 0.0064662;
-        fall_capacitance : 0.00643579;
+        capacitance : 0.00475721;
+        rise_capacitance : 0.00477258;
+        fall_capacitance : 0.00474184;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21462;
-        min_pulse_width_low : 0.982034;
+        min_pulse_width_high : 1.16312;
+        min_pulse_width_low : 1.03063;
       }
       pin ("A[3]") {
-        capacitance : 0.00645369;
-        rise_capacitance : 0.00646819;
-        fall_capacitance : 0.00643919;
+        capacitance : 0.00475719;
+        rise_capacitance : 0.00477344;
+        fall_capacitance : 0.00474094;
         max_transition : 1.5;
-        min_pulse_width_high : 1.21462;
-        min_pulse_width_low : 0.982034;
+        min_pulse_width_high : 1.16312;
+        min_pulse_width_low : 1.03063;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
-              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
-              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
-              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
-              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
+              "0.212119, 0.23547, 0.277633, 0.351531, 0.483566", \
+              "0.227007, 0.25206, 0.295543, 0.367483, 0.499586", \
+              "0.272686, 0.296753, 0.337091, 0.410593, 0.545269", \
+              "0.387608, 0.413758, 0.46062, 0.531423, 0.666275", \
+              "0.58633, 0.626947, 0.695311, 0.794663, 0.944181");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
-              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
-              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
-              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
-              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
+              "0.232317, 0.251452, 0.28261, 0.333753, 0.419737", \
+              "0.248269, 0.266971, 0.298712, 0.349325, 0.435199", \
+              "0.293967, 0.311778, 0.341577, 0.391697, 0.477901", \
+              "0.417827, 0.434681, 0.464647, 0.512682, 0.597722", \
+              "0.624757, 0.645193, 0.681631, 0.74185, 0.839201");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
-              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
-              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
-              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
-              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
+              "0.108228, 0.121062, 0.150511, 0.21766, 0.383197", \
+              "0.106671, 0.121275, 0.150721, 0.217733, 0.383332", \
+              "0.104155, 0.118601, 0.147661, 0.216159, 0.383392", \
+              "0.117108, 0.130354, 0.15752, 0.220211, 0.38419", \
+              "0.180642, 0.200544, 0.227951, 0.274745, 0.41294");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
-              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
-              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
-              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
-              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
+              "0.0888121, 0.0948733, 0.110491, 0.147899, 0.225215", \
+              "0.0866201, 0.0957975, 0.113011, 0.147832, 0.225165", \
+              "0.0832854, 0.091496, 0.106297, 0.145339, 0.226623", \
+              "0.0794422, 0.087649, 0.107066, 0.141339, 0.222358", \
+              "0.109125, 0.115611, 0.133903, 0.174371, 0.254662");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
-              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
-              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
-              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
-              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
+              "0.115871, 0.117175, 0.119408, 0.123118, 0.130112", \
+              "0.116004, 0.116444, 0.119426, 0.123422, 0.12991", \
+              "0.115735, 0.117119, 0.11942, 0.123326, 0.130132", \
+              "0.117133, 0.118457, 0.121019, 0.125017, 0.131935", \
+              "0.119709, 0.122159, 0.125565, 0.130342, 0.137914");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
-              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
-              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
-              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
-              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
+              "0.0844137, 0.0847953, 0.0856442, 0.086805, 0.0891543", \
+              "0.0839731, 0.084436, 0.0852333, 0.086811, 0.0888328", \
+              "0.0836728, 0.0844585, 0.08525, 0.0864411, 0.0887877", \
+              "0.0844969, 0.0850326, 0.0860348, 0.0873239, 0.0894474", \
+              "0.0857909, 0.0866777, 0.0879147, 0.0896383, 0.0924551");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
-              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
-              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
-              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
-              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
+              "0.212119, 0.23547, 0.277633, 0.351531, 0.483566", \
+              "0.227007, 0.25206, 0.295543, 0.367483, 0.499586", \
+              "0.272686, 0.296753, 0.337091, 0.410593, 0.545269", \
+              "0.387608, 0.413758, 0.46062, 0.531423, 0.666275", \
+              "0.58633, 0.626947, 0.695311, 0.794663, 0.944181");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
-              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
-              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
-              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
-              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
+              "0.232317, 0.251452, 0.28261, 0.333753, 0.419737", \
+              "0.248269, 0.266971, 0.298712, 0.349325, 0.435199", \
+              "0.293967, 0.311778, 0.341577, 0.391697, 0.477901", \
+              "0.417827, 0.434681, 0.464647, 0.512682, 0.597722", \
+              "0.624757, 0.645193, 0.681631, 0.74185, 0.839201");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
-              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
-              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
-              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
-              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
+              "0.108228, 0.121062, 0.150511, 0.21766, 0.383197", \
+              "0.106671, 0.121275, 0.150721, 0.217733, 0.383332", \
+              "0.104155, 0.118601, 0.147661, 0.216159, 0.383392", \
+              "0.117108, 0.130354, 0.15752, 0.220211, 0.38419", \
+              "0.180642, 0.200544, 0.227951, 0.274745, 0.41294");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
-              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
-              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
-              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
-              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
+              "0.0888121, 0.0948733, 0.110491, 0.147899, 0.225215", \
+              "0.0866201, 0.0957975, 0.113011, 0.147832, 0.225165", \
+              "0.0832854, 0.091496, 0.106297, 0.145339, 0.226623", \
+              "0.0794422, 0.087649, 0.107066, 0.141339, 0.222358", \
+              "0.109125, 0.115611, 0.133903, 0.174371, 0.254662");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
-              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
-              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
-              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
-              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
+              "0.115871, 0.117175, 0.119408, 0.123118, 0.130112", \
+              "0.116004, 0.116444, 0.119426, 0.123422, 0.12991", \
+              "0.115735, 0.117119, 0.11942, 0.123326, 0.130132", \
+              "0.117133, 0.118457, 0.121019, 0.125017, 0.131935", \
+              "0.119709, 0.122159, 0.125565, 0.130342, 0.137914");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
-              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
-              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
-              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
-              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
+              "0.0844137, 0.0847953, 0.0856442, 0.086805, 0.0891543", \
+              "0.0839731, 0.084436, 0.0852333, 0.086811, 0.0888328", \
+              "0.0836728, 0.0844585, 0.08525, 0.0864411, 0.0887877", \
+              "0.0844969, 0.0850326, 0.0860348, 0.0873239, 0.0894474", \
+              "0.0857909, 0.0866777, 0.0879147, 0.0896383, 0.0924551");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
-              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
-              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
-              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
-              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
+              "0.212119, 0.23547, 0.277633, 0.351531, 0.483566", \
+              "0.227007, 0.25206, 0.295543, 0.367483, 0.499586", \
+              "0.272686, 0.296753, 0.337091, 0.410593, 0.545269", \
+              "0.387608, 0.413758, 0.46062, 0.531423, 0.666275", \
+              "0.58633, 0.626947, 0.695311, 0.794663, 0.944181");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
-              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
-              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
-              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
-              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
+              "0.232317, 0.251452, 0.28261, 0.333753, 0.419737", \
+              "0.248269, 0.266971, 0.298712, 0.349325, 0.435199", \
+              "0.293967, 0.311778, 0.341577, 0.391697, 0.477901", \
+              "0.417827, 0.434681, 0.464647, 0.512682, 0.597722", \
+              "0.624757, 0.645193, 0.681631, 0.74185, 0.839201");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
-              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
-              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
-              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
-              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
+              "0.108228, 0.121062, 0.150511, 0.21766, 0.383197", \
+              "0.106671, 0.121275, 0.150721, 0.217733, 0.383332", \
+              "0.104155, 0.118601, 0.147661, 0.216159, 0.383392", \
+              "0.117108, 0.130354, 0.15752, 0.220211, 0.38419", \
+              "0.180642, 0.200544, 0.227951, 0.274745, 0.41294");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
-              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
-              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
-              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
-              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
+              "0.0888121, 0.0948733, 0.110491, 0.147899, 0.225215", \
+              "0.0866201, 0.0957975, 0.113011, 0.147832, 0.225165", \
+              "0.0832854, 0.091496, 0.106297, 0.145339, 0.226623", \
+              "0.0794422, 0.087649, 0.107066, 0.141339, 0.222358", \
+              "0.109125, 0.115611, 0.133903, 0.174371, 0.254662");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
-              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
-              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
-              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
-              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
+              "0.115871, 0.117175, 0.119408, 0.123118, 0.130112", \
+              "0.116004, 0.116444, 0.119426, 0.123422, 0.12991", \
+              "0.115735, 0.117119, 0.11942, 0.123326, 0.130132", \
+              "0.117133, 0.118457, 0.121019, 0.125017, 0.131935", \
+              "0.119709, 0.122159, 0.125565, 0.130342, 0.137914");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
-              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
-              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
-              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
-              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
+              "0.0844137, 0.0847953, 0.0856442, 0.086805, 0.0891543", \
+              "0.0839731, 0.084436, 0.0852333, 0.086811, 0.0888328", \
+              "0.0836728, 0.0844585, 0.08525, 0.0864411, 0.0887877", \
+              "0.0844969, 0.0850326, 0.0860348, 0.0873239, 0.0894474", \
+              "0.0857909, 0.0866777, 0.0879147, 0.0896383, 0.0924551");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__ss_100C_1v60") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.231209, 0.252841, 0.293444, 0.364737, 0.492277", \
-              "0.245929, 0.269276, 0.310805, 0.380544, 0.508202", \
-              "0.290113, 0.312864, 0.351163, 0.422248, 0.552775", \
-              "0.409703, 0.433091, 0.475984, 0.543156, 0.673622", \
-              "0.635516, 0.667077, 0.723223, 0.811669, 0.954625");
+              "0.212119, 0.23547, 0.277633, 0.351531, 0.483566", \
+              "0.227007, 0.25206, 0.295543, 0.367483, 0.499586", \
+              "0.272686, 0.296753, 0.337091, 0.410593, 0.545269", \
+              "0.387608, 0.413758, 0.46062, 0.531423, 0.666275", \
+              "0.58633, 0.626947, 0.695311, 0.794663, 0.944181");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.25231, 0.266592, 0.292624, 0.338953, 0.420788", \
-              "0.267908, 0.282189, 0.308943, 0.354772, 0.436519", \
-              "0.311754, 0.325817, 0.351504, 0.397521, 0.479713", \
-              "0.437112, 0.451143, 0.47767, 0.521725, 0.60259", \
-              "0.659755, 0.675653, 0.707176, 0.762007, 0.852977");
+              "0.232317, 0.251452, 0.28261, 0.333753, 0.419737", \
+              "0.248269, 0.266971, 0.298712, 0.349325, 0.435199", \
+              "0.293967, 0.311778, 0.341577, 0.391697, 0.477901", \
+              "0.417827, 0.434681, 0.464647, 0.512682, 0.597722", \
+              "0.624757, 0.645193, 0.681631, 0.74185, 0.839201");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.102514, 0.115275, 0.145021, 0.211288, 0.371917", \
-              "0.100828, 0.115631, 0.145396, 0.211407, 0.371924", \
-              "0.0985778, 0.113183, 0.142182, 0.209666, 0.372056", \
-              "0.102514, 0.116976, 0.146852, 0.21096, 0.371833", \
-              "0.149286, 0.164545, 0.193897, 0.251229, 0.396624");
+              "0.108228, 0.121062, 0.150511, 0.21766, 0.383197", \
+              "0.106671, 0.121275, 0.150721, 0.217733, 0.383332", \
+              "0.104155, 0.118601, 0.147661, 0.216159, 0.383392", \
+              "0.117108, 0.130354, 0.15752, 0.220211, 0.38419", \
+              "0.180642, 0.200544, 0.227951, 0.274745, 0.41294");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0736466, 0.0802871, 0.099242, 0.140093, 0.217925", \
-              "0.0711932, 0.0817436, 0.102052, 0.140372, 0.217988", \
-              "0.0719517, 0.081365, 0.0978978, 0.138985, 0.220214", \
-              "0.0699413, 0.0788377, 0.0997057, 0.134563, 0.214984", \
-              "0.0992609, 0.105007, 0.123803, 0.164418, 0.243798");
+              "0.0888121, 0.0948733, 0.110491, 0.147899, 0.225215", \
+              "0.0866201, 0.0957975, 0.113011, 0.147832, 0.225165", \
+              "0.0832854, 0.091496, 0.106297, 0.145339, 0.226623", \
+              "0.0794422, 0.087649, 0.107066, 0.141339, 0.222358", \
+              "0.109125, 0.115611, 0.133903, 0.174371, 0.254662");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.112681, 0.114055, 0.116283, 0.119914, 0.126553", \
-              "0.1129, 0.113181, 0.116129, 0.120088, 0.126269", \
-              "0.112229, 0.113494, 0.115848, 0.119745, 0.126228", \
-              "0.113526, 0.11474, 0.117132, 0.121153, 0.127909", \
-              "0.11681, 0.118867, 0.121858, 0.126447, 0.133742");
+              "0.115871, 0.117175, 0.119408, 0.123118, 0.130112", \
+              "0.116004, 0.116444, 0.119426, 0.123422, 0.12991", \
+              "0.115735, 0.117119, 0.11942, 0.123326, 0.130132", \
+              "0.117133, 0.118457, 0.121019, 0.125017, 0.131935", \
+              "0.119709, 0.122159, 0.125565, 0.130342, 0.137914");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.0953193, 0.0955977, 0.0963008, 0.0973184, 0.0995109", \
-              "0.0948128, 0.0951637, 0.095871, 0.0972767, 0.0991241", \
-              "0.0943975, 0.0950973, 0.0957551, 0.0968229, 0.0990121", \
-              "0.0950961, 0.0955694, 0.0964997, 0.0976653, 0.0996285", \
-              "0.0969454, 0.0976699, 0.0987063, 0.100231, 0.1028");
+              "0.0844137, 0.0847953, 0.0856442, 0.086805, 0.0891543", \
+              "0.0839731, 0.084436, 0.0852333, 0.086811, 0.0888328", \
+              "0.0836728, 0.0844585, 0.08525, 0.0864411, 0.0887877", \
+              "0.0844969, 0.0850326, 0.0860348, 0.0873239, 0.0894474", \
+              "0.0857909, 0.0866777, 0.0879147, 0.0896383, 0.0924551");
           }
         }
       }

@@ -51,11 +51,11 @@ library ("matchslice__tt_025C_1v80") {
     downto : true;
   }
   cell ("ms_psbuf_2_s4") {
-    area : 337.824;
+    area : 307.795;
     cell_leakage_power : 4.67733;
     leakage_power () {
       when : "!A[0]&!A[1]&!A[2]&!A[3]";
-      value : 6.76649;
+      value : 6.76648;
     }
     leakage_power () {
       when : "!A[0]&!A[1]&!A[2]&A[3]";
@@ -71,7 +71,7 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&!A[3]";
-      value : 5.72192;
+      value : 5.7219;
     }
     leakage_power () {
       when : "!A[0]&A[1]&!A[2]&A[3]";
@@ -79,7 +79,7 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A[0]&A[1]&A[2]&!A[3]";
-      value : 4.67734;
+      value : 4.67733;
     }
     leakage_power () {
       when : "!A[0]&A[1]&A[2]&A[3]";
@@ -87,7 +87,7 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A[0]&!A[1]&!A[2]&!A[3]";
-      value : 5.72191;
+      value : 5.7219;
     }
     leakage_power () {
       when : "A[0]&!A[1]&!A[2]&A[3]";
@@ -95,15 +95,15 @@ library ("matchslice__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A[0]&!A[1]&A[2]&!A[3]";
-      value : 4.67734;
+      value : 4.67733;
     }
     leakage_power () {
       when : "A[0]&!A[1]&A[2]&A[3]";
-      value : 3.63276;
+      value : 3.63275;
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&!A[3]";
-      value : 4.67732;
+      value : 4.67733;
     }
     leakage_power () {
       when : "A[0]&A[1]&!A[2]&A[3]";
@@ -131,36 +131,36 @@ library ("matchslice__tt_025C_1v80") {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       pin ("A[0]") {
-        capacitance : 0.00653959;
-        rise_capacitance : 0.00655233;
-        fall_capacitance : 0.00652685;
+        capacitance : 0.00484391;
+        rise_capacitance : 0.00485823;
+        fall_capacitance : 0.0048296;
         max_transition : 1.5;
-        min_pulse_width_high : 0.763129;
-        min_pulse_width_low : 0.686736;
+        min_pulse_width_high : 0.724581;
+        min_pulse_width_low : 0.722196;
       }
       pin ("A[1]") {
-        capacitance : 0.00653739;
-        rise_capacitance : 0.00655075;
-        fall_capacitance : 0.00652403;
+        capacitance : 0.00484432;
+        rise_capacitance : 0.0048588;
+        fall_capacitance : 0.00482984;
         max_transition : 1.5;
-        min_pulse_width_high : 0.763129;
-        min_pulse_width_low : 0.686736;
+        min_pulse_width_high : 0.724581;
+        min_pulse_width_low : 0.722196;
       }
       pin ("A[2]") {
-        capacitance : 0.00653731;
-        rise_capacitance : 0.00655059;
-        fall_capacitance : 0.00652404;
+        capacitance : 0.00484411;
+        rise_capacitance : 0.00485856;
+        fall_capacitance : 0.00482966;
         max_transition : 1.5;
-        min_pulse_width_high : 0.763129;
-        min_pulse_width_low : 0.686736;
+        min_pulse_width_high : 0.724581;
+        min_pulse_width_low : 0.722196;
       }
       pin ("A[3]") {
-        capacitance : 0.00653962;
-        rise_capacitance : 0.00655247;
-        fall_capacitance : 0.00652678;
+        capacitance : 0.00484434;
+        rise_capacitance : 0.00485882;
+        fall_capacitance : 0.00482986;
         max_transition : 1.5;
-        min_pulse_width_high : 0.763129;
-        min_pulse_width_low : 0.686736;
+        min_pulse_width_high : 0.724581;
+        min_pulse_width_low : 0.722196;
       }
     }
     bus ("X") {
@@ -177,54 +177,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
-              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
-              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
-              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
-              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
+              "0.139169, 0.1557, 0.185724, 0.239557, 0.341738", \
+              "0.151822, 0.169192, 0.19996, 0.252729, 0.354932", \
+              "0.188598, 0.205853, 0.235335, 0.289425, 0.393264", \
+              "0.259561, 0.284787, 0.325554, 0.38337, 0.489261", \
+              "0.31993, 0.361802, 0.440152, 0.542068, 0.669934");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
-              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
-              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
-              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
-              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
+              "0.15751, 0.173809, 0.198792, 0.237326, 0.300087", \
+              "0.17317, 0.188669, 0.213746, 0.251967, 0.314568", \
+              "0.219615, 0.234022, 0.25726, 0.2944, 0.356863", \
+              "0.329014, 0.344972, 0.371013, 0.410157, 0.47462", \
+              "0.508723, 0.529932, 0.566535, 0.621447, 0.70124");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
-              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
-              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
-              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
-              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
+              "0.0739023, 0.0840516, 0.107985, 0.163262, 0.298291", \
+              "0.0724353, 0.0838631, 0.107826, 0.163254, 0.298325", \
+              "0.075, 0.0852233, 0.107875, 0.163135, 0.298685", \
+              "0.111141, 0.120432, 0.136762, 0.179044, 0.303927", \
+              "0.170888, 0.203095, 0.238402, 0.267289, 0.34901");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
-              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
-              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
-              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
-              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
+              "0.0671359, 0.0735572, 0.0850512, 0.110376, 0.162442", \
+              "0.0654974, 0.0736341, 0.0864562, 0.109912, 0.162312", \
+              "0.0625395, 0.0692284, 0.0800031, 0.106799, 0.162841", \
+              "0.0713474, 0.077757, 0.0910062, 0.112922, 0.165962", \
+              "0.101856, 0.11108, 0.12644, 0.153671, 0.205167");
           }
         }
         internal_power () {
           related_pin : "A[0]";
           rise_power ("energy_template") {
             values ( \
-              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
-              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
-              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
-              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
-              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
+              "0.146783, 0.148598, 0.151883, 0.157338, 0.167426", \
+              "0.146393, 0.148155, 0.151459, 0.157327, 0.167201", \
+              "0.146478, 0.148644, 0.151978, 0.157541, 0.167917", \
+              "0.14874, 0.151293, 0.155407, 0.161597, 0.172064", \
+              "0.143064, 0.151454, 0.161561, 0.171347, 0.183895");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
-              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
-              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
-              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
-              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
+              "0.104417, 0.105388, 0.106912, 0.108922, 0.112544", \
+              "0.104028, 0.104968, 0.106378, 0.108875, 0.112172", \
+              "0.104034, 0.105284, 0.106721, 0.10875, 0.112374", \
+              "0.105703, 0.106828, 0.108692, 0.11102, 0.114514", \
+              "0.107251, 0.109285, 0.112214, 0.115928, 0.120985");
           }
         }
       }
@@ -237,54 +237,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
-              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
-              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
-              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
-              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
+              "0.139169, 0.1557, 0.185724, 0.239557, 0.341738", \
+              "0.151822, 0.169192, 0.19996, 0.252729, 0.354932", \
+              "0.188598, 0.205853, 0.235335, 0.289425, 0.393264", \
+              "0.259561, 0.284787, 0.325554, 0.38337, 0.489261", \
+              "0.31993, 0.361802, 0.440152, 0.542068, 0.669934");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
-              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
-              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
-              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
-              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
+              "0.15751, 0.173809, 0.198792, 0.237326, 0.300087", \
+              "0.17317, 0.188669, 0.213746, 0.251967, 0.314568", \
+              "0.219615, 0.234022, 0.25726, 0.2944, 0.356863", \
+              "0.329014, 0.344972, 0.371013, 0.410157, 0.47462", \
+              "0.508723, 0.529932, 0.566535, 0.621447, 0.70124");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
-              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
-              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
-              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
-              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
+              "0.0739023, 0.0840516, 0.107985, 0.163262, 0.298291", \
+              "0.0724353, 0.0838631, 0.107826, 0.163254, 0.298325", \
+              "0.075, 0.0852233, 0.107875, 0.163135, 0.298685", \
+              "0.111141, 0.120432, 0.136762, 0.179044, 0.303927", \
+              "0.170888, 0.203095, 0.238402, 0.267289, 0.34901");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
-              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
-              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
-              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
-              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
+              "0.0671359, 0.0735572, 0.0850512, 0.110376, 0.162442", \
+              "0.0654974, 0.0736341, 0.0864562, 0.109912, 0.162312", \
+              "0.0625395, 0.0692284, 0.0800031, 0.106799, 0.162841", \
+              "0.0713474, 0.077757, 0.0910062, 0.112922, 0.165962", \
+              "0.101856, 0.11108, 0.12644, 0.153671, 0.205167");
           }
         }
         internal_power () {
           related_pin : "A[1]";
           rise_power ("energy_template") {
             values ( \
-              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
-              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
-              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
-              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
-              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
+              "0.146783, 0.148598, 0.151883, 0.157338, 0.167426", \
+              "0.146393, 0.148155, 0.151459, 0.157327, 0.167201", \
+              "0.146478, 0.148644, 0.151978, 0.157541, 0.167917", \
+              "0.14874, 0.151293, 0.155407, 0.161597, 0.172064", \
+              "0.143064, 0.151454, 0.161561, 0.171347, 0.183895");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
-              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
-              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
-              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
-              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
+              "0.104417, 0.105388, 0.106912, 0.108922, 0.112544", \
+              "0.104028, 0.104968, 0.106378, 0.108875, 0.112172", \
+              "0.104034, 0.105284, 0.106721, 0.10875, 0.112374", \
+              "0.105703, 0.106828, 0.108692, 0.11102, 0.114514", \
+              "0.107251, 0.109285, 0.112214, 0.115928, 0.120985");
           }
         }
       }
@@ -297,54 +297,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
-              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
-              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
-              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
-              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
+              "0.139169, 0.1557, 0.185724, 0.239557, 0.341738", \
+              "0.151822, 0.169192, 0.19996, 0.252729, 0.354932", \
+              "0.188598, 0.205853, 0.235335, 0.289425, 0.393264", \
+              "0.259561, 0.284787, 0.325554, 0.38337, 0.489261", \
+              "0.31993, 0.361802, 0.440152, 0.542068, 0.669934");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
-              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
-              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
-              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
-              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
+              "0.15751, 0.173809, 0.198792, 0.237326, 0.300087", \
+              "0.17317, 0.188669, 0.213746, 0.251967, 0.314568", \
+              "0.219615, 0.234022, 0.25726, 0.2944, 0.356863", \
+              "0.329014, 0.344972, 0.371013, 0.410157, 0.47462", \
+              "0.508723, 0.529932, 0.566535, 0.621447, 0.70124");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
-              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
-              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
-              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
-              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
+              "0.0739023, 0.0840516, 0.107985, 0.163262, 0.298291", \
+              "0.0724353, 0.0838631, 0.107826, 0.163254, 0.298325", \
+              "0.075, 0.0852233, 0.107875, 0.163135, 0.298685", \
+              "0.111141, 0.120432, 0.136762, 0.179044, 0.303927", \
+              "0.170888, 0.203095, 0.238402, 0.267289, 0.34901");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
-              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
-              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
-              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
-              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
+              "0.0671359, 0.0735572, 0.0850512, 0.110376, 0.162442", \
+              "0.0654974, 0.0736341, 0.0864562, 0.109912, 0.162312", \
+              "0.0625395, 0.0692284, 0.0800031, 0.106799, 0.162841", \
+              "0.0713474, 0.077757, 0.0910062, 0.112922, 0.165962", \
+              "0.101856, 0.11108, 0.12644, 0.153671, 0.205167");
           }
         }
         internal_power () {
           related_pin : "A[2]";
           rise_power ("energy_template") {
             values ( \
-              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
-              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
-              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
-              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
-              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
+              "0.146783, 0.148598, 0.151883, 0.157338, 0.167426", \
+              "0.146393, 0.148155, 0.151459, 0.157327, 0.167201", \
+              "0.146478, 0.148644, 0.151978, 0.157541, 0.167917", \
+              "0.14874, 0.151293, 0.155407, 0.161597, 0.172064", \
+              "0.143064, 0.151454, 0.161561, 0.171347, 0.183895");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
-              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
-              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
-              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
-              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
+              "0.104417, 0.105388, 0.106912, 0.108922, 0.112544", \
+              "0.104028, 0.104968, 0.106378, 0.108875, 0.112172", \
+              "0.104034, 0.105284, 0.106721, 0.10875, 0.112374", \
+              "0.105703, 0.106828, 0.108692, 0.11102, 0.114514", \
+              "0.107251, 0.109285, 0.112214, 0.115928, 0.120985");
           }
         }
       }
@@ -357,54 +357,54 @@ library ("matchslice__tt_025C_1v80") {
           timing_type : combinational;
           cell_rise ("delay_template") {
             values ( \
-              "0.150955, 0.166362, 0.195467, 0.247328, 0.345501", \
-              "0.163286, 0.179625, 0.20914, 0.260298, 0.358488", \
-              "0.20042, 0.216595, 0.244324, 0.296368, 0.396498", \
-              "0.280926, 0.301592, 0.337223, 0.391278, 0.493526", \
-              "0.375355, 0.411597, 0.47299, 0.558882, 0.678885");
+              "0.139169, 0.1557, 0.185724, 0.239557, 0.341738", \
+              "0.151822, 0.169192, 0.19996, 0.252729, 0.354932", \
+              "0.188598, 0.205853, 0.235335, 0.289425, 0.393264", \
+              "0.259561, 0.284787, 0.325554, 0.38337, 0.489261", \
+              "0.31993, 0.361802, 0.440152, 0.542068, 0.669934");
           }
           cell_fall ("delay_template") {
             values ( \
-              "0.176112, 0.187645, 0.207363, 0.241367, 0.300356", \
-              "0.191083, 0.202219, 0.222338, 0.256083, 0.315085", \
-              "0.235308, 0.246015, 0.265379, 0.298883, 0.357727", \
-              "0.352119, 0.36378, 0.385045, 0.419241, 0.479133", \
-              "0.554864, 0.569687, 0.597414, 0.6431, 0.714156");
+              "0.15751, 0.173809, 0.198792, 0.237326, 0.300087", \
+              "0.17317, 0.188669, 0.213746, 0.251967, 0.314568", \
+              "0.219615, 0.234022, 0.25726, 0.2944, 0.356863", \
+              "0.329014, 0.344972, 0.371013, 0.410157, 0.47462", \
+              "0.508723, 0.529932, 0.566535, 0.621447, 0.70124");
           }
           rise_transition ("delay_template") {
             values ( \
-              "0.0704728, 0.0806179, 0.104237, 0.158135, 0.288939", \
-              "0.0690694, 0.0805134, 0.104235, 0.158198, 0.288871", \
-              "0.0688744, 0.0799718, 0.10288, 0.157365, 0.289082", \
-              "0.0919269, 0.102068, 0.122599, 0.169377, 0.293538", \
-              "0.155176, 0.174507, 0.201285, 0.23574, 0.330655");
+              "0.0739023, 0.0840516, 0.107985, 0.163262, 0.298291", \
+              "0.0724353, 0.0838631, 0.107826, 0.163254, 0.298325", \
+              "0.075, 0.0852233, 0.107875, 0.163135, 0.298685", \
+              "0.111141, 0.120432, 0.136762, 0.179044, 0.303927", \
+              "0.170888, 0.203095, 0.238402, 0.267289, 0.34901");
           }
           fall_transition ("delay_template") {
             values ( \
-              "0.0563227, 0.0609501, 0.0740565, 0.102398, 0.155292", \
-              "0.0545104, 0.0619704, 0.0761708, 0.102549, 0.155312", \
-              "0.0538872, 0.0605457, 0.0719839, 0.10071, 0.156464", \
-              "0.0594198, 0.0654875, 0.0801653, 0.103713, 0.157078", \
-              "0.093003, 0.0964719, 0.109137, 0.136919, 0.190069");
+              "0.0671359, 0.0735572, 0.0850512, 0.110376, 0.162442", \
+              "0.0654974, 0.0736341, 0.0864562, 0.109912, 0.162312", \
+              "0.0625395, 0.0692284, 0.0800031, 0.106799, 0.162841", \
+              "0.0713474, 0.077757, 0.0910062, 0.112922, 0.165962", \
+              "0.101856, 0.11108, 0.12644, 0.153671, 0.205167");
           }
         }
         internal_power () {
           related_pin : "A[3]";
           rise_power ("energy_template") {
             values ( \
-              "0.142868, 0.144762, 0.148087, 0.153518, 0.163383", \
-              "0.142468, 0.144085, 0.147397, 0.153269, 0.163009", \
-              "0.142165, 0.144233, 0.147604, 0.153198, 0.163409", \
-              "0.144961, 0.147204, 0.150924, 0.157062, 0.167441", \
-              "0.145786, 0.151441, 0.158546, 0.167046, 0.179269");
+              "0.146783, 0.148598, 0.151883, 0.157338, 0.167426", \
+              "0.146393, 0.148155, 0.151459, 0.157327, 0.167201", \
+              "0.146478, 0.148644, 0.151978, 0.157541, 0.167917", \
+              "0.14874, 0.151293, 0.155407, 0.161597, 0.172064", \
+              "0.143064, 0.151454, 0.161561, 0.171347, 0.183895");
           }
           fall_power ("energy_template") {
             values ( \
-              "0.118708, 0.119412, 0.120626, 0.122369, 0.125628", \
-              "0.118169, 0.118877, 0.120039, 0.122182, 0.125131", \
-              "0.117991, 0.119014, 0.120189, 0.121984, 0.125271", \
-              "0.119907, 0.120766, 0.122336, 0.124308, 0.127441", \
-              "0.123579, 0.124902, 0.127007, 0.129987, 0.13437");
+              "0.104417, 0.105388, 0.106912, 0.108922, 0.112544", \
+              "0.104028, 0.104968, 0.106378, 0.108875, 0.112172", \
+              "0.104034, 0.105284, 0.106721, 0.10875, 0.112374", \
+              "0.105703, 0.106828, 0.108692, 0.11102, 0.114514", \
+              "0.107251, 0.109285, 0.112214, 0.115928, 0.120985");
           }
         }
       }

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import MatchsliceError, rules, spec
+from . import MatchsliceError, spec
 from .magic import GRID
 
 SUPPLIES = ("VDD", "VSS")
@@ -33,6 +33,11 @@ class Template:
     spine_margin: float
     jumper_tracks: tuple
     jumper_overhang: float
+    gate_contact: float
+    width_step: float
+    uncontacted_pitch: float
+    break_pitch: float
+    hvt_pitch: float
 
     @property
     def n_band_width(self):
@@ -51,13 +56,13 @@ class Template:
     def via2_sites(self, low, high):
         return spec.via2_sites(low, high, self.met3_first_track, self.met3_pitch)
 
-    def gate_half_span(self, length):
-        """Columns from a gate to each of its contacts. A long gate spreads,
-        because poly.4 keeps it 0.075 um from a wider neighbour's contact
-        diffusion, which reaches 0.125 um from the contact centre."""
-        reach = rules.LICON_WIDTH.value_um / 2 + rules.DIFFUSION_ENCLOSURE_LICON.value_um
-        needed = length / 2 + rules.POLY_SPACING_DIFFUSION.value_um + reach
-        return max(1, math.ceil(needed / self.column_pitch - 1e-9))
+    def track_number(self, x):
+        """The slice's vertical track at leaf x, counted from the slice's left edge."""
+        return (x + self.tap_width - self.first_track) / self.vertical_pitch
+
+    def on_track_step(self, step):
+        number = self.track_number(self.x(step))
+        return abs(number - round(number)) < 1e-6
 
 
 @dataclass(frozen=True)
@@ -239,18 +244,11 @@ def place(cell, devices, ports, template):
             for row, (device, width) in entry.items()
         })
 
-    # slots, a long gate taking as many column pairs as its contacts need
+    # slots, in order; the router sets their columns
     slots = []
 
-    def add(kind, length=0.0):
-        if not slots:
-            column = 0
-        elif kind == "G":
-            column = slots[-1].column + template.gate_half_span(length)
-        else:
-            column = slots[-1].column + slots[-1].half_span
-        slot = Slot(len(slots), kind, column)
-        slot.half_span = template.gate_half_span(length) if kind == "G" else 0
+    def add(kind):
+        slot = Slot(len(slots), kind, len(slots))
         slots.append(slot)
         return slot
 
@@ -281,7 +279,7 @@ def place(cell, devices, ports, template):
                 contact_slot(None, entry)
             else:
                 contact_slot(previous, entry)
-        slot = add("G", max(finger.l for finger in entry.values()))
+        slot = add("G")
         slot.fingers = dict(entry)
         previous = entry
     contact_slot(previous, None)
@@ -303,11 +301,4 @@ def place(cell, devices, ports, template):
                 and all(row in slots[slot.index + side].fingers for side in (-1, 1))
             )
             slot.contacts[row] = not private
-
-    width = (slots[-1].column + 1) * template.column_pitch
-    if width > template.longest_row:
-        raise MatchsliceError(
-            f"{cell}: row is {width:.2f} um wide, over the longest row between taps "
-            f"({template.longest_row} um)"
-        )
     return Placement(cell, slots, tuple(ports))

@@ -1,6 +1,8 @@
+import math
 from dataclasses import dataclass
 
-from . import MatchsliceError, rules
+from . import MatchsliceError, compact, rules
+from .compact import Shape
 from .magic import Layout
 from .place import SUPPLIES
 from .spec import via2_clearance
@@ -18,7 +20,6 @@ M1_WIRE_HALF = rules.MET1_WIDTH.value_um / 2
 M1_PAD_HALF_X = MCON_HALF + rules.MET1_ENCLOSURE_MCON_ONE_SIDE.value_um
 M1_PAD_HALF_Y = MCON_HALF + rules.MET1_ENCLOSURE_MCON.value_um
 M1_SPACE = rules.MET1_SPACING.value_um
-MET2_SPACE = rules.MET2_SPACING.value_um
 
 # Magic draws via1 as the cut with its 0.055 um enclosure, 0.26 um square
 VIA_HALF = rules.VIA1_WIDTH.value_um / 2 + rules.MET1_ENCLOSURE_VIA1.value_um
@@ -31,6 +32,9 @@ RAIL_PAD = 0.30
 
 SEARCH_LIMIT = 100_000
 
+# trials the track search spends past its best assignment before it keeps it
+IMPROVEMENT_LIMIT = 5_000
+
 
 @dataclass
 class Terminal:
@@ -40,6 +44,61 @@ class Terminal:
     low: float
     high: float
     level: str = None
+
+
+class _SearchSpent(Exception):
+    pass
+
+
+class _Widening:
+    """Grid steps that the shapes of each pair of neighbouring columns add to
+    the least distance of their devices, counted as the track search assigns
+    the last net that the pair holds."""
+
+    def __init__(self, router, order):
+        self.router = router
+        slots, template = router.placement.slots, router.template
+        grid = template.column_pitch
+        routed = set(order)
+        self.nets = [sorted({t.net for t in router.terminals if t.slot == slot.index and t.net in routed})
+                     for slot in slots]
+        rank = {net: index for index, net in enumerate(order)}
+        self.due = {}
+        self.base = {}
+        self.cache = {}
+        for left in range(len(slots)):
+            for right in (left + 1, left + 2):
+                if right >= len(slots) or (right == left + 2 and not (slots[left].fingers and slots[right].fingers)):
+                    continue
+                held = set(self.nets[left]) | set(self.nets[right])
+                if not held:
+                    continue
+                base = sum(compact.grid_steps(compact.device_distance(slots, a, a + 1, template), grid)
+                           for a in range(left, right))
+                self.base[(left, right)] = max(
+                    base, compact.grid_steps(compact.device_distance(slots, left, right, template), grid))
+                self.due.setdefault(max(held, key=rank.get), []).append((left, right))
+
+    def _shapes(self, slot, tracks):
+        key = (slot, tuple(tracks[net] for net in self.nets[slot]))
+        if key not in self.cache:
+            self.cache[key] = self.router.shapes(slot, tracks)
+        return self.cache[key]
+
+    def added(self, net, tracks):
+        grid = self.router.template.column_pitch
+        total = 0
+        for left, right in self.due.get(net, ()):
+            key = (left, right, tuple(tracks[n] for n in self.nets[left]), tuple(tracks[n] for n in self.nets[right]))
+            if key not in self.cache:
+                base = self.base[(left, right)]
+                first, second = self._shapes(left, tracks), self._shapes(right, tracks)
+                step = base
+                while step < base + 4 and compact.first_clash(first, second, step * grid):
+                    step += 1
+                self.cache[key] = step - base
+            total += self.cache[key]
+        return total
 
 
 @dataclass
@@ -145,7 +204,7 @@ class Router:
         for net in [*self.pin_nets, *self.spines]:
             if net not in self.by_net:
                 raise MatchsliceError(f"{placement.cell}: port {net} touches no device")
-        self.spine_slots = {net: self._spine_slot(net, track) for net, track in self.spines.items()}
+        self.spine_slots = {}
         self.routed = sorted(
             (
                 net for net, items in self.by_net.items()
@@ -165,23 +224,12 @@ class Router:
 
     def track_number(self, slot):
         """The slice's vertical track over a column, counted from the slice's left edge."""
-        return (self.x(slot) + self.template.tap_width - self.template.first_track) / self.template.vertical_pitch
+        return self.template.track_number(self.x(slot))
 
     def on_track(self, slot):
         """Whether a column stands on a vertical track, where met2 may land."""
         steps = self.track_number(slot)
         return abs(steps - round(steps)) < 1e-6
-
-    def _spine_slot(self, net, track):
-        gates = sorted({t.slot for t in self.by_net[net] if t.kind.endswith("gate")})
-        for slot in gates:
-            if abs(self.track_number(slot) - track) < 1e-6:
-                return slot
-        where = ", ".join(f"{self.track_number(slot):g}" for slot in gates) or "none"
-        raise MatchsliceError(
-            f"{self.placement.cell}: spine {net} on track {track} stands over no gate of {net}; "
-            f"its gates stand on tracks {where}"
-        )
 
     def span(self, net):
         slots = [t.slot for t in self.by_net[net]]
@@ -243,6 +291,27 @@ class Router:
                     return False
         return True
 
+    def _fixed_li(self, slot):
+        """li1 spans of a column that stand wherever the tracks fall: diffusion
+        contacts, rail straps and the pads of split gates."""
+        spans = []
+        for terminal in self.terminals:
+            if terminal.slot == slot and (terminal.kind.endswith("sd") or terminal.level):
+                spans.append(_interval(self.template, terminal, None))
+        return spans
+
+    def _crowding(self, net, y):
+        """Neighbouring columns whose fixed li1 a net's straps would come within
+        li.3 of on track y, each of which holds that neighbour a grid step further off."""
+        count = 0
+        for terminal in self.by_net[net]:
+            low, high = _interval(self.template, terminal, y)
+            for slot in (terminal.slot - 1, terminal.slot + 1):
+                if any(high + LI_SPACE > other_low + 1e-9 and other_high + LI_SPACE > low + 1e-9
+                       for other_low, other_high in self._fixed_li(slot)):
+                    count += 1
+        return count
+
     def _search(self, trials):
         order = self.routed
         preferred = {}
@@ -254,26 +323,40 @@ class Router:
                 else:
                     ys.append(sum(self.template.window) / 2)
             mean = sum(ys) / len(ys)
-            preferred[net] = sorted(self.template.tracks, key=lambda track: abs(track - mean))
+            preferred[net] = sorted(
+                self.template.tracks, key=lambda track: (self._crowding(net, track), abs(track - mean)),
+            )
 
-        def search(index, tracks):
+        widening = _Widening(self, order)
+        best = {"tracks": None, "cost": math.inf}
+
+        def search(index, tracks, cost):
+            if cost >= best["cost"]:
+                return
             if index == len(order):
-                return tracks
+                best.update(tracks=tracks, cost=cost, found=trials[0])
+                return
             net = order[index]
             for y in preferred[net]:
                 trials[0] += 1
+                if best["tracks"] is not None and trials[0] - best["found"] > IMPROVEMENT_LIMIT:
+                    raise _SearchSpent
                 if trials[0] > SEARCH_LIMIT:
-                    raise MatchsliceError(
-                        f"{self.placement.cell}: track search gave up after {SEARCH_LIMIT} trials "
-                        f"for nets {self._spans_text()}"
-                    )
+                    if best["tracks"] is None:
+                        raise MatchsliceError(
+                            f"{self.placement.cell}: track search gave up after {SEARCH_LIMIT} trials "
+                            f"for nets {self._spans_text()}"
+                        )
+                    raise _SearchSpent
                 if self._fits(net, y, tracks):
-                    found = search(index + 1, {**tracks, net: y})
-                    if found is not None:
-                        return found
-            return None
+                    trial = {**tracks, net: y}
+                    search(index + 1, trial, cost + widening.added(net, trial))
 
-        return search(0, {})
+        try:
+            search(0, {}, 0)
+        except _SearchSpent:
+            pass
+        return best["tracks"], best["cost"]
 
     def _spans_text(self):
         return ", ".join(f"{net} (columns {'%d to %d' % self.span(net)})" for net in self.routed)
@@ -304,9 +387,6 @@ class Router:
         one of each net, reach their tracks on met2, and the other two pads
         keep their li1 straps on one side of the window."""
         left, right, first, second = pair
-        reserved = set(self.spine_slots.values())
-        if not all(self.on_track(slot) and slot not in reserved for slot in (left, right)):
-            return []
         return [
             [first[row], second[row]] for row in ("n", "p")
             if first[row].net in self.routed and second[row].net in self.routed
@@ -315,7 +395,7 @@ class Router:
     def assign(self):
         trials = [0]
         self.jumpers = {}
-        tracks = self._search(trials)
+        tracks, _ = self._search(trials)
         if tracks is not None:
             return tracks
 
@@ -327,8 +407,7 @@ class Router:
                 left, right, first, _ = pair
                 raise MatchsliceError(
                     f"{self.placement.cell}: crossed gate pair of {first['n'].net} and {first['p'].net} "
-                    f"in columns {left} and {right}: both columns must stand on vertical tracks "
-                    f"for their met2 jumpers, and they do not"
+                    f"in columns {left} and {right}: no level holds two routed pads for met2 jumpers"
                 )
             options.append(choices)
 
@@ -342,11 +421,15 @@ class Router:
                 added = {(terminal.net, terminal.slot): self.landing_track(terminal) for terminal in pads}
                 yield from combinations(index + 1, {**chosen, **added})
 
+        best = (math.inf, None, None)
         for jumpers in (combinations(0, {}) if options else ()):
             self.jumpers = jumpers
-            tracks = self._search(trials)
-            if tracks is not None:
-                return tracks
+            tracks, cost = self._search(trials)
+            if tracks is not None and cost < best[0]:
+                best = (cost, tracks, jumpers)
+        if best[1] is not None:
+            self.jumpers = best[2]
+            return best[1]
 
         self.jumpers = {}
         crossed = "; ".join(
@@ -358,36 +441,153 @@ class Router:
             f"for nets {self._spans_text()}" + (f"; {crossed}" if crossed else "")
         )
 
-    def pin_slots(self, tracks):
+    def levels(self, slot, tracks):
+        """Pad level of the gate of each row in a column."""
+        found = {}
+        for terminal in self.terminals:
+            if terminal.slot != slot:
+                continue
+            if terminal.kind == "ngate":
+                found["n"] = "lower"
+            elif terminal.kind == "pgate":
+                found["p"] = "upper"
+            elif terminal.kind == "gate":
+                level = _level_for(self.template, tracks[terminal.net]) if terminal.net in tracks else "lower"
+                found["n"] = found["p"] = level
+        return found
+
+    def shapes(self, slot, tracks):
+        """Everything drawn in a column that a neighbouring column must clear, x from the column's centre."""
+        template = self.template
+        column = self.placement.slots[slot]
+        found = []
+
+        def add(layer, net, left, bottom, right, top):
+            found.append(Shape(layer, net, left, bottom, right, top))
+
+        # poly, gate pads and diffusion contacts
+        if column.kind == "G" and column.fingers:
+            levels = self.levels(slot, tracks)
+            for finger in column.fingers.values():
+                low, high = _gate_poly(template, finger, levels[finger.row])
+                add("poly", finger.gate, -finger.l / 2, low, finger.l / 2, high)
+            half = max(LICON / 2 + POLY_OVERLAP_WIDE, max(f.l for f in column.fingers.values()) / 2)
+            pads = {level: column.fingers[row].gate for row, level in levels.items() if row in column.fingers}
+            for level, net in sorted(pads.items()):
+                low, high = _pad_licon(template, level)
+                add("poly", net, -half, low - POLY_OVERLAP, half, high + POLY_OVERLAP)
+                add("locali", net, -LICON / 2 - LI_OVERLAP, low, LICON / 2 + LI_OVERLAP, high)
+                add("licon", net, -LICON / 2, low, LICON / 2, high)
+        for row, net in column.nets.items():
+            if column.contacts.get(row):
+                low, high = _contact_range(template, row, _contact_width(self.placement, column, row))
+                add("licon", net, -LICON / 2, low, LICON / 2, high)
+
+        # li1 straps, mcon pads and rail contacts
+        for net, (low, high) in self.slot_spans(slot, tracks).items():
+            add("locali", net, -LICON / 2, low, LICON / 2, high)
+            if net in SUPPLIES:
+                for layer, box in _rail_contact_boxes(net, template):
+                    add(layer, net, box[0], box[1], box[2], box[3])
+        for net in sorted({t.net for t in self.terminals if t.slot == slot and t.net in tracks}):
+            y = self.jumpers.get((net, slot), tracks[net])
+            add("metal1", net, -M1_PAD_HALF_X, y - M1_PAD_HALF_Y, M1_PAD_HALF_X, y + M1_PAD_HALF_Y)
+            add("mcon", net, -MCON_HALF, y - MCON_HALF, MCON_HALF, y + MCON_HALF)
+            if (net, slot) in self.jumpers:
+                found.extend(_via_pad(net, y))
+                found.extend(_via_pad(net, tracks[net]))
+        return found
+
+    def place_columns(self, tracks):
+        """Compact the columns onto the grid and choose the column of every pin
+        and spine. Jumper, spine and pin columns stand on vertical tracks, with
+        a grid step inserted before them where the compaction leaves them off."""
+        slots = self.placement.slots
+        shapes = [self.shapes(index, tracks) for index in range(len(slots))]
+        on_track = {slot for _, slot in self.jumpers}
         pins = {}
-        pads = {slot: self.pads(slot, tracks) for slot in range(len(self.placement.slots))}
-        taken = {slot for _, slot in self.jumpers} | set(self.spine_slots.values())
-        # a pin keeps its neighbours free only where its met2 or via1 pad would break a spacing
-        blocks = max(self.template.pin_width + MET2_SPACE, 2 * M1_VIA_HALF_X + M1_SPACE) > self.template.vertical_pitch + 1e-9
-        for net in self.pin_nets:
-            y = tracks[net]
-            low, high = self.span(net)
-            middle = (low + high) / 2
-            choices = sorted(range(low, high + 1), key=lambda slot: ((y, net) in pads[slot], abs(slot - middle), slot))
-            for slot in choices:
-                if slot in taken or not self.on_track(slot):
-                    continue
-                if not _via_clears(pads[slot], y, net):
-                    continue
-                pins[net] = slot
-                taken.update({slot - 1, slot, slot + 1} if blocks else {slot})
-                break
-            else:
-                raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
-        for net, slot in self.spine_slots.items():
-            y = tracks[net]
-            if not _via_clears(pads[slot], y, net):
+
+        def settle():
+            steps = compact.positions(slots, shapes, self.template, on_track)
+            for slot, step in zip(slots, steps):
+                slot.column = step
+
+        settle()
+
+        # spines over the gate that reaches their track
+        for net, track in self.spines.items():
+            gates = sorted({t.slot for t in self.by_net[net] if t.kind.endswith("gate")} - on_track)
+            reached = {}
+            for slot in gates:
+                step = slots[slot].column
+                step += 0 if self.template.on_track_step(step) else 1
+                reached[slot] = round(self.template.track_number(self.template.x(step)))
+            chosen = [slot for slot in gates if reached[slot] == track]
+            if not chosen:
+                where = ", ".join(f"{reached[slot]:g}" for slot in gates) or "none"
+                raise MatchsliceError(
+                    f"{self.placement.cell}: spine {net} on track {track} stands over no gate of {net}; "
+                    f"its gates stand on tracks {where}"
+                )
+            slot = chosen[0]
+            self.spine_slots[net] = slot
+            on_track.add(slot)
+            shapes[slot] = shapes[slot] + _via_pad(net, tracks[net])
+            pins[net] = slot
+            settle()
+            if not _via_clears(self.pads(slot, tracks), tracks[net], net):
                 raise MatchsliceError(
                     f"{self.placement.cell}: the via of spine {net} in column {slot} is too near "
                     f"a pad of another net"
                 )
+            if round(self.track_number(slot)) != track:
+                raise MatchsliceError(
+                    f"{self.placement.cell}: spine {net}'s gate in column {slot} moves to track "
+                    f"{round(self.track_number(slot))} beside its neighbours, off track {track}"
+                )
+
+        # pins, on a column already on a track where one clears, else on a gate or contact of the net
+        for net in self.pin_nets:
+            y = tracks[net]
+            low, high = self.span(net)
+            middle = (low + high) / 2
+            own = {t.slot for t in self.by_net[net]}
+            taken = set(pins.values()) | {slot for _, slot in self.jumpers}
+            choices = [
+                slot for slot in sorted(range(low, high + 1), key=lambda slot: (slot not in own, abs(slot - middle), slot))
+                if slot not in taken and (slots[slot].kind == "C" or slots[slot].fingers)
+                and _via_clears(self.pads(slot, tracks), y, net)
+            ]
+            if not choices:
+                raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
+            pad = _via_pad(net, y)
+            ready = [slot for slot in choices if self.on_track(slot) and self._clears_neighbours(slot, pad, shapes)]
+            slot = ready[0] if ready else choices[0]
             pins[net] = slot
-        return pins
+            on_track.add(slot)
+            shapes[slot] = shapes[slot] + pad
+            if not ready:
+                settle()
+
+        width = round(self.x(len(slots) - 1) + self.template.first_column, 3)
+        width = round(math.ceil(round(width / self.template.vertical_pitch, 6)) * self.template.vertical_pitch, 3)
+        if width > self.template.longest_row:
+            raise MatchsliceError(
+                f"{self.placement.cell}: row is {width:.2f} um wide, over the longest row between taps "
+                f"({self.template.longest_row} um)"
+            )
+        return pins, width
+
+    def _clears_neighbours(self, slot, added, shapes):
+        x = self.x(slot)
+        for other in range(len(self.placement.slots)):
+            if other == slot:
+                continue
+            offset = round(x - self.x(other), 6)
+            first, second, offset = (shapes[other], added, offset) if offset >= 0 else (added, shapes[other], -offset)
+            if compact.first_clash(first, second, offset):
+                return False
+        return True
 
     def pin_spans(self, pins, tracks):
         """Ends of every pin stub. Two pins whose columns are too close for two
@@ -409,26 +609,42 @@ class Router:
         return spans
 
 
+def _gate_poly(template, finger, level):
+    """Bottom and top of a finger's poly, from its end cap to its pad."""
+    licon = _pad_licon(template, level)
+    if finger.row == "n":
+        return template.n_band[1] - finger.w - ENDCAP, licon[1] + POLY_OVERLAP
+    return licon[0] - POLY_OVERLAP, template.p_band[0] + finger.w + ENDCAP
+
+
+def _via_pad(net, y):
+    return [Shape("metal1", net, -M1_VIA_HALF_X, y - VIA_HALF, M1_VIA_HALF_X, y + VIA_HALF)]
+
+
+def _rail_contact_boxes(net, template):
+    if net == "VSS":
+        low, high, pad = MCON_RAIL[0], MCON_RAIL[1], (0, RAIL_PAD)
+    else:
+        top = template.bit_pitch
+        low, high, pad = top - MCON_RAIL[1], top - MCON_RAIL[0], (top - RAIL_PAD, top)
+    return [("metal1", (-M1_PAD_HALF_X, pad[0], M1_PAD_HALF_X, pad[1])),
+            ("mcon", (-MCON_HALF, low, MCON_HALF, high))]
+
+
 def _via_clears(pads, y, net):
     """Whether a via1 pad on track y keeps met1.2 from the pads of other nets in its column."""
     return all(abs(track - y) >= 2 * VIA_HALF + M1_SPACE - 1e-9 or other == net for track, other in pads)
 
 
 def rail_contact(layout, xc, net, template):
-    if net == "VSS":
-        low, high, pad = MCON_RAIL[0], MCON_RAIL[1], (0, RAIL_PAD)
-    else:
-        top = template.bit_pitch
-        low, high, pad = top - MCON_RAIL[1], top - MCON_RAIL[0], (top - RAIL_PAD, top)
-    layout.paint("metal1", xc - M1_PAD_HALF_X, pad[0], xc + M1_PAD_HALF_X, pad[1])
-    layout.paint("mcon", xc - MCON_HALF, low, xc + MCON_HALF, high)
+    for layer, (x1, y1, x2, y2) in _rail_contact_boxes(net, template):
+        layout.paint(layer, xc + x1, y1, xc + x2, y2)
 
 
 def draw(placement, template, spines=None):
     router = Router(placement, template, spines)
     tracks = router.assign()
-    pins = router.pin_slots(tracks)
-    width = round((placement.slots[-1].column + 1) * template.column_pitch, 3)
+    pins, width = router.place_columns(tracks)
     layout = Layout(placement.cell)
     x = router.x
 
@@ -460,26 +676,12 @@ def draw(placement, template, spines=None):
                 layout.paint("pfethvt", xc - finger.l / 2, low, xc + finger.l / 2, high)
 
         # poly and gate contacts
-        level_of = {}
-        for terminal in router.terminals:
-            if terminal.slot == slot.index:
-                if terminal.kind == "ngate":
-                    level_of["n"] = "lower"
-                elif terminal.kind == "pgate":
-                    level_of["p"] = "upper"
-                elif terminal.kind == "gate":
-                    level = _level_for(template, tracks[terminal.net]) if terminal.net in tracks else "lower"
-                    level_of["n"] = level_of["p"] = level
+        level_of = router.levels(slot.index, tracks)
         for finger in (n, p):
             if finger is None:
                 continue
-            licon = _pad_licon(template, level_of[finger.row])
-            half = finger.l / 2
-            if finger.row == "n":
-                low, high = n_top - finger.w - ENDCAP, licon[1] + POLY_OVERLAP
-            else:
-                low, high = licon[0] - POLY_OVERLAP, p_bottom + finger.w + ENDCAP
-            layout.paint("poly", xc - half, low, xc + half, high)
+            low, high = _gate_poly(template, finger, level_of[finger.row])
+            layout.paint("poly", xc - finger.l / 2, low, xc + finger.l / 2, high)
         pads = {level_of[f.row] for f in (n, p) if f is not None}
         for level in pads:
             licon = _pad_licon(template, level)

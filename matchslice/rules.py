@@ -57,6 +57,7 @@ LI_ENCLOSURE_LICON_ONE_SIDE = Rule("li.5", 0.08)
 
 # mcon
 MCON_WIDTH = Rule("ct.1", 0.17)
+MCON_SPACING = Rule("mcon.2", 0.19)
 LI_ENCLOSURE_MCON = Rule("ct.4", 0.0)
 MET1_ENCLOSURE_MCON = Rule("met1.4", 0.03)
 MET1_ENCLOSURE_MCON_ONE_SIDE = Rule("met1.5", 0.06)

@@ -35,15 +35,19 @@ class Slice:
     gate_contact_window_top_um: float
     p_band_bottom_um: float
     p_band_top_um: float
-    gate_column_tracks: int
-    contact_column_tracks: int
-    contacted_gate_pitch_um: float
+    column_grid_um: float
+    gate_contact_spacing_um: float
+    width_step_spacing_um: float
+    strap_beside_pad_spacing_um: float
+    uncontacted_gate_pitch_um: float
+    split_gate_pitch_um: float
+    diffusion_break_pitch_um: float
     mcon_column_spacing_tracks: int
     jumper_lower_track: int
     jumper_upper_track: int
     jumper_overhang_um: float
     hvt_svt_gate_spacing_um: float
-    hvt_svt_gate_tracks: int
+    hvt_svt_gate_pitch_um: float
     min_nfet_width_um: float
     min_gate_length_um: float
     longest_row_um: float
@@ -178,7 +182,7 @@ def template(slice_template: Slice):
 
     t = slice_template
     return Template(
-        column_pitch=t.vertical_track_pitch_um,
+        column_pitch=t.column_grid_um,
         first_column=t.first_vertical_track_um,
         vertical_pitch=t.vertical_track_pitch_um,
         first_track=t.first_vertical_track_um,
@@ -200,6 +204,11 @@ def template(slice_template: Slice):
         spine_margin=t.spine_end_margin_um,
         jumper_tracks=(t.free_met1_track_ys[t.jumper_lower_track], t.free_met1_track_ys[t.jumper_upper_track]),
         jumper_overhang=t.jumper_overhang_um,
+        gate_contact=t.gate_contact_spacing_um,
+        width_step=t.width_step_spacing_um,
+        uncontacted_pitch=t.uncontacted_gate_pitch_um,
+        break_pitch=t.diffusion_break_pitch_um,
+        hvt_pitch=t.hvt_svt_gate_pitch_um,
     )
 
 
@@ -331,20 +340,50 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
            "met2 past the via1 at a jumper's end")
 
     # columns
-    column_tracks = t.gate_column_tracks + t.contact_column_tracks
-    need(nm["contacted_gate_pitch_um"] == column_tracks * vertical,
-         ("contacted_gate_pitch_um", "gate_column_tracks", "contact_column_tracks"),
-         f"contacted gate pitch {t.contacted_gate_pitch_um} um is not {column_tracks} "
-         f"vertical tracks")
-    margin("vertical_track_pitch_um", vertical - _nm(rules.LI_WIDTH.value_um), rules.LI_SPACING,
-           "li1 space from a contacted gate pad to a strap on the next track")
+    grid = nm["column_grid_um"]
+    least_length = nm["min_gate_length_um"]
+    licon_half = _nm(rules.LICON_WIDTH.value_um) // 2
+    reach = licon_half + _nm(rules.DIFFUSION_ENCLOSURE_LICON.value_um)
+    pad = _nm(rules.LICON_WIDTH.value_um) + 2 * _nm(rules.POLY_ENCLOSURE_LICON_ONE_SIDE.value_um)
+    pad_li = _nm(rules.LICON_WIDTH.value_um) + 2 * _nm(rules.LI_ENCLOSURE_LICON_ONE_SIDE.value_um)
+    need(2 * grid == vertical, ("column_grid_um", "vertical_track_pitch_um"),
+         f"column grid {t.column_grid_um} um is not half the vertical track pitch "
+         f"{t.vertical_track_pitch_um} um, so every other column would miss the tracks")
+    for key in ("gate_contact_spacing_um", "width_step_spacing_um", "strap_beside_pad_spacing_um",
+                "uncontacted_gate_pitch_um", "split_gate_pitch_um", "diffusion_break_pitch_um",
+                "hvt_svt_gate_pitch_um"):
+        need(grid > 0 and nm[key] % grid == 0, (key, "column_grid_um"),
+             f"{getattr(t, key)} um is not a whole number of {t.column_grid_um} um grid steps")
+    gate_contact = nm["gate_contact_spacing_um"]
+    margin("gate_contact_spacing_um", gate_contact - least_length // 2 - licon_half,
+           rules.DIFFUSION_LICON_SPACING_GATE, "space from a gate of the least length to a diffusion contact")
+    margin("gate_contact_spacing_um", gate_contact - least_length // 2 + reach,
+           rules.DIFFUSION_EXTENSION_PAST_GATE, "diffusion past a gate of the least length at an end contact")
+    margin("width_step_spacing_um", nm["width_step_spacing_um"] - least_length // 2 - reach,
+           rules.POLY_SPACING_DIFFUSION, "space from a narrower finger's poly to the wider diffusion beyond its contact")
+    strap = nm["strap_beside_pad_spacing_um"]
+    margin("strap_beside_pad_spacing_um", strap - pad_li // 2 - _nm(rules.LI_WIDTH.value_um) // 2,
+           rules.LI_SPACING, "li1 space from a gate pad to a strap in the next contact column")
+    margin("strap_beside_pad_spacing_um", strap - 2 * (_nm(rules.MCON_WIDTH.value_um) // 2
+                                                       + _nm(rules.MET1_ENCLOSURE_MCON_ONE_SIDE.value_um)),
+           rules.MET1_SPACING, "met1 space between mcon pads of neighbouring columns on one track")
+    margin("uncontacted_gate_pitch_um", nm["uncontacted_gate_pitch_um"] - least_length,
+           rules.POLY_SPACING, "poly space between series gates that share diffusion")
+    margin("split_gate_pitch_um", nm["split_gate_pitch_um"] - pad, rules.POLY_SPACING,
+           "poly space between gate pads at one level")
+    margin("split_gate_pitch_um", nm["split_gate_pitch_um"] - pad_li, rules.LI_SPACING,
+           "li1 space between gate pads at one level")
+    margin("diffusion_break_pitch_um", nm["diffusion_break_pitch_um"] - 2 * reach,
+           rules.DIFFUSION_SPACING, "diffusion space between contacts across a break")
     margin("hvt_svt_gate_spacing_um", nm["hvt_svt_gate_spacing_um"],
            rules.HVT_GATE_SPACING_SVT_GATE, "hvt to svt gate spacing")
-    hvt_gap = t.hvt_svt_gate_tracks * vertical - nm["min_gate_length_um"]
+    hvt_gap = nm["hvt_svt_gate_pitch_um"] - least_length
     need(hvt_gap >= nm["hvt_svt_gate_spacing_um"],
-         ("hvt_svt_gate_tracks", "hvt_svt_gate_spacing_um"),
-         f"gates {t.hvt_svt_gate_tracks} tracks apart are {hvt_gap / 1000:.3f} um apart, "
-         f"under {t.hvt_svt_gate_spacing_um} um")
+         ("hvt_svt_gate_pitch_um", "hvt_svt_gate_spacing_um"),
+         f"gates {t.hvt_svt_gate_pitch_um} um apart are {hvt_gap / 1000:.3f} um apart at the least "
+         f"length, under {t.hvt_svt_gate_spacing_um} um")
+    margin("mcon_column_spacing_tracks", t.mcon_column_spacing_tracks * horizontal - _nm(rules.MCON_WIDTH.value_um),
+           rules.MCON_SPACING, "mcon space between two mcons in one or neighbouring columns")
 
     # devices
     margin("min_nfet_width_um", nm["min_nfet_width_um"], rules.TRANSISTOR_MIN_WIDTH,

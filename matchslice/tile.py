@@ -44,7 +44,7 @@ def tap(template):
 
 
 def strap_columns(template):
-    return template.first_column, template.first_column + template.column_pitch
+    return template.first_track, template.first_track + template.vertical_pitch
 
 
 def _pins(layout, route, template, bits, ports, origin=(0.0, 0.0), prefix="", spines=None):

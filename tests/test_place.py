@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from matchslice import MatchsliceError, retarget
+from matchslice import MatchsliceError, compact, retarget
 from matchslice.place import fold, place
 from matchslice.route import Router, draw
 from matchslice.source import Device
@@ -42,7 +42,8 @@ def test_wide_device_folds_into_equal_fingers(psbuf_devices):
     assert TEMPLATE.n_band_width < width <= 2 * TEMPLATE.n_band_width
     assert len(fingers) == 2
     assert {f.w for f in fingers} == {round(width / 2, 3)}
-    assert fingers[0].right == fingers[1].left == "X"
+    assert fingers[0].right == fingers[1].left
+    assert {fingers[0].left, fingers[1].right} | {fingers[0].right} == {"X", "VSS"}
 
 
 def test_fold_off_grid_fails():
@@ -58,20 +59,15 @@ def test_fold_at_band_width_keeps_one_finger():
     assert fold(wider, TEMPLATE.n_band_width)[0] == 2
 
 
-def test_gate_span_grows_past_its_limit():
-    # a 0.52 um gate leaves exactly poly.4 to a wider neighbour's contact diffusion
-    assert TEMPLATE.gate_half_span(0.15) == 1
-    assert TEMPLATE.gate_half_span(0.52) == 1
-    assert TEMPLATE.gate_half_span(0.53) == 2
-
-
 def test_row_at_the_longest_row_passes_and_past_it_fails():
     devices = _inverters(12)
-    loose = place("chain", devices, PORTS, replace(TEMPLATE, longest_row=1000.0))
-    width = round((loose.slots[-1].column + 1) * TEMPLATE.column_pitch, 3)
-    place("chain", devices, PORTS, replace(TEMPLATE, longest_row=width))
+    loose = replace(TEMPLATE, longest_row=1000.0)
+    width = draw(place("chain", devices, PORTS, loose), loose).width
+    exact = replace(TEMPLATE, longest_row=width)
+    draw(place("chain", devices, PORTS, exact), exact)
+    short = replace(TEMPLATE, longest_row=round(width - 0.01, 3))
     with pytest.raises(MatchsliceError, match=r"chain: row is .* over the longest row"):
-        place("chain", devices, PORTS, replace(TEMPLATE, longest_row=round(width - 0.01, 3)))
+        draw(place("chain", devices, PORTS, short), short)
 
 
 def test_two_devices_in_one_column_and_row_fail():
@@ -174,16 +170,29 @@ def test_crossed_pair_on_track_routes_within_its_span():
 
 def test_crossed_pair_without_jumpers_finds_no_tracks():
     router = Router(place("selector", _selector(), SELECTOR_PORTS, TEMPLATE), TEMPLATE)
-    assert router._search([0]) is None
+    assert router._search([0])[0] is None
 
 
-def test_crossed_pair_off_track_is_refused_naming_its_columns():
-    shifted = replace(TEMPLATE, first_column=round(TEMPLATE.first_column + TEMPLATE.vertical_pitch / 2, 3))
-    placement = place("selector", _selector(), SELECTOR_PORTS, shifted)
-    router = Router(placement, shifted)
-    (left, right, _, _), = router.crossed_pairs()
-    with pytest.raises(MatchsliceError, match=rf"crossed gate pair of s and sb in columns {left} and {right}"):
-        router.assign()
+@pytest.mark.parametrize("shift, inserted", [(0, [1, 1]), (1, [0, 0])])
+def test_crossed_pair_columns_are_moved_onto_tracks(shift, inserted):
+    # the first column half a track over moves the compacted pair off or onto the tracks
+    first = round(TEMPLATE.first_column + shift * TEMPLATE.column_pitch, 3)
+    template = replace(TEMPLATE, first_column=first)
+    placement = place("selector", _selector(), SELECTOR_PORTS, template)
+    router = Router(placement, template)
+    tracks = router.assign()
+    shapes = [router.shapes(slot.index, tracks) for slot in placement.slots]
+    held = sorted({slot for _, slot in router.jumpers})
+    free = compact.positions(placement.slots, shapes, template)
+    steps = compact.positions(placement.slots, shapes, template, set(held))
+    for slot in held:
+        assert template.on_track_step(steps[slot])
+    assert [steps[slot] - free[slot] for slot in held] == inserted
+    assert steps[held[1]] - steps[held[0]] == 4
+
+    drawn = draw(placement, template)
+    assert {slot for _, slot, _ in drawn.jumpers} == set(held)
+    assert all(router.on_track(slot) for slot in held)
 
 
 def test_unroutable_cell_names_its_nets_and_columns():
@@ -200,41 +209,44 @@ def test_pin_stands_on_its_own_gate_pad():
     # the inverter's input drives one gate column, the only column it spans
     placement = place("inverter", _inverters(1), PORTS, TEMPLATE)
     router = Router(placement, TEMPLATE)
-    pins = router.pin_slots(router.assign())
+    pins, _ = router.place_columns(router.assign())
     gate = next(slot.index for slot in placement.gates)
     assert pins["A"] == gate
+    assert router.on_track(gate)
 
 
-def test_pins_take_neighbouring_columns_when_no_rule_keeps_them_apart():
-    # via1 pads 0.46 um apart leave met1.2 on the limit and met2 0.20 um apart
+def test_pins_take_neighbouring_tracks_when_no_rule_keeps_them_apart():
+    # via1 pads 0.46 um apart leave met1.2 on the limit and met2 0.18 um apart
     devices = [_device("n", "n", 0, "X", "A", "VSS"), _device("p", "p", 0, "X", "A", "VDD")]
     placement = place("inverter", devices, PORTS, TEMPLATE)
     router = Router(placement, TEMPLATE)
-    pins = router.pin_slots(router.assign())
-    assert abs(pins["A"] - pins["X"]) == 1
+    pins, _ = router.place_columns(router.assign())
+    assert abs(router.x(pins["A"]) - router.x(pins["X"])) == pytest.approx(TEMPLATE.vertical_pitch)
 
 
 def test_pin_is_kept_off_a_jumper_column():
     placement = place("selector", _selector(), ["s", "a", "b", "y", "VDD", "VSS"], TEMPLATE)
     router = Router(placement, TEMPLATE)
-    pins = router.pin_slots(router.assign())
+    pins, _ = router.place_columns(router.assign())
     assert not {slot for _, slot in router.jumpers} & set(pins.values())
 
 
 def test_spine_over_its_gate_takes_that_column():
+    # the select inverter's gate compacts to one grid step and moves a step on to track 3
     placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
     gate = next(slot for slot in placement.gates if slot.finger("n").gate == "s" and slot.finger("p").gate == "s")
-    track = round((TEMPLATE.x(gate.column) + TEMPLATE.tap_width - TEMPLATE.first_track) / TEMPLATE.vertical_pitch)
-    router = Router(placement, TEMPLATE, {"s": track})
-    pins = router.pin_slots(router.assign())
+    router = Router(placement, TEMPLATE, {"s": 3})
+    pins, _ = router.place_columns(router.assign())
     assert pins["s"] == gate.index
+    assert gate.column == 2 and round(router.track_number(gate.index)) == 3
     assert "s" not in router.pin_nets
 
 
 def test_spine_off_its_gate_is_refused_naming_the_gate_tracks():
     placement = place("selector", _selector(), SELECTOR_PORTS, TEMPLATE)
-    with pytest.raises(MatchsliceError, match=r"spine s on track 40 stands over no gate of s; its gates stand on tracks 3, "):
-        Router(placement, TEMPLATE, {"s": 40})
+    router = Router(placement, TEMPLATE, {"s": 40})
+    with pytest.raises(MatchsliceError, match=r"spine s on track 40 stands over no gate of s; its gates stand on tracks 3"):
+        router.place_columns(router.assign())
 
 
 def _chain_router():
@@ -278,7 +290,11 @@ def test_pin_on_a_met3_track_is_centred_and_one_between_reaches_both(y, span, si
 
 
 def _pin_spans(pins, tracks):
-    router = Router(place("inverter", _inverters(1), PORTS, TEMPLATE), TEMPLATE)
+    # columns a track apart, as the pins of these cases stand
+    placement = place("inverter", _inverters(1), PORTS, TEMPLATE)
+    for slot in placement.slots:
+        slot.column = 2 * slot.index
+    router = Router(placement, TEMPLATE)
     assert all(router.on_track(slot) for slot in pins.values())
     return router.pin_spans(pins, tracks)
 

@@ -138,7 +138,7 @@ BAD_CELLS = [
     ({"extra": "Xspare nq i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"},
      r"device spare is in the CDL but not in the source"),
     ({"record": _inverter_record(("nmos", "pmos", "spare"))}, r"device spare is in the source but not in the CDL"),
-    ({"w": "32.55"}, r"inv_x1: row is 29\.90 um wide, over the longest row between taps \(28.0 um\)"),
+    ({"w": "42.0"}, r"inv_x1: row is 28\.98 um wide, over the longest row between taps \(28.0 um\)"),
 ]
 
 

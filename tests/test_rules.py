@@ -6,6 +6,8 @@ from matchslice import magic, retarget, rules, spec
 from matchslice.magic import Layout
 
 TEMPLATE = retarget.template()
+SLICE = spec.load()
+GRID = SLICE.column_grid_um
 N_TOP = TEMPLATE.n_band[1]
 P_BOTTOM = TEMPLATE.p_band[0]
 
@@ -28,6 +30,10 @@ def _rule_names(tmp_path, layout):
     return {re.search(r"\(([^()]*)\)$", line).group(1) for line in _reasons(tmp_path, layout)}
 
 
+def _breaches(tmp_path, layout):
+    return _rule_names(tmp_path, layout) - UNTAPPED
+
+
 def _gate(layout, x, row, width=0.42, length=0.15, hvt=False):
     if row == "n":
         low, high, layer = N_TOP - width, N_TOP, "ndiff"
@@ -47,16 +53,18 @@ def _pad(layout, x, licon_low):
     layout.paint("pc", x - 0.085, licon_low, x + 0.085, licon_high)
 
 
-def _split_column(name, lower, upper):
+def _split_column(name, lower, upper, xs=(0,)):
     layout = Layout(name)
-    layout.paint("nwell", -1, TEMPLATE.nwell_edge, 1, 4.08)
-    n_low, _ = _gate(layout, 0, "n")
-    _, p_high = _gate(layout, 0, "p")
+    layout.paint("nwell", -1, TEMPLATE.nwell_edge, max(xs) + 1, 4.08)
+    for x in xs:
+        n_low, _ = _gate(layout, x, "n")
+        _, p_high = _gate(layout, x, "p")
     layout.rects = [r for r in layout.rects if r.layer != "poly"]
-    layout.paint("poly", -0.075, n_low - 0.13, 0.075, lower + 0.17 + 0.05)
-    layout.paint("poly", -0.075, upper - 0.05, 0.075, p_high + 0.13)
-    _pad(layout, 0, lower)
-    _pad(layout, 0, upper)
+    for x in xs:
+        layout.paint("poly", x - 0.075, n_low - 0.13, x + 0.075, lower + 0.17 + 0.05)
+        layout.paint("poly", x - 0.075, upper - 0.05, x + 0.075, p_high + 0.13)
+        _pad(layout, x, lower)
+        _pad(layout, x, upper)
     return layout
 
 
@@ -109,14 +117,119 @@ def _gate_beside_strap(name, offset):
     return layout
 
 
-def test_strap_one_column_from_a_contacted_gate_passes(tmp_path):
-    layout = _gate_beside_strap("strap_column", TEMPLATE.column_pitch)
+def test_strap_at_its_spacing_from_a_contacted_gate_passes(tmp_path):
+    layout = _gate_beside_strap("strap_column", SLICE.strap_beside_pad_spacing_um)
     assert _count(tmp_path, layout, "li.3") == 0
 
 
-def test_strap_half_a_column_from_a_contacted_gate_fails(tmp_path):
-    layout = _gate_beside_strap("strap_half", TEMPLATE.column_pitch / 2)
+def test_strap_a_grid_step_nearer_a_contacted_gate_fails(tmp_path):
+    layout = _gate_beside_strap("strap_half", round(SLICE.strap_beside_pad_spacing_um - GRID, 3))
     assert _count(tmp_path, layout, "li.3") > 0
+
+
+def test_split_gates_at_their_pitch_pass(tmp_path):
+    low, high = TEMPLATE.window
+    layout = _split_column("split_far", low, high - 0.17, (0, SLICE.split_gate_pitch_um))
+    assert _breaches(tmp_path, layout) == set()
+
+
+def test_split_gates_a_grid_step_nearer_fail(tmp_path):
+    low, high = TEMPLATE.window
+    layout = _split_column("split_near", low, high - 0.17, (0, round(SLICE.split_gate_pitch_um - GRID, 3)))
+    assert _count(tmp_path, layout, "poly.2") > 0
+
+
+def _gate_beside_contact(name, spacing, beyond=0.42):
+    """An nfet of 0.42 um at x 0 and its diffusion contact, with the diffusion
+    beyond the contact beyond um wide, as the next finger would have it."""
+    layout = Layout(name)
+    low = N_TOP - 0.42
+    wide = N_TOP - beyond
+    layout.paint("ndiff", -0.4, low, spacing + 0.125, N_TOP)
+    layout.paint("ndiff", spacing - 0.125, wide, spacing + 0.4, N_TOP)
+    layout.paint("poly", -0.075, low - 0.13, 0.075, N_TOP + 0.13)
+    layout.paint("locali", spacing - 0.085, min(low, wide) - 0.02, spacing + 0.085, N_TOP + 0.02)
+    layout.paint("ndc", spacing - 0.085, min(low, wide) + 0.06, spacing + 0.085, N_TOP - 0.06)
+    return layout
+
+
+def test_contact_at_its_spacing_from_a_gate_passes(tmp_path):
+    layout = _gate_beside_contact("contact_far", SLICE.gate_contact_spacing_um)
+    assert _breaches(tmp_path, layout) == set()
+
+
+def test_contact_past_its_spacing_from_a_gate_fails(tmp_path):
+    # one grid step less is no spacing at all, so the case stands just past licon.11
+    layout = _gate_beside_contact("contact_near", round(SLICE.gate_contact_spacing_um - 0.02, 3))
+    assert _count(tmp_path, layout, "licon.11") > 0
+
+
+def test_wider_diffusion_at_its_spacing_from_a_narrow_gate_passes(tmp_path):
+    layout = _gate_beside_contact("step_far", SLICE.width_step_spacing_um, beyond=1.05)
+    assert _breaches(tmp_path, layout) == set()
+
+
+def test_wider_diffusion_a_grid_step_nearer_a_narrow_gate_fails(tmp_path):
+    layout = _gate_beside_contact("step_near", round(SLICE.width_step_spacing_um - GRID, 3), beyond=1.05)
+    assert _count(tmp_path, layout, "poly.4") > 0
+
+
+def _series_gates(name, pitch):
+    layout = Layout(name)
+    low = N_TOP - 0.42
+    layout.paint("ndiff", -0.4, low, pitch + 0.4, N_TOP)
+    for x in (0, pitch):
+        layout.paint("poly", x - 0.075, low - 0.13, x + 0.075, N_TOP + 0.13)
+    return layout
+
+
+def test_series_gates_at_their_pitch_pass(tmp_path):
+    layout = _series_gates("series_far", SLICE.uncontacted_gate_pitch_um)
+    assert _breaches(tmp_path, layout) == set()
+
+
+def test_series_gates_a_grid_step_nearer_fail(tmp_path):
+    layout = _series_gates("series_near", round(SLICE.uncontacted_gate_pitch_um - GRID, 3))
+    assert _count(tmp_path, layout, "poly.2") > 0
+
+
+def _break(name, pitch):
+    layout = Layout(name)
+    low = N_TOP - 0.42
+    for x in (0, pitch):
+        layout.paint("ndiff", x - 0.125, low, x + 0.125, N_TOP)
+        layout.paint("locali", x - 0.085, low + 0.06 - 0.08, x + 0.085, N_TOP - 0.06 + 0.08)
+        layout.paint("ndc", x - 0.085, low + 0.06, x + 0.085, N_TOP - 0.06)
+    return layout
+
+
+def test_contacts_across_a_break_at_their_pitch_pass(tmp_path):
+    layout = _break("break_far", SLICE.diffusion_break_pitch_um)
+    assert _breaches(tmp_path, layout) == set()
+
+
+def test_contacts_across_a_break_a_grid_step_nearer_fail(tmp_path):
+    layout = _break("break_near", round(SLICE.diffusion_break_pitch_um - GRID, 3))
+    # magic names difftap.3 diff/tap.3
+    assert _count(tmp_path, layout, "diff/tap.3") > 0
+
+
+def _neighbour_mcons(name, tracks):
+    layout = Layout(name)
+    for x, y in ((0, LOWER_TRACK), (GRID, round(LOWER_TRACK + tracks * TEMPLATE.track_pitch, 3))):
+        layout.paint("locali", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        _mcon(layout, x, y)
+    return layout
+
+
+def test_mcons_of_neighbouring_columns_at_their_track_spacing_pass(tmp_path):
+    layout = _neighbour_mcons("mcon_far", SLICE.mcon_column_spacing_tracks)
+    assert _count(tmp_path, layout, "mcon.2") == 0 and _count(tmp_path, layout, "met1.2") == 0
+
+
+def test_mcons_of_neighbouring_columns_a_track_nearer_fail(tmp_path):
+    layout = _neighbour_mcons("mcon_near", SLICE.mcon_column_spacing_tracks - 1)
+    assert _count(tmp_path, layout, "mcon.2") > 0
 
 
 # a drawn via1 is the 0.15 um cut grown by its 0.055 um enclosure
@@ -335,18 +448,17 @@ def _keeper_beside_pfet(name, pitch):
     return layout
 
 
-def test_hvt_keeper_two_columns_from_an_svt_pfet_passes(tmp_path):
-    layout = _keeper_beside_pfet("keeper_far", 2 * TEMPLATE.column_pitch)
+def test_hvt_keeper_at_its_pitch_from_an_svt_pfet_passes(tmp_path):
+    layout = _keeper_beside_pfet("keeper_far", SLICE.hvt_svt_gate_pitch_um)
     assert _count(tmp_path, layout, "hvtp.4") == 0
 
 
-def test_hvt_keeper_one_column_from_an_svt_pfet_fails(tmp_path):
-    layout = _keeper_beside_pfet("keeper_near", TEMPLATE.column_pitch)
+def test_hvt_keeper_a_grid_step_nearer_an_svt_pfet_fails(tmp_path):
+    layout = _keeper_beside_pfet("keeper_near", round(SLICE.hvt_svt_gate_pitch_um - GRID, 3))
     assert _count(tmp_path, layout, "hvtp.4") > 0
 
 
 def test_rule_values_match_magic_spacing():
     assert rules.LI_SPACING.value_um == 0.17
+    assert rules.MCON_SPACING.value_um == 0.19
     assert rules.HVT_GATE_SPACING_SVT_GATE.value_um == 0.36
-    assert 2 * TEMPLATE.column_pitch - 0.15 >= rules.HVT_GATE_SPACING_SVT_GATE.value_um
-    assert TEMPLATE.column_pitch - 0.15 < rules.HVT_GATE_SPACING_SVT_GATE.value_um

@@ -49,7 +49,7 @@ def test_committed_spec_loads():
     assert template.free_met1_track_ys[0] == 0.68
     assert template.free_met1_track_ys[-1] == 3.40
     assert len(template.free_met1_track_ys) == 9
-    assert template.contacted_gate_pitch_um == 0.92
+    assert template.column_grid_um == 0.23
     assert template.vertical_track_x(3) == 1.61
     assert template.nearest_vertical_track(1.615) == (3, 0.005)
     assert spec.check(template) == []
@@ -132,7 +132,16 @@ TEMPLATE_LIMITS = [
     ("vertical_track_pitch_um", 0.40, 0.395, "met2.2"),
     ("vertical_track_pitch_um", 0.46, 0.455, "met1.2"),
     ("jumper_overhang_um", 0.085, 0.08, "met2.5"),
-    ("vertical_track_pitch_um", 0.34, 0.33, "li.3"),
+    ("gate_contact_spacing_um", 0.215, 0.21, "licon.11"),
+    ("gate_contact_spacing_um", 0.20, 0.195, "poly.7"),
+    ("width_step_spacing_um", 0.275, 0.27, "poly.4"),
+    ("strap_beside_pad_spacing_um", 0.42, 0.415, "li.3"),
+    ("strap_beside_pad_spacing_um", 0.43, 0.425, "met1.2"),
+    ("uncontacted_gate_pitch_um", 0.36, 0.355, "poly.2"),
+    ("split_gate_pitch_um", 0.54, 0.535, "poly.2"),
+    ("split_gate_pitch_um", 0.50, 0.495, "li.3"),
+    ("diffusion_break_pitch_um", 0.52, 0.515, "difftap.3"),
+    ("mcon_column_spacing_tracks", 2, 1, "mcon.2"),
     ("rail_width_um", 0.14, 0.13, "met1.1"),
     ("free_met1_first_um", 0.495, 0.49, "met1.2"),
     ("signal_wire_width_um", 0.14, 0.13, "met1.1"),
@@ -162,9 +171,10 @@ def test_template_rule_limits(key, on_limit, past, rule):
 
 
 @pytest.mark.parametrize("values, key", [
-    ({"contacted_gate_pitch_um": 0.91}, "contacted_gate_pitch_um"),
-    ({"gate_column_tracks": 2}, "contacted_gate_pitch_um"),
-    ({"hvt_svt_gate_tracks": 1}, "hvt_svt_gate_tracks"),
+    ({"column_grid_um": 0.25}, "column_grid_um"),
+    ({"gate_contact_spacing_um": 0.25}, "gate_contact_spacing_um"),
+    ({"split_gate_pitch_um": 0.70}, "split_gate_pitch_um"),
+    ({"hvt_svt_gate_pitch_um": 0.46}, "hvt_svt_gate_pitch_um"),
     ({"free_met1_tracks": 8}, "free_met1_last_um"),
     ({"free_met1_last_um": 3.74, "free_met1_tracks": 10}, "free_met1_last_um"),
     ({"free_met1_first_um": 0.69}, "free_met1_first_um"),
@@ -194,10 +204,10 @@ def test_via2_landing_names_its_rules():
     assert named(breaches_of(supply_strap_width_um=0.275), "supply_strap_width_um", "via2.4") != []
 
 
-def test_hvt_gate_tracks_on_limit():
-    # two tracks less the least gate length is 0.77 um, so the limit needs a narrower pitch
-    assert named(breaches_of(hvt_svt_gate_spacing_um=0.77), "hvt_svt_gate_tracks", "") == []
-    assert named(breaches_of(hvt_svt_gate_spacing_um=0.78), "hvt_svt_gate_tracks", "") != []
+def test_hvt_gate_pitch_on_limit():
+    # 0.69 um less the least gate length is 0.54 um, so the limit needs a wider spacing
+    assert named(breaches_of(hvt_svt_gate_spacing_um=0.54), "hvt_svt_gate_pitch_um", "") == []
+    assert named(breaches_of(hvt_svt_gate_spacing_um=0.545), "hvt_svt_gate_pitch_um", "") != []
 
 
 def test_unknown_key_fails(tmp_path):
@@ -264,7 +274,10 @@ def test_empty_file_names_every_key(tmp_path):
 
 def test_layout_template_carries_the_spec():
     layout = spec.template(spec.load())
-    assert layout.column_pitch == 0.46
+    assert layout.column_pitch == 0.23
+    assert layout.vertical_pitch == 0.46
+    assert (layout.gate_contact, layout.width_step, layout.uncontacted_pitch) == (0.23, 0.46, 0.46)
+    assert (layout.break_pitch, layout.hvt_pitch) == (0.69, 0.69)
     assert layout.first_column == 0.23
     assert layout.bit_pitch == 4.08
     assert layout.tracks == (0.68, 1.02, 1.36, 1.7, 2.04, 2.38, 2.72, 3.06, 3.4)

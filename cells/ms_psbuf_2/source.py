@@ -8,20 +8,22 @@ NAME = "ms_psbuf_2_src"
 # met1 track of each signal net, track 0 at the lowest poly contact the n band
 # allows.  the li1 that flexcell routes with cannot cross the nine signal nets of
 # this column order, so every net runs on met1 in the middle band, gates reach it
-# through a poly contact and mcon, diffusion through a met2 strap.  the order keeps
-# a gate's mcon pad and a neighbouring diffusion's via pad of another net off
-# adjacent tracks, and the poly contacts of neighbouring gates 0.54 um apart.
-# intf is contacted under the intr poly row, so it takes track 0
+# through a poly contact and mcon, diffusion through a met2 strap.  nets that
+# share a track have no column in common, and the tracks keep a gate's mcon pad
+# and a neighbouring diffusion's via pad of another net off adjacent tracks
 TRACK_PITCH = 0.34
 TRACKS = {
-    "intf": 0, "xbar": 0,
-    "A": 1,
-    "X": 2, "res": 2,
-    "intr": 3,
-    "weak": 4,
-    "outf": 5,
-    "outr": 6,
+    "intf": 0,
+    "intr": 2, "res": 2,
+    "weak": 3,
+    "outf": 4, "xbar": 4,
+    "outr": 5, "A": 5,
+    "X": 6,
 }
+
+# poly contacts that stand at another track's height, with li1 to their own
+# track, so that neighbouring gates' poly contacts stay 0.54 um apart
+PAD_TRACKS = {("g2", "outf"): 5, ("g8", "intr"): 5}
 PINS = ("A", "X")
 
 
@@ -74,47 +76,44 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
         def spacer(name):
             columns.append(self.activecolumn(name=name, connect=False, elements=()))
 
-        # columns left to right
-        diffusion("s0", "weak", "VDD")
-        gate("g1", ("weak_input_n", "A"), ("fall_input", "A"))
-        diffusion("s1", "VSS", "fall_mid")
+        # columns left to right: the fall path, the rise path, the output stage and the reset chain
+        diffusion("s0", "VSS", None)
+        gate("g1", ("fall_keeper", "intr"), None)
+        diffusion("s1", "intf", "intf")
         gate("g2", ("fall_reset", "outf"), ("fall_enable", "outf"))
-        diffusion("s2", "intf", "intf")
-        gate("g3", ("fall_keeper", "intr"), None)
-        diffusion("s3", "VSS", "VDD")
-        gate("g4", ("pull_down", "intf"), ("pull_up", "intr"))
-        diffusion("s4", "X", "X")
-        gate("g5", ("weak_down", "weak"), ("weak_up", "weak"))
-        diffusion("s5", "VSS", "VDD")
+        diffusion("s2", "VSS", "fall_mid")
+        gate("g3", ("weak_input_n", "A"), ("fall_input", "A"))
+        diffusion("s3", "weak", "VDD")
+        spacer("gap3")
+        diffusion("s3b", "VSS", "weak")
+        gate("g4", ("rise_input", "A"), ("weak_input_p", "A"))
+        diffusion("s4", "rise_mid", "VDD")
+        gate("g5", ("rise_enable", "outr"), ("rise_reset", "outr"))
+        diffusion("s5", "intr", "intr")
         gate("g6", None, ("rise_keeper", "intf"))
-        diffusion("s6", "intr", "intr")
-        gate("g7", ("rise_enable", "outr"), ("rise_reset", "outr"))
-        diffusion("s7", "rise_mid", "VDD")
-        gate("g8", ("rise_input", "A"), ("weak_input_p", "A"))
-        diffusion("s8", "VSS", "weak")
-        spacer("gap8")
-        diffusion("s8b", "VSS", "VDD")
-        gate("g9", ("xbar_n", "X"), ("xbar_p", "X"))
-        diffusion("s9", "xbar", "xbar")
+        diffusion("s6", "VSS", "VDD")
+        gate("g7", ("weak_down", "weak"), ("weak_up", "weak"))
+        diffusion("s7", "X", "X")
+        gate("g8", ("pull_down", "intf"), ("pull_up", "intr"))
+        diffusion("s8", "VSS", "VDD")
+        gate("g9", ("outf_n", "res"), ("outf_p", "res"))
+        diffusion("s9", "outf", "outf")
         spacer("gap9")
-        diffusion("s9b", "res", "res")
-        gate("g10", ("res_n", "xbar"), ("res_p", "xbar"))
+        diffusion("s9b", "outr", "outr")
+        gate("g10", ("outr_n", "res"), ("outr_p", "res"))
         diffusion("s10", "VSS", "VDD")
-        gate("g11", ("outr_n", "res"), ("outr_p", "res"))
-        diffusion("s11", "outr", "outr")
+        gate("g11", ("res_n", "xbar"), ("res_p", "xbar"))
+        diffusion("s11", "res", "res")
         spacer("gap11")
-        diffusion("s11b", "outf", "outf")
-        gate("g12", ("outf_n", "res"), ("outf_p", "res"))
+        diffusion("s11b", "xbar", "xbar")
+        gate("g12", ("xbar_n", "X"), ("xbar_p", "X"))
         diffusion("s12", "VSS", "VDD")
         self.columns = columns
 
-        # intr joins fall_keeper and pull_up in poly on the middle row
-        intr_row = self.polyrow(
-            name="intr_row",
-            elements=(self.gates["g3"]._nmos, self.gates["g4"]._pmos),
-        )
+        # A joins its two input columns in poly on the middle row, over the break between them
+        a_row = self.polyrow(name="a_row", elements=(self.gates["g3"]._nmos, self.gates["g4"]._nmos))
         return self.constraints(
-            activecolumns=columns, polyrows=intr_row.multipolyrow, m1rows=(), m1columns=(),
+            activecolumns=columns, polyrows=a_row.multipolyrow, m1rows=(), m1columns=(),
         )
 
     def _route(self):
@@ -158,15 +157,18 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
             reach[net_name].append(x)
 
         # gate contacts, each at its track where the window allows
-        for column in self.gates.values():
+        for name, column in self.gates.items():
+            if name in ("g3", "g4"):
+                continue
             nmos, pmos = column._nmos, column._pmos
             x = column._x
             for mos in (nmos, pmos):
-                if mos is None or mos.name in ("fall_keeper", "pull_up"):
+                if mos is None:
                     continue
                 if column.connect and mos is pmos:
                     continue
-                y = min(track(mos.net.name), highest)
+                level = PAD_TRACKS.get((name, mos.net.name), TRACKS[mos.net.name])
+                y = min(lowest + level*TRACK_PITCH, highest)
                 if not column.connect:
                     bounds = mos._placed.bounds(mask=poly.mask)
                     if mos is nmos:
@@ -178,10 +180,8 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
                     ))
                 gate_pad(mos.net.name, x, y)
 
-        # intr joins fall_keeper and pull_up on the poly row, contacted between them
-        keeper = self.gates["g3"]._x
-        pull_up = self.gates["g4"]._x
-        gate_pad("intr", 0.5*(keeper + pull_up), self.ac_canvas._midrow_height)
+        # A is contacted on its poly row, between its two columns
+        gate_pad("A", 0.5*(self.gates["g3"]._x + self.gates["g4"]._x), self.ac_canvas._midrow_height)
 
         # diffusion contacts, strapped on met2 to the track
         for column in self.columns:
@@ -214,13 +214,14 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
             ))
             reach[net.name].append(x)
 
-        # met1 tracks
+        # met1 tracks; A reaches one pad, so its track runs past it far enough for met1.6
         width = metal1.min_width
         for net_name, xs in reach.items():
             net = self.signal[net_name]
             y = track(net_name)
+            stub = 0.3 if min(xs) == max(xs) else 0.0
             shape = _geo.Rect(
-                left=min(xs), bottom=y - 0.5*width, right=max(xs), top=y + 0.5*width,
+                left=min(xs) - stub, bottom=y - 0.5*width, right=max(xs) + stub, top=y + 0.5*width,
             )
             if net_name in PINS:
                 layouter.add_wire(net=net, wire=metal1, pin=metal1.pin, shape=shape)
