@@ -61,6 +61,8 @@ A later run with the 0.28 um pins and the LEF obstruction as drawn, ``HOME=$(mkt
 
 With the metal cover check added, commit 02757cb was run the same two ways at the same time in fresh clones in /tmp. Under ``taskset -c 0,1`` it took 1300 s, with 45 s to install, 101 s for 580 unit tests, 27 s to build, 652 s to characterise, 10 s for the pin track check, 6 s for the metal cover check, 420 s for the central sign-off run, 15 s for the stock slices and 24 s for the comparison tests. Under ``taskset -c 2-7`` it took 740 s, with 311 s of characterisation, 6 s for the cover check and 208 s of sign-off. Neither run had the lock check, which needs the shared folder beside the clone.
 
+With the compact column model, commit 597208b was run the same two ways at the same time in fresh clones in /tmp. Under ``taskset -c 0,1`` it took 1329 s, with 42 s to install, 125 s for 635 unit tests, 24 s to build, 673 s to characterise, 9 s for the pin track check, 6 s for the metal cover check, 422 s for the central sign-off run, 10 s for the stock slices and 18 s for the comparison tests. Under ``taskset -c 2-7`` it took 743 s, with 120 s of unit tests, 337 s of characterisation and 174 s of sign-off. The unit tests grew by the new drawn rule cases, which run Magic DRC, and by the compaction tests.
+
 The pair before, at commit 0bf8448 with the same characterisation, took 481 s on six cores and 877 s under ``taskset -c 0,1``, with 204 s and 447 s of characterisation and 129 s and 285 s of sign-off. Earlier pairs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
 
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.
