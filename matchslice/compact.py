@@ -14,9 +14,14 @@ SPACING = {
 }
 WIDEST_SPACING = max(rule.value_um for rule in SPACING.values())
 
+# magic's contact layers, each a licon
+RULE_LAYER = {"pc": "licon", "ndc": "licon", "pdc": "licon"}
+
 
 @dataclass(frozen=True)
 class Shape:
+    """A rectangle of one column on a magic layer, x from the column's centre."""
+
     layer: str
     net: str
     left: float
@@ -28,9 +33,10 @@ class Shape:
 def clear(first, second, offset):
     """Whether a shape of one column keeps its layer's spacing from a shape of
     a column offset to its right. Corners count as near as edges, as in Magic."""
-    if first.layer != second.layer:
+    kind = RULE_LAYER.get(first.layer, first.layer)
+    if kind != RULE_LAYER.get(second.layer, second.layer):
         return True
-    space = SPACING[first.layer].value_um - 1e-9
+    space = SPACING[kind].value_um - 1e-9
     x_gap = max(second.left + offset - first.right, first.left - second.right - offset)
     y_gap = max(second.bottom - first.top, first.bottom - second.top)
     if x_gap >= space or y_gap >= space:
@@ -103,6 +109,14 @@ def device_distance(slots, left, right, template):
 
 def grid_steps(distance, grid):
     return math.ceil(round(distance / grid, 6))
+
+
+def device_steps(slots, left, right, template):
+    """Least grid steps that the devices set from column left to column right, one or two columns on."""
+    steps = grid_steps(device_distance(slots, left, right, template), template.column_pitch)
+    if right == left + 2:
+        steps = max(steps, device_steps(slots, left, left + 1, template) + device_steps(slots, left + 1, right, template))
+    return steps
 
 
 def _extent(shapes):

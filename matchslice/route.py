@@ -58,7 +58,6 @@ class _Widening:
     def __init__(self, router, order):
         self.router = router
         slots, template = router.placement.slots, router.template
-        grid = template.column_pitch
         routed = set(order)
         self.nets = [sorted({t.net for t in router.terminals if t.slot == slot.index and t.net in routed})
                      for slot in slots]
@@ -73,10 +72,7 @@ class _Widening:
                 held = set(self.nets[left]) | set(self.nets[right])
                 if not held:
                     continue
-                base = sum(compact.grid_steps(compact.device_distance(slots, a, a + 1, template), grid)
-                           for a in range(left, right))
-                self.base[(left, right)] = max(
-                    base, compact.grid_steps(compact.device_distance(slots, left, right, template), grid))
+                self.base[(left, right)] = compact.device_steps(slots, left, right, template)
                 self.due.setdefault(max(held, key=rank.get), []).append((left, right))
 
     def _shapes(self, slot, tracks):
@@ -228,8 +224,7 @@ class Router:
 
     def on_track(self, slot):
         """Whether a column stands on a vertical track, where met2 may land."""
-        steps = self.track_number(slot)
-        return abs(steps - round(steps)) < 1e-6
+        return self.template.on_track_step(self.placement.slots[slot].column)
 
     def span(self, net):
         slots = [t.slot for t in self.by_net[net]]
@@ -457,7 +452,8 @@ class Router:
         return found
 
     def shapes(self, slot, tracks):
-        """Everything drawn in a column that a neighbouring column must clear, x from the column's centre."""
+        """What a column draws beside its diffusion, which its neighbours must clear:
+        poly, contacts, li1, mcon and met1 pads, x from the column's centre."""
         template = self.template
         column = self.placement.slots[slot]
         found = []
@@ -477,11 +473,11 @@ class Router:
                 low, high = _pad_licon(template, level)
                 add("poly", net, -half, low - POLY_OVERLAP, half, high + POLY_OVERLAP)
                 add("locali", net, -LICON / 2 - LI_OVERLAP, low, LICON / 2 + LI_OVERLAP, high)
-                add("licon", net, -LICON / 2, low, LICON / 2, high)
+                add("pc", net, -LICON / 2, low, LICON / 2, high)
         for row, net in column.nets.items():
             if column.contacts.get(row):
                 low, high = _contact_range(template, row, _contact_width(self.placement, column, row))
-                add("licon", net, -LICON / 2, low, LICON / 2, high)
+                add("ndc" if row == "n" else "pdc", net, -LICON / 2, low, LICON / 2, high)
 
         # li1 straps, mcon pads and rail contacts
         for net, (low, high) in self.slot_spans(slot, tracks).items():
@@ -675,39 +671,11 @@ def draw(placement, template, spines=None):
             if finger.hvt:
                 layout.paint("pfethvt", xc - finger.l / 2, low, xc + finger.l / 2, high)
 
-        # poly and gate contacts
-        level_of = router.levels(slot.index, tracks)
-        for finger in (n, p):
-            if finger is None:
-                continue
-            low, high = _gate_poly(template, finger, level_of[finger.row])
-            layout.paint("poly", xc - finger.l / 2, low, xc + finger.l / 2, high)
-        pads = {level_of[f.row] for f in (n, p) if f is not None}
-        for level in pads:
-            licon = _pad_licon(template, level)
-            half = max(LICON / 2 + POLY_OVERLAP_WIDE, max(f.l for f in (n, p) if f) / 2)
-            layout.paint("poly", xc - half, licon[0] - POLY_OVERLAP, xc + half, licon[1] + POLY_OVERLAP)
-            layout.paint("locali", xc - LICON / 2 - LI_OVERLAP, licon[0], xc + LICON / 2 + LI_OVERLAP, licon[1])
-            layout.paint("pc", xc - LICON / 2, licon[0], xc + LICON / 2, licon[1])
-
-    # diffusion contacts
+    # poly, contacts, li1 straps, mcon pads and jumper landings of every column
     for slot in placement.slots:
-        if slot.kind != "C":
-            continue
         xc = x(slot.index)
-        for row, net in slot.nets.items():
-            if not slot.contacts[row]:
-                continue
-            low, high = _contact_range(template, row, _contact_width(placement, slot, row))
-            layout.paint("ndc" if row == "n" else "pdc", xc - LICON / 2, low, xc + LICON / 2, high)
-
-    # li straps, one per net and column
-    for slot in placement.slots:
-        spans = router.slot_spans(slot.index, tracks)
-        for net, (low, high) in spans.items():
-            layout.paint("locali", x(slot.index) - LICON / 2, low, x(slot.index) + LICON / 2, high)
-            if net in SUPPLIES:
-                rail_contact(layout, x(slot.index), net, template)
+        for shape in router.shapes(slot.index, tracks):
+            layout.paint(shape.layer, xc + shape.left, shape.bottom, xc + shape.right, shape.top)
 
     # met1 tracks
     for net, y in tracks.items():
@@ -715,18 +683,13 @@ def draw(placement, template, spines=None):
         if net in pins:
             low, high = min(low, pins[net]), max(high, pins[net])
         layout.paint("metal1", x(low) - M1_PAD_HALF_X, y - M1_WIRE_HALF, x(high) + M1_PAD_HALF_X, y + M1_WIRE_HALF)
-        for slot in sorted({t.slot for t in router.by_net[net]}):
-            xc = x(slot)
-            pad = router.jumpers.get((net, slot), y)
-            layout.paint("metal1", xc - M1_PAD_HALF_X, pad - M1_PAD_HALF_Y, xc + M1_PAD_HALF_X, pad + M1_PAD_HALF_Y)
-            layout.paint("mcon", xc - MCON_HALF, pad - MCON_HALF, xc + MCON_HALF, pad + MCON_HALF)
 
     # met2 jumpers from a gate pad to its net's track
     jumpers = []
     for (net, slot), pad in sorted(router.jumpers.items()):
         xc, y = x(slot), tracks[net]
-        _via(layout, xc, pad)
-        _via(layout, xc, y)
+        _via(layout, xc, pad, landing=False)
+        _via(layout, xc, y, landing=False)
         end = rules.VIA1_WIDTH.value_um / 2 + template.jumper_overhang
         box = (xc - VIA_HALF, min(pad, y) - end, xc + VIA_HALF, max(pad, y) + end)
         layout.paint("metal2", *box)
@@ -749,7 +712,10 @@ def draw(placement, template, spines=None):
     return Route(layout, tracks, pin_boxes, width, jumpers)
 
 
-def _via(layout, xc, y):
-    layout.paint("metal1", xc - M1_VIA_HALF_X, y - VIA_HALF, xc + M1_VIA_HALF_X, y + VIA_HALF)
+def _via(layout, xc, y, landing=True):
+    """A via1 with its met2, and its met1 landing unless the column's shapes carry it."""
+    if landing:
+        for shape in _via_pad(None, y):
+            layout.paint(shape.layer, xc + shape.left, shape.bottom, xc + shape.right, shape.top)
     layout.paint("metal2", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)
     layout.paint("via1", xc - VIA_HALF, y - VIA_HALF, xc + VIA_HALF, y + VIA_HALF)

@@ -38,6 +38,10 @@ def _kitcompare():
     return module
 
 
+# the kitcompare bench's decks, readers and kit files, which this study shares
+KITCOMPARE = _kitcompare()
+
+
 def build_before(commit, folder=FOLDER / "before"):
     """The slice as drawn at commit, built and signed off for drc, lvs and pex in a worktree of its own."""
     folder = Path(folder)
@@ -97,22 +101,20 @@ def wiring_fF(netlist):
 
 def measure(netlists, corner, folder, jobs):
     """{label: figures} of each netlist at one corner, every bit of a slice at each point."""
-    kitcompare = _kitcompare()
     settings = config.read_settings()
     points = {f"{load:g}": edges.Point(SLEW_INDEX, index, settings.slews[SLEW_INDEX], load * 1e-15)
               for index, load in enumerate(LOADS_FF)}
+    arc = KITCOMPARE.arc_of(cell_of_slice(SLICE))
     runs = {}
     for label, (netlist, cell_name) in netlists.items():
         dut = read_dut(netlist, cell_name)
-        cell = cell_of_slice(SLICE)
-        arc = kitcompare.arc_of(cell)
         bits = len(dut.bits(arc.related))
-        runs[label] = (arc, kitcompare.decks(dut, arc, points, bits, corner, ngspice.header(corner),
-                                             Path(folder) / corner.name, label))
-    ngspice.run([deck for _, found in runs.values() for deck, _ in found], jobs)
+        runs[label] = KITCOMPARE.decks(dut, arc, points, bits, corner, ngspice.header(corner),
+                                       Path(folder) / corner.name, label)
+    ngspice.run([deck for found in runs.values() for deck, _ in found], jobs)
     measured = {}
-    for label, (arc, found) in runs.items():
-        figures = kitcompare.read_decks(found, arc, corner.vdd)
+    for label, found in runs.items():
+        figures = KITCOMPARE.read_decks(found, arc, corner.vdd)
         measured[label] = {
             "delay_rise_10": figures["10"]["delay_rise"], "delay_fall_10": figures["10"]["delay_fall"],
             "delay_rise_30": figures["30"]["delay_rise"], "delay_fall_30": figures["30"]["delay_fall"],
@@ -148,12 +150,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    kitcompare = _kitcompare()
     before = build_before(args.before)
     after_figures = signoff_figures(ROOT)
     before_figures = signoff_figures(before)
-    kit_netlist = kitcompare.kit_netlist(KIT)
-    kit_area = kitcompare.area(kitcompare.kit_lef(KIT), KIT)
+    kit_netlist = KITCOMPARE.kit_netlist(KIT)
+    kit_area = KITCOMPARE.area(KITCOMPARE.kit_lef(KIT), KIT)
     kit_wiring = wiring_fF(kit_netlist)
     bits = cell_of_slice(SLICE).slice.bits
     areas = {"before": before_figures["area_um2"] / bits, "after": after_figures["area_um2"] / bits, "kit": kit_area}
