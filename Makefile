@@ -13,7 +13,7 @@ KIT_CELLS = sky130_fd_sc_hd__buf_2
 
 # c4m-flexcell's own cells, retargeted to test the retargeter; not library cells
 STOCK_FOLDER = tests/cases/stock
-STOCK = inv_x1 nand2_x1 mux2_x1 xor2_x0 dff_x1
+STOCK = inv_x1 nand2_x1 mux2_x1 xor2_x0 and21nor_x0 dff_x1
 STOCK_SLICES = $(addsuffix _s4,$(STOCK))
 $(foreach c,$(STOCK),$(eval CELL_$(c)_s4 = $(c)))
 

@@ -230,6 +230,53 @@ Main was built at bef602b in a clean clone with an empty HOME and probed three w
 
 No requirement was eased in this round.
 
+Findings of the review of the compact column model
+--------------------------------------------------
+
+Main was built at 57620ec in a clean clone with an empty HOME on two cores and probed three ways: the 35 further c4m-flexcell cells through the retargeter, ``signoff run --only drc,lvs,lef,original``, the cover check and the pin track check; four ms_psbuf_2_s4 as macros in the sky130hd block, with the LEF as built and with met2 blocked over each slice; and twenty seeded mutants. Every pin of the block took one via2 from met3 with met2 blocked. Three mutants passed every unit test, which R38, R39 and R40 answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R37
+     - The compact column model put the four pins of and21nor_x0 on neighbouring met2 tracks 3 to 6, two of them 0.68 um long with one met3 track each, and the pin track check refused the slice ("cannot each take via2 on a met3 track of its own"). and21nor_x1, or21nand_x0 and or21nand_x1 failed the same way. The retargeter wrote slices that its own check refused.
+     - medium
+     - matchslice/pins.py gives every pin of a bit a via2 site of its own. It lengthens pins by whole met3 pitches, keeps the assignment with the least added met2 from a branch and bound over the sites, and refuses a bit with no assignment, naming its pins. The greedy stretch of the later pin in a pair is gone.
+     - tests/test_pins.py (the and21nor_x0 pins, whose shortest spans have no assignment and which take one with 0.37 um added; the least length found past the first assignment with the pins in both orders; of two pins the one with a second site keeps its length, in both orders; pins a clearance apart share a site and pins 0.005 um nearer do not; no assignment refused naming the pins; the trial limit; every via2 site of the bit reachable from every met1 track) and test_retargeted_cell_with_four_neighbouring_pins_gives_each_a_site on the retargeter case tests/cases/retarget/aoi21. and21nor_x0_s4 is a stock slice in ``make stock-signoff``, ``make check-tracks`` and ``make check-cover``. The held-out probe, 34 c4m-flexcell cells retargeted with a CDL written from each record and their LEF through the pin track check, gave 34 passes in the working tree and 4 failures (the four cells above) at 57620ec.
+   * - R38
+     - With ``confirm_decks`` in the characteriser returning None every unit test passed, and characterisation crashed after 198 s of ngspice with no Liberty written. The unit tests reached characterize/library.py only through ``liberty_cell``.
+     - medium
+     - Unit tests run the library step end to end with a stand-in for ngspice that writes the decks' waveforms and logs from an ideal buffer. They found that the last glitch deck of a stage, with fewer trains than bits, left the spare bits' inputs floating. Those bits are now held low with 1 fF, as glitch.deck says.
+     - tests/test_library.py, whose tables, energies, capacitance, leakage and glitch widths are held to the hand figures of the stand-in, with a missing output of an edge deck and of a glitch deck, a garbled output of each, and a leakage log without a state's supply, each failing with an error that names the deck or file and writing no Liberty, and every bit of every glitch deck driven. With ``confirm_decks`` returning None, or ``read_trains`` doing nothing, the tests fail.
+   * - R39
+     - In the router's pin column choice ``abs(slot - middle)`` changed to ``abs(slot + middle)`` moved X[0] to X[3] of ms_psbuf_2_s4 from met2 track 26 to 22, and every unit test passed.
+     - low
+     - The choice is Router.pin_choices, held by cases.
+     - tests/test_place.py (the own column nearest the middle comes first with it on the left of the middle and with it on the right, and place_columns stands the pin there); with ``slot + middle`` or ``-abs(slot - middle)`` in the working tree the cases fail
+   * - R40
+     - The ``if not choices:`` branch of the jumper choice could not run. Both nets of a crossed pair have gates in both columns, so both are routed, and gates on supplies are refused in ``terminals()``.
+     - low
+     - The branch and the routed-net filter before it are removed, and the docstring says why both levels always qualify.
+     - tests/test_place.py, the crossed pair cases, and mux2_x1_s4, xor2_x0_s4 and dff_x1_s4 unchanged in the stock run
+   * - R41
+     - The pending row of signoff's lef cover item cited the ``-hide`` LEF of mux2_x1_s4, which at 57620ec covers the jumpers with one met2 box and no longer shows the fault.
+     - low
+     - The row cites a case on the current build. The met2 obstruction 3.32 to 3.58 by 13.10 to 14.78 um of build/lef/mux2_x1_s4.lef cut to start at x 3.41 leaves a strip of 0.1512 um2. ``signoff run`` of that LEF with ``--only lef`` gave "0 pieces of metal under no PIN or OBS" under signoff 1.6c, and the cover check fails on it.
+     - tests/test_cover.py (test_jumper_obstruction_cut_short_on_the_built_mux_fails, a built test that cuts the rectangle of the current build and expects the strip and its area) and ``matchslice:tool:lef-cover``
+   * - R42
+     - matchslice/place.py and matchslice/spec.py imported each other, and pin_span and via2_sites were defined in both.
+     - low
+     - The pin geometry lives in matchslice/pins.py. spec.py and place.py reach it there, and spec.py imports place.py's Template at the top.
+     - tests/test_pins.py (test_package_modules_import_no_circle reads every module's imports and finds no circle; it fails on the tree of 57620ec)
+
+Item 7 of the repair restated ``matchslice:case:stacked-spines``. The stock slice dff_x1_s4 has a clk spine, so the row now says what is missing: no library slice with a spine and no stacked array of one. No requirement was eased in this round.
+
 Cases of the second review
 --------------------------
 

@@ -363,10 +363,27 @@ long, with two sites.
 Two pins on neighbouring vertical tracks cannot both take via2 on one met3
 track. Their met3 pads, 0.33 um wide (met3.4), would stand 0.13 um apart
 against met3.2's 0.30 um, and only pins 0.63 um or more apart in x can share a
-track. Where a pin's only site is also the only site of a pin in the column
-next to it, the router stretches the later pin by one met3 pitch towards the
-middle of the bit, to 1.05 um with two sites. The longest pins reach 0.155 um
-from the bit's edge, so the pins of two mirrored bits stay 0.31 um apart.
+track. Pins within 0.63 um of each other therefore each need a via2 site of
+their own. The router gives every pin of a bit one, lengthening pins by whole
+met3 pitches where their shortest spans leave neighbours with no site to spare.
+A pin lengthened by one pitch from a met3 track is 1.05 um long with two sites.
+Of the assignments that give each pin a site, the router keeps the one with the
+least added met2, found by a branch and bound over the sites in the order of the
+pins' columns. Where lengths tie, the pin stretches towards the middle of the
+bit. Every pin stays at least the spine end margin, 0.14 um, inside its bit,
+and the longest reach 0.155 um from its edge, so the pins of two mirrored bits
+stay 0.31 um apart. Pins stand one to a vertical track, so only pins on
+neighbouring tracks compete and they form a chain, and from any met1 track a pin
+can reach every met3 track of its bit. An assignment therefore always exists in
+this template. The router still refuses a bit whose pins have none, naming the
+pins, as a template with fewer met3 tracks in the bit could give.
+
+The four pins of c4m-flexcell's and21nor_x0 show the case. The compact column
+model stands them on tracks 3 to 6, each a track from the next, with via1 at
+2.04, 1.70, 2.04 and 2.38 um. i1 and i2 each have one site, 1.70 and 2.38 um,
+and nq, between them, has only those two. The router lengthens i1 to 1.05 um
+with sites at 1.70 and 2.38 um, so that i0 and nq take 1.70 um and i1 and i2
+take 2.38 um.
 
 Spines are met2 wires on reserved vertical tracks through every bit: CLK on
 single-bit flop slices, S on the mux slice, and ck and ckb on shared-clock

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import MatchsliceError, spec
+from . import MatchsliceError, pins
 from .magic import GRID
 
 SUPPLIES = ("VDD", "VSS")
@@ -51,10 +51,13 @@ class Template:
         return round(self.first_column + column * self.column_pitch, 3)
 
     def pin_span(self, y, reach=0):
-        return spec.pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
+        return pins.pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
+
+    def pin_spans(self, y):
+        return pins.spans(y, self.met3_first_track, self.met3_pitch, self.pin_length, self.bit_pitch, self.spine_margin)
 
     def via2_sites(self, low, high):
-        return spec.via2_sites(low, high, self.met3_first_track, self.met3_pitch)
+        return pins.via2_sites(low, high, self.met3_first_track, self.met3_pitch)
 
     def track_number(self, x):
         """The slice's vertical track at leaf x, counted from the slice's left edge."""

@@ -2,10 +2,10 @@ import math
 from dataclasses import dataclass
 
 from . import MatchsliceError, compact, rules
+from .pins import Stub, assign as assign_pins
 from .compact import Shape
 from .magic import Layout
 from .place import SUPPLIES
-from .spec import via2_clearance
 
 LICON = rules.LICON_WIDTH.value_um
 LI_SPACE = rules.LI_SPACING.value_um
@@ -380,12 +380,10 @@ class Router:
     def _jumper_choices(self, pair):
         """Jumpers that uncross a pair: both lower pads or both upper pads,
         one of each net, reach their tracks on met2, and the other two pads
-        keep their li1 straps on one side of the window."""
-        left, right, first, second = pair
-        return [
-            [first[row], second[row]] for row in ("n", "p")
-            if first[row].net in self.routed and second[row].net in self.routed
-        ]
+        keep their li1 straps on one side of the window. Both nets of a pair
+        have gates in two columns, so both are routed."""
+        _, _, first, second = pair
+        return [[first[row], second[row]] for row in ("n", "p")]
 
     def assign(self):
         trials = [0]
@@ -395,16 +393,7 @@ class Router:
             return tracks
 
         pairs = self.crossed_pairs()
-        options = []
-        for pair in pairs:
-            choices = self._jumper_choices(pair)
-            if not choices:
-                left, right, first, _ = pair
-                raise MatchsliceError(
-                    f"{self.placement.cell}: crossed gate pair of {first['n'].net} and {first['p'].net} "
-                    f"in columns {left} and {right}: no level holds two routed pads for met2 jumpers"
-                )
-            options.append(choices)
+        options = [self._jumper_choices(pair) for pair in pairs]
 
         def combinations(index, chosen):
             if index == len(options):
@@ -545,15 +534,7 @@ class Router:
         # pins, on a column already on a track where one clears, else on a gate or contact of the net
         for net in self.pin_nets:
             y = tracks[net]
-            low, high = self.span(net)
-            middle = (low + high) / 2
-            own = {t.slot for t in self.by_net[net]}
-            taken = set(pins.values()) | {slot for _, slot in self.jumpers}
-            choices = [
-                slot for slot in sorted(range(low, high + 1), key=lambda slot: (slot not in own, abs(slot - middle), slot))
-                if slot not in taken and (slots[slot].kind == "C" or slots[slot].fingers)
-                and _via_clears(self.pads(slot, tracks), y, net)
-            ]
+            choices = self.pin_choices(net, tracks, set(pins.values()))
             if not choices:
                 raise MatchsliceError(f"{self.placement.cell}: no column takes the pin of {net}")
             pad = _via_pad(net, y)
@@ -574,6 +555,20 @@ class Router:
             )
         return pins, width
 
+    def pin_choices(self, net, tracks, taken):
+        """Columns that can hold the pin of net, its own columns first, each
+        group nearest the middle of the net first."""
+        slots = self.placement.slots
+        low, high = self.span(net)
+        middle = (low + high) / 2
+        own = {t.slot for t in self.by_net[net]}
+        taken = set(taken) | {slot for _, slot in self.jumpers}
+        return [
+            slot for slot in sorted(range(low, high + 1), key=lambda slot: (slot not in own, abs(slot - middle), slot))
+            if slot not in taken and (slots[slot].kind == "C" or slots[slot].fingers)
+            and _via_clears(self.pads(slot, tracks), tracks[net], net)
+        ]
+
     def _clears_neighbours(self, slot, added, shapes):
         x = self.x(slot)
         for other in range(len(self.placement.slots)):
@@ -585,24 +580,11 @@ class Router:
                 return False
         return True
 
-    def pin_spans(self, pins, tracks):
-        """Ends of every pin stub. Two pins whose columns are too close for two
-        met3 pads cannot take via2 on one met3 track, so where a pin's only via2
-        site is also a neighbour's only site it stretches to a second met3 track,
-        towards the middle of the bit."""
-        spans, sites = {}, {}
-        for net in sorted((net for net in pins if net not in self.spines), key=lambda net: (pins[net], net)):
-            y = tracks[net]
-            span = self.template.pin_span(y)
-            only = self.template.via2_sites(*span)
-            if len(only) == 1 and any(
-                found == only and abs(self.x(pins[other]) - self.x(pins[net])) < via2_clearance() - 1e-9
-                for other, found in sites.items()
-            ):
-                span = self.template.pin_span(y, 1 if y < self.template.bit_pitch / 2 else -1)
-            spans[net] = span
-            sites[net] = self.template.via2_sites(*span)
-        return spans
+    def pin_spans(self, columns, tracks):
+        """Ends of every pin stub, long enough that each pin reaches a via2 site
+        of its own where its neighbours stand too close to share a met3 track."""
+        stubs = [Stub(net, self.x(slot), tracks[net]) for net, slot in columns.items() if net not in self.spines]
+        return assign_pins(stubs, self.template, self.placement.cell)
 
 
 def _gate_poly(template, finger, level):

@@ -4,7 +4,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from matchslice import ROOT, MatchsliceError
-from matchslice import rules
+from matchslice import pins, rules
+from matchslice.place import Template
 
 DEFAULT_PATH = ROOT / "specs" / "slice.toml"
 
@@ -76,7 +77,7 @@ class Slice:
         return round(self.first_vertical_track_um + index * self.vertical_track_pitch_um, 3)
 
     def via2_sites(self, low_um: float, high_um: float) -> tuple[float, ...]:
-        return via2_sites(low_um, high_um, self.met3_first_track_um, self.met3_track_pitch_um)
+        return pins.via2_sites(low_um, high_um, self.met3_first_track_um, self.met3_track_pitch_um)
 
     def nearest_vertical_track(self, x_um: float) -> tuple[int, float]:
         """Index of the vertical track nearest to x and the offset of x from it, in um."""
@@ -135,51 +136,8 @@ def load(path=None) -> Slice:
     return template
 
 
-def via2_site_margin() -> float:
-    """How far a via2 centre stands inside each end of a met2 pin."""
-    return round(rules.VIA2_WIDTH.value_um / 2 + rules.MET2_ENCLOSURE_VIA2_ONE_SIDE.value_um, 3)
-
-
-def via2_clearance() -> float:
-    """Least distance in x between two via2 on one met3 track, pad to pad at met3.2."""
-    pad = rules.VIA2_WIDTH.value_um + 2 * rules.MET3_ENCLOSURE_VIA2.value_um
-    return round(pad + rules.MET3_SPACING.value_um, 3)
-
-
-def via2_sites(low_um, high_um, first_um, pitch_um) -> tuple[float, ...]:
-    """Heights of the met3 tracks on which a via2 lands inside met2 from low to high."""
-    margin, first, pitch = _nm(via2_site_margin()), _nm(first_um), _nm(pitch_um)
-    low, high = _nm(low_um) + margin, _nm(high_um) - margin
-    if high < low:
-        return ()
-    start = -(-(low - first) // pitch)
-    return tuple(round((first + index * pitch) / 1000, 3) for index in range(start, (high - first) // pitch + 1))
-
-
-def pin_span(y_um, first_um, pitch_um, least_length_um, reach=0) -> tuple[float, float]:
-    """Ends of a pin whose via1 sits on met1 track y. A pin on a met3 track is
-    centred on it. A pin between two met3 tracks reaches both, and reach +1 or -1
-    stretches a pin on a track to the next met3 track up or down, so that it too
-    holds two via2 sites."""
-    margin, first, pitch = _nm(via2_site_margin()), _nm(first_um), _nm(pitch_um)
-    grid = _nm(rules.MANUFACTURING_GRID.value_um)
-    y, half = _nm(y_um), -(-max(_nm(least_length_um), 2 * margin) // (2 * grid)) * grid
-    below = first + (y - first) // pitch * pitch
-    if below != y:
-        low, high = min(below - margin, y - half), max(below + pitch + margin, y + half)
-    elif reach > 0:
-        low, high = y - margin, y + pitch + margin
-    elif reach < 0:
-        low, high = y - pitch - margin, y + margin
-    else:
-        low, high = y - half, y + half
-    return low / 1000, high / 1000
-
-
 def template(slice_template: Slice):
     """The placer's and router's view of the template (matchslice.place.Template)."""
-    from matchslice.place import Template
-
     t = slice_template
     return Template(
         column_pitch=t.column_grid_um,
@@ -438,8 +396,9 @@ def check(template: Slice) -> list[tuple[tuple[str, ...], str]]:
          f"met3 tracks, so bits would differ in their via2 sites")
 
     # pins of two mirrored bits, at their longest
-    spans = [pin_span(y, t.met3_first_track_um, t.met3_track_pitch_um, t.least_pin_length_um, reach)
-             for y in t.free_met1_track_ys for reach in (-1, 0, 1)]
+    spans = [span for y in t.free_met1_track_ys
+             for span in pins.spans(y, t.met3_first_track_um, t.met3_track_pitch_um, t.least_pin_length_um,
+                                    t.bit_pitch_um, t.spine_end_margin_um)]
     margin(("least_pin_length_um", "met3_track_pitch_um", "free_met1_first_um"), 2 * min(_nm(low) for low, _ in spans),
            rules.MET2_SPACING, "met2 space between the lowest pins of two mirrored bits")
     margin(("least_pin_length_um", "met3_track_pitch_um", "free_met1_last_um"), 2 * (bit - max(_nm(high) for _, high in spans)),

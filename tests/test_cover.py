@@ -88,3 +88,25 @@ def test_command_reports_an_error_and_its_usage(capsys):
     assert "usage" in capsys.readouterr().err
     assert cover.main(["absent.gds", str(CASES / "covered.lef")]) == 1
     assert "error: " in capsys.readouterr().err
+
+
+@pytest.mark.built
+def test_jumper_obstruction_cut_short_on_the_built_mux_fails(tmp_path):
+    # the case of the lef-cover pending row: signoff 1.6c passes this LEF, counting whole pieces of metal
+    lef = ROOT / "build" / "lef" / "mux2_x1_s4.lef"
+    text = lef.read_text()
+    obstruction = text[text.index("\n  OBS"):]
+    met2 = obstruction[obstruction.index("LAYER met2"):]
+    line = next(line for line in met2.splitlines() if line.strip().startswith("RECT"))
+    x1, y1, x2, y2 = (float(word) for word in line.split()[1:5])
+    assert (x1, y1, x2, y2) == (3.32, 13.10, 3.58, 14.78)
+    cut = tmp_path / "mux2_x1_s4.lef"
+    cut.write_text(text.replace(line, line.replace(f"{x1:.3f} ", f"{x1 + 0.09:.3f} ", 1), 1))
+
+    _, failures = cover.check_files(ROOT / "build" / "gds" / "mux2_x1_s4.gds", cut)
+    assert failures == [
+        "mux2_x1_s4: met2 at 3.320 13.100 3.410 14.780 is under no PIN or OBS",
+        "mux2_x1_s4: 0.1512 um2 of met2 uncovered",
+    ]
+    _, failures = cover.check_files(ROOT / "build" / "gds" / "mux2_x1_s4.gds", lef)
+    assert failures == []

@@ -43,7 +43,7 @@ def test_every_source_is_built_in_one_run():
 def test_stock_slices_are_retargeted_from_their_own_folder():
     runs = [line for line in _commands("stock").splitlines() if "-m matchslice retarget" in line]
     assert sorted(line.split()[-1] for line in runs) == sorted(
-        ["inv_x1", "nand2_x1", "mux2_x1", "xor2_x0", "dff_x1"]
+        ["inv_x1", "nand2_x1", "mux2_x1", "xor2_x0", "and21nor_x0", "dff_x1"]
     )
     assert all("--folder tests/cases/stock" in line for line in runs)
 

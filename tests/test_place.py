@@ -322,3 +322,34 @@ def test_pins_with_room_for_their_met3_pads_keep_their_length(pins, tracks):
     spans = _pin_spans(pins, tracks)
     for net, y in tracks.items():
         assert spans[net] == TEMPLATE.pin_span(y)
+
+
+def _fan_out(stages):
+    devices = []
+    for index, (gate, drain) in enumerate(stages):
+        devices.append(_device(f"n{index}", "n", index, drain, gate, "VSS"))
+        devices.append(_device(f"p{index}", "p", index, drain, gate, "VDD"))
+    return devices
+
+
+# X's own columns 0, 3 and 9 about a middle of 4.5, and 1, 12 and 17 about a middle of 9
+NEAREST_LEFT = [("A", "X"), ("X", "n1"), ("n1", "n2"), ("X", "n3")]
+NEAREST_RIGHT = [("X", "n1"), ("A", "n2"), ("n1", "n3"), ("n2", "n4"), ("n3", "X"), ("n4", "n5"), ("X", "n5")]
+
+
+@pytest.mark.parametrize("stages, span, nearest", [(NEAREST_LEFT, (0, 9), 3), (NEAREST_RIGHT, (1, 17), 12)])
+def test_pin_choices_begin_with_the_own_column_nearest_the_middle(stages, span, nearest):
+    router = Router(place("fan_out", _fan_out(stages), PORTS, TEMPLATE), TEMPLATE)
+    tracks = router.assign()
+    assert router.span("X") == span
+    choices = router.pin_choices("X", tracks, set())
+    assert choices[0] == nearest
+    own = {terminal.slot for terminal in router.by_net["X"]}
+    assert set(choices[:len(own)]) == own
+
+
+def test_pin_stands_on_the_column_nearest_the_middle_of_its_net():
+    router = Router(place("fan_out", _fan_out(NEAREST_LEFT), PORTS, TEMPLATE), TEMPLATE)
+    pins, _ = router.place_columns(router.assign())
+    assert pins["X"] == 3
+    assert router.on_track(0) and router.on_track(3)

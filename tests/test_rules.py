@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from matchslice import magic, retarget, rules, spec
+from matchslice import magic, pins, retarget, rules, spec
 from matchslice.magic import Layout
 
 TEMPLATE = retarget.template()
@@ -400,12 +400,12 @@ def _via2_near_pin_end(name, inset):
 
 
 def test_via2_at_its_site_margin_inside_a_pin_passes(tmp_path):
-    layout = _via2_near_pin_end("via2_inside", spec.via2_site_margin())
+    layout = _via2_near_pin_end("via2_inside", pins.via2_site_margin())
     assert _count(tmp_path, layout, "via2.4a - via2.4") == 0
 
 
 def test_via2_past_its_site_margin_inside_a_pin_fails(tmp_path):
-    layout = _via2_near_pin_end("via2_overhung", spec.via2_site_margin() - 0.005)
+    layout = _via2_near_pin_end("via2_overhung", pins.via2_site_margin() - 0.005)
     assert _count(tmp_path, layout, "via2.4a - via2.4") > 0
 
 

@@ -159,7 +159,7 @@ def test_alike_devices_sized_differently_are_refused_naming_both():
 
 
 STOCK = Path(__file__).parent / "cases" / "stock"
-STOCK_DEVICES = {"inv_x1": 2, "nand2_x1": 4, "mux2_x1": 12, "xor2_x0": 12, "dff_x1": 24}
+STOCK_DEVICES = {"inv_x1": 2, "nand2_x1": 4, "mux2_x1": 12, "xor2_x0": 12, "and21nor_x0": 6, "dff_x1": 24}
 
 
 @pytest.fixture(scope="module")

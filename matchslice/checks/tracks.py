@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from matchslice import MatchsliceError
-from matchslice import rules, spec
+from matchslice import pins, rules, spec
 from matchslice.checks import command
 from matchslice.cells import CellSlice, read_cell_slice
 
@@ -294,7 +294,7 @@ def check(macro: Macro, cell: CellSlice, template: spec.Slice,
             if not sites:
                 failures.append(f"{rect_at}: y {y1:.3f} to {y2:.3f} um holds no via2 on a met3 track "
                                 f"({template.met3_first_track_um} um and every {template.met3_track_pitch_um} um "
-                                f"from the slice's bottom edge, {spec.via2_site_margin()} um inside each end)")
+                                f"from the slice's bottom edge, {pins.via2_site_margin()} um inside each end)")
             stubs.append((pin.name, rect, x, sites))
             if length < template.least_pin_length_um - 1e-9:
                 failures.append(f"{rect_at}: {length:.3f} um long, under the least pin length "
@@ -320,7 +320,7 @@ def _shared_sites(stubs, lef_path) -> list[str]:
     for first, (_, _, x, sites) in enumerate(stubs):
         for second in range(first + 1, len(stubs)):
             _, _, other_x, other_sites = stubs[second]
-            if abs(x - other_x) < spec.via2_clearance() - 1e-9 and set(sites) & set(other_sites):
+            if abs(x - other_x) < pins.via2_clearance() - 1e-9 and set(sites) & set(other_sites):
                 near[first].add(second)
                 near[second].add(first)
 

@@ -1,0 +1,2 @@
+def build(fab):
+    return fab.and21nor(drive=0)

@@ -40,13 +40,13 @@ Both create the Python 3.11 virtual environment `.venv` themselves and install t
 | model | `python -m matchslice verilog` | build/verilog/SLICE.v, with specify delays from the typical library |
 | pin check | `make check-tracks` | nothing; fails on a pin off its track or one without a via2 site of its own on a met3 track |
 | cover check | `make check-cover` | nothing; fails where any drawn metal of a slice's GDS lies outside its LEF's PIN and OBS rectangles |
-| stock slices | `make stock-signoff` | build/gds and build/lef of the five stock slices, then `signoff run signoff/stock.toml --only drc,lvs,lef,original` |
+| stock slices | `make stock-signoff` | build/gds and build/lef of the six stock slices, then `signoff run signoff/stock.toml --only drc,lvs,lef,original` |
 
 ARRAY is a test structure of four slices abutted side by side and stacked, such as ms_psbuf_2_s4_2x2, which `signoff run` holds to DRC, LVS and logic so that abutment is checked on every run. Every step writes under build/. The committed views in lef/, lib/ and verilog/ are refreshed only by `make views`, and `signoff run` compares each with the one just built.
 
 `signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
 
-The stock slices inv_x1_s4, nand2_x1_s4, mux2_x1_s4, xor2_x0_s4 and dff_x1_s4 are tests of the retargeter, not library cells. Their sources are c4m-flexcell 0.4.7's own cells from the kit's StdCellFactory, each with a hand-written CDL at nfet W 0.42 um, pfet W 0.63 um and L 0.15 um and a cell record in tests/cases/stock/NAME/. They cover an input that drives one gate column, series devices that share diffusion, crossed gate pairs and a clock spine. CI runs their DRC, LVS, LEF and originality checks after the central run, and nothing else is made of them.
+The stock slices inv_x1_s4, nand2_x1_s4, mux2_x1_s4, xor2_x0_s4, and21nor_x0_s4 and dff_x1_s4 are tests of the retargeter, not library cells. Their sources are c4m-flexcell 0.4.7's own cells from the kit's StdCellFactory, each with a hand-written CDL at nfet W 0.42 um, pfet W 0.63 um and L 0.15 um and a cell record in tests/cases/stock/NAME/. They cover an input that drives one gate column, series devices that share diffusion, crossed gate pairs, four pins on neighbouring tracks and a clock spine. CI runs their DRC, LVS, LEF and originality checks after the central run, and nothing else is made of them.
 
 `.venv/bin/python benches/parasitics/run.py`, run by hand after `make`, extracts the slice a second time without wire resistance and compares its delay with the characterised netlist's. The datasheet gives its figures.
 
