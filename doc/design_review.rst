@@ -252,8 +252,8 @@ Main was built at 57620ec in a clean clone with an empty HOME on two cores and p
    * - R38
      - With ``confirm_decks`` in the characteriser returning None every unit test passed, and characterisation crashed after 198 s of ngspice with no Liberty written. The unit tests reached characterize/library.py only through ``liberty_cell``.
      - medium
-     - Unit tests run the library step end to end with a stand-in for ngspice that writes the decks' waveforms and logs from an ideal buffer. They found that the last glitch deck of a stage, with fewer trains than bits, left the spare bits' inputs floating. Those bits are now held low with 1 fF, as glitch.deck says.
-     - tests/test_library.py, whose tables, energies, capacitance, leakage and glitch widths are held to the hand figures of the stand-in, with a missing output of an edge deck and of a glitch deck, a garbled output of each, and a leakage log without a state's supply, each failing with an error that names the deck or file and writing no Liberty, and every bit of every glitch deck driven. With ``confirm_decks`` returning None, or ``read_trains`` doing nothing, the tests fail.
+     - Unit tests run the library step end to end with a stand-in for ngspice that writes the decks' waveforms and logs from an ideal buffer. They found that the last glitch deck of a stage, with fewer trains than bits, left the spare bits' inputs floating. glitch.deck now holds every bit past the last train low with 1 fF, for every caller, and refuses more trains than the netlist has bits.
+     - tests/test_library.py, whose tables, energies, capacitance, leakage and glitch widths are held to the hand figures of the stand-in, with a missing output of an edge deck and of a glitch deck, a garbled output of each, and a leakage log without a state's supply, each failing with an error that names the deck or file and writing no Liberty, and every bit of every glitch deck driven; tests/test_glitch.py (a bit past the last train held low, and three trains for two bits refused). With ``confirm_decks`` returning None, or ``read_trains`` doing nothing, the tests fail.
    * - R39
      - In the router's pin column choice ``abs(slot - middle)`` changed to ``abs(slot + middle)`` moved X[0] to X[3] of ms_psbuf_2_s4 from met2 track 26 to 22, and every unit test passed.
      - low

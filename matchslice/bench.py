@@ -1,10 +1,11 @@
+import importlib.util
 import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from matchslice import MatchsliceError
+from matchslice import ROOT, MatchsliceError
 from matchslice.characterize import ngspice
 
 
@@ -59,3 +60,11 @@ def slices_in(netlist, names):
     if not found:
         raise BenchError(f"{netlist}: holds none of {', '.join(names)}")
     return found
+
+
+def load_script(bench):
+    """benches/BENCH/run.py as a module; the benches are scripts, not part of the package."""
+    spec = importlib.util.spec_from_file_location(f"{bench}_run", ROOT / "benches" / bench / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -31,13 +31,11 @@ def via2_sites(low_um, high_um, first_um, pitch_um):
     return tuple(round((first + index * pitch) / 1000, 3) for index in range(start, (high - first) // pitch + 1))
 
 
-def pin_span(y_um, first_um, pitch_um, least_length_um, reach=0):
+def pin_span(y_um, first_um, pitch_um, least_length_um, reach=(0, 0)):
     """Ends of a pin whose via1 sits on met1 track y. A pin on a met3 track is
     centred on it, and a pin between two met3 tracks reaches both. reach is
     (down, up), the further met3 tracks that the pin covers below and above
-    those; a number n stands for (0, n) when positive and (-n, 0) when negative."""
-    if isinstance(reach, int):
-        reach = (0, reach) if reach >= 0 else (-reach, 0)
+    those."""
     down, up = reach
     margin, first, pitch = _nm(via2_site_margin()), _nm(first_um), _nm(pitch_um)
     grid = _nm(rules.MANUFACTURING_GRID.value_um)

@@ -50,7 +50,7 @@ class Template:
     def x(self, column):
         return round(self.first_column + column * self.column_pitch, 3)
 
-    def pin_span(self, y, reach=0):
+    def pin_span(self, y, reach=(0, 0)):
         return pins.pin_span(y, self.met3_first_track, self.met3_pitch, self.pin_length, reach)
 
     def pin_spans(self, y):

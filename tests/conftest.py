@@ -1,21 +1,13 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from matchslice import ROOT
+from matchslice.bench import load_script
 from matchslice.cdl import read_cdl
 from matchslice.source import Device
 
 CASES = Path(__file__).parent / "cases"
-
-
-def load_script(bench):
-    """benches/BENCH/run.py as a module; the benches are scripts, not part of the package."""
-    spec = importlib.util.spec_from_file_location(f"{bench}_run", ROOT / "benches" / bench / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def load_sizing_bench():

@@ -121,3 +121,27 @@ def test_train_times_leave_room_to_settle():
     for start, width, following in zip(starts, train.pulses, starts[1:]):
         assert following - (start + width) == pytest.approx(train.gap)
     assert train.gap > POINT.ramp + 0.5e-9
+
+
+def _probe_deck(trains, tmp_path):
+    from conftest import CASES
+    from matchslice.characterize import config
+    from matchslice.characterize.dut import read_dut
+
+    dut = read_dut(CASES / "characterize" / "slice.spice", "ms_probe_s2")
+    corner = config.Corner("tt", "tt", 1.8, 25)
+    return glitch.deck(dut, corner, Arc("A", "X"), trains, "probe", tmp_path, header="* models")
+
+
+def test_a_bit_past_the_last_train_holds_its_input_low(tmp_path):
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    text = _probe_deck([train], tmp_path).text
+    assert "va_1 a_1 0 pwl(0.000000e+00 0 " in text
+    assert "cload_1 x_1 0 1.000000e-15" in text
+    assert "wrdata pulses.txt v(x_0) v(x_1)" in text
+
+
+def test_more_trains_than_bits_is_an_error(tmp_path):
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    with pytest.raises(MatchsliceError, match="probe: 3 trains for the 2 bits of ms_probe_s2"):
+        _probe_deck([train] * 3, tmp_path)

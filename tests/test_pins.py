@@ -36,7 +36,7 @@ def test_pin_reaching_further_tracks_covers_them():
     assert TEMPLATE.pin_span(1.70, (1, 1)) == (0.835, 2.565)
     assert TEMPLATE.via2_sites(*TEMPLATE.pin_span(1.70, (1, 1))) == (1.02, 1.70, 2.38)
     assert TEMPLATE.pin_span(2.04, (0, 1)) == (1.515, 3.245)
-    assert TEMPLATE.pin_span(1.70, -1) == TEMPLATE.pin_span(1.70, (1, 0))
+    assert TEMPLATE.pin_span(1.70, (1, 0)) == (0.835, 1.885)
 
 
 def test_spans_stop_the_spine_margin_inside_the_bit_shortest_first():

@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import json
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
+from matchslice.bench import load_script
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, edges, ngspice
 from matchslice.characterize.dut import read_dut
@@ -30,16 +30,8 @@ FIGURES = (
 SCALE = {"ps": 1e12, "fF": 1e15, "fJ": 1e15}
 
 
-def _kitcompare():
-    path = ROOT / "benches" / "kitcompare" / "run.py"
-    spec = importlib.util.spec_from_file_location("kitcompare_run", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # the kitcompare bench's decks, readers and kit files, which this study shares
-KITCOMPARE = _kitcompare()
+KITCOMPARE = load_script("kitcompare")
 
 
 def build_before(commit, folder=FOLDER / "before"):

@@ -56,7 +56,7 @@ def main(argv=None):
     kit_dut = read_dut(BUILD / "extracted" / f"{KIT}.spice", KIT)
 
     # one slice run with both trains, and a buf_2 run for each
-    row = [pulses[True], pulses[False]] + [None] * (len(slice_dut.bits(arc.related)) - 2)
+    row = [pulses[True], pulses[False]]
     runs = [(SLICE, row, glitch.deck(slice_dut, corner, arc, row, f"glitch widths {SLICE}", WORK / SLICE))]
     for high in (True, False):
         kind = "high" if high else "low"

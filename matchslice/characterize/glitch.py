@@ -53,7 +53,12 @@ def inner_widths(upper, lower, count):
 
 
 def deck(dut, corner, arc, trains, name, folder, header=None):
-    """One transient, a train on each bit; a bit with no train holds its input low."""
+    """One transient, a train on each bit; a bit with no train, or past the last
+    train, holds its input low so that no input of the netlist floats."""
+    bits = len(dut.bits(arc.related))
+    if len(trains) > bits:
+        raise MatchsliceError(f"{name}: {len(trains)} trains for the {bits} bits of {dut.name}")
+    trains = list(trains) + [None] * (bits - len(trains))
     lines = [f"* {name}", header or ngspice.header(corner), dut.include(), dut.instance(), dut.supplies(corner.vdd)]
     end = max(train.end for train in trains if train)
     for bit, train in enumerate(trains):

@@ -114,10 +114,7 @@ class Job:
             if len(arcs) != 1:
                 raise MatchsliceError(f"{self.label(stage)}: one deck mixes arcs")
             name = self.label(f"glitch-{stage}-{index}")
-
-            # a short last deck holds its spare bits low rather than leave their inputs floating
-            trains = [train for _, train in group] + [None] * (self.bits - len(group))
-            deck = glitch.deck(self.dut, self.corner, group[0][0].arc, trains, name,
+            deck = glitch.deck(self.dut, self.corner, group[0][0].arc, [train for _, train in group], name,
                                self.folder / f"glitch_{stage}_{index}")
             self.stage.append((group, deck))
         return [deck for _, deck in self.stage]
