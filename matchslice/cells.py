@@ -17,11 +17,17 @@ OPTIONAL_SLICE_KEYS = ("spines", "array")
 
 @dataclass(frozen=True)
 class CellSlice:
+    """ports holds every slice port in the record's order; a spine is one pin for all bits, the rest are buses."""
+
     name: str
     bits: int
     ports: tuple[str, ...]
     spines: dict[str, int]
     array: str | None = None
+
+    @property
+    def buses(self):
+        return tuple(port for port in self.ports if port not in self.spines)
 
 
 @dataclass(frozen=True)
@@ -110,9 +116,18 @@ def _cell_slice(path, text, data) -> CellSlice:
     tracks = [track for track in spines.values()]
     if len(set(tracks)) != len(tracks):
         problems.append(f"{where('spines')}: key slice.spines: two spines share a track")
+    for name in spines:
+        if name in ports:
+            problems.append(f"{where('spines')}: key slice.spines.{name}: {name} runs on a spine and is also "
+                            f"listed as a bus in slice.ports")
     if problems:
         raise MatchsliceError("\n".join(problems))
-    return CellSlice(section["name"], bits, tuple(ports), dict(spines), section.get("array"))
+
+    # buses and spines in the order of the record's [ports] table
+    order = list(data.get("ports", {})) if isinstance(data.get("ports"), dict) else []
+    named = [*ports, *spines]
+    ordered = [port for port in order if port in named] + [port for port in named if port not in order]
+    return CellSlice(section["name"], bits, tuple(ordered), dict(spines), section.get("array"))
 
 
 def read_cell(path) -> Cell:

@@ -11,7 +11,8 @@ FLOP = CELL / "dff_s4.toml"
 
 def test_cell_record_reader():
     cell = cells.read_cell_slice(FLOP)
-    assert cell == cells.CellSlice("ms_dff_1_s4", 4, ("D", "CLK", "Q"), {"CLK": 3})
+    assert cell == cells.CellSlice("ms_dff_1_s4", 4, ("D", "Q", "CLK"), {"CLK": 3})
+    assert cell.buses == ("D", "Q")
     assert cells.read_cell_slice(BUFFER).spines == {}
 
 
@@ -19,6 +20,7 @@ def test_cell_record_reader():
     ("unknown_key.toml", r"unknown_key.toml:5: key slice.spine: unknown key"),
     ("bad_spine_track.toml", r"bad_spine_track.toml:5: key slice.spines.CLK: track '3'"),
     ("shared_spine_track.toml", r"shared_spine_track.toml:5: key slice.spines: two spines share"),
+    ("spine_listed_as_bus.toml", r"spine_listed_as_bus.toml:5: key slice.spines.S: S runs on a spine and is also listed as a bus"),
     ("garbled.toml", r"garbled.toml: garbled TOML"),
     ("no_slice.toml", r"no_slice.toml: key slice: no \[slice\] table"),
 ])
@@ -72,3 +74,10 @@ def test_retargeter_and_pin_check_read_one_record():
     assert record == cells.read_cell(cells.CELLS / "ms_psbuf_2" / "cell.toml")
     assert tracks.read_cell_slice is cells.read_cell_slice
     assert record.slice == cells.CellSlice("ms_psbuf_2_s4", 4, ("A", "X"), {}, "ms_psbuf_2_s4_2x2")
+
+
+def test_spine_port_takes_its_place_in_the_ports_table():
+    cell = cells.read_cell(CASES / "stock" / "dff_x1" / "cell.toml")
+    assert cell.slice.ports == ("i", "clk", "q")
+    assert cell.slice.buses == ("i", "q")
+    assert cell.inputs == ["i", "clk"]

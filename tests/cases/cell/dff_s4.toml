@@ -1,5 +1,5 @@
 [slice]
 name = "ms_dff_1_s4"
 bits = 4
-ports = ["D", "CLK", "Q"]
+ports = ["D", "Q"]
 spines = {CLK = 3}

@@ -10,7 +10,7 @@ VSS = "inout"
 [slice]
 name = "dff_x1_s4"
 bits = 4
-ports = ["i", "clk", "q"]
+ports = ["i", "q"]
 spines = {clk = 3}
 
 [flop]
