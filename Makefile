@@ -4,11 +4,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = ms_psbuf_2
-SLICES = ms_psbuf_2_s4
-ARRAYS = ms_psbuf_2_s4_2x2
+CELLS = ms_psbuf_2 ms_psmux2_1
+SLICES = ms_psbuf_2_s4 ms_psmux2_1_s4
+ARRAYS = ms_psbuf_2_s4_2x2 ms_psmux2_1_s4_2x2
 CELL_ms_psbuf_2_s4 = ms_psbuf_2
 CELL_ms_psbuf_2_s4_2x2 = ms_psbuf_2
+CELL_ms_psmux2_1_s4 = ms_psmux2_1
+CELL_ms_psmux2_1_s4_2x2 = ms_psmux2_1
 KIT_CELLS = sky130_fd_sc_hd__buf_2
 
 # c4m-flexcell's own cells, retargeted to test the retargeter; not library cells

@@ -15,8 +15,22 @@ def cell_record(name, folder=cells.CELLS):
     return cells.read_cell(Path(folder) / name / "cell.toml")
 
 
+def check_spines(name, devices, section, layout_template):
+    """A spine names a net of the leaf and stands clear of the left tap's supply strap pins."""
+    nets = {net for device in devices for net in device.terminals.values()}
+    straps = dict(zip(("VSS", "VDD"), (round(layout_template.track_number(x - layout_template.tap_width))
+                                       for x in tile.strap_columns(layout_template))))
+    for net, track in section.spines.items():
+        if net not in nets:
+            raise MatchsliceError(f"spine {net} names no net of the leaf {name}")
+        for strap, strap_track in straps.items():
+            if track == strap_track:
+                raise MatchsliceError(f"spine {net} on track {track} holds the {strap} strap pin of the left tap")
+
+
 def build(name, devices, cell, layout_template, directory):
     ports, section = cell.ports, cell.slice
+    check_spines(name, devices, section, layout_template)
     placement = place.place(name, devices, list(ports), layout_template)
     drawn = route.draw(placement, layout_template, section.spines)
     directions = {port: ports[port] for port in section.ports}

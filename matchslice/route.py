@@ -388,11 +388,14 @@ class Router:
     def assign(self):
         trials = [0]
         self.jumpers = {}
-        tracks, _ = self._search(trials)
-        if tracks is not None:
-            return tracks
-
         pairs = self.crossed_pairs()
+
+        # a crossed pair never fits without a jumper, and proving so can take the whole search
+        if not pairs:
+            tracks, _ = self._search(trials)
+            if tracks is not None:
+                return tracks
+
         options = [self._jumper_choices(pair) for pair in pairs]
 
         def combinations(index, chosen):

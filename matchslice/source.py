@@ -62,6 +62,11 @@ def _load_module(name: str, folder: Path):
     return module
 
 
+def load_source(name: str, folder: Path = CELLS):
+    """Another cell's source module, for a source that builds on its columns."""
+    return _load_module(name, folder)
+
+
 def factory():
     """One StdCellFactory for every source of a run, so the kit is imported once."""
     from pdkmaster.design import library

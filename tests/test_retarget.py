@@ -1,10 +1,11 @@
+import dataclasses
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from matchslice import MatchsliceError, magic, retarget, tools
+from matchslice import ROOT, MatchsliceError, cells, magic, retarget, tools
 
 
 def test_psbuf_build_writes_every_cell(tmp_path, psbuf_devices):
@@ -155,3 +156,25 @@ def test_good_inverter_record_is_drawn(tmp_path):
     assert sorted(path.name for path in (tmp_path / "mag").glob("*.mag")) == [
         "inv_x1.mag", "inv_x1_s4.mag", "ms_tap.mag",
     ]
+
+
+@pytest.mark.parametrize("spines, message", [
+    ({"T": 9}, r"spine T names no net of the leaf ms_psbuf_2"),
+    ({"A": 0}, r"spine A on track 0 holds the VSS strap pin of the left tap"),
+    ({"A": 1}, r"spine A on track 1 holds the VDD strap pin of the left tap"),
+])
+def test_bad_spine_is_refused_and_writes_nothing(tmp_path, psbuf_devices, spines, message):
+    record = cells.read_cell(ROOT / "cells" / "ms_psbuf_2" / "cell.toml")
+    record = dataclasses.replace(record, slice=dataclasses.replace(record.slice, spines=spines))
+    with pytest.raises(MatchsliceError, match=message):
+        retarget.build("ms_psbuf_2", psbuf_devices, record, retarget.template(), tmp_path / "mag")
+    assert not (tmp_path / "mag").exists()
+
+
+def test_bad_spine_names_the_record(tmp_path, monkeypatch):
+    arguments = _bad_cell(tmp_path)
+    record = tmp_path / "cells" / "inv_x1" / "cell.toml"
+    text = record.read_text().replace("[ports]\n", '[ports]\nclk = "input"\n')
+    record.write_text(text.replace('ports = ["i", "nq"]', 'ports = ["i", "nq"]\nspines = {clk = 4}'))
+    with pytest.raises(MatchsliceError, match=rf"{record}: spine clk names no net of the leaf inv_x1"):
+        retarget.main(arguments)

@@ -25,22 +25,36 @@ TRACKS = {
 # track, so that neighbouring gates' poly contacts stay 0.54 um apart
 PAD_TRACKS = {("g2", "outf"): 5, ("g8", "intr"): 5}
 PINS = ("A", "X")
+STAGE_NETS = ("X", "intr", "intf", "outr", "outf", "res", "xbar", "weak", "rise_mid", "fall_mid")
 
 
 class PseudoStaticBuffer(_acc.ActiveColumnsCell):
+    # the net that drives the output stage, and what stands left of it
+    INPUT = "A"
+    INPUT_NETS = ("A",)
+    TRACKS = TRACKS
+    PAD_TRACKS = PAD_TRACKS
+    PINS = PINS
+
+    # gate pads that reach their track over a met2 jumper, by the level of the pad
+    JUMPERS: dict = {}
+
+    # the p side of the first supply column, which an input column to its left may share
+    FIRST_P_SUPPLY = None
+
     def __init__(self, *, name, fab):
         super().__init__(name=name, fab=fab)
         self._route()
+
+    def input_columns(self, diffusion, gate, spacer):
+        pass
 
     def build_generator(self) -> _acc.ConstraintsT:
         circuit = self.circuit
 
         self.signal = {
-            name: circuit.new_net(name=name, external=name in ("A", "X"))
-            for name in (
-                "A", "X", "intr", "intf", "outr", "outf", "res", "xbar", "weak",
-                "rise_mid", "fall_mid",
-            )
+            name: circuit.new_net(name=name, external=name in self.PINS)
+            for name in (*self.INPUT_NETS, *STAGE_NETS)
         }
         net = self.signal
         columns: list[_acc.ActiveColumnT] = []
@@ -77,16 +91,18 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
             columns.append(self.activecolumn(name=name, connect=False, elements=()))
 
         # columns left to right: the fall path, the rise path, the output stage and the reset chain
-        diffusion("s0", "VSS", None)
+        data = self.INPUT
+        self.input_columns(diffusion, gate, spacer)
+        diffusion("s0", "VSS", self.FIRST_P_SUPPLY)
         gate("g1", ("fall_keeper", "intr"), None)
         diffusion("s1", "intf", "intf")
         gate("g2", ("fall_reset", "outf"), ("fall_enable", "outf"))
         diffusion("s2", "VSS", "fall_mid")
-        gate("g3", ("weak_input_n", "A"), ("fall_input", "A"))
+        gate("g3", ("weak_input_n", data), ("fall_input", data))
         diffusion("s3", "weak", "VDD")
         spacer("gap3")
         diffusion("s3b", "VSS", "weak")
-        gate("g4", ("rise_input", "A"), ("weak_input_p", "A"))
+        gate("g4", ("rise_input", data), ("weak_input_p", data))
         diffusion("s4", "rise_mid", "VDD")
         gate("g5", ("rise_enable", "outr"), ("rise_reset", "outr"))
         diffusion("s5", "intr", "intr")
@@ -110,7 +126,7 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
         diffusion("s12", "VSS", "VDD")
         self.columns = columns
 
-        # A joins its two input columns in poly on the middle row, over the break between them
+        # the input joins its two columns in poly on the middle row, over the break between them
         a_row = self.polyrow(name="a_row", elements=(self.gates["g3"]._nmos, self.gates["g4"]._nmos))
         return self.constraints(
             activecolumns=columns, polyrows=a_row.multipolyrow, m1rows=(), m1columns=(),
@@ -136,11 +152,11 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
         highest = p_bottom - rules.POLY_LICON_SPACING_P_DIFFUSION.value_um - half_licon
 
         def track(net_name):
-            return lowest + TRACKS[net_name]*TRACK_PITCH
+            return lowest + self.TRACKS[net_name]*TRACK_PITCH
 
-        reach: dict[str, list[float]] = {name: [] for name in TRACKS}
+        reach: dict[str, list[float]] = {name: [] for name in self.TRACKS}
 
-        def gate_pad(net_name, x, y):
+        def gate_pad(net_name, x, y, jumped=False):
             net = self.signal[net_name]
             y_track = track(net_name)
             # a narrow poly pad clears the neighbouring gates, a flat li1 pad the diffusion contacts
@@ -148,6 +164,18 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
                 net=net, wire=licon, x=x, y=y, bottom=poly,
                 bottom_enclosure="tall", top_enclosure="wide",
             )
+            if abs(y_track - y) > 1e-6 and jumped:
+                layouter.add_wire(net=net, wire=mcon, x=x, y=y, top_enclosure="tall")
+                for level in (y, y_track):
+                    layouter.add_wire(
+                        net=net, wire=via, x=x, y=level,
+                        bottom_enclosure="tall", top_enclosure="tall",
+                    )
+                layouter.add_wire(net=net, wire=metal2, shape=_geo.Rect(
+                    left=x - 0.5*metal2.min_width, bottom=y, right=x + 0.5*metal2.min_width, top=y_track,
+                ))
+                reach[net_name].append(x)
+                return
             if abs(y_track - y) > 1e-6:
                 layouter.add_wire(net=net, wire=li, shape=_geo.Rect(
                     left=x - 0.5*li.min_width, bottom=min(y, y_track) - half_licon,
@@ -167,7 +195,8 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
                     continue
                 if column.connect and mos is pmos:
                     continue
-                level = PAD_TRACKS.get((name, mos.net.name), TRACKS[mos.net.name])
+                jumped = (name, mos.net.name) in self.JUMPERS
+                level = self.JUMPERS.get((name, mos.net.name), self.PAD_TRACKS.get((name, mos.net.name), self.TRACKS[mos.net.name]))
                 y = min(lowest + level*TRACK_PITCH, highest)
                 if not column.connect:
                     bounds = mos._placed.bounds(mask=poly.mask)
@@ -178,16 +207,16 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
                     layouter.add_wire(net=mos.net, wire=poly, shape=_geo.Rect(
                         left=x - half_l, bottom=bottom, right=x + half_l, top=top,
                     ))
-                gate_pad(mos.net.name, x, y)
+                gate_pad(mos.net.name, x, y, jumped)
 
-        # A is contacted on its poly row, between its two columns
-        gate_pad("A", 0.5*(self.gates["g3"]._x + self.gates["g4"]._x), self.ac_canvas._midrow_height)
+        # the input is contacted on its poly row, between its two columns
+        gate_pad(self.INPUT, 0.5*(self.gates["g3"]._x + self.gates["g4"]._x), self.ac_canvas._midrow_height)
 
         # diffusion contacts, strapped on met2 to the track
         for column in self.columns:
             contacts = [
                 sd for sd in (column._nsd, column._psd)
-                if sd is not None and sd.net.name in TRACKS
+                if sd is not None and sd.net.name in self.TRACKS
             ]
             if not contacts:
                 continue
@@ -214,7 +243,7 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
             ))
             reach[net.name].append(x)
 
-        # met1 tracks; A reaches one pad, so its track runs past it far enough for met1.6
+        # met1 tracks; a net that reaches one pad runs past it far enough for met1.6
         width = metal1.min_width
         for net_name, xs in reach.items():
             net = self.signal[net_name]
@@ -223,7 +252,7 @@ class PseudoStaticBuffer(_acc.ActiveColumnsCell):
             shape = _geo.Rect(
                 left=min(xs) - stub, bottom=y - 0.5*width, right=max(xs) + stub, top=y + 0.5*width,
             )
-            if net_name in PINS:
+            if net_name in self.PINS:
                 layouter.add_wire(net=net, wire=metal1, pin=metal1.pin, shape=shape)
             else:
                 layouter.add_wire(net=net, wire=metal1, shape=shape)
