@@ -189,6 +189,118 @@ follows the DC solution as A moves, not the 50 ps edge, which is why its
 tolerance is wider. It still fails on a factor of two. The command is
 ``.venv/bin/python -m pytest -q -m ngspice tests/test_sizing_second_method.py``.
 
+ms_psmux2_1
+-----------
+
+The pseudo-static 2:1 mux puts a selector in front of the output stage of
+ms_psbuf_2. Energy-Performance Tunable Digital Circuits, 4.3.3 (figure 4.8)
+drives the pseudo-static buffer from nMOS pass devices with boosted gates. This
+kit has no boosted supply, and an nMOS pass device alone would leave the stage
+input a threshold below VDD, so each data input passes through a transmission
+gate. A select inverter makes sbar from S. The selected input drives the net
+data, which takes the place of A in the stage, and every other device and net
+of the stage keeps its name and size. The weak path therefore keeps its one
+fifth of the strength of the main drivers (equations 4.12 and 4.13), as in the
+table of ms_psbuf_2. The devices below are the ones added in
+cells/ms_psmux2_1/ms_psmux2_1.cdl.
+
+================  =============  =====  =====  ==============================================
+device            model          w      l      role
+================  =============  =====  =====  ==============================================
+select_n          nfet_01v8      0.42   0.15   select inverter, S to sbar
+select_p          pfet_01v8      0.42   0.15   select inverter, S to sbar
+pass0_n           nfet_01v8      0.42   0.15   passes A0 to data while S is low, gate sbar
+pass0_p           pfet_01v8      0.64   0.15   passes A0 to data while S is low, gate S
+pass1_n           nfet_01v8      0.42   0.15   passes A1 to data while S is high, gate S
+pass1_p           pfet_01v8      0.64   0.15   passes A1 to data while S is high, gate sbar
+================  =============  =====  =====  ==============================================
+
+The figures of this section come from ``.venv/bin/python benches/sizing/mux.py``,
+which runs benches/sizing/mux.sp on the schematic with the kit's combined models
+and the kit's sky130_fd_sc_hd__mux2_1 beside the mux in the same deck. Each
+input edge is a 50 ps linear ramp and each output carries 10 fF. The transmission
+gate widths were chosen from a sweep at tt. Each pfet of a pair stands in the
+p band of its column and each nfet in the n band, so a wider device up to the
+band's 1.33 um adds no column and no area.
+
+====  ====  =========  =========  ========  ========
+n     p     A0 rise    A0 fall    S rise    S fall
+====  ====  =========  =========  ========  ========
+0.42  0.42  165.6 ps   148.7 ps   187.1 ps  179.2 ps
+0.42  0.64  153.8 ps   147.7 ps   173.9 ps  183.7 ps
+0.42  0.84  148.4 ps   147.4 ps   168.6 ps  188.2 ps
+0.64  0.42  160.0 ps   142.4 ps   186.8 ps  176.2 ps
+0.64  0.64  149.9 ps   141.6 ps   174.7 ps  180.8 ps
+0.84  0.84  142.8 ps   138.3 ps   171.5 ps  184.9 ps
+====  ====  =========  =========  ========  ========
+
+S rise and S fall are the delays with A0 low and A1 high, where X follows S.
+The rising edge through the pair is carried mostly by its pfet, so the pfets
+take 0.64 um, which brings the rising delay from A0 within 6 ps of the falling
+one. Wider pfets load S and sbar further and slow the falling edge from S, and
+wider nfets gain less than 5 ps. The stage behind data sets most of the delay.
+
+With the chosen widths the mux and mux2_1 compare as below. The first edge of
+each row is the rising input edge. X rises on it except in the row where S
+opposes X, with A0 high and A1 low.
+
+===============================  ===========  ===========  ===========  ===========
+delay to X                       tt, mux      tt, mux2_1   ss, mux      ss, mux2_1
+===============================  ===========  ===========  ===========  ===========
+A0 rise, S low                   153.8 ps     146.4 ps     233.4 ps     222.9 ps
+A0 fall, S low                   147.7 ps     218.6 ps     217.3 ps     363.0 ps
+A1 rise, S high                  157.3 ps     146.5 ps     238.6 ps     223.1 ps
+A1 fall, S high                  143.9 ps     218.6 ps     210.8 ps     362.9 ps
+S rise, X follows                173.9 ps     148.2 ps     264.5 ps     227.5 ps
+S fall, X follows                183.7 ps     250.9 ps     268.7 ps     411.2 ps
+S rise, X opposes                150.9 ps     265.0 ps     224.3 ps     437.5 ps
+S fall, X opposes                172.9 ps     193.3 ps     252.7 ps     299.4 ps
+===============================  ===========  ===========  ===========  ===========
+
+Input capacitance is the charge drawn from the moving input's source over its
+edge and the 2 ns after it, over the supply. The selected data input charges
+data and the stage's four input gates through its transmission gate, so A0 and
+A1 each weigh 5.2 fF at tt against 1.1 fF on mux2_1, whose data inputs drive
+only small gates. S drives the select inverter and one gate of each pair, 1.64
+fF at tt against 2.14 fF on mux2_1.
+
+=====================  ===========  ===========  ===========  ===========
+input capacitance      tt, mux      tt, mux2_1   ss, mux      ss, mux2_1
+=====================  ===========  ===========  ===========  ===========
+A0 or A1, rising       5.19 fF      1.09 fF      5.15 fF      1.04 fF
+A0 or A1, falling      5.16 fF      1.09 fF      5.12 fF      1.04 fF
+S, rising              1.64 fF      2.14 fF      1.59 fF      2.05 fF
+S, falling             1.64 fF      2.13 fF      1.59 fF      2.03 fF
+=====================  ===========  ===========  ===========  ===========
+
+Single pulses with 20 ps edges reach X as on the buffer. Pulses on A0 are taken
+with S low and A1 low, and pulses on S with A0 low and A1 high, so that X follows
+S. Widths are between the 50% crossings, and 0 means that X did not cross half
+supply.
+
+============  ====  ====  ====  ====  ====  ====
+input, ps     20    50    100   200   400   600
+============  ====  ====  ====  ====  ====  ====
+A0 high, tt   0     0     0     223   365   579
+A0 low, tt    0     0     0     291   399   602
+S high, tt    0     0     32    232   380   595
+S low, tt     0     0     0     282   385   587
+A0 high, ss   0     0     0     181   414   535
+A0 low, ss    0     0     0     315   469   603
+S high, ss    0     0     0     218   430   555
+S low, ss     0     0     0     155   456   582
+============  ====  ====  ====  ====  ====  ====
+
+The 100 ps high pulse on S at tt leaves a 32 ps runt at X. The glitch-expansion
+search of the characteriser counts such a pulse against the width it should
+have, so the published minimum pulse width on S lies above it.
+
+tests/test_sizing_mux.py holds mux.py's delay, pulse and CDL functions to
+synthetic waveforms and a broken CDL, and, under the ``ngspice`` marker, runs
+the edge deck at tt with ngspice's own ``meas tran`` beside the bench's
+crossings. The delays from A0, from S where X opposes it and from S on mux2_1
+agree within 1 ps on both edges.
+
 Ordering margins of the extracted slice
 ---------------------------------------
 
