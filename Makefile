@@ -11,7 +11,7 @@ CELL_ms_psbuf_2_s4 = ms_psbuf_2
 CELL_ms_psbuf_2_s4_2x2 = ms_psbuf_2
 CELL_ms_psmux2_1_s4 = ms_psmux2_1
 CELL_ms_psmux2_1_s4_2x2 = ms_psmux2_1
-KIT_CELLS = sky130_fd_sc_hd__buf_2
+KIT_CELLS = sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__mux2_1
 
 # c4m-flexcell's own cells, retargeted to test the retargeter; not library cells
 STOCK_FOLDER = tests/cases/stock

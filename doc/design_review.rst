@@ -333,7 +333,7 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
    * - 2
      - Spines that reach the slice edges join when two slices stack, so two private ck, ckb or S nets short.
      - Signal spines end at least 0.14 um inside the top and bottom edges (``spine_end_margin_um`` in specs/slice.toml, held by the pin track check). Only supply straps reach the edges, and CLK or S between stacked slices is joined on met3.
-     - the rule is in the template and the track check; no slice with a spine is drawn, ``matchslice:case:stacked-spines``
+     - built for S: the S spine of ms_psmux2_1_s4 runs 0.14 to 16.18 um, and ms_psmux2_1_s4_2x2 stacks two slices in each column with a port of its own for each S (s0_S to s3_S), which lvs of ``signoff run signoff/central.toml`` matches. The clock spines of the flops wait for their slices
    * - 3
      - The 2-bit shared-clock slices hold two leaves, each with its own clock pair and CLK stub, under one CLK port, while ck and ckb through every bit short the two leaves' clock nets.
      - The upper leaf is mirrored so the two clock inverters sit in bits 1 and 2, their CLK gates join on a short met2 segment, and ck and ckb break between the leaves.

@@ -2,10 +2,12 @@ from dataclasses import replace
 
 import pytest
 
-from matchslice import MatchsliceError, compact, retarget
+from matchslice import ROOT, MatchsliceError, compact, retarget
 from matchslice.place import fold, place
 from matchslice.route import Router, draw
 from matchslice.source import Device
+
+from conftest import CASES, devices_from_columns
 
 TEMPLATE = retarget.template()
 PORTS = ["A", "X", "VDD", "VSS"]
@@ -353,3 +355,18 @@ def test_pin_stands_on_the_column_nearest_the_middle_of_its_net():
     pins, _ = router.place_columns(router.assign())
     assert pins["X"] == 3
     assert router.on_track(0) and router.on_track(3)
+
+
+def test_crossed_pair_among_many_nets_goes_straight_to_jumpers(monkeypatch):
+    """The mux's thirteen routed nets with its crossed pair: the search without a jumper
+    would spend the whole trial limit before the jumper choices were tried."""
+    devices = devices_from_columns(ROOT / "cells" / "ms_psmux2_1" / "ms_psmux2_1.cdl", "ms_psmux2_1",
+                                   CASES / "retarget" / "ms_psmux2_1_columns.txt")
+    placement = place("ms_psmux2_1", devices, ["A0", "A1", "S", "X", "VDD", "VSS"], TEMPLATE)
+    router = Router(placement, TEMPLATE, {"S": 9})
+    calls = []
+    search = router._search
+    monkeypatch.setattr(router, "_search", lambda trials: calls.append(dict(router.jumpers)) or search(trials))
+    router.assign()
+    assert calls and all(calls)
+    assert {net for net, _ in router.jumpers} == {"S", "sbar"}
