@@ -1,4 +1,5 @@
 import argparse
+import re
 from pathlib import Path
 
 from matchslice import BUILD, MatchsliceError, liberty, write_atomic
@@ -17,39 +18,63 @@ def typical(corners):
     return found[0]
 
 
+def condition(when, where):
+    """A Liberty when of held pins, such as !S&A1[0], as the condition of a Verilog path."""
+    terms = [term.strip() for term in when.split("&")]
+    if not all(re.fullmatch(r"!?[A-Za-z_]\w*(\[\d+\])?", term) for term in terms):
+        raise MatchsliceError(f"{where}: when {when!r} is not a product of pins, which is all a specify condition takes here")
+    return " && ".join(terms)
+
+
 def module(cell, library, library_path, settings):
     name = cell.slice.name
     group = library.one("cell", name)
-    bits = cell.slice.bits
+    bits, spines = cell.slice.bits, cell.slice.spines
     slew, load = settings.slews[SLEW_INDEX], settings.loads[LOAD_INDEX]
-    lines = [
+
+    def pin(port, bit):
+        return port if port in spines else f"{port}[{bit}]"
+
+    head = [
         f"// {name}: written by python -m matchslice verilog from {cell.path.relative_to(cell.path.parents[2])} and {library_path.name}",
         f"// each specify delay is the typical cell_rise and cell_fall at the second slew ({slew * 1e9:g} ns) and second load ({load * 1e12:g} pF)",
-        "`timescale 1ns/1ps",
-        "`celldefine",
-        f"module {name} ({', '.join(cell.slice.ports)});",
     ]
+    lines = ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(cell.slice.ports)});"]
     for port in cell.slice.ports:
-        lines.append(f"  {cell.ports[port]} [{bits - 1}:0] {port};")
+        lines.append(f"  {cell.ports[port]} {port};" if port in spines else f"  {cell.ports[port]} [{bits - 1}:0] {port};")
     lines.append("")
     for port in cell.outputs:
         function = cell.function(port)
         for bit in range(bits):
-            lines.append(f"  assign {port}[{bit}] = {function.verilog(lambda input_name: f'{input_name}[{bit}]')};")
+            lines.append(f"  assign {port}[{bit}] = {function.verilog(lambda input_name: pin(input_name, bit))};")
     lines += ["", "  specify"]
+    pins = liberty.pins(group)
     for port in cell.outputs:
         for related in cell.function(port).inputs:
             for bit in range(bits):
-                arc = liberty.timing(group, f"{port}[{bit}]", f"{related}[{bit}]")
-                delays = []
-                for table in ("cell_rise", "cell_fall"):
-                    values = arc.one(table).values()
-                    if len(values) <= SLEW_INDEX or len(values[SLEW_INDEX]) <= LOAD_INDEX:
-                        raise MatchsliceError(f"{library_path}: {table} of {name} {port}[{bit}] has no second slew and load")
-                    delays.append(values[SLEW_INDEX][LOAD_INDEX])
-                lines.append(f"    ({related}[{bit}] => {port}[{bit}]) = ({delays[0]:.4f}, {delays[1]:.4f});")
+                output, source = f"{port}[{bit}]", pin(related, bit)
+                if output not in pins:
+                    raise MatchsliceError(f"{library_path}: {name} has no pin {output}")
+                arcs = [arc for arc in pins[output].all("timing") if arc.attributes.get("related_pin") == source]
+                if not arcs:
+                    raise MatchsliceError(f"{library_path}: {name} has no timing group from {source} to {output}")
+                for arc in arcs:
+                    delays = []
+                    for table in ("cell_rise", "cell_fall"):
+                        values = arc.one(table).values()
+                        if len(values) <= SLEW_INDEX or len(values[SLEW_INDEX]) <= LOAD_INDEX:
+                            raise MatchsliceError(f"{library_path}: {table} of {name} {output} has no second slew and load")
+                        delays.append(values[SLEW_INDEX][LOAD_INDEX])
+                    when = arc.attributes.get("when")
+                    prefix = f"if ({condition(when, f'{library_path}: {name} {output}')}) " if when else ""
+
+                    # a spine reaches every bit, so its path is a full one; a parallel path would span the whole bus
+                    arrow = "*>" if related in spines else "=>"
+                    lines.append(f"    {prefix}({source} {arrow} {output}) = ({delays[0]:.4f}, {delays[1]:.4f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    return "\n".join(lines)
+    if any(line.startswith("    if (") for line in lines):
+        head.append("// of the timing group whose when is the path's condition")
+    return "\n".join(head + lines)
 
 
 def main(argv=None):

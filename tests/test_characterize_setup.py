@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 
 import pytest
@@ -25,10 +26,16 @@ def test_settings_of_the_project_load():
     ("wrong_type.toml", "tables.slews_ns: wrong type"),
     ("bad_ratio.toml", "coarse_ratio lies between 0 and 1"),
     ("garbled.toml", "garbled TOML"),
+    ("wide_bracket.toml", "with no refinement, coarse_ratio is above 0.5"),
 ])
 def test_bad_settings_fail(name, message):
     with pytest.raises(MatchsliceError, match=message):
         config.read_settings(SETUP / name)
+
+
+def test_a_ratio_just_over_one_half_needs_no_refinement():
+    settings = config.read_settings(SETUP / "narrow_bracket.toml")
+    assert settings.glitch.coarse_ratio == 0.51 and settings.glitch.refine_widths == ()
 
 
 def test_corners_come_from_the_specification():
@@ -159,3 +166,36 @@ def test_bad_leakage_logs_fail(name, message):
 def test_leakage_states_count_every_vector():
     assert len(leakage.states(["A[0]", "A[1]", "A[2]", "A[3]"])) == 16
     assert leakage.states(["A", "B"])[1] == {"A": 0, "B": 1}
+
+
+def test_dut_finds_ports_whatever_their_case():
+    dut = read_dut(SETUP / "lower_case.spice", "ms_probe_mux_s2")
+    assert dut.bits("S") == ["s"]
+    assert dut.bits("A1") == ["a1[0]", "a1[1]"]
+    assert dut.instance() == "xdut a0_0 a0_1 a1_0 a1_1 s_0 x_0 x_1 vdd vss ms_probe_mux_s2"
+    with pytest.raises(MatchsliceError, match="has no bits of B"):
+        dut.bits("B")
+
+
+def test_leakage_of_a_spine_names_it_once():
+    dut = read_dut(SETUP / "lower_case.spice", "ms_probe_mux_s2")
+    inputs = ["A0[0]", "A0[1]", "A1[0]", "A1[1]", "S"]
+    text = leakage.deck(dut, config.Corner("tt", "tt", 1.8, 25), inputs, ["X[0]", "X[1]"], "probe", "/tmp/unused").text
+    assert text.count("vs_0 s_0 0 0") == 1
+    assert text.count("alter vs_0 = ") == 32
+
+
+def test_leakage_deck_of_some_states_clears_each_plot():
+    dut = read_dut(SETUP / "lower_case.spice", "ms_probe_mux_s2")
+    inputs = ["A0[0]", "A0[1]", "A1[0]", "A1[1]", "S"]
+    text = leakage.deck(dut, config.Corner("tt", "tt", 1.8, 25), inputs, ["X[0]"], "probe", "/tmp/unused", range(4, 8), "* models").text
+    assert re.findall(r"(?m)^print (supply\d+)$", text) == ["supply4", "supply5", "supply6", "supply7"]
+    assert text.count("\ndestroy all\n") == 4
+
+
+def test_leakage_reads_the_states_of_its_deck():
+    log = "supply2 = 3.000000e-09\nlevel2_0 = 1.799990e+00\n"
+    found = leakage.read(log, ["A", "B"], ["X[0]"], {"X[0]": lambda state: state["A"]}, 1.8, "case", [2])
+    assert found == [({"A": 1, "B": 0}, pytest.approx(3e-9 * 1.8))]
+    with pytest.raises(MatchsliceError, match="no supply current for state 3"):
+        leakage.read(log, ["A", "B"], ["X[0]"], {"X[0]": lambda state: state["A"]}, 1.8, "case", [2, 3])

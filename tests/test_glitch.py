@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from matchslice import MatchsliceError
@@ -145,3 +147,130 @@ def test_more_trains_than_bits_is_an_error(tmp_path):
     train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
     with pytest.raises(MatchsliceError, match="probe: 3 trains for the 2 bits of ms_probe_s2"):
         _probe_deck([train] * 3, tmp_path)
+
+
+@pytest.mark.parametrize("failing, passing", [(460, 900), (600, 800)])
+def test_confirm_widths_around_a_bracket(failing, passing):
+    widths = glitch.confirm_widths(failing * PS, passing * PS)
+    step = passing - failing
+    assert [round(width / PS) for width in widths] == [passing + 3 * step, passing + step, passing, (passing + failing) // 2,
+                                                      failing, failing - step]
+
+
+@pytest.mark.parametrize("failing, passing", [(450, 900), (400, 900)])
+def test_a_bracket_that_leaves_no_narrowest_pulse_is_refused(failing, passing):
+    # a coarse ratio of 0.5 with no refinement leaves the last width at zero, and below 0.5 it goes negative
+    with pytest.raises(MatchsliceError, match="narrowest confirming pulse at -?\\d+\\.\\d ps"):
+        glitch.confirm_widths(failing * PS, passing * PS)
+
+
+MUX_ARCS = {
+    "A0": Arc("A0", "X", "positive_unate", (("S", 0), ("A1", 0)), ("outr", "outf"), ("S",)),
+    "A1": Arc("A1", "X", "positive_unate", (("S", 1), ("A0", 0)), ("outr", "outf"), ("S",)),
+    "S01": Arc("S", "X", "positive_unate", (("A0", 0), ("A1", 1)), ("outr", "outf"), ("S",)),
+    "S10": Arc("S", "X", "negative_unate", (("A0", 1), ("A1", 0)), ("outr", "outf"), ("S",)),
+}
+
+
+def _mux_deck(arcs, trains, tmp_path, loads=None):
+    from conftest import CASES
+    from matchslice.characterize import config
+    from matchslice.characterize.dut import read_dut
+
+    dut = read_dut(CASES / "characterize" / "library" / "ms_psmux2_1_s4.spice", "ms_psmux2_1_s4")
+    return glitch.deck(dut, config.Corner("tt", "tt", 1.8, 25), arcs, trains, "probe", tmp_path, header="* models", loads=loads)
+
+
+def test_spine_deck_drives_one_train_and_holds_each_bit(tmp_path):
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    text = _mux_deck([MUX_ARCS["S01"], MUX_ARCS["S10"], MUX_ARCS["S01"]], [train] * 3, tmp_path, loads=[2e-15, 6e-15, 80e-15]).text
+    assert len(re.findall(r"(?m)^vs_0 s_0 0 pwl\(", text)) == 1
+    assert "va0_0 a0_0 0 0\n" in text and "va1_0 a1_0 0 1.8\n" in text
+    assert "va0_1 a0_1 0 1.8\n" in text and "va1_1 a1_1 0 0\n" in text
+
+    # the bit past the last train holds its data inputs low, so that its output stays
+    assert "va0_3 a0_3 0 0\n" in text and "va1_3 a1_3 0 0\n" in text
+    assert re.findall(r"(?m)^cload_\d x_\d 0 (\S+)$", text) == ["2.000000e-15", "6.000000e-15", "8.000000e-14", "1.000000e-15"]
+
+
+def test_spine_trains_that_differ_are_refused(tmp_path):
+    trains = [glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS), glitch.Train(POINT, True, (500 * PS,), 0.5e-9, 2000 * PS)]
+    with pytest.raises(MatchsliceError, match="the trains on the spine S differ between bits"):
+        _mux_deck([MUX_ARCS["S01"], MUX_ARCS["S10"]], trains, tmp_path)
+
+
+def test_data_deck_holds_the_spine_once(tmp_path):
+    train = glitch.Train(POINT, False, (600 * PS,), 0.5e-9, 2000 * PS)
+    text = _mux_deck(MUX_ARCS["A1"], [train] * 4, tmp_path).text
+    assert re.findall(r"(?m)^vs_0 s_0 0 (\S+)$", text) == ["1.8"]
+    assert len(re.findall(r"(?m)^va1_\d a1_\d 0 pwl\(", text)) == 4
+
+
+def test_an_arc_that_names_no_spine_still_holds_a_single_pin_once(tmp_path):
+    # as a bench writes its arc: the netlist's one pin S is a spine all the same
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    text = _mux_deck(Arc("A0", "X", "positive_unate", (("S", 0), ("A1", 0))), [train] * 2, tmp_path).text
+    assert re.findall(r"(?m)^vs_\d s_\d 0 (\S+)$", text) == ["0"]
+
+
+def test_trains_that_hold_a_spine_at_both_levels_are_refused(tmp_path):
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    with pytest.raises(MatchsliceError, match="hold s_0 at both levels"):
+        _mux_deck([MUX_ARCS["A0"], MUX_ARCS["A1"]], [train] * 2, tmp_path)
+
+
+def test_output_widths_follow_each_bit_sense(tmp_path):
+    # a high pulse on S is a high pulse on a bit with A0=0 A1=1 and a low one on a bit with A0=1 A1=0
+    train = glitch.Train(Point(0, 0, 0.02e-9, 2e-15), True, (600 * PS,), 0.3e-9)
+    start = train.starts()[0]
+    end = train.end + 1e-9
+    rows = []
+    for time in sorted({0.0, start + 0.1e-9, start + 0.11e-9, start + 0.7e-9, start + 0.71e-9, end}):
+        rising = 1.8 if start + 0.11e-9 <= time <= start + 0.7e-9 else 0.0
+        rows.append(f"{time:.9e} {rising:.6e} {1.8 - rising:.6e}")
+    (tmp_path / "pulses.txt").write_text("time v(x_0) v(x_1)\n" + "\n".join(rows) + "\n")
+    found = glitch.output_widths(tmp_path / "pulses.txt", [train, train], [MUX_ARCS["S01"], MUX_ARCS["S10"]], 1.8, "case")
+    assert [round(width / PS) for width in found[0]] == [600]
+    assert [round(width / PS) for width in found[1]] == [600]
+    with pytest.raises(MatchsliceError, match="does not come back"):
+        glitch.output_widths(tmp_path / "pulses.txt", [train, train], [MUX_ARCS["S01"], MUX_ARCS["S01"]], 1.8, "case")
+
+
+def lane(arc, high=True, point=POINT):
+    return glitch.Search(arc, point, high, 0.5e-9, 2e-9), None, point.load
+
+
+def test_lanes_of_two_arcs_never_share_a_deck():
+    from matchslice.characterize.library import pack
+
+    # five lanes of A0 and three of A1 on four bits: a deck of four, one of one, and one of three
+    lanes = [lane(MUX_ARCS["A0"])] * 5 + [lane(MUX_ARCS["A1"])] * 3
+    decks = pack(lanes, 4, ("S",))
+    assert [len(deck) for deck in decks] == [4, 1, 3]
+    assert [{search.arc for search, _, _ in deck} for deck in decks] == [{MUX_ARCS["A0"]}, {MUX_ARCS["A0"]}, {MUX_ARCS["A1"]}]
+
+
+def test_side_states_of_one_spine_level_share_a_deck():
+    from matchslice.characterize.library import pack
+
+    other = Arc("A0", "X", "positive_unate", (("S", 0), ("A1", 1)), ("outr", "outf"), ("S",))
+    decks = pack([lane(MUX_ARCS["A0"]), lane(other), lane(MUX_ARCS["A0"])], 4, ("S",))
+    assert len(decks) == 1
+
+
+def test_spine_chunks_share_a_slew_and_a_polarity():
+    from matchslice.characterize.library import spine_chunks
+
+    points = [Point(0, load, 0.02e-9, (load + 1) * 1e-15) for load in range(5)] + [Point(3, 4, 0.54e-9, 80e-15)]
+    items = [(arc, point, high) for arc in ("S01", "S10") for point in points for high in (True, False)]
+    chunks = spine_chunks(items, 4)
+    assert all(len({(point.slew_index, high) for _, point, high in chunk}) == 1 for chunk in chunks)
+    assert sorted(len(chunk) for chunk in chunks) == [2, 2, 2, 2, 4, 4, 4, 4]
+    assert sorted((item for chunk in chunks for item in chunk), key=repr) == sorted(items, key=repr)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_over_side_states_in_either_order(order):
+    first = glitch.Search(MUX_ARCS["S01"], POINT, True, 0.5e-9, 2e-9, offset=0.0, samples=samples((1000, 0), (600, 80)))
+    second = glitch.Search(MUX_ARCS["S10"], POINT, True, 0.5e-9, 2e-9, offset=0.0, samples=samples((1000, 0), (700, 90)))
+    assert glitch.widest([first, second][::order], True) is second

@@ -93,6 +93,11 @@ def read_settings(path=SETTINGS):
             or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 2 for count in refine)):
         raise MatchsliceError(f"{path}: key glitch: coarse_ratio lies between 0 and 1, coarse_widths is at least 3, "
                               "each refinement has at least 2 widths and reference_resets is at least 2")
+
+    # the confirmation tries a step below the bracket, which a bracket of half its upper width puts at zero
+    if not refine and glitch["coarse_ratio"] <= 0.5:
+        raise MatchsliceError(f"{path}: key glitch: with no refinement, coarse_ratio is above 0.5, so that the narrowest "
+                              "confirming pulse is wider than zero")
     return Settings(
         data["library"]["name"],
         tuple(slew * 1e-9 for slew in slews),

@@ -40,9 +40,12 @@ class Dut:
         return f'.include "{self.netlist}"'
 
     def bits(self, port):
-        if port in self.ports:
-            return [port]
-        found = sorted((int(match[1]), name) for name in self.ports if (match := re.fullmatch(rf"{re.escape(port)}\[(\d+)\]", name)))
+        """The netlist's pins of a port, bit 0 first. Extraction may change the case of a name."""
+        same = [name for name in self.ports if name.lower() == port.lower()]
+        if same:
+            return same[:1]
+        found = sorted((int(match[1]), name) for name in self.ports
+                       if (match := re.fullmatch(rf"{re.escape(port)}\[(\d+)\]", name, re.I)))
         if not found:
             raise MatchsliceError(f"{self.netlist}: {self.name} has no bits of {port}")
         if [bit for bit, _ in found] != list(range(len(found))):

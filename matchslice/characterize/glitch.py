@@ -52,42 +52,77 @@ def inner_widths(upper, lower, count):
     return tuple(upper - (upper - lower) * step / (count + 1) for step in range(1, count + 1))
 
 
-def deck(dut, corner, arc, trains, name, folder, header=None):
-    """One transient, a train on each bit; a bit with no train, or past the last
-    train, holds its input low so that no input of the netlist floats."""
-    bits = len(dut.bits(arc.related))
+def confirm_widths(failing, passing):
+    """Around a bracket, as psglitch runs it: widths that pass, the middle, and widths that fail, the last a step
+    below the bracket. Refuses a bracket so wide that the last would not be a pulse."""
+    step = passing - failing
+    widths = (passing + 3 * step, passing + step, passing, (passing + failing) / 2, failing, failing - step)
+    if widths[-1] <= 0:
+        raise MatchsliceError(f"the bracket from {failing * 1e12:.1f} to {passing * 1e12:.1f} ps leaves the narrowest confirming "
+                              f"pulse at {widths[-1] * 1e12:.1f} ps; a coarse_ratio of 0.5 or more, or a refinement, narrows it")
+    return widths
+
+
+def deck(dut, corner, arc, trains, name, folder, header=None, loads=None):
+    """One transient, a train on each bit; a bit with no train, or past the last train, holds its inputs low so that
+    no input of the netlist floats. arc is every bit's, or a list with one for each train. Where the related input is
+    a spine it carries the pulses of every bit, so their trains must be the same. loads overrides the trains' loads."""
+    arcs = list(arc) if isinstance(arc, (list, tuple)) else [arc] * len(trains)
+    first = arcs[0]
+    bits = len(dut.bits(first.output))
     if len(trains) > bits:
         raise MatchsliceError(f"{name}: {len(trains)} trains for the {bits} bits of {dut.name}")
+
+    # a port that the netlist gives one pin is a spine, whether or not the arc says so
+    ports = {first.related, *(port for mine in arcs for port, _ in mine.held)}
+    spines = {port for port in ports if port in first.spines or bits > 1 and len(dut.bits(port)) == 1}
+
+    def pin(port, bit):
+        return node(port if port in spines else f"{port}[{bit}]")
+
+    shapes = {(train.starts()[0], train.pulses, train.point.ramp, train.high, train.gap) for train in trains}
+    if first.related in spines and len(shapes) > 1:
+        raise MatchsliceError(f"{name}: the trains on the spine {first.related} differ between bits")
     trains = list(trains) + [None] * (bits - len(trains))
     lines = [f"* {name}", header or ngspice.header(corner), dut.include(), dut.instance(), dut.supplies(corner.vdd)]
     end = max(train.end for train in trains if train)
+    sources, held = {}, {}
     for bit, train in enumerate(trains):
-        related, output = node(f"{arc.related}[{bit}]"), node(f"{arc.output}[{bit}]")
+        mine = arcs[bit] if train else first
+        related, output = pin(mine.related, bit), node(f"{mine.output}[{bit}]")
         level = 0 if not train or train.high else 1
         edges = []
         if train:
             for start, width in zip(train.starts(), train.pulses):
                 edges += [(start, train.point.ramp), (start + width, train.point.ramp)]
-        points = ngspice.ramp_points(level, edges, corner.vdd) + [(end * 2, level * corner.vdd)]
-        lines.append(f"v{related} {related} 0 {ngspice.pwl(points)}")
-        lines.append(f"cload_{bit} {output} 0 {(train.point.load if train else 1e-15):.6e}")
-        for port, held in arc.held:
-            lines.append(f"v{node(f'{port}[{bit}]')} {node(f'{port}[{bit}]')} 0 {held * corner.vdd:g}")
-    names = [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(len(trains))]
+        if related not in sources or train:
+            sources[related] = ngspice.ramp_points(level, edges, corner.vdd) + [(end * 2, level * corner.vdd)]
+        load = loads[bit] if loads and train else train.point.load if train else 1e-15
+        lines.append(f"cload_{bit} {output} 0 {load:.6e}")
+        for port, value in mine.held:
+            held_pin = pin(port, bit)
+            value = value if train or port in spines else 0
+            if held.get(held_pin, value) != value:
+                raise MatchsliceError(f"{name}: the trains hold {held_pin} at both levels")
+            held[held_pin] = value
+    lines += [f"v{source} {source} 0 {ngspice.pwl(points)}" for source, points in sources.items()]
+    lines += [f"v{source} {source} 0 {value * corner.vdd:g}" for source, value in held.items()]
+    names = [f"v({node(f'{first.output}[{bit}]')})" for bit in range(bits)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names),
               f"tran 10p {end + TAIL:.6e} 0 {ngspice.LONGEST_STEP:g}", f"wrdata pulses.txt {' '.join(names)}", "quit", ".endc", ".end", ""]
     return ngspice.Deck(name, folder, "\n".join(lines), ["pulses.txt"])
 
 
 def output_widths(path, trains, arc, vdd, source):
-    """{bit: [output width of each pulse, or None where the pulse is lost]}."""
-    waves = read_wrdata(path, [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(len(trains))])
+    """{bit: [output width of each pulse, or None where the pulse is lost]}. arc is every bit's, or one for each train."""
+    arcs = list(arc) if isinstance(arc, (list, tuple)) else [arc] * len(trains)
+    waves = read_wrdata(path, [f"v({node(f'{arcs[bit].output}[{bit}]')})" for bit in range(len(trains))])
     found = {}
     for bit, train in enumerate(trains):
         if not train:
             continue
-        out = f"v({node(f'{arc.output}[{bit}]')})"
-        rises = arc.output_rises(train.high)
+        out = f"v({node(f'{arcs[bit].output}[{bit}]')})"
+        rises = arcs[bit].output_rises(train.high)
         starts = train.starts()
         widths = []
         for index, (start, width) in enumerate(zip(starts, train.pulses)):

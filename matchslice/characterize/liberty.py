@@ -93,36 +93,44 @@ def _cell(cell, settings):
         lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(watts / NW)};", "    }"]
     lines += ["    pg_pin (\"VDD\") {", "      pg_type : primary_power;", "      voltage_name : \"VDD\";", "    }",
               "    pg_pin (\"VSS\") {", "      pg_type : primary_ground;", "      voltage_name : \"VSS\";", "    }"]
-    for bus in cell["buses"]:
-        lines += [f"    bus (\"{bus['name']}\") {{", f"      bus_type : \"bus{cell['bits']}\";", f"      direction : {bus['direction']};",
-                  "      related_power_pin : \"VDD\";", "      related_ground_pin : \"VSS\";"]
-        for pin in bus["pins"]:
-            lines += _pin(pin, settings)
+    supplies = ["related_power_pin : \"VDD\";", "related_ground_pin : \"VSS\";"]
+    for port in cell["ports"]:
+        if not port["bus"]:
+            # a spine is one pin for every bit
+            pin, = port["pins"]
+            lines += _pin(pin, settings, 4, [f"direction : {port['direction']};", *supplies])
+            continue
+        lines += [f"    bus (\"{port['name']}\") {{", f"      bus_type : \"bus{cell['bits']}\";", f"      direction : {port['direction']};",
+                  *(f"      {line}" for line in supplies)]
+        for pin in port["pins"]:
+            lines += _pin(pin, settings, 6)
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def _pin(pin, settings):
-    lines = [f"      pin (\"{pin['name']}\") {{"]
+def _pin(pin, settings, indent, head=()):
+    pad, inner, deep = " " * indent, " " * (indent + 2), " " * (indent + 4)
+    lines = [f"{pad}pin (\"{pin['name']}\") {{", *(f"{inner}{line}" for line in head)]
     if "capacitance" in pin:
         rise, fall = pin["capacitance"]
-        lines += [f"        capacitance : {number((rise + fall) / 2 / PF)};", f"        rise_capacitance : {number(rise / PF)};",
-                  f"        fall_capacitance : {number(fall / PF)};", f"        max_transition : {number(settings.slews[-1] / NS)};"]
+        lines += [f"{inner}capacitance : {number((rise + fall) / 2 / PF)};", f"{inner}rise_capacitance : {number(rise / PF)};",
+                  f"{inner}fall_capacitance : {number(fall / PF)};", f"{inner}max_transition : {number(settings.slews[-1] / NS)};"]
     if "min_pulse_width" in pin:
         high, low = pin["min_pulse_width"]
-        lines += [f"        min_pulse_width_high : {number(high / NS)};", f"        min_pulse_width_low : {number(low / NS)};"]
+        lines += [f"{inner}min_pulse_width_high : {number(high / NS)};", f"{inner}min_pulse_width_low : {number(low / NS)};"]
     if "function" in pin:
-        lines += [f"        function : \"{pin['function']}\";", f"        max_capacitance : {number(settings.loads[-1] / PF)};"]
+        lines += [f"{inner}function : \"{pin['function']}\";", f"{inner}max_capacitance : {number(settings.loads[-1] / PF)};"]
     for arc in pin.get("arcs", []):
-        lines += ["        timing () {", f"          related_pin : \"{arc['related']}\";", f"          timing_sense : {arc['sense']};",
-                  "          timing_type : combinational;"]
+        when = [f"{deep}when : \"{arc['when']}\";"] if arc.get("when") else []
+        lines += [f"{inner}timing () {{", f"{deep}related_pin : \"{arc['related']}\";", f"{deep}timing_sense : {arc['sense']};",
+                  f"{deep}timing_type : combinational;", *when]
         for name, kind, edge in TABLES:
-            lines += table(name, DELAY_TEMPLATE, [[values[edge] for values in line] for line in arc[kind]], NS, 10)
-        lines.append("        }")
-        lines += ["        internal_power () {", f"          related_pin : \"{arc['related']}\";"]
+            lines += table(name, DELAY_TEMPLATE, [[values[edge] for values in line] for line in arc[kind]], NS, indent + 4)
+        lines.append(f"{inner}}}")
+        lines += [f"{inner}internal_power () {{", f"{deep}related_pin : \"{arc['related']}\";", *when]
         for name, edge in (("rise_power", 0), ("fall_power", 1)):
-            lines += table(name, ENERGY_TEMPLATE, [[values[edge] for values in line] for line in arc["energy"]], PJ, 10)
-        lines.append("        }")
-    lines.append("      }")
+            lines += table(name, ENERGY_TEMPLATE, [[values[edge] for values in line] for line in arc["energy"]], PJ, indent + 4)
+        lines.append(f"{inner}}}")
+    lines.append(f"{pad}}}")
     return lines

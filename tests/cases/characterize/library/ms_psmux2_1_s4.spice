@@ -1,0 +1,9 @@
+* a stand-in for the extracted mux slice, whose nodes only the fake simulator reads
+.subckt ms_psmux2_1_s4 A0[0] A0[1] A0[2] A0[3] A1[0] A1[1] A1[2] A1[3] S X[0] X[1] X[2] X[3] VDD VSS
+R0 A0[0] X[0] 1k
+R1 A0[1] X[1] 1k
+R2 A0[2] X[2] 1k
+R3 A0[3] X[3] 1k
+R4 A1[0] S 1meg
+R5 VDD VSS 1meg
+.ends

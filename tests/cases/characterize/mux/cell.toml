@@ -1,0 +1,19 @@
+function = "X = S ? A1 : A0"
+kind = "probe mux"
+
+[ports]
+A0 = "input"
+A1 = "input"
+S = "input"
+X = "output"
+VDD = "inout"
+VSS = "inout"
+
+[slice]
+name = "ms_probe_mux_s4"
+bits = 4
+ports = ["A0", "A1", "X"]
+spines = {S = 8}
+
+[characterize]
+reset_nets = ["outr", "outf"]

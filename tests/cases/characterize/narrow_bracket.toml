@@ -1,0 +1,13 @@
+# coarse steps just over one half and no refinement
+[library]
+name = "probe"
+
+[tables]
+slews_ns = [0.02, 0.06]
+loads_pf = [0.002, 0.006]
+
+[glitch]
+reference_resets = 5
+coarse_widths = 6
+coarse_ratio = 0.51
+refine_widths = []

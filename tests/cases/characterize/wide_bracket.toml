@@ -1,0 +1,13 @@
+# coarse steps of one half and no refinement, which leave the confirmation a pulse of zero width
+[library]
+name = "probe"
+
+[tables]
+slews_ns = [0.02, 0.06]
+loads_pf = [0.002, 0.006]
+
+[glitch]
+reference_resets = 5
+coarse_widths = 6
+coarse_ratio = 0.5
+refine_widths = []
