@@ -115,6 +115,64 @@ A corner takes about 435 CPU seconds, three quarters of them in the glitch-expan
 
 The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 45 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
 
+Glitch search settings
+----------------------
+
+The glitch-expansion search runs its decks with ngspice's default trtol, and every other deck keeps signoff's trtol of 0.15. signoff never simulates these decks again. The psglitch bench runs its own pulses at the published widths with trtol 0.15, so a width that the looser search set too low would fail its row there.
+
+The setting was chosen from two characterisations of ms_psbuf_2_s4 and ms_psmux2_1_s4 at tt on the same extracted netlists, ``python -m matchslice characterize ms_psbuf_2_s4 ms_psmux2_1_s4 --corner tt --build DIR`` in scratch build folders, one with trtol 0.15 in every deck and one with the default in the glitch decks only. Both ran at once while other simulations shared the machine, so their times are loaded and only their ratio is read from them. The edge and leakage decks were the same in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice
+     - input and pulse
+     - width, trtol 0.15
+     - width, default trtol
+     - difference
+   * - ms_psbuf_2_s4
+     - A high
+     - 724.6 ps
+     - 720.1 ps
+     - -4.5 ps, -0.62%
+   * - ms_psbuf_2_s4
+     - A low
+     - 722.2 ps
+     - 724.8 ps
+     - 2.6 ps, 0.36%
+   * - ms_psmux2_1_s4
+     - A0 high
+     - 711.9 ps
+     - 712.0 ps
+     - 0.1 ps
+   * - ms_psmux2_1_s4
+     - A0 low
+     - 699.9 ps
+     - 701.8 ps
+     - 1.9 ps, 0.27%
+   * - ms_psmux2_1_s4
+     - A1 high
+     - 723.0 ps
+     - 722.3 ps
+     - -0.7 ps
+   * - ms_psmux2_1_s4
+     - A1 low
+     - 684.5 ps
+     - 685.1 ps
+     - 0.6 ps
+   * - ms_psmux2_1_s4
+     - S high
+     - 665.7 ps
+     - 667.4 ps
+     - 1.7 ps, 0.25%
+   * - ms_psmux2_1_s4
+     - S low
+     - 745.0 ps
+     - 744.2 ps
+     - -0.8 ps
+
+The glitch decks of the buffer took 241 CPU-s with trtol 0.15 and 66 CPU-s with the default, and those of the mux 1513 and 447 CPU-s, in the same 12 and 52 decks. Every width moved by less than 5 ps, under 0.7%. The study of every simulator setting for every deck belongs to the two-core budget and is not made here.
+
 Sources and retargeting
 -----------------------
 

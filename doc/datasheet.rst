@@ -1,5 +1,12 @@
-ms_psbuf_2_s4 datasheet
-=======================
+Slice datasheet
+===============
+
+This datasheet describes the library's slices, ms_psbuf_2_s4 and
+ms_psmux2_1_s4. Both are four bits of 4.08 um, with pins on met2 slice tracks
+and supply straps in the tap columns at both ends.
+
+ms_psbuf_2_s4
+-------------
 
 ms_psbuf_2_s4 is a slice of four pseudo-static buffers, one in each 4.08 um bit
 row, with X[n] = A[n]. Each bit is the ms_psbuf_2 cell of Device sizing, which
@@ -7,7 +14,7 @@ follows the improved pseudo-static buffer of Energy-Performance Tunable Digital
 Circuits, 3.3. The four bits share VDD and VSS and nothing else.
 
 Ports
------
+~~~~~
 
 Pins are met2 rectangles 0.28 um wide on the slice tracks. The table gives
 them in um from the slice's bottom-left corner, as the slice's LEF abstract
@@ -41,7 +48,7 @@ for A[0] at 1.02 or 1.70 um.
      - two full-height stripes, 0.08 to 0.38 and 18.02 to 18.32
 
 Area
-----
+~~~~
 
 The kitcompare bench below prints these areas from the slice's LEF abstract and
 the kit's LEF.
@@ -65,7 +72,7 @@ the kit's LEF.
      - 15.38
 
 Comparison with sky130_fd_sc_hd__buf_2
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kitcompare bench drives the slice and the kit's buf_2 with the same input
 slew into the same load and prints each cell's figures and their ratio, slice
@@ -231,7 +238,7 @@ point. Both runs print the raw figures of each cell beside these ratios.
      - 6.316
 
 Compact column model
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The slice was first drawn with every gate and contact column on a 0.46 um track
 of its own, so contacted gates stood 0.92 um apart. It is now drawn on the
@@ -337,7 +344,7 @@ the leaf between their contacts, and the p row holds nothing above
 fall_keeper. Both rows stay on signoff/pending with their measured values.
 
 Pulse widths
-------------
+~~~~~~~~~~~~
 
 The plot sends trains of single pulses from 0.2 to 3 ns wide through the slice
 and through buf_2 at tt and draws the output width against the input width.
@@ -360,7 +367,7 @@ and less and low pulses of 0.32 ns and less, and buf_2 loses high pulses of
 0.32 ns and less and low pulses of 0.28 ns and less.
 
 Characterisation
-----------------
+~~~~~~~~~~~~~~~~
 
 ``python -m matchslice characterize`` writes build/lib/matchslice__tt_025C_1v80.lib
 and build/lib/matchslice__ss_100C_1v60.lib from the netlist that ``signoff
@@ -448,7 +455,7 @@ agreed within 2.7 ps, every pin capacitance within 1%, and every energy within
      - 1030.6 ps
 
 Wire resistance
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 The netlist that the tables come from is extracted with ``parasitics = "rc"``,
 the resistance of the li1, met1 and met2 wiring as well as its capacitance. A
@@ -496,7 +503,7 @@ simulation of the same netlist. Each rc transient takes about three times as
 long as a c transient.
 
 Glitch-expansion width
-~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^
 
 A pulse on A narrower than the reset path comes out widened (Energy-Performance
 Tunable Digital Circuits, 3.5 and 3.5.1). For an input pulse of width w,

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from matchslice import ROOT, MatchsliceError, liberty
-from matchslice.characterize import config, edges, glitch, library
+from matchslice.characterize import config, edges, glitch, library, ngspice
 from matchslice.cells import cell_of_slice
 from matchslice.verilog import module
 
@@ -380,3 +380,17 @@ def test_a_bracket_too_wide_to_confirm_writes_no_width(tmp_path, monkeypatch):
                                               r"confirming pulse at -[\d.]+ ps"):
         characterize(build, slices=(BUFFER,), settings=settings)
     assert not (build / "lib").exists()
+
+
+def test_only_the_glitch_search_leaves_trtol_at_its_default(built):
+    build, _ = built
+    decks = sorted((build / "char" / "tt").glob("*/*/deck.sp"))
+    glitch = [deck for deck in decks if deck.parent.name.startswith("glitch_")]
+    others = [deck for deck in decks if not deck.parent.name.startswith("glitch_")]
+    assert glitch and others
+    for deck in glitch:
+        options = re.findall(r"(?m)^\.option (.*)$", deck.read_text())
+        assert options == [ngspice.SEARCH_OPTIONS], deck.parent
+        assert "trtol" not in options[0]
+    for deck in others:
+        assert re.findall(r"(?m)^\.option (.*)$", deck.read_text()) == [ngspice.OPTIONS], deck.parent

@@ -193,7 +193,8 @@ class Job:
                 raise MatchsliceError(f"{self.label(stage)}: one deck mixes arcs")
             name = self.label(f"glitch-{stage}-{index}")
             deck = glitch.deck(self.dut, self.corner, arcs, [train for _, train, _ in lanes], name,
-                               self.folder / f"glitch_{stage}_{index}", loads=[load for _, _, load in lanes])
+                               self.folder / f"glitch_{stage}_{index}", ngspice.header(self.corner, ngspice.SEARCH_OPTIONS),
+                               loads=[load for _, _, load in lanes])
             self.stage.append((lanes, deck))
         return [deck for _, deck in self.stage]
 

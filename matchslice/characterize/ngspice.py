@@ -11,6 +11,10 @@ from matchslice import MatchsliceError
 
 # the options that signoff's arcs check simulates with, so that both see the same waveforms
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# the glitch search's own decks leave trtol at ngspice's default; signoff never runs them again, and the
+# psglitch bench holds the published widths with OPTIONS (doc/ci_budget.rst, glitch search settings)
+SEARCH_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # longest step, through quiet stretches; against 50 ps it moved no delay by 0.02 ps and no slew by 0.1 ps
@@ -61,8 +65,8 @@ def _section(path, name):
             yield line
 
 
-def header(corner):
-    return f"{models(corner)}.temp {corner.temp:g}\n.option {OPTIONS}\n"
+def header(corner, options=OPTIONS):
+    return f"{models(corner)}.temp {corner.temp:g}\n.option {options}\n"
 
 
 @dataclass
