@@ -86,27 +86,26 @@ def pulse_data(kind, start, width):
     return time, values
 
 
-def test_pulse_widths_reads_each_pulse_and_a_lost_one():
+def pulses():
+    """Every probe of the 200 ps pulses with a clean 250 ps output pulse."""
     data = {}
     for name in mux.pulse_probes([200]):
-        kind = "high" if "high" in name else "low"
-        time, values = pulse_data(kind, 2.0e-9, 250e-12)
-        data[name] = values
+        time, data[name] = pulse_data("high" if "high" in name else "low", 2.0e-9, 250e-12)
     data["time"] = time
-    data["v(x_s_low200)"] = [VDD] * len(time)
+    return data
+
+
+def test_pulse_widths_reads_each_pulse_and_a_lost_one():
+    data = pulses()
+    data["v(x_s_low200)"] = [VDD] * len(data["time"])
     found = mux.pulse_widths(VDD, data, [200])
     assert found[("a0", "high", 200)] == pytest.approx(250 * PS, abs=1.5 * PS)
     assert found[("s", "low", 200)] == 0.0
 
 
 def test_a_pulse_that_does_not_come_back_fails():
-    data = {}
-    for name in mux.pulse_probes([200]):
-        kind = "high" if "high" in name else "low"
-        time, values = pulse_data(kind, 2.0e-9, 250e-12)
-        data[name] = values
-    data["time"] = time
-    data["v(x_a0_high200)"] = [0.0 if t < 2e-9 else VDD for t in time]
+    data = pulses()
+    data["v(x_a0_high200)"] = [0.0 if t < 2e-9 else VDD for t in data["time"]]
     with pytest.raises(sizing.BenchError, match="x_a0_high200: the output pulse does not come back once"):
         mux.pulse_widths(VDD, data, [200])
 
