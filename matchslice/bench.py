@@ -7,6 +7,7 @@ from pathlib import Path
 
 from matchslice import ROOT, MatchsliceError
 from matchslice.characterize import ngspice
+from matchslice.characterize.dut import SUPPLIES, node
 
 
 class BenchError(MatchsliceError):
@@ -14,13 +15,72 @@ class BenchError(MatchsliceError):
 
 
 @dataclass(frozen=True)
+class Case:
+    """One way of moving every bit's output: the input that moves, and the inputs held at a level times the supply.
+    A held level given as a tuple has one entry a bit. label names the case in figures and folders."""
+
+    label: str
+    related: str
+    output: str = "X"
+    held: tuple = ()
+
+    def levels(self, bit):
+        return {port: level[bit] if isinstance(level, tuple) else level for port, level in self.held}
+
+
+@dataclass(frozen=True)
 class Slice:
-    """A slice in a bench's table: its figures' prefix, the per-bit arc, and inputs held at a level times the supply."""
+    """A slice in a bench's table: its figures' prefix and the cases that the bench runs on it."""
 
     prefix: str
-    related: str
-    output: str
-    held: tuple = ()
+    cases: tuple
+
+
+def is_spine(dut, port, bits):
+    """A port that the netlist gives one pin with no bit number, where the bench drives several bits."""
+    found = dut.bits(port)
+    return bits > 1 and len(found) == 1 and "[" not in found[0]
+
+
+def pins(dut, port, bits):
+    """The pin of port that each bit sees: a bus has one a bit, and a spine is the same pin for every bit."""
+    found = dut.bits(port)
+    if is_spine(dut, port, bits):
+        return found * bits
+    if len(found) != bits:
+        raise BenchError(f"{dut.netlist}: {dut.name} has {len(found)} bits of {port}, and the bench drives {bits}")
+    return found
+
+
+def check_ports(dut, case, bits):
+    """Every port of the slice is the case's input, its output, held, or a supply."""
+    known = {*pins(dut, case.related, bits), *pins(dut, case.output, bits),
+             *(pin for port, _ in case.held for pin in pins(dut, port, bits))}
+    stray = [port for port in dut.ports if port not in known and port.upper() not in SUPPLIES]
+    if stray:
+        raise BenchError(f"{dut.netlist}: port {', '.join(stray)} of {dut.name} is neither driven, loaded nor held")
+
+
+def held_sources(dut, case, bits, vdd):
+    """One source for each held pin. A spine serves every bit, so its bits must agree on its level."""
+    levels = {}
+    for bit in range(bits):
+        for port, level in case.levels(bit).items():
+            pin = pins(dut, port, bits)[bit]
+            if levels.setdefault(pin, level) != level:
+                raise BenchError(f"{dut.name}: {pin} is one pin for every bit, held at {levels[pin]} and at {level}")
+    return [f"v{node(pin)} {node(pin)} 0 {level * vdd:g}" for pin, level in levels.items()]
+
+
+def direction(function, case, bit):
+    """True where the output rises as the case's input rises, False where it falls; an input that leaves the output
+    where it is fails."""
+    levels = case.levels(bit)
+    low, high = (function.value(levels | {case.related: level}) for level in (0, 1))
+    if low == high:
+        held = ", ".join(f"{port}={level}" for port, level in levels.items())
+        raise BenchError(f"{function.output} does not follow {case.related} with {held or 'nothing held'}")
+    return bool(high)
 
 
 def environment(name):

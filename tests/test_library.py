@@ -382,11 +382,12 @@ def test_a_bracket_too_wide_to_confirm_writes_no_width(tmp_path, monkeypatch):
     assert not (build / "lib").exists()
 
 
-def test_only_the_glitch_search_leaves_trtol_at_its_default(built):
+def test_only_the_glitch_brackets_leave_trtol_at_its_default(built):
     build, _ = built
     decks = sorted((build / "char" / "tt").glob("*/*/deck.sp"))
-    glitch = [deck for deck in decks if deck.parent.name.startswith("glitch_")]
-    others = [deck for deck in decks if not deck.parent.name.startswith("glitch_")]
+    glitch = [deck for deck in decks if deck.parent.name.startswith(("glitch_coarse", "glitch_refine"))]
+    others = [deck for deck in decks if deck not in glitch]
+    assert any(deck.parent.name.startswith("glitch_bits") for deck in others)
     assert glitch and others
     for deck in glitch:
         options = re.findall(r"(?m)^\.option (.*)$", deck.read_text())

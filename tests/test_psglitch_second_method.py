@@ -4,12 +4,14 @@ from pathlib import Path
 import pytest
 
 from matchslice import ROOT
+from matchslice.bench import Case, direction
+from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, glitch, ngspice
 from matchslice.characterize.dut import read_dut
 from matchslice.characterize.edges import Arc, grid
 
 RUNS = ROOT / "build" / "signoff" / "central" / "spec" / "psglitch"
-KIT = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__buf_2.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 def run_folder(corner):
@@ -19,39 +21,72 @@ def run_folder(corner):
     return found[0].parent
 
 
-@pytest.mark.built
-@pytest.mark.parametrize("corner_name", ["tt", "ss"])
-def test_buf_2_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
-    """sky130_fd_sc_hd__buf_2 through the bench's own trains and measures. A plain buffer widens no pulse past a tenth,
-    and from the Liberty value up it keeps every pulse within a tenth either way. Below that, at the short pulse,
-    it may narrow or lose a pulse into 80 fF, which is no expansion."""
+def kit_pulses(kit, slice_name, corner_name, tmp_path):
+    """The kit cell through the trains that psglitch ran on each input of the slice, in the side state the record
+    gives: {(input, kind): (train, [(width, expansion)])}."""
     folder = run_folder(corner_name)
     record = json.loads((folder / "psglitch.json").read_text())
+    if slice_name not in record["slices"]:
+        pytest.fail(f"{folder / 'psglitch.json'} holds no {slice_name}; the psglitch bench lists it among its cells")
     corner = {corner.name: corner for corner in config.read_corners()}[corner_name]
     points = {(point.slew_index, point.load_index): point for point in grid(config.read_settings())}
     header = (folder / "header.spice").read_text() + f".option {ngspice.OPTIONS}\n"
-    if not KIT.is_file():
-        pytest.fail(f"{KIT} is missing; make extracts it with signoff/kit.toml")
-    dut = read_dut(KIT, "sky130_fd_sc_hd__buf_2")
-    arc = Arc("A", "X")
+    netlist = EXTRACTED / f"{kit}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; make extracts it with signoff/kit.toml")
+    dut = read_dut(netlist, kit)
+    function = cell_of_slice(slice_name).function("X")
 
-    trains, decks = {}, []
-    for kind, entry in record["slices"]["ms_psbuf_2_s4"].items():
-        widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
-        assert len(widths) >= 3
-        point = points[(entry["slew_index"], entry["load_index"])]
-        trains[kind] = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"])
-        decks.append(glitch.deck(dut, corner, arc, [trains[kind]], f"buf_2 {kind}", tmp_path / kind, header=header))
-    ngspice.run(decks, 2)
+    runs = []
+    for port, kinds in record["slices"][slice_name].items():
+        for kind, entry in kinds.items():
+            widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
+            assert len(widths) >= 3
+            held = tuple(entry["held"].items())
+            rises = direction(function, Case("", port, "X", held), 0)
+            arc = Arc(port, "X", "positive_unate" if rises else "negative_unate", held)
+            point = points[(entry["slew_index"], entry["load_index"])]
+            train = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"])
+            deck = glitch.deck(dut, corner, arc, [train], f"{kit} {port} {kind}", tmp_path / port / kind, header=header)
+            runs.append((port, kind, arc, train, deck))
+    ngspice.run([deck for *_, deck in runs], 2)
 
-    for deck, (kind, train) in zip(decks, trains.items()):
+    found = {}
+    for port, kind, arc, train, deck in runs:
         outputs = glitch.output_widths(Path(deck.folder) / "pulses.txt", [train], arc, corner.vdd, deck.name)[0]
         offset = glitch.offset(train.reference, outputs[0])
-        samples = glitch.expansions(train.widths, outputs[1:], offset)
-        for width, expansion in samples[:-1]:
-            assert expansion is not None, f"buf_2 loses a {kind} pulse of {width * 1e12:.1f} ps at {corner_name}"
-            assert abs(expansion) <= width / 10, (
-                f"buf_2 changes a {kind} pulse of {width * 1e12:.1f} ps by {expansion * 1e12:.1f} ps at {corner_name}")
-        width, expansion = samples[-1]
-        assert expansion is None or expansion <= width / 10, (
-            f"buf_2 widens the short {kind} pulse of {width * 1e12:.1f} ps by {expansion * 1e12:.1f} ps at {corner_name}")
+        found[(port, kind)] = (train, glitch.expansions(train.widths, outputs[1:], offset))
+    return found
+
+
+def check_no_expansion(kit, found, corner_name, kept=None):
+    """A plain cell keeps the widest pulses, kept of them or all from the Liberty value up, within a tenth either way,
+    and widens no pulse past a tenth. Narrower pulses it may narrow or lose into 80 fF, which is no expansion."""
+    for (port, kind), (train, samples) in found.items():
+        for index, (width, expansion) in enumerate(samples):
+            where = f"{kind} pulse of {width * 1e12:.1f} ps on {port} at {corner_name}"
+            if index < (len(samples) - 1 if kept is None else kept):
+                assert expansion is not None, f"{kit} loses a {where}"
+                assert abs(expansion) <= width / 10, f"{kit} changes a {where} by {expansion * 1e12:.1f} ps"
+            assert expansion is None or expansion <= width / 10, f"{kit} widens a {where} by {expansion * 1e12:.1f} ps"
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_buf_2_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
+    """sky130_fd_sc_hd__buf_2 through the bench's own trains and measures."""
+    found = kit_pulses("sky130_fd_sc_hd__buf_2", "ms_psbuf_2_s4", corner_name, tmp_path)
+    assert {port for port, _ in found} == {"A"}
+    check_no_expansion("buf_2", found, corner_name)
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_mux2_1_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
+    """sky130_fd_sc_hd__mux2_1 through the trains of each input of ms_psmux2_1_s4, A0, A1 and S, each in the side
+    state that set the slice's Liberty value. The kit's S reaches X through its own inverter, whose skew the
+    reference pulse's offset takes out. mux2_1 drives 80 fF too weakly to reach the far rail within a nanosecond, so
+    it narrows pulses from about 1.1 ns down by more than a tenth; only its two widest pulses are held both ways."""
+    found = kit_pulses("sky130_fd_sc_hd__mux2_1", "ms_psmux2_1_s4", corner_name, tmp_path)
+    assert set(found) == {(port, kind) for port in ("A0", "A1", "S") for kind in ("high", "low")}
+    check_no_expansion("mux2_1", found, corner_name, kept=2)

@@ -1,11 +1,14 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
 import pytest
 
 from matchslice import ROOT
+from matchslice.bench import BenchError, Case
+from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import read_dut
 
@@ -15,18 +18,16 @@ CASES = ROOT / "tests" / "cases" / "psorder"
 BENCH = ROOT / "benches" / "psorder" / "run.py"
 PS = 1e-12
 
-
-
-
 run = load_script("psorder")
-PSBUF = run.SLICES["ms_psbuf_2_s4"]
+PSBUF = run.SLICES["ms_psbuf_2_s4"].cases[0]
+PSMUX2 = {case.label: case for case in run.SLICES["ms_psmux2_1_s4"].cases}
 
 # the case waveforms: 1 V supply, inputs at 1 and 5 ns on 100 ps ramps, two bits
 CASE_STIMULUS = run.Stimulus((run.Point(1, 0, 0.06e-9, 2e-15), run.Point(1, 2, 0.06e-9, 15e-15)), 1e-9, 5e-9, 9e-9)
 
 
-def case_margins(name):
-    return run.read_margins(CASES / name, PSBUF, CASE_STIMULUS, 1.0)
+def case_margins(name, rises_first=None):
+    return run.read_margins(CASES / name, CASE_STIMULUS, 1.0, rises_first)
 
 
 def parse(lines):
@@ -47,7 +48,7 @@ def test_margins_of_each_bit():
 
 
 def test_figures_take_the_least_of_each_edge_from_its_own_bit():
-    figures = parse(run.figures("psbuf", case_margins("two_bits.txt")))
+    figures = parse(run.figures("psbuf", {"": case_margins("two_bits.txt")}))
     assert figures["psbuf_res_rise_margin_ps"] == pytest.approx(80.0)
     assert figures["psbuf_res_fall_margin_ps"] == pytest.approx(150.0)
     assert figures["psbuf_bit0_res_rise_margin_ps"] == pytest.approx(200.0)
@@ -58,9 +59,73 @@ def test_figures_take_the_least_of_each_edge_from_its_own_bit():
 def test_swapped_enables_give_negative_margins():
     found = case_margins("swapped.txt")
     assert found[1] == pytest.approx((-80 * PS, -350 * PS), abs=1e-3 * PS)
-    figures = parse(run.figures("psbuf", found))
+    figures = parse(run.figures("psbuf", {"": found}))
     assert figures["psbuf_res_rise_margin_ps"] == pytest.approx(-80.0)
     assert figures["psbuf_res_fall_margin_ps"] == pytest.approx(-350.0)
+
+
+# the mux's cases
+
+def test_a_bit_whose_x_falls_first_gives_its_margins_by_the_edge_of_res():
+    found = case_margins("falls_first.txt", (True, False))
+    assert found[0] == pytest.approx((150 * PS, 250 * PS), abs=1e-3 * PS)
+    assert found[1] == pytest.approx((70 * PS, 120 * PS), abs=1e-3 * PS)
+
+
+def test_a_bit_read_the_wrong_way_round_fails():
+    with pytest.raises(run.BenchError, match=r"falls_first\.txt: bit 1 after res rises, v\(xdut\.xbit_1_res\) crosses half supply 0 times"):
+        case_margins("falls_first.txt")
+
+
+def test_mux_cases_move_x_on_every_bit():
+    function = cell_of_slice("ms_psmux2_1_s4").function("X")
+    for label, rises in (("a0", True), ("a1", True), ("s_a1high", True), ("s_a0high", False)):
+        assert [run.direction(function, PSMUX2[label], bit) for bit in range(4)] == [rises] * 4
+    assert {case.related for case in PSMUX2.values()} == {"A0", "A1", "S"}
+    sides = {tuple(sorted(PSMUX2[label].levels(0).items())) for label in ("s_a1high", "s_a0high")}
+    assert sides == {(("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))}
+    for label, side in (("a0", "A1"), ("a1", "A0")):
+        assert {PSMUX2[label].levels(bit)[side] for bit in range(4)} == {0, 1}
+
+
+def test_an_input_that_the_select_shuts_out_fails():
+    function = cell_of_slice("ms_psmux2_1_s4").function("X")
+    with pytest.raises(BenchError, match="X does not follow A0 with S=1, A1=0"):
+        run.direction(function, Case("a0", "A0", held=(("S", 1), ("A1", 0))), 0)
+
+
+@pytest.mark.parametrize("first, second", [((30 * PS, 80 * PS), (50 * PS, 60 * PS)), ((50 * PS, 60 * PS), (30 * PS, 80 * PS))])
+def test_least_over_the_cases_in_either_order(first, second):
+    found = {"a0": {0: (90 * PS, 90 * PS), 1: first}, "s_a0high": {0: second, 1: (90 * PS, 90 * PS)}}
+    figures = parse(run.figures("psmux2", found))
+    assert figures["psmux2_res_rise_margin_ps"] == pytest.approx(30)
+    assert figures["psmux2_res_fall_margin_ps"] == pytest.approx(60)
+    figures = parse(run.figures("psmux2", dict(reversed(found.items()))))
+    assert figures["psmux2_res_rise_margin_ps"] == pytest.approx(30)
+    assert figures["psmux2_res_fall_margin_ps"] == pytest.approx(60)
+
+
+def test_each_case_prints_its_own_least_and_its_bits():
+    found = {"a0": {0: (40 * PS, 70 * PS), 1: (45 * PS, 65 * PS)}, "s_a1high": {0: (35 * PS, 90 * PS), 1: (38 * PS, 80 * PS)}}
+    figures = parse(run.figures("psmux2", found))
+    assert figures["psmux2_a0_res_rise_margin_ps"] == pytest.approx(40)
+    assert figures["psmux2_a0_res_fall_margin_ps"] == pytest.approx(65)
+    assert figures["psmux2_s_a1high_res_fall_margin_ps"] == pytest.approx(80)
+    assert figures["psmux2_s_a1high_bit0_res_rise_margin_ps"] == pytest.approx(35)
+    assert figures["psmux2_res_rise_margin_ps"] == pytest.approx(35)
+    assert len(figures) == 2 + 2 * 2 + 2 * 2 * 2
+
+
+@pytest.mark.parametrize("found, message", [
+    ({}, "psmux2: no case was measured"),
+    ({"a0": {0: (40 * PS, 70 * PS)}, "s_a1high": {}}, "psmux2_s_a1high res rise margin: no value"),
+    ({"a0": {0: (40 * PS, 70 * PS)}, "s_a1high": None}, "psmux2_s_a1high res rise margin: no bits"),
+    ({"a0": {0: (40 * PS, 70 * PS)}, "s_a1high": {2: (math.nan, 70 * PS)}}, "psmux2_s_a1high res rise margin: bit 2 has nan"),
+    ({"a0": {0: (40 * PS, None)}, "s_a1high": {0: (35 * PS, 70 * PS)}}, "psmux2_a0 res fall margin: bit 0 has None"),
+])
+def test_a_case_without_margins_fails(found, message):
+    with pytest.raises(run.BenchError, match=re.escape(message)):
+        run.figures("psmux2", found)
 
 
 # least over bits
@@ -99,13 +164,13 @@ def test_bad_waveform_fails_naming_it(name, message):
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(run.BenchError, match=r"absent\.txt: cannot read the waveform"):
-        run.read_margins(tmp_path / "absent.txt", PSBUF, CASE_STIMULUS, 1.0)
+        run.read_margins(tmp_path / "absent.txt", CASE_STIMULUS, 1.0)
 
 
 def test_empty_waveform_file_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(run.BenchError, match=r"empty\.txt: empty waveform file"):
-        run.read_margins(tmp_path / "empty.txt", PSBUF, CASE_STIMULUS, 1.0)
+        run.read_margins(tmp_path / "empty.txt", CASE_STIMULUS, 1.0)
 
 
 # stimulus and deck
@@ -155,9 +220,50 @@ def test_deck_drives_and_probes_every_bit(tmp_path):
     assert deck.outputs == ["psorder.txt", "psorder.raw"]
 
 
+def test_mux_deck_drives_a_bus_and_holds_the_spine_once(tmp_path):
+    dut = read_dut(CASES / "mux_slice.spice", "ms_psmux2_1_s4")
+    stimulus = run.stimulus(config.read_settings())
+    deck = run.deck(dut, PSMUX2["a0"], stimulus, 1.8, CASES / "header.spice", tmp_path, "psorder test")
+    lines = deck.text.splitlines()
+    assert "xdut a0_0 a0_1 a0_2 a0_3 a1_0 a1_1 a1_2 a1_3 s_0 x_0 x_1 x_2 x_3 vdd vss ms_psmux2_1_s4" in lines
+    for bit in range(4):
+        assert sum(line.startswith(f"va0_{bit} a0_{bit} 0 pwl(") for line in lines) == 1
+        assert f"va1_{bit} a1_{bit} 0 {1.8 * (bit % 2):g}" in lines
+    assert [line for line in lines if line.startswith("vs_")] == ["vs_0 s_0 0 0"]
+
+
+def test_mux_deck_ramps_the_spine_once_for_every_bit(tmp_path):
+    dut = read_dut(CASES / "mux_slice.spice", "ms_psmux2_1_s4")
+    settings = config.read_settings()
+    stimulus = run.stimulus(settings, spine=True)
+    assert {drive.slew for drive in stimulus.drives} == {settings.slews[0]}
+    assert [drive.load for drive in stimulus.drives] == [settings.loads[load] for _, load in run.PLAN]
+    deck = run.deck(dut, PSMUX2["s_a0high"], stimulus, 1.8, CASES / "header.spice", tmp_path, "psorder test")
+    lines = deck.text.splitlines()
+    assert sum(line.startswith("vs_0 s_0 0 pwl(") for line in lines) == 1
+    assert not any(line.startswith(("vs_1", "vs_2", "vs_3")) for line in lines)
+    for bit, drive in enumerate(stimulus.drives):
+        assert f"va0_{bit} a0_{bit} 0 1.8" in lines and f"va1_{bit} a1_{bit} 0 0" in lines
+        assert f"cload_{bit} x_{bit} 0 {drive.load:.6e}" in lines
+    assert deck.text.count(" v(s_0) ") == 3
+
+
+def test_a_spine_with_a_ramp_for_each_bit_is_refused(tmp_path):
+    dut = read_dut(CASES / "mux_slice.spice", "ms_psmux2_1_s4")
+    with pytest.raises(run.BenchError, match="S is one pin for every bit and cannot take 4 ramps"):
+        run.deck(dut, PSMUX2["s_a1high"], run.stimulus(config.read_settings()), 1.8, CASES / "header.spice", tmp_path, "t")
+
+
+def test_a_spine_held_at_two_levels_is_refused(tmp_path):
+    dut = read_dut(CASES / "mux_slice.spice", "ms_psmux2_1_s4")
+    case = Case("a0", "A0", held=(("S", (0, 1, 0, 1)), ("A1", 0)))
+    with pytest.raises(run.BenchError, match="S is one pin for every bit, held at 0 and at 1"):
+        run.deck(dut, case, run.stimulus(config.read_settings()), 1.8, CASES / "header.spice", tmp_path, "t")
+
+
 @pytest.mark.parametrize("netlist, message", [
     ("stray_port.spice", "port EN of ms_psbuf_2_s4 is neither driven, loaded nor held"),
-    ("two_bit_slice.spice", "has 2 bits of A and 2 of X, and the plan drives 4"),
+    ("two_bit_slice.spice", "has 2 bits of A, and the bench drives 4"),
 ])
 def test_deck_refuses_a_slice_that_does_not_fit(tmp_path, netlist, message):
     dut = read_dut(CASES / netlist, "ms_psbuf_2_s4")
@@ -166,7 +272,7 @@ def test_deck_refuses_a_slice_that_does_not_fit(tmp_path, netlist, message):
 
 
 def test_netlist_without_a_known_slice_fails():
-    with pytest.raises(run.BenchError, match="holds none of ms_psbuf_2_s4"):
+    with pytest.raises(run.BenchError, match="holds none of ms_psbuf_2_s4, ms_psmux2_1_s4"):
         run.slices_in(CASES / "other_slice.spice", run.SLICES)
 
 
@@ -193,8 +299,9 @@ def bench(tmp_path, ngspice_script=None, **overrides):
     ("echo 'Error: unknown subckt: xdut'\n", "ngspice failed (Error)"),
     ("echo done\n", "ngspice wrote no psorder.txt, psorder.raw"),
 ])
-def test_failed_ngspice_run_fails_the_bench(tmp_path, script, message):
-    done = bench(tmp_path, script)
+@pytest.mark.parametrize("netlist", ["slice.spice", "mux_slice.spice"])
+def test_failed_ngspice_run_fails_the_bench(tmp_path, script, message, netlist):
+    done = bench(tmp_path, script, SIGNOFF_NETLIST=str(CASES / netlist))
     assert done.returncode != 0
     assert message in done.stderr
     assert " = " not in done.stdout

@@ -59,12 +59,11 @@ def crossings(time, values, level, rising):
     return found
 
 
-def both_ways(time, values, level, first_rises, what):
-    """(first, second) crossing of a net that moves once each way in the run, first in the given direction."""
-    first, second = crossings(time, values, level, first_rises), crossings(time, values, level, not first_rises)
-    assert len(first) == 1 and len(second) == 1, f"{what} crosses {level} V {len(first)} and {len(second)} times"
-    assert first[0] < second[0], f"{what} comes back before it leaves"
-    return first[0], second[0]
+def each_way(time, values, level, what):
+    """(rising, falling) crossing of a net that moves once each way in the run, in whichever order it moves."""
+    rising, falling = crossings(time, values, level, True), crossings(time, values, level, False)
+    assert len(rising) == 1 and len(falling) == 1, f"{what} crosses {level} V {len(rising)} times up and {len(falling)} down"
+    return rising[0], falling[0]
 
 
 def figures(log):
@@ -78,31 +77,45 @@ def supply(header):
     return float(found[1])
 
 
+def recompute(raw, half, what):
+    """{bit: (res rise margin, res fall margin)} in ps from the raw waveform alone."""
+    waves = read_raw(raw)
+    time = waves["time"]
+    found = {}
+    for bit in range(BITS):
+        nets = {net: waves[f"v(xdut.xbit_{bit}_{net})"] for net in ("res", "outr", "outf")}
+        res_rise, res_fall = each_way(time, nets["res"], half, f"{what} bit {bit} res")
+        outr_rise, outr_fall = each_way(time, nets["outr"], half, f"{what} bit {bit} outr")
+        outf_rise, outf_fall = each_way(time, nets["outf"], half, f"{what} bit {bit} outf")
+        assert res_rise < min(outr_fall, outf_fall) and res_fall < min(outr_rise, outf_rise), \
+            f"{what} bit {bit}: an enable moves before res"
+        found[bit] = ((outf_fall - outr_fall) / 1e-12, (outr_rise - outf_rise) / 1e-12)
+    return found
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_margins_match_the_raw_waveform(corner):
+@pytest.mark.parametrize("prefix, cases", [("psbuf", ("",)), ("psmux2", ("a0", "a1", "s_a1high", "s_a0high"))])
+def test_margins_match_the_raw_waveform(corner, prefix, cases):
     points = sorted(RUNS.glob(f"{corner}*"))
     assert points, f"no psorder run folder for {corner} under {RUNS}; run make and signoff run signoff/central.toml first"
     for point in points:
-        raw = point / "psbuf" / "psorder.raw"
-        assert raw.is_file(), f"{raw} is missing"
-        waves = read_raw(raw)
         printed = figures(point / "command.log")
         half = supply(point / "header.spice") / 2
-        time = waves["time"]
-        recomputed = {"rise": [], "fall": []}
-        for bit in range(BITS):
-            nets = {net: waves[f"v(xdut.xbit_{bit}_{net})"] for net in ("res", "outr", "outf")}
-            res_rise, res_fall = both_ways(time, nets["res"], half, True, f"{point.name} bit {bit} res")
-            outr_fall, outr_rise = both_ways(time, nets["outr"], half, False, f"{point.name} bit {bit} outr")
-            outf_fall, outf_rise = both_ways(time, nets["outf"], half, False, f"{point.name} bit {bit} outf")
-            assert res_rise < min(outr_fall, outf_fall) and res_fall < min(outr_rise, outf_rise), \
-                f"{point.name} bit {bit}: an enable moves before res"
-            recomputed["rise"].append((outf_fall - outr_fall) / 1e-12)
-            recomputed["fall"].append((outr_rise - outf_rise) / 1e-12)
-        for edge, margins in recomputed.items():
-            expected = {f"psbuf_bit{bit}_res_{edge}_margin_ps": margin for bit, margin in enumerate(margins)}
-            expected[f"psbuf_res_{edge}_margin_ps"] = min(margins)
+        least = {"rise": [], "fall": []}
+        for case in cases:
+            raw = point / prefix / case / "psorder.raw" if case else point / prefix / "psorder.raw"
+            assert raw.is_file(), f"{raw} is missing; the psorder bench lists the slice of {prefix} among its cells"
+            name = "_".join(part for part in (prefix, case) if part)
+            expected = {}
+            for bit, pair in recompute(raw, half, f"{point.name} {name}").items():
+                for turn, edge in enumerate(("rise", "fall")):
+                    expected[f"{name}_bit{bit}_res_{edge}_margin_ps"] = pair[turn]
+                    least[edge].append(pair[turn])
             for name, margin in expected.items():
                 assert name in printed, f"{point / 'command.log'}: no figure {name}"
                 assert np.sign(printed[name]) == np.sign(margin), f"{point.name} {name}: printed {printed[name]}, raw gives {margin:.2f}"
                 assert abs(printed[name] - margin) <= TOLERANCE_PS, f"{point.name} {name}: printed {printed[name]}, raw gives {margin:.2f}"
+        for edge, margins in least.items():
+            name = f"{prefix}_res_{edge}_margin_ps"
+            assert name in printed, f"{point / 'command.log'}: no figure {name}"
+            assert abs(printed[name] - min(margins)) <= TOLERANCE_PS, f"{point.name} {name}: printed {printed[name]}, raw gives {min(margins):.2f}"

@@ -9,10 +9,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
-from matchslice.bench import BenchError, environment, header as bench_header, slices_in, supply
+from matchslice.bench import (BenchError, Case, Slice, check_ports, direction, environment, header as bench_header,
+                              held_sources, is_spine, slices_in, supply)
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, edges, ngspice
-from matchslice.characterize.dut import read_dut
+from matchslice.characterize.dut import node, read_dut
+from matchslice.characterize.waves import read_wrdata
 from matchslice.checks.tracks import read_lef
 
 BUILD = ROOT / "build"
@@ -21,8 +23,20 @@ JOBS = 2
 # grid point of each figure label, the unlabelled one being the Verilog specify point
 POINTS = {"": (1, 1), "heavy": (1, 4), "slow": (3, 2)}
 
-# figure prefix of each slice, compared with the kit cell named in its cell.toml
-SLICES = {"ms_psbuf_2_s4": "psbuf"}
+# figure prefix and cases of each slice, compared with the kit cell named in its cell.toml. The mux holds the other
+# data input low, and S moves X with A0 low and A1 high, so that X follows S as in the kit's positive-unate S arc.
+SLICES = {
+    "ms_psbuf_2_s4": Slice("psbuf", (Case("", "A"),)),
+    "ms_psmux2_1_s4": Slice("psmux2", (
+        Case("a0", "A0", held=(("S", 0), ("A1", 0))),
+        Case("a1", "A1", held=(("S", 1), ("A0", 0))),
+        Case("s", "S", held=(("A0", 0), ("A1", 1))),
+    )),
+}
+
+# the points that a slice takes where it takes fewer than all; the mux is compared at the specify point alone
+LABELS = {"ms_psmux2_1_s4": ("",)}
+SPINE_WAVES = "spine.txt"
 
 QUANTITIES = (
     ("delay_rise", "ps"), ("delay_fall", "ps"),
@@ -84,6 +98,15 @@ def arc_of(cell):
     if len(cell.outputs) != 1:
         raise BenchError(f"{cell.path}: {len(cell.outputs)} outputs; the bench compares one-output cells")
     return edges.arc_of(cell, cell.outputs[0])
+
+
+def arc_for(cell, case):
+    """The arc of one case, its sense from the cell's function with the case's inputs held."""
+    if case.output not in cell.outputs:
+        raise BenchError(f"{cell.path}: no output {case.output}")
+    rises = direction(cell.function(case.output), case, 0)
+    return edges.Arc(case.related, case.output, "positive_unate" if rises else "negative_unate", held=case.held)
+
 
 def summarise(pairs, arc, point, vdd):
     """Figures of one point in SI units, the mean over the bits measured. pairs holds (rise input Edge, fall input Edge)."""
@@ -175,7 +198,98 @@ def read_decks(runs, arc, vdd):
     return measured
 
 
+def spine_probes(arc, bits):
+    pin = node(arc.related)
+    return [f"v({pin})", *(f"v({node(f'{arc.output}[{bit}]')})" for bit in range(bits)), f"i(v{pin})", "i(vvdd)"]
 
+
+def spine_decks(dut, arc, points, bits, corner, header, folder, prefix):
+    """[(deck, [(label, transient)])] of an input that every bit shares, a deck a point. Each edge of the input moves
+    every bit's output at once, so the run takes the one-bit slots of the characteriser's transients."""
+    case = Case("", arc.related, arc.output, arc.held)
+    check_ports(dut, case, bits)
+    pin = node(arc.related)
+    names = " ".join(spine_probes(arc, bits))
+    found = []
+    for index, (label, point) in enumerate(points.items()):
+        transient = edges.Transient([point])
+        ramps = [(at, point.ramp) for at in transient.times[0]]
+        points_of_input = ngspice.ramp_points(0, ramps, corner.vdd) + [(transient.end * 2, 0.0)]
+        title = f"kitcompare {dut.name} {corner.name} {arc.related} {label or 'nominal'}"
+        lines = [f"* {title}", header, dut.include(), dut.instance(), dut.supplies(corner.vdd),
+                 f"v{pin} {pin} 0 {ngspice.pwl(points_of_input)}"]
+        lines += [f"cload_{bit} {node(f'{arc.output}[{bit}]')} 0 {point.load:.6e}" for bit in range(bits)]
+        lines += held_sources(dut, case, bits, corner.vdd)
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {names}",
+                  f"tran 10p {transient.end + edges.TAIL:.6e} 0 {ngspice.LONGEST_STEP:g}", f"wrdata {SPINE_WAVES} {names}",
+                  "quit", ".endc", ".end", ""]
+        deck = ngspice.Deck(title, Path(folder) / f"{prefix}_{index}", "\n".join(lines), [SPINE_WAVES])
+        found.append((deck, [(label, transient)]))
+    return found
+
+
+def share(edge, output_rises, point, vdd, bits):
+    """One bit's share of an edge that moved every bit: the supply's energy and the input's charge split evenly.
+    The edge as measured holds the load's C V^2 of all bits but one on a rising output."""
+    energy = edge.energy - (bits - 1) * point.load * vdd ** 2 if output_rises else edge.energy
+    return edges.Edge(edge.delay, edge.slew, energy / bits, edge.capacitance / bits)
+
+
+def read_spine(runs, arc, vdd, bits):
+    """{label: figures} of a shared input: the mean delay and slew over the bits, and a bit's share of the energy and
+    of the input capacitance. Each bit is handed to the characteriser's measure as the one bit of a one-bit run."""
+    pin = node(arc.related)
+    one_bit = edges.probes(arc, 1)
+    measured = {}
+    for deck, group in runs:
+        for label, transient in group:
+            waves = read_wrdata(Path(deck.folder) / SPINE_WAVES, spine_probes(arc, bits))
+            point, pairs = transient.points[0], []
+            for bit in range(bits):
+                columns = [waves.time, waves[f"v({pin})"], waves[f"v({node(f'{arc.output}[{bit}]')})"], waves[f"i(v{pin})"],
+                           waves["i(vvdd)"]]
+                view = Path(deck.folder) / f"bit{bit}.txt"
+                rows = [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+                view.write_text(" ".join(["time", *one_bit]) + "\n" + "\n".join(rows) + "\n")
+                rise, fall = edges.analyse(view, transient, arc, vdd, f"deck {deck.name} ({arc.output}[{bit}] read as bit 0)")[0]
+                pairs.append((share(rise, arc.output_rises(True), point, vdd, bits),
+                              share(fall, arc.output_rises(False), point, vdd, bits)))
+            measured[label] = summarise(pairs, arc, point, vdd)
+    return measured
+
+
+def case_lines(prefix, case, labels):
+    held = " ".join(f"{port}={level}" for port, level in case.held)
+    return [f"# case {prefix} {case.label}: {case.related} with {held} at point {label or 'nominal'}" for label in labels]
+
+
+def measure(slice_dut, kit_dut, cell, entry, points, bits, corner, text, folder, kit):
+    """({label: slice figures}, {label: kit figures}, {label: whole pin capacitance of a shared input}) of every case
+    at every point, the label joining the case's and the point's."""
+    runs = []
+    for case in entry.cases:
+        arc = arc_for(cell, case)
+        prefix = "_".join(part for part in (entry.prefix, case.label) if part)
+        spine = is_spine(slice_dut, case.related, bits)
+        if spine:
+            mine = spine_decks(slice_dut, arc, points, bits, corner, text, folder, prefix)
+        else:
+            mine = decks(slice_dut, arc, points, bits, corner, text, folder, prefix)
+        theirs = decks(kit_dut, arc, points, 1, corner, text, folder, "_".join(part for part in (kit, case.label) if part))
+        runs.append((case, arc, spine, mine, theirs))
+    ngspice.run([deck for *_, mine, theirs in runs for deck, _ in mine + theirs], JOBS)
+
+    mine, theirs, pins = {}, {}, {}
+    for case, arc, spine, slice_runs, kit_runs in runs:
+        found = read_spine(slice_runs, arc, corner.vdd, bits) if spine else read_decks(slice_runs, arc, corner.vdd)
+        for label, values in found.items():
+            joined = "_".join(part for part in (case.label, label) if part)
+            mine[joined] = values
+            if spine:
+                pins[joined] = values["input_cap"] * bits
+        for label, values in read_decks(kit_runs, arc, corner.vdd).items():
+            theirs["_".join(part for part in (case.label, label) if part)] = values
+    return mine, theirs, pins
 
 
 def main(build=BUILD):
@@ -195,26 +309,28 @@ def main(build=BUILD):
               f"grid ({point.slew_index}, {point.load_index})")
 
     for cell_name in slices_in(netlist, SLICES):
-        prefix, cell = SLICES[cell_name], cell_of_slice(cell_name)
+        entry, cell = SLICES[cell_name], cell_of_slice(cell_name)
         if not cell.compare:
             raise BenchError(f"{cell.path}: no compare cell of the kit")
-        kit, arc = kit_prefix(cell.compare), arc_of(cell)
+        kit, prefix = kit_prefix(cell.compare), entry.prefix
         slice_dut = read_dut(netlist, cell_name)
         kit_dut = read_dut(kit_netlist(cell.compare, build), cell.compare)
         slice_area = area(Path(build) / "lef" / f"{cell_name}.lef", cell_name)
         kit_area = area(kit_lef(cell.compare), cell.compare)
-        bits = len(slice_dut.bits(arc.related))
+        bits = len(slice_dut.bits(entry.cases[0].output))
+        chosen = {label: points[label] for label in LABELS.get(cell_name, points)}
         print(f"# {cell_name}: all {bits} bits take each point, and its figures are the mean over the bits")
+        for case in entry.cases:
+            if case.label:
+                print("\n".join(case_lines(prefix, case, chosen)))
+            if is_spine(slice_dut, case.related, bits):
+                print(f"# {cell_name}: {case.related} moves every bit at once, and its energy and capacitance are a bit's share")
 
-        # both cells at every point
-        slice_runs = decks(slice_dut, arc, points, bits, corner, text, folder, prefix)
-        kit_runs = decks(kit_dut, arc, points, 1, corner, text, folder, kit)
-        ngspice.run([deck for deck, _ in slice_runs + kit_runs], JOBS)
-        mine, theirs = read_decks(slice_runs, arc, vdd), read_decks(kit_runs, arc, vdd)
-
-        # figures, then ratios
-        lines = raw_lines(prefix, mine) + raw_lines(kit, theirs) + ratio_lines(prefix, mine, theirs)
-        lines += area_lines(prefix, kit, slice_area, bits, kit_area)
+        # both cells at every point, then ratios
+        mine, theirs, pins = measure(slice_dut, kit_dut, cell, entry, chosen, bits, corner, text, folder, kit)
+        lines = raw_lines(prefix, mine) + raw_lines(kit, theirs)
+        lines += [f"{name(prefix, label, 'pin_cap', 'fF')} = {value * 1e15:.4g}" for label, value in pins.items()]
+        lines += ratio_lines(prefix, mine, theirs) + area_lines(prefix, kit, slice_area, bits, kit_area)
         print("\n".join(lines))
     return 0
 

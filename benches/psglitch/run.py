@@ -7,19 +7,24 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError, liberty
-from matchslice.bench import Slice, environment, header as bench_header, slices_in, supply
+from matchslice.bench import (Case, Slice, check_ports, direction, environment, header as bench_header, held_sources,
+                              is_spine, slices_in, supply)
+from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, glitch, ngspice
-from matchslice.characterize.dut import read_dut
-from matchslice.characterize.edges import Arc, grid
+from matchslice.characterize.dut import node, read_dut
+from matchslice.characterize.edges import TAIL, Arc, grid
 
 # widths tried between the Liberty value and the reference pulse, and the short pulse's share of the Liberty value
 BETWEEN = 5
 SHORT = 0.7
 RESULTS = "psglitch.json"
+JOBS = 2
+KINDS = ("high", "low")
 
-# ms_psmux2_1_s4 joins with prefix psmux2 once it is drawn and in the bench's cell list
+# the side state of each input comes from the characterisation record, where it set the Liberty value
 SLICES = {
-    "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
+    "ms_psbuf_2_s4": Slice("psbuf", (Case("", "A"),)),
+    "ms_psmux2_1_s4": Slice("psmux2", (Case("a0", "A0"), Case("a1", "A1"), Case("s", "S"))),
 }
 
 
@@ -40,73 +45,144 @@ def disturbance(width, expansion, offset):
 
 
 def worst(values, pick):
-    """The greatest (pick=max) or least (pick=min) of {bit: figure}; an empty or unreadable set fails."""
+    """The greatest (pick=max) or least (pick=min) of {where: figure}; an empty or unreadable set fails."""
     if not isinstance(values, dict) or not values:
         raise MatchsliceError("psglitch: no figure to choose from")
-    for bit, value in values.items():
+    for where, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MatchsliceError(f"psglitch: bit {bit} has no number ({value!r})")
+            raise MatchsliceError(f"psglitch: {where} has no number ({value!r})")
     if pick not in (max, min):
         raise MatchsliceError("psglitch: pick is max or min")
     return pick(values.values())
 
 
-def limits(library, cell, port, bits):
-    """{bit: (min_pulse_width_high, min_pulse_width_low)} in seconds, read back from the Liberty file."""
+def limits(library, cell, port, bits, spine=False):
+    """{bit: (min_pulse_width_high, min_pulse_width_low)} in seconds, read back from the Liberty file. A spine is
+    one pin with one pair of values for every bit."""
     pins = liberty.pins(library.one("cell", cell))
     found = {}
     for bit in range(bits):
-        pin = pins.get(f"{port}[{bit}]")
+        name = port if spine else f"{port}[{bit}]"
+        pin = pins.get(name)
         if pin is None:
-            raise MatchsliceError(f"psglitch: {cell} has no pin {port}[{bit}] in the library")
-        found[bit] = tuple(pin.number(f"min_pulse_width_{kind}") * 1e-9 for kind in ("high", "low"))
+            raise MatchsliceError(f"psglitch: {cell} has no pin {name} in the library")
+        found[bit] = tuple(pin.number(f"min_pulse_width_{kind}") * 1e-9 for kind in KINDS)
     return found
 
 
-def conditions(record, kind, settings):
-    """The grid point, reference pulse and reset delay at which the characteriser set the limit of one polarity."""
+def conditions(record, port, kind, settings):
+    """The grid point, reference pulse, reset delay and side state {port: level} at which the characteriser set the
+    limit of one input and polarity."""
     try:
-        entry = record["glitch"][kind]
+        entry = record["glitch"][port][kind]
         point = next(point for point in grid(settings)
                      if (point.slew_index, point.load_index) == (entry["slew_index"], entry["load_index"]))
-        return point, float(entry["reference"]), float(entry["reset"])
+        reference, reset, held = float(entry["reference"]), float(entry["reset"]), entry["held"]
+        if not (math.isfinite(reference) and math.isfinite(reset) and reference > 0 and reset > 0):
+            raise ValueError
+        if not isinstance(held, dict) or not all(isinstance(name, str) and level in (0, 1) for name, level in held.items()):
+            raise ValueError
+        return point, reference, reset, tuple((name, int(level)) for name, level in held.items())
     except (KeyError, TypeError, ValueError, StopIteration):
-        raise MatchsliceError(f"psglitch: the characterisation record has no usable glitch.{kind} entry") from None
+        raise MatchsliceError(f"psglitch: the characterisation record has no usable glitch.{port}.{kind} entry") from None
 
 
-def measure(dut, corner, header, entry, bounds, record, settings, folder, jobs=2):
-    """Both polarities on every bit at the point that set each limit. Returns the figures and the trains' record."""
-    arc = Arc(entry.related, entry.output, held=entry.held)
-    bits = len(bounds)
-    decks, trains = [], {}
-    for index, kind in enumerate(("high", "low")):
-        point, reference, reset = conditions(record, kind, settings)
-        trains[kind] = [glitch.Train(point, kind == "high", widths_under_test(bounds[bit][index], reference), reset, reference)
-                        for bit in range(bits)]
-        decks.append(glitch.deck(dut, corner, arc, trains[kind], f"psglitch {entry.prefix} {kind}", Path(folder) / kind,
-                                 header=header))
-    ngspice.run(decks, jobs)
+def spine_deck(dut, corner, arc, train, bits, name, folder, header):
+    """One train on a pin that every bit shares. Every bit's output is loaded at the train's point and read."""
+    pin = node(arc.related)
+    level = 0 if train.high else 1
+    edges = []
+    for start, width in zip(train.starts(), train.pulses):
+        edges += [(start, train.point.ramp), (start + width, train.point.ramp)]
+    points = ngspice.ramp_points(level, edges, corner.vdd) + [(train.end * 2, level * corner.vdd)]
+    lines = [f"* {name}", header, dut.include(), dut.instance(), dut.supplies(corner.vdd),
+             f"v{pin} {pin} 0 {ngspice.pwl(points)}"]
+    lines += [f"cload_{bit} {node(f'{arc.output}[{bit}]')} 0 {train.point.load:.6e}" for bit in range(bits)]
+    lines += held_sources(dut, Case("", arc.related, arc.output, arc.held), bits, corner.vdd)
+    names = [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(bits)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names),
+              f"tran 10p {train.end + TAIL:.6e} 0 {ngspice.LONGEST_STEP:g}", f"wrdata pulses.txt {' '.join(names)}",
+              "quit", ".endc", ".end", ""]
+    return ngspice.Deck(name, folder, "\n".join(lines), ["pulses.txt"])
 
-    figures, record_out = {}, {}
-    for deck, kind in zip(decks, ("high", "low")):
-        outputs = glitch.output_widths(Path(deck.folder) / "pulses.txt", trains[kind], arc, corner.vdd, f"psglitch {kind}")
-        excesses, disturbances, rows = {}, {}, {}
-        for bit, train in enumerate(trains[kind]):
-            offset = glitch.offset(train.reference, outputs[bit][0])
-            samples = glitch.expansions(train.widths, outputs[bit][1:], offset)
-            kept, short = samples[:-1], samples[-1]
-            excesses[bit] = max(glitch.excess(width, expansion, offset) for width, expansion in kept)
-            disturbances[bit] = disturbance(short[0], short[1], offset)
-            rows[bit] = {"offset": offset, "samples": samples, "limit": bounds[bit][0 if kind == "high" else 1]}
-            figures[f"{entry.prefix}_{kind}_excess_bit{bit}_ps"] = excesses[bit] * 1e12
-            figures[f"{entry.prefix}_{kind}_disturbance_bit{bit}"] = disturbances[bit]
-            figures[f"{entry.prefix}_{kind}_limit_bit{bit}_ps"] = rows[bit]["limit"] * 1e12
-        figures[f"{entry.prefix}_{kind}_excess_at_mpw_ps"] = worst(excesses, max) * 1e12
-        figures[f"{entry.prefix}_{kind}_disturbance_at_0p7"] = worst(disturbances, min)
-        point = trains[kind][0].point
-        record_out[kind] = {"slew_index": point.slew_index, "load_index": point.load_index, "reference": trains[kind][0].reference,
-                            "reset": trains[kind][0].reset, "bits": rows}
-    return figures, record_out
+
+def prepare(dut, function, corner, header, case, library, record, settings, folder, prefix):
+    """[(kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that set its limit,
+    every bit against its own Liberty value. A spine takes one train, which every bit sees."""
+    bits = len(dut.bits(case.output))
+    spine = is_spine(dut, case.related, bits)
+    bounds = limits(library, dut.name, case.related, bits, spine)
+    found = []
+    for index, kind in enumerate(KINDS):
+        point, reference, reset, held = conditions(record, case.related, kind, settings)
+        side = Case(case.label, case.related, case.output, held)
+        check_ports(dut, side, bits)
+        sense = "positive_unate" if direction(function, side, 0) else "negative_unate"
+        arc = Arc(case.related, case.output, sense, held)
+        trains = [glitch.Train(point, kind == "high", widths_under_test(bounds[bit][index], reference), reset, reference)
+                  for bit in range(bits)]
+        name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {kind}"
+        where = Path(folder) / case.label / kind if case.label else Path(folder) / kind
+        if spine:
+            deck = spine_deck(dut, corner, arc, trains[0], bits, name, where, header)
+        else:
+            deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
+        found.append((kind, arc, trains, deck, bounds))
+    return found
+
+
+def read(kind, arc, trains, deck, bounds, vdd):
+    """{"excess": {bit: s}, "disturbance": {bit: ratio}, "limit": {bit: s}} and the rows for the record."""
+    index = KINDS.index(kind)
+    outputs = glitch.output_widths(Path(deck.folder) / "pulses.txt", trains, arc, vdd, f"psglitch {deck.name}")
+    result, rows = {"excess": {}, "disturbance": {}, "limit": {}}, {}
+    for bit, train in enumerate(trains):
+        offset = glitch.offset(train.reference, outputs[bit][0])
+        samples = glitch.expansions(train.widths, outputs[bit][1:], offset)
+        kept, short = samples[:-1], samples[-1]
+        result["excess"][bit] = max(glitch.excess(width, expansion, offset) for width, expansion in kept)
+        result["disturbance"][bit] = disturbance(short[0], short[1], offset)
+        result["limit"][bit] = bounds[bit][index]
+        rows[bit] = {"offset": offset, "samples": samples, "limit": bounds[bit][index]}
+    point = trains[0].point
+    entry = {"slew_index": point.slew_index, "load_index": point.load_index, "reference": trains[0].reference,
+             "reset": trains[0].reset, "held": dict(arc.held), "bits": rows}
+    return result, entry
+
+
+def figures(prefix, results):
+    """{name: value} from {case label: {kind: read's result}}: each bit, each labelled case's worst, and the worst over
+    every case and bit under the specification's names. Excess is in ps, disturbance a ratio."""
+    if not isinstance(results, dict) or not results:
+        raise MatchsliceError(f"psglitch: {prefix}: no input was measured")
+    found, overall = {}, {}
+    for kind in KINDS:
+        every = {"excess": {}, "disturbance": {}}
+        for label, kinds in results.items():
+            start = "_".join(part for part in (prefix, label) if part)
+            try:
+                result = kinds[kind]
+                excess, spoilt, bound = result["excess"], result["disturbance"], result["limit"]
+            except (KeyError, TypeError):
+                raise MatchsliceError(f"psglitch: {start} has no {kind} result") from None
+            if not isinstance(excess, dict) or not isinstance(spoilt, dict) or not isinstance(bound, dict) \
+                    or set(excess) != set(spoilt) or set(excess) != set(bound):
+                raise MatchsliceError(f"psglitch: {start} {kind}: the excess, disturbance and limit do not cover the same bits")
+            excess = {f"{start} {kind} bit {bit}": value for bit, value in sorted(excess.items())}
+            spoilt = {f"{start} {kind} bit {bit}": value for bit, value in sorted(spoilt.items())}
+            worst_excess, least_disturbance = worst(excess, max), worst(spoilt, min)
+            for bit in sorted(bound):
+                found[f"{start}_{kind}_excess_bit{bit}_ps"] = excess[f"{start} {kind} bit {bit}"] * 1e12
+                found[f"{start}_{kind}_disturbance_bit{bit}"] = spoilt[f"{start} {kind} bit {bit}"]
+                found[f"{start}_{kind}_limit_bit{bit}_ps"] = bound[bit] * 1e12
+            if label:
+                found[f"{start}_{kind}_excess_at_mpw_ps"] = worst_excess * 1e12
+                found[f"{start}_{kind}_disturbance_at_0p7"] = least_disturbance
+            every["excess"] |= excess
+            every["disturbance"] |= spoilt
+        overall[f"{prefix}_{kind}_excess_at_mpw_ps"] = worst(every["excess"], max) * 1e12
+        overall[f"{prefix}_{kind}_disturbance_at_0p7"] = worst(every["disturbance"], min)
+    return found | overall
 
 
 def main():
@@ -122,21 +198,33 @@ def main():
         raise MatchsliceError(f"psglitch: signoff runs at {supply()} V, the corner has {corner.vdd} V")
     present = slices_in(netlist, SLICES)
     library = liberty.read(ROOT / "build" / "lib" / f"{settings.library_name(corner)}.lib")
-    figures, saved = {}, {}
+    figures_found, saved = {}, {}
     for name in present:
         entry = SLICES[name]
         dut = read_dut(netlist, name)
-        bits = len(dut.bits(entry.related))
+        cell = cell_of_slice(name)
         record_path = ROOT / "build" / "char" / corner.name / f"{name}.json"
         try:
             record = json.loads(record_path.read_text())
         except (OSError, ValueError) as error:
             raise MatchsliceError(f"psglitch: cannot read {record_path} ({error}); run make first") from None
-        bounds = limits(library, name, entry.related, bits)
-        found, saved[name] = measure(dut, corner, header, entry, bounds, record, settings, folder / entry.prefix)
-        figures |= found
+
+        # every input and polarity of the slice in one pool of runs
+        runs = []
+        for case in entry.cases:
+            for kind, arc, trains, deck, bounds in prepare(dut, cell.function(case.output), corner, header, case, library,
+                                                           record, settings, folder / entry.prefix, entry.prefix):
+                runs.append((case, kind, arc, trains, deck, bounds))
+        ngspice.run([deck for *_, deck, _ in runs], JOBS)
+
+        results, saved[name] = {}, {}
+        for case, kind, arc, trains, deck, bounds in runs:
+            result, kept = read(kind, arc, trains, deck, bounds, corner.vdd)
+            results.setdefault(case.label, {})[kind] = result
+            saved[name].setdefault(case.related, {})[kind] = kept
+        figures_found |= figures(entry.prefix, results)
     (folder / RESULTS).write_text(json.dumps({"corner": corner.name, "slices": saved}, indent=1) + "\n")
-    for name, value in figures.items():
+    for name, value in figures_found.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -8,22 +8,37 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError
-from matchslice.bench import BenchError, Slice, environment, header as bench_header, slices_in, supply
+from matchslice.bench import (BenchError, Case, Slice, check_ports, direction, environment, header as bench_header,
+                              held_sources, is_spine, pins, slices_in, supply)
+from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, ngspice
 from matchslice.characterize.dut import bit_net, node, read_dut
 from matchslice.characterize.edges import LEAD, SETTLE_BASE, SETTLE_PER_FARAD, TAIL, Point
 from matchslice.characterize.waves import read_wrdata
 
 NETS = ("res", "outr", "outf")
+EDGES = ("rise", "fall")
 WAVES = "psorder.txt"
 RAW = "psorder.raw"
+JOBS = 2
 
 # (slew index, load index) of each bit in the characterisation grid
 PLAN = ((0, 0), (2, 2), (4, 4), (0, 4))
 
-# ms_psmux2_1_s4 joins with prefix psmux2 once it is drawn and in the bench's cell list
+# a spine ramps once for every bit, so it takes one slew, the grid's fastest; the bits keep their loads
+SPINE_SLEW = 0
+
+# A0 and A1 each move X with the other data input low on even bits and high on odd ones, so that each side state
+# meets the heaviest load. S moves X with A0 and A1 apart, both ways round.
+SIDE = (0, 1, 0, 1)
 SLICES = {
-    "ms_psbuf_2_s4": Slice("psbuf", "A", "X"),
+    "ms_psbuf_2_s4": Slice("psbuf", (Case("", "A"),)),
+    "ms_psmux2_1_s4": Slice("psmux2", (
+        Case("a0", "A0", held=(("S", 0), ("A1", SIDE))),
+        Case("a1", "A1", held=(("S", 1), ("A0", SIDE))),
+        Case("s_a1high", "S", held=(("A0", 0), ("A1", 1))),
+        Case("s_a0high", "S", held=(("A0", 1), ("A1", 0))),
+    )),
 }
 
 
@@ -42,7 +57,9 @@ class Stimulus:
         return (0.0, split), (split, self.end)
 
 
-def stimulus(settings, plan=PLAN):
+def stimulus(settings, plan=PLAN, spine=False):
+    if spine:
+        plan = tuple((SPINE_SLEW, load_index) for _, load_index in plan)
     drives = []
     for slew_index, load_index in plan:
         if not (0 <= slew_index < len(settings.slews) and 0 <= load_index < len(settings.loads)):
@@ -54,41 +71,33 @@ def stimulus(settings, plan=PLAN):
     return Stimulus(tuple(drives), rise, rise + slot, rise + 2 * slot - longest / 2 + TAIL)
 
 
-def probes(entry, bits):
-    names = []
-    for bit in range(bits):
-        names += [f"v({node(f'{entry.related}[{bit}]')})", f"v({node(f'{entry.output}[{bit}]')})"]
-        names += [f"v(xdut.{bit_net(bit, net)})" for net in NETS]
-    return names
+def inner_probes(bits):
+    return [f"v(xdut.{bit_net(bit, net)})" for bit in range(bits) for net in NETS]
 
 
-def deck(dut, entry, stimulus, vdd, header, folder, name):
-    related, outputs = dut.bits(entry.related), dut.bits(entry.output)
-    held = {port: level for port, level in entry.held}
+def deck(dut, case, stimulus, vdd, header, folder, name):
     bits = len(stimulus.drives)
-    if len(related) != bits or len(outputs) != bits:
-        raise BenchError(f"{dut.netlist}: {dut.name} has {len(related)} bits of {entry.related} and {len(outputs)} of "
-                         f"{entry.output}, and the plan drives {bits}")
-    known = {*related, *outputs, *(f"{port}[{bit}]" for port in held for bit in range(bits)), "VDD", "VSS"}
-    stray = [port for port in dut.ports if port not in known]
-    if stray:
-        raise BenchError(f"{dut.netlist}: port {', '.join(stray)} of {dut.name} is neither driven, loaded nor held")
+    related, outputs = pins(dut, case.related, bits), pins(dut, case.output, bits)
+    if is_spine(dut, case.related, bits) and len({drive.ramp for drive in stimulus.drives}) != 1:
+        raise BenchError(f"{dut.name}: {case.related} is one pin for every bit and cannot take {bits} ramps")
+    check_ports(dut, case, bits)
+    held = held_sources(dut, case, bits, vdd)
 
-    lines = [f"* {name}", bench_header(header), dut.include(),
-             dut.instance(), dut.supplies(vdd)]
-
+    lines = [f"* {name}", bench_header(header), dut.include(), dut.instance(), dut.supplies(vdd)]
+    names = []
     for bit, drive in enumerate(stimulus.drives):
         a, x = node(related[bit]), node(outputs[bit])
-        edges = [(stimulus.rise, drive.ramp), (stimulus.fall, drive.ramp)]
-        points = ngspice.ramp_points(0, edges, vdd) + [(stimulus.end * 2, 0.0)]
-        lines.append(f"v{a} {a} 0 {ngspice.pwl(points)}")
+        if f"v({a})" not in names:
+            edges = [(stimulus.rise, drive.ramp), (stimulus.fall, drive.ramp)]
+            points = ngspice.ramp_points(0, edges, vdd) + [(stimulus.end * 2, 0.0)]
+            lines.append(f"v{a} {a} 0 {ngspice.pwl(points)}")
+            names.append(f"v({a})")
         lines.append(f"cload_{bit} {x} 0 {drive.load:.6e}")
-        for port, level in held.items():
-            pin = node(f"{port}[{bit}]")
-            lines.append(f"v{pin} {pin} 0 {level * vdd:g}")
+        names += [f"v({x})", *(f"v(xdut.{bit_net(bit, net)})" for net in NETS)]
+    lines += held
 
     # the same vectors as text for the bench and as a raw file for the second method
-    names = " ".join(probes(entry, bits))
+    names = " ".join(names)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {names}",
               f"tran 1p {stimulus.end:.6e} 0 20p", f"wrdata {WAVES} {names}", f"write {RAW} {names}",
               "quit", ".endc", ".end", ""]
@@ -105,11 +114,11 @@ def once(waves, name, level, rising, window, what):
     return found[0]
 
 
-def margins(waves, bit, stimulus, vdd):
+def margins(waves, bit, stimulus, vdd, rises_first=True):
     """(res rise margin, res fall margin) of one bit, in seconds. Each edge of res, outr and outf must cross half
-    supply once in its own window."""
+    supply once in its own window. res follows X, so it falls first where the input's rise takes X down."""
     res, outr, outf = (f"v(xdut.{bit_net(bit, net)})" for net in NETS)
-    rising, falling = stimulus.windows(bit)
+    rising, falling = stimulus.windows(bit) if rises_first else stimulus.windows(bit)[::-1]
     half = vdd / 2
     what = f"bit {bit} after res rises"
     once(waves, res, half, True, rising, what)
@@ -120,36 +129,59 @@ def margins(waves, bit, stimulus, vdd):
     return rise, fall
 
 
-def read_margins(path, entry, stimulus, vdd):
-    """{bit: (res rise margin, res fall margin)} from the waveform file of one run."""
+def read_margins(path, stimulus, vdd, rises_first=None):
+    """{bit: (res rise margin, res fall margin)} from the waveform file of one run. rises_first holds, for each bit,
+    whether X rises as the input first rises; by default every bit's does."""
     bits = len(stimulus.drives)
+    rises_first = rises_first or (True,) * bits
     try:
-        waves = read_wrdata(path, probes(entry, bits))
-        return {bit: margins(waves, bit, stimulus, vdd) for bit in range(bits)}
+        waves = read_wrdata(path, inner_probes(bits))
+        return {bit: margins(waves, bit, stimulus, vdd, rises_first[bit]) for bit in range(bits)}
     except MatchsliceError as error:
         raise BenchError(str(error)) from None
 
 
 def least(values, what="margin"):
-    """The least of {bit: value}. An empty mapping, or a value that is not a finite number, is refused."""
+    """The least of {where: value}. An empty mapping, or a value that is not a finite number, is refused."""
     if not isinstance(values, dict) or not values:
         raise BenchError(f"{what}: no value to take the least of")
-    for bit, value in values.items():
+    for where, value in values.items():
         if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-            raise BenchError(f"{what}: bit {bit} has {value!r}, not a number")
+            raise BenchError(f"{what}: {where} has {value!r}, not a number")
     return min(values.values())
 
 
+def figure(*parts):
+    return "_".join(part for part in parts if part)
+
+
 def figures(prefix, found):
-    """Lines 'name = value' in ps: the least over the bits under the specification's names, then each bit."""
-    lines = []
-    for turn, edge in enumerate(("rise", "fall")):
-        value = least({bit: pair[turn] for bit, pair in found.items()}, f"{prefix} res {edge} margin")
-        lines.append(f"{prefix}_res_{edge}_margin_ps = {value * 1e12:.2f}")
-    for bit, pair in sorted(found.items()):
-        for turn, edge in enumerate(("rise", "fall")):
-            lines.append(f"{prefix}_bit{bit}_res_{edge}_margin_ps = {pair[turn] * 1e12:.2f}")
+    """Lines 'name = value' in ps from {case label: {bit: (rise margin, fall margin)}}. The least over every case and
+    bit comes first under the specification's names, then the least of each labelled case, then each bit."""
+    if not isinstance(found, dict) or not found:
+        raise BenchError(f"{prefix}: no case was measured")
+    lines, cases = [], []
+    for turn, edge in enumerate(EDGES):
+        every = {}
+        for label, bits in found.items():
+            if not isinstance(bits, dict):
+                raise BenchError(f"{figure(prefix, label)} res {edge} margin: no bits")
+            values = {f"bit {bit}": pair[turn] for bit, pair in bits.items()}
+            value = least(values, f"{figure(prefix, label)} res {edge} margin")
+            if label:
+                cases.append(f"{figure(prefix, label, 'res', edge, 'margin_ps')} = {value * 1e12:.2f}")
+            every |= {f"{label} {where}".strip(): margin for where, margin in values.items()}
+        lines.append(f"{figure(prefix, 'res', edge, 'margin_ps')} = {least(every, f'{prefix} res {edge} margin') * 1e12:.2f}")
+    lines += cases
+    for label, bits in found.items():
+        for bit, pair in sorted(bits.items()):
+            for turn, edge in enumerate(EDGES):
+                lines.append(f"{figure(prefix, label, f'bit{bit}', 'res', edge, 'margin_ps')} = {pair[turn] * 1e12:.2f}")
     return lines
+
+
+def case_folder(folder, entry, case):
+    return Path(folder) / entry.prefix / case.label if case.label else Path(folder) / entry.prefix
 
 
 def main():
@@ -159,17 +191,29 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     vdd = supply()
 
-    plan = stimulus(config.read_settings())
+    settings = config.read_settings()
+    plan = stimulus(settings)
     for bit, drive in enumerate(plan.drives):
         print(f"# bit {bit}: input slew {drive.slew * 1e12:.0f} ps, load {drive.load * 1e15:.0f} fF")
 
-    # one deck a slice, each in a folder of its own
+    # every case of a slice in a deck of its own
     for name in slices_in(netlist, SLICES):
         entry = SLICES[name]
         dut = read_dut(netlist, name)
-        job = deck(dut, entry, plan, vdd, header, folder / entry.prefix, f"psorder {name} {corner}")
-        ngspice.run_one(job)
-        found = read_margins(Path(job.folder) / WAVES, entry, plan, vdd)
+        cell = cell_of_slice(name)
+        runs = []
+        for case in entry.cases:
+            spine = is_spine(dut, case.related, len(PLAN))
+            timing = stimulus(settings, spine=spine)
+            if spine:
+                print(f"# {entry.prefix} {case.label}: {case.related} ramps once for every bit at "
+                      f"{timing.drives[0].slew * 1e12:.0f} ps input slew")
+            rises = tuple(direction(cell.function(case.output), case, bit) for bit in range(len(PLAN)))
+            job = deck(dut, case, timing, vdd, header, case_folder(folder, entry, case),
+                       f"psorder {figure(name, case.label)} {corner}")
+            runs.append((case, timing, rises, job))
+        ngspice.run([job for *_, job in runs], JOBS)
+        found = {case.label: read_margins(Path(job.folder) / WAVES, timing, vdd, rises) for case, timing, rises, job in runs}
         print("\n".join(figures(entry.prefix, found)))
     return 0
 

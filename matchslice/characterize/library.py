@@ -154,7 +154,7 @@ class Job:
                 train = self.coarse_train(timing_point, chunk[0][2], reset, reference)
                 groups.append([(glitch.Search(arc, point, high, mine, reference), train, point.load) for arc, point, high, mine in chunk])
         self.searches = [search for search, _, _ in lanes] + [search for group in groups for search, _, _ in group]
-        return self._train_decks(pack(lanes, self.bits, self.spines) + groups, "coarse")
+        return self._train_decks(pack(lanes, self.bits, self.spines) + groups, "coarse", ngspice.SEARCH_OPTIONS)
 
     def coarse_train(self, point, high, reset, reference):
         rules = self.settings.glitch
@@ -183,9 +183,9 @@ class Job:
                     timing_point = max((point for _, point, _, _ in chunk), key=lambda point: point.load)
                     train = glitch.Train(timing_point, high, tuple(sorted(widths, reverse=True)), max(search.reset for *_, search in chunk))
                     groups.append([(search, train, point.load) for _, point, _, search in chunk])
-        return self._train_decks(pack(lanes, self.bits, self.spines) + groups, f"refine{stage}")
+        return self._train_decks(pack(lanes, self.bits, self.spines) + groups, f"refine{stage}", ngspice.SEARCH_OPTIONS)
 
-    def _train_decks(self, groups, stage):
+    def _train_decks(self, groups, stage, options=ngspice.OPTIONS):
         self.stage = []
         for index, lanes in enumerate(groups):
             arcs = [search.arc for search, _, _ in lanes]
@@ -193,7 +193,7 @@ class Job:
                 raise MatchsliceError(f"{self.label(stage)}: one deck mixes arcs")
             name = self.label(f"glitch-{stage}-{index}")
             deck = glitch.deck(self.dut, self.corner, arcs, [train for _, train, _ in lanes], name,
-                               self.folder / f"glitch_{stage}_{index}", ngspice.header(self.corner, ngspice.SEARCH_OPTIONS),
+                               self.folder / f"glitch_{stage}_{index}", ngspice.header(self.corner, options),
                                loads=[load for _, _, load in lanes])
             self.stage.append((lanes, deck))
         return [deck for _, deck in self.stage]

@@ -12,8 +12,8 @@ from matchslice import MatchsliceError
 # the options that signoff's arcs check simulates with, so that both see the same waveforms
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-# the glitch search's own decks leave trtol at ngspice's default; signoff never runs them again, and the
-# psglitch bench holds the published widths with OPTIONS (doc/ci_budget.rst, glitch search settings)
+# the glitch search brackets each width with ngspice's default trtol, and its confirmation, which sets
+# the published width, runs with OPTIONS as the psglitch bench does (doc/ci_budget.rst, glitch search settings)
 SEARCH_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
