@@ -118,9 +118,9 @@ The central slices still to come carry more arcs and searches than the buffer. T
 Glitch search settings
 ----------------------
 
-The glitch-expansion search runs its decks with ngspice's default trtol, and every other deck keeps signoff's trtol of 0.15. signoff never simulates these decks again. The psglitch bench runs its own pulses at the published widths with trtol 0.15, so a width that the looser search set too low would fail its row there.
+The coarse and refining stages of the glitch-expansion search run their decks with ngspice's default trtol. The last stage, which runs the widest search of each input and polarity on all four bits and sets the published width, keeps signoff's trtol of 0.15, as every other deck does. signoff never simulates the glitch decks again, and the psglitch bench runs its own pulses at the published widths with trtol 0.15.
 
-The setting was chosen from two characterisations of ms_psbuf_2_s4 and ms_psmux2_1_s4 at tt on the same extracted netlists, ``python -m matchslice characterize ms_psbuf_2_s4 ms_psmux2_1_s4 --corner tt --build DIR`` in scratch build folders, one with trtol 0.15 in every deck and one with the default in the glitch decks only. Both ran at once while other simulations shared the machine, so their times are loaded and only their ratio is read from them. The edge and leakage decks were the same in both runs.
+The setting was chosen from two characterisations of ms_psbuf_2_s4 and ms_psmux2_1_s4 at tt on the same extracted netlists, the mux with the 0.42 and 0.64 um transmission gates it had then, ``python -m matchslice characterize ms_psbuf_2_s4 ms_psmux2_1_s4 --corner tt --build DIR`` in scratch build folders, one with trtol 0.15 in every deck and one with the default in the glitch decks only. Both ran at once while other simulations shared the machine, so their times are loaded and only their ratio is read from them. The edge and leakage decks were the same in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The setting was chosen from two characterisations of ms_psbuf_2_s4 and ms_psmux2
      - 744.2 ps
      - -0.8 ps
 
-The glitch decks of the buffer took 241 CPU-s with trtol 0.15 and 66 CPU-s with the default, and those of the mux 1513 and 447 CPU-s, in the same 12 and 52 decks. Every width moved by less than 5 ps, under 0.7%. The study of every simulator setting for every deck belongs to the two-core budget and is not made here.
+The glitch decks of the buffer took 241 CPU-s with trtol 0.15 and 66 CPU-s with the default, and those of the mux 1513 and 447 CPU-s, in the same 12 and 52 decks. Every width moved by less than 5 ps, under 0.7%. That was still too far for the psglitch rows. With every glitch deck at the default trtol, the psglitch bench, run by hand on that characterisation, found the buffer's high pulse expanded by 2.39 ps more than a tenth of its 720.1 ps width at tt, against the 1 ps of psbuf_high_pulse_kept, since near the boundary the excess moves by about 0.7 ps for each ps of width. The last stage therefore runs at trtol 0.15. In the next ``signoff run signoff/central.toml`` every psglitch excess at the published width lay within 0.03 ps of zero at both corners. The study of every simulator setting for every deck belongs to the two-core budget and is not made here.
 
 Sources and retargeting
 -----------------------

@@ -448,7 +448,7 @@ agreed within 2.7 ps, every pin capacitance within 1%, and every energy within
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 724.6 ps
+     - 723.0 ps
      - 1163.1 ps
    * - min_pulse_width_low
      - 722.2 ps
@@ -536,52 +536,52 @@ drives them, and the Liberty value is the widest of the four boundaries.
      - high, ss
      - low, ss
    * - 20 ps, 2 fF
-     - none down to 386.9
-     - 451.9
-     - none down to 603.7
-     - 621.7
+     - no boundary found
+     - 452.5
+     - no boundary found
+     - 624.6
    * - 20 ps, 6 fF
-     - none down to 389.4
-     - 533.8
-     - none down to 607.9
-     - 747.7
+     - no boundary found
+     - 533.6
+     - no boundary found
+     - 748.9
    * - 20 ps, 15 fF
-     - 433.1
-     - 582.9
-     - 819.3
-     - 836.2
+     - 437.7
+     - 582.0
+     - 823.0
+     - 835.3
    * - 20 ps, 35 fF
-     - 614.9
-     - 633.5
-     - 977.3
-     - 906.9
+     - 612.8
+     - 633.9
+     - 975.7
+     - 910.5
    * - 20 ps, 80 fF
-     - 725.6
-     - 715.9
-     - 1140.4
-     - 1024.7
+     - 725.4
+     - 717.2
+     - 1141.2
+     - 1026.3
    * - 60 ps, 80 fF
-     - 720.8
-     - 715.3
-     - 1135.9
-     - 1025.3
+     - 721.8
+     - 715.9
+     - 1137.3
+     - 1025.4
    * - 180 ps, 80 fF
-     - 725.6
-     - 720.8
-     - 1152.1
-     - 1022.5
+     - 725.4
+     - 721.1
+     - 1154.1
+     - 1023.0
    * - 540 ps, 80 fF
-     - none down to the ramp
-     - none down to the ramp
-     - 1164.6
-     - 1030.3
+     - no boundary found
+     - no boundary found
+     - 1167.7
+     - 1036.2
    * - 1500 ps, 80 fF
-     - none down to the ramp
-     - none down to the ramp
-     - none down to the ramp
-     - none down to the ramp
+     - no boundary found
+     - no boundary found
+     - no boundary found
+     - no boundary found
    * - all four bits at the widest point
-     - 723.4 to 724.6
+     - 721.8 to 723.0
      - 720.2 to 722.2
      - 1161.2 to 1163.1
      - 1027.8 to 1030.6
@@ -609,11 +609,11 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
      - ss
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
-     - 0.014
+     - -0.005
      - -0.011
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
-     - 0.372
+     - 0.322
      - 0.372
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
@@ -638,3 +638,435 @@ From the Liberty value up, buf_2 changes no pulse by more than a tenth of its
 width, and it widens none. At 0.7 times the value and 80 fF it narrows high
 pulses by 19% at tt and 15% at ss, and low pulses by 8% at tt and 62% at ss,
 which is filtering and not expansion.
+
+ms_psmux2_1_s4
+--------------
+
+ms_psmux2_1_s4 is a slice of four pseudo-static 2:1 muxes, one in each 4.08 um
+bit row, with X[n] = S ? A1[n] : A0[n]. Each bit is the ms_psmux2_1 cell of
+Device sizing, a transmission-gate selector with its own select inverter in
+front of the output stage of ms_psbuf_2. The four bits share S, VDD and VSS. S
+is one met2 spine on track 9, 0.14 um inside the slice's top and bottom edges,
+with a via stack in every bit over the gate of the select inverter.
+
+Ports
+~~~~~
+
+Pins are met2 rectangles 0.28 um wide on the slice tracks, in um from the
+slice's bottom-left corner, as the slice's LEF abstract draws them. A0 and X
+pins are 1.05 um long and reach two met3 tracks of a block whose rows start on
+the 2.72 um grid. A1 pins are 0.68 um long and centred on one met3 track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 34 40
+
+   * - port
+     - direction
+     - function
+     - pin, x by y
+   * - A0[0], A0[1], A0[2], A0[3]
+     - input
+     - data in of bits 0 to 3, passed while S is low
+     - 1.01 to 1.29 by 2.195 to 3.245, 4.915 to 5.965, 10.355 to 11.405 and 13.075 to 14.125
+   * - A1[0], A1[1], A1[2], A1[3]
+     - input
+     - data in of bits 0 to 3, passed while S is high
+     - 2.85 to 3.13 by 0.68 to 1.36, 6.80 to 7.48, 8.84 to 9.52 and 14.96 to 15.64
+   * - S
+     - input
+     - select of all four bits
+     - 4.23 to 4.51 by 0.14 to 16.18
+   * - X[0], X[1], X[2], X[3]
+     - output
+     - X[n] = S ? A1[n] : A0[n]
+     - 15.73 to 16.01 by 1.515 to 2.565, 5.595 to 6.645, 9.675 to 10.725 and 13.755 to 14.805
+   * - VDD
+     - supply
+     - 1.8 V at tt, 1.6 V at ss
+     - two full-height stripes, 0.54 to 0.84 and 22.16 to 22.46
+   * - VSS
+     - ground
+     - 0 V
+     - two full-height stripes, 0.08 to 0.38 and 21.70 to 22.00
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - bits
+     - 4
+   * - width by height
+     - 22.54 by 16.32 um
+   * - area of the slice
+     - 367.853 um2
+   * - area a bit
+     - 91.963 um2
+   * - sky130_fd_sc_hd__mux2_1, from the kit's LEF
+     - 11.2608 um2
+   * - area a bit over mux2_1
+     - 8.167
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The tables come from ``python -m matchslice characterize`` as for the buffer.
+Each data input has two timing groups to X, one for each level of the other
+data input, under ``when`` conditions such as ``!S&!A1[0]``. A1 and A0 held
+high or low move the delays by under 0.2 ps. S has one non-unate group to every
+X. S is one source for all four bits, so each S transient moves every bit at
+once, all at one load and one side state, and the slower of the two side states
+(A0 low and A1 high, where X follows S, or the reverse) gives each entry. The
+energy of an S edge is a quarter of the slot's. Leakage is measured in every
+one of the 512 input states.
+
+.. list-table:: figures from the Liberty files
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.8 V, 25 C
+     - ss, 1.6 V, 100 C
+   * - delay A0 to X, S low at 60 ps and 6 fF, rising and falling
+     - 215.3 and 227.5 ps
+     - 321.7 and 325.4 ps
+   * - delay A1 to X, S high at 60 ps and 6 fF, rising and falling
+     - 226.6 and 216.4 ps
+     - 337.8 and 307.7 ps
+   * - delay S to X at 60 ps and 6 fF, rising and falling
+     - 279.5 and 352.2 ps
+     - 424.1 and 504.8 ps
+   * - delay A0 to X at 1500 ps and 80 fF, rising and falling
+     - 785.7 and 749.5 ps
+     - 1087.0 and 935.8 ps
+   * - delay S to X at 1500 ps and 80 fF, rising and falling
+     - 705.7 and 882.8 ps
+     - 1072.3 and 1155.0 ps
+   * - input capacitance of A0[0] and A1[0]
+     - 13.55 and 13.45 fF
+     - 13.98 and 13.88 fF
+   * - input capacitance of S, the whole pin
+     - 21.58 fF
+     - 21.23 fF
+   * - leakage over the 512 states
+     - 2.59 to 6.88 nW
+     - 17.55 to 36.06 nW
+   * - min_pulse_width_high and _low on A0
+     - 700.8 and 711.3 ps
+     - 1131.0 and 1020.2 ps
+   * - min_pulse_width_high and _low on A1
+     - 715.1 and 686.4 ps
+     - 1146.2 and 987.2 ps
+   * - min_pulse_width_high and _low on S
+     - 678.6 and 765.5 ps
+     - 1022.7 and 1123.7 ps
+
+The glitch-expansion widths come from the search of the buffer's section, run
+on each input. A0 is searched with S low and A1 held low, and A1 with S high
+and A0 held low. S is searched in both side states, and the wider width is
+kept. The bracketing stages run at ngspice's default trtol and the last stage,
+which sets each width on all four bits, at signoff's trtol of 0.15, as the CI
+budget's study of the glitch search settings records. These are the psglitch
+and psorder figures of the specification's six psmux2 rows, each the worst
+over bits and inputs, from ``signoff run signoff/central.toml`` on the slice
+with the wider transmission gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - tt
+     - ss
+   * - psorder.psmux2_res_rise_margin_ps
+     - at least 1
+     - 150.45
+     - 230.74
+   * - psorder.psmux2_res_fall_margin_ps
+     - at least 1
+     - 155.44
+     - 209.16
+   * - psglitch.psmux2_high_excess_at_mpw_ps
+     - at most 1
+     - 0.004
+     - -0.014
+   * - psglitch.psmux2_high_disturbance_at_0p7
+     - at least 0.3
+     - 0.326
+     - 0.336
+   * - psglitch.psmux2_low_excess_at_mpw_ps
+     - at most 1
+     - -0.003
+     - -0.014
+   * - psglitch.psmux2_low_disturbance_at_0p7
+     - at least 0.3
+     - 0.490
+     - 0.476
+
+A high pulse on A1 sets the least disturbance at both corners, 0.326 at tt and
+0.336 at ss. Device sizing gives how the transmission gates were widened to
+keep it above 0.3 at ss.
+
+Comparison with sky130_fd_sc_hd__mux2_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kitcompare bench drives ms_psmux2_1_s4 and the kit's mux2_1 with the same
+input slew into the same load and prints each cell's figures and their ratio,
+slice over mux2_1. Both netlists are extracted with wire resistance and
+capacitance, the slice by ``signoff extract signoff/central.toml`` and mux2_1
+by ``signoff extract signoff/kit.toml``. Delay, slew, input capacitance and
+energy are measured as for buf_2 above, at 60 ps input slew and 6 fF load,
+where the Verilog specify delays are read. Each input moves X with the other
+two held as the table gives, and the side state of S makes X follow S, as in
+the positive-unate S arc of mux2_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input that moves
+     - inputs held
+   * - A0
+     - S low, A1 low
+   * - A1
+     - S high, A0 low
+   * - S
+     - A0 low, A1 high
+
+A0 and A1 move one bit at a time, and the slice's figures are the mean over its
+four bits. S moves every output at once. Its delay and slew are the mean over
+the four outputs, and its input capacitance and energies are a quarter of what
+the pin draws, a bit's share to set beside one mux2_1. The whole S pin draws
+16.54 fF at tt and 16.20 fF at ss. The figures are from the same ``signoff run
+signoff/central.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 6 11 11 11 11 11 11
+
+   * - figure
+     - unit
+     - slice, tt
+     - mux2_1, tt
+     - ratio, tt
+     - slice, ss
+     - mux2_1, ss
+     - ratio, ss
+   * - A0, delay, output rising
+     - ps
+     - 215.3
+     - 170
+     - 1.267
+     - 321.7
+     - 266.2
+     - 1.208
+   * - A0, delay, output falling
+     - ps
+     - 227.5
+     - 298.5
+     - 0.7621
+     - 325.4
+     - 502.4
+     - 0.6477
+   * - A0, slew, output rising
+     - ps
+     - 85.95
+     - 90.64
+     - 0.9482
+     - 122.3
+     - 128.1
+     - 0.9549
+   * - A0, slew, output falling
+     - ps
+     - 67.83
+     - 85.41
+     - 0.7941
+     - 86.99
+     - 134
+     - 0.6493
+   * - A0, input capacitance
+     - fF
+     - 13.55
+     - 1.801
+     - 7.524
+     - 13.98
+     - 1.754
+     - 7.967
+   * - A0, internal energy, output rising
+     - fJ
+     - 130.2
+     - 8.091
+     - 16.09
+     - 101.6
+     - 6.673
+     - 15.23
+   * - A0, internal energy, output falling
+     - fJ
+     - 121.2
+     - 14.43
+     - 8.404
+     - 97.64
+     - 11.54
+     - 8.462
+   * - A0, supply energy, output rising
+     - fJ
+     - 149.6
+     - 27.53
+     - 5.435
+     - 117
+     - 22.03
+     - 5.308
+   * - A0, supply energy, output falling
+     - fJ
+     - 121.2
+     - 14.43
+     - 8.404
+     - 97.64
+     - 11.54
+     - 8.462
+   * - A1, delay, output rising
+     - ps
+     - 226.6
+     - 172.5
+     - 1.314
+     - 337.8
+     - 271.4
+     - 1.245
+   * - A1, delay, output falling
+     - ps
+     - 216.4
+     - 308.7
+     - 0.7008
+     - 307.7
+     - 519.9
+     - 0.5918
+   * - A1, slew, output rising
+     - ps
+     - 86.05
+     - 90.84
+     - 0.9472
+     - 122.2
+     - 128.6
+     - 0.9504
+   * - A1, slew, output falling
+     - ps
+     - 68.16
+     - 86.2
+     - 0.7907
+     - 87.41
+     - 134.9
+     - 0.6478
+   * - A1, input capacitance
+     - fF
+     - 13.45
+     - 2.186
+     - 6.153
+     - 13.88
+     - 2.14
+     - 6.483
+   * - A1, internal energy, output rising
+     - fJ
+     - 135.4
+     - 8.105
+     - 16.71
+     - 105.6
+     - 6.766
+     - 15.61
+   * - A1, internal energy, output falling
+     - fJ
+     - 116
+     - 14.63
+     - 7.929
+     - 93.6
+     - 11.71
+     - 7.995
+   * - A1, supply energy, output rising
+     - fJ
+     - 154.9
+     - 27.54
+     - 5.622
+     - 121
+     - 22.13
+     - 5.468
+   * - A1, supply energy, output falling
+     - fJ
+     - 116
+     - 14.63
+     - 7.929
+     - 93.6
+     - 11.71
+     - 7.995
+   * - S, delay, output rising
+     - ps
+     - 281.2
+     - 178.2
+     - 1.579
+     - 427.8
+     - 284.7
+     - 1.502
+   * - S, delay, output falling
+     - ps
+     - 352.2
+     - 360.2
+     - 0.9778
+     - 504.8
+     - 605.7
+     - 0.8335
+   * - S, slew, output rising
+     - ps
+     - 86.81
+     - 90.99
+     - 0.954
+     - 123.3
+     - 128.6
+     - 0.9589
+   * - S, slew, output falling
+     - ps
+     - 68.35
+     - 80.92
+     - 0.8447
+     - 86.73
+     - 125.5
+     - 0.6911
+   * - S, input capacitance, a bit's share
+     - fF
+     - 4.135
+     - 4.109
+     - 1.006
+     - 4.05
+     - 4.015
+     - 1.009
+   * - S, internal energy, output rising, a bit's share
+     - fJ
+     - 137.3
+     - 7.77
+     - 17.67
+     - 107.1
+     - 6.651
+     - 16.11
+   * - S, internal energy, output falling, a bit's share
+     - fJ
+     - 133.5
+     - 25.29
+     - 5.278
+     - 107.2
+     - 20.21
+     - 5.307
+   * - S, supply energy, output rising, a bit's share
+     - fJ
+     - 156.7
+     - 27.21
+     - 5.759
+     - 122.5
+     - 22.01
+     - 5.565
+   * - S, supply energy, output falling, a bit's share
+     - fJ
+     - 133.5
+     - 25.29
+     - 5.278
+     - 107.2
+     - 20.21
+     - 5.307

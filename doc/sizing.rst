@@ -209,68 +209,91 @@ device            model          w      l      role
 ================  =============  =====  =====  ==============================================
 select_n          nfet_01v8      0.42   0.15   select inverter, S to sbar
 select_p          pfet_01v8      0.42   0.15   select inverter, S to sbar
-pass0_n           nfet_01v8      0.42   0.15   passes A0 to data while S is low, gate sbar
-pass0_p           pfet_01v8      0.64   0.15   passes A0 to data while S is low, gate S
-pass1_n           nfet_01v8      0.42   0.15   passes A1 to data while S is high, gate S
-pass1_p           pfet_01v8      0.64   0.15   passes A1 to data while S is high, gate sbar
+pass0_n           nfet_01v8      0.84   0.15   passes A0 to data while S is low, gate sbar
+pass0_p           pfet_01v8      1.33   0.15   passes A0 to data while S is low, gate S
+pass1_n           nfet_01v8      0.84   0.15   passes A1 to data while S is high, gate S
+pass1_p           pfet_01v8      1.33   0.15   passes A1 to data while S is high, gate sbar
 ================  =============  =====  =====  ==============================================
 
 The figures of this section come from ``.venv/bin/python benches/sizing/mux.py``,
 which runs benches/sizing/mux.sp on the schematic with the kit's combined models
 and the kit's sky130_fd_sc_hd__mux2_1 beside the mux in the same deck. Each
-input edge is a 50 ps linear ramp and each output carries 10 fF. The transmission
-gate widths were chosen from a sweep at tt. Each pfet of a pair stands in the
-p band of its column and each nfet in the n band, so a wider device up to the
-band's 1.33 um adds no column and no area.
+input edge is a 50 ps linear ramp and each output carries 10 fF. Each pfet of a
+transmission gate stands in the p band of its column and each nfet in the n
+band, so any width up to the band's 1.05 um (n) or 1.33 um (p) adds no column
+and no area. The sweep at tt gives the delays below.
 
 ====  ====  =========  =========  ========  ========
 n     p     A0 rise    A0 fall    S rise    S fall
 ====  ====  =========  =========  ========  ========
 0.42  0.42  165.6 ps   148.7 ps   187.1 ps  179.2 ps
 0.42  0.64  153.8 ps   147.7 ps   173.9 ps  183.7 ps
-0.42  0.84  148.4 ps   147.4 ps   168.6 ps  188.2 ps
-0.64  0.42  160.0 ps   142.4 ps   186.8 ps  176.2 ps
+0.42  1.33  141.9 ps   147.2 ps   163.8 ps  199.6 ps
 0.64  0.64  149.9 ps   141.6 ps   174.7 ps  180.8 ps
 0.84  0.84  142.8 ps   138.3 ps   171.5 ps  184.9 ps
+0.84  1.33  137.8 ps   137.9 ps   167.4 ps  195.6 ps
 ====  ====  =========  =========  ========  ========
 
 S rise and S fall are the delays with A0 low and A1 high, where X follows S.
-The rising edge through the pair is carried mostly by its pfet, so the pfets
-take 0.64 um, which brings the rising delay from A0 within 6 ps of the falling
-one. Wider pfets load S and sbar further and slow the falling edge from S, and
-wider nfets gain less than 5 ps. The stage behind data sets most of the delay.
+The stage behind data sets most of the delay, and the pair moves it by under
+30 ps across the sweep. The rising edge through the pair is carried mostly by
+its pfet, so a wider pfet evens the two edges from A0, and wider devices load S
+and sbar and slow the falling edge from S by up to 20 ps.
 
-With the chosen widths the mux and mux2_1 compare as below. The first edge of
-each row is the rising input edge. X rises on it except in the row where S
-opposes X, with A0 high and A1 low.
+The widths were first set at 0.42 um for the nfets and 0.64 um for the pfets,
+the narrowest pair with edges from A0 within 6 ps of each other. On the
+extracted slice at ss, a high pulse on A0 or A1 at 0.7 times its published
+min_pulse_width then left X only 22% away from its input width, against the
+30% of the specification's row psmux2_high_pulse_short. The point that sets
+that width is 540 ps of input slew into 80 fF, whose full ramp of 900 ps is
+longer than the 0.8 ns pulse, so the pulse reaches only 89% of the supply. The
+pair's resistance into data and the stage's four input gates lowers that peak
+further and the rising path fires weakly. The psglitch bench in ``signoff run
+signoff/central.toml`` gave these figures for the two pairs, the first on the
+build of commit 4078e36 and the second on the build of the commit that took the
+wider pair.
+
+==================  ====================  ====================  ====================
+transmission gate   A0 high, ss           A1 high, ss           worst high, tt
+==================  ====================  ====================  ====================
+0.42 and 0.64 um    0.222                 0.230                 0.317
+0.84 and 1.33 um    0.342                 0.336                 0.326
+==================  ====================  ====================  ====================
+
+The pair therefore takes the widest devices that its bands hold, 0.84 um for
+the nfets and 1.33 um for the pfets, with the slice's area unchanged at
+22.54 by 16.32 um. A0 and A1 draw more from their drivers, and S and sbar drive
+more gate. With the chosen widths the mux and mux2_1 compare as below. The
+first edge of each row is the rising input edge. X rises on it except in the
+rows where S opposes X, with A0 high and A1 low.
 
 ===============================  ===========  ===========  ===========  ===========
 delay to X                       tt, mux      tt, mux2_1   ss, mux      ss, mux2_1
 ===============================  ===========  ===========  ===========  ===========
-A0 rise, S low                   153.8 ps     146.4 ps     233.4 ps     222.9 ps
-A0 fall, S low                   147.7 ps     218.6 ps     217.3 ps     363.0 ps
-A1 rise, S high                  157.3 ps     146.5 ps     238.6 ps     223.1 ps
-A1 fall, S high                  143.9 ps     218.6 ps     210.8 ps     362.9 ps
-S rise, X follows                173.9 ps     148.2 ps     264.5 ps     227.5 ps
-S fall, X follows                183.7 ps     250.9 ps     268.7 ps     411.2 ps
-S rise, X opposes                150.9 ps     265.0 ps     224.3 ps     437.5 ps
-S fall, X opposes                172.9 ps     193.3 ps     252.7 ps     299.4 ps
+A0 rise, S low                   137.8 ps     146.4 ps     207.0 ps     222.9 ps
+A0 fall, S low                   137.9 ps     218.6 ps     199.2 ps     363.0 ps
+A1 rise, S high                  143.6 ps     146.5 ps     215.4 ps     223.1 ps
+A1 fall, S high                  132.3 ps     218.6 ps     189.7 ps     362.9 ps
+S rise, X follows                167.4 ps     148.2 ps     255.1 ps     227.5 ps
+S fall, X follows                195.6 ps     250.9 ps     282.4 ps     411.2 ps
+S rise, X opposes                137.3 ps     265.0 ps     199.0 ps     437.5 ps
+S fall, X opposes                151.0 ps     193.3 ps     220.5 ps     299.4 ps
 ===============================  ===========  ===========  ===========  ===========
 
 Input capacitance is the charge drawn from the moving input's source over its
 edge and the 2 ns after it, over the supply. The selected data input charges
 data and the stage's four input gates through its transmission gate, so A0 and
-A1 each weigh 5.2 fF at tt against 1.1 fF on mux2_1, whose data inputs drive
-only small gates. S drives the select inverter and one gate of each pair, 1.64
+A1 each weigh 6.95 fF at tt against 1.09 fF on mux2_1, whose data inputs drive
+only small gates. S drives the select inverter and one gate of each pair, 2.23
 fF at tt against 2.14 fF on mux2_1.
 
 =====================  ===========  ===========  ===========  ===========
 input capacitance      tt, mux      tt, mux2_1   ss, mux      ss, mux2_1
 =====================  ===========  ===========  ===========  ===========
-A0 or A1, rising       5.19 fF      1.09 fF      5.15 fF      1.04 fF
-A0 or A1, falling      5.16 fF      1.09 fF      5.12 fF      1.04 fF
-S, rising              1.64 fF      2.14 fF      1.59 fF      2.05 fF
-S, falling             1.64 fF      2.13 fF      1.59 fF      2.03 fF
+A0 or A1, rising       6.95 fF      1.09 fF      6.99 fF      1.04 fF
+A0 or A1, falling      6.92 fF      1.09 fF      6.96 fF      1.04 fF
+S, rising              2.23 fF      2.14 fF      2.15 fF      2.05 fF
+S, falling             2.23 fF      2.13 fF      2.15 fF      2.03 fF
 =====================  ===========  ===========  ===========  ===========
 
 Single pulses with 20 ps edges reach X as on the buffer. Pulses on A0 are taken
@@ -281,19 +304,20 @@ supply.
 ============  ====  ====  ====  ====  ====  ====
 input, ps     20    50    100   200   400   600
 ============  ====  ====  ====  ====  ====  ====
-A0 high, tt   0     0     0     223   365   579
-A0 low, tt    0     0     0     291   399   602
-S high, tt    0     0     32    232   380   595
-S low, tt     0     0     0     282   385   587
-A0 high, ss   0     0     0     181   414   535
-A0 low, ss    0     0     0     315   469   603
-S high, ss    0     0     0     218   430   555
-S low, ss     0     0     0     155   456   582
+A0 high, tt   0     0     47    229   372   587
+A0 low, tt    0     0     0     293   393   595
+S high, tt    0     0     94    244   400   615
+S low, tt     0     0     0     273   369   568
+A0 high, ss   0     0     0     239   421   545
+A0 low, ss    0     0     0     350   465   593
+S high, ss    0     0     0     273   446   579
+S low, ss     0     0     0     41    447   561
 ============  ====  ====  ====  ====  ====  ====
 
-The 100 ps high pulse on S at tt leaves a 32 ps runt at X. The glitch-expansion
-search of the characteriser counts such a pulse against the width it should
-have, so the published minimum pulse width on S lies above it.
+Pulses of 100 ps on A0 and S at tt leave runts of 47 and 94 ps at X, and a
+200 ps low pulse on S at ss leaves a 41 ps runt. The glitch-expansion search
+of the characteriser counts such a pulse against the width it should have, so
+the published minimum pulse widths lie above them.
 
 tests/test_sizing_mux.py holds mux.py's delay, pulse and CDL functions to
 synthetic waveforms and a broken CDL, and, under the ``ngspice`` marker, runs
@@ -345,3 +369,26 @@ tests/test_psorder_second_method.py reads the raw file with a reader of its
 own, recomputes every bit's margins from the first crossings in the run, and
 requires each printed figure to agree within 1 ps and with the same sign. Its
 command is ``.venv/bin/python -m pytest -q -m built tests/test_psorder_second_method.py``.
+
+The bench drives ms_psmux2_1_s4 the same way from each input that moves X. A0
+moves with S low and A1 with S high, the other data input alternating from bit
+to bit. S, one source for all four bits, rises and falls once at the fastest
+slew of the grid with A0 and A1 apart, in both side states. The specification's
+figures psorder.psmux2_res_rise_margin_ps and psorder.psmux2_res_fall_margin_ps
+are the least over bits and inputs. The figures below come from the same
+``signoff run signoff/central.toml`` as the psglitch figures of the wider
+transmission gates above.
+
+=======================  ================  ================  ================  ================
+input that moves X       res rise, tt      res fall, tt      res rise, ss      res fall, ss
+=======================  ================  ================  ================  ================
+A0                       151.92 ps         156.47 ps         233.22 ps         210.49 ps
+A1                       152.00 ps         156.37 ps         233.35 ps         210.39 ps
+S, A1 high               150.57 ps         155.69 ps         230.90 ps         209.35 ps
+S, A0 high               150.45 ps         155.44 ps         230.74 ps         209.16 ps
+least                    150.45 ps         155.44 ps         230.74 ps         209.16 ps
+=======================  ================  ================  ================  ================
+
+The mux's margins lie within 20 ps of the buffer's at tt and within 32 ps at ss,
+since its stage has the same devices. The second method test recomputes every
+case of the mux from the raw file as it does for the buffer.

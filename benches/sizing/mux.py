@@ -16,7 +16,8 @@ LOAD = "10f"
 EDGE = 50e-12
 PULSE_EDGE = 20e-12
 PULSE_WIDTHS = [20, 50, 100, 200, 400, 600]
-PASS_WIDTHS = [0.42, 0.64, 0.84]
+N_WIDTHS = [0.42, 0.64, 0.84]
+P_WIDTHS = [0.42, 0.64, 0.84, 1.33]
 
 # each stimulus: (name, pins held, the pin that moves); edges at 1 ns and 4 ns
 CASES = {
@@ -175,8 +176,8 @@ def main(jobs=2):
         start(("edges", corner), f"edges_{corner}", corner, CDL, edge_stimuli(vdd), edge_probes(), STOP)
         start(("pulses", corner), f"pulses_{corner}", corner, CDL, pulse_stimuli(vdd), pulse_probes(), PULSE_STOP)
     vdd = sizing.CORNERS["tt"][0]
-    for n_width in PASS_WIDTHS:
-        for p_width in PASS_WIDTHS:
+    for n_width in N_WIDTHS:
+        for p_width in P_WIDTHS:
             variant = BUILD / f"pass_{n_width}_{p_width}.cdl"
             sizing.write_atomic(variant, sweep_cdl(text, n_width, p_width))
             start(("sweep", n_width, p_width), f"sweep_{n_width}_{p_width}", "tt", variant, edge_stimuli(vdd), edge_probes(), STOP)
@@ -191,8 +192,8 @@ def main(jobs=2):
 
     print("transmission gate widths at tt, delays to X at 50% in ps, 50 ps edges, 10 fF")
     print("  n     p     A0 rise A0 fall S rise  S fall")
-    for n_width in PASS_WIDTHS:
-        for p_width in PASS_WIDTHS:
+    for n_width in N_WIDTHS:
+        for p_width in P_WIDTHS:
             found = delays(vdd, data[("sweep", n_width, p_width)])
             a0, follow = found[("mux", "a0")], found[("mux", "follow")]
             print(f"  {n_width:.2f}  {p_width:.2f}  {a0[0] * 1e12:7.1f} {a0[1] * 1e12:7.1f} {follow[0] * 1e12:7.1f} {follow[1] * 1e12:7.1f}")

@@ -1,10 +1,10 @@
 .subckt ms_psmux2_1 A0 A1 S X VDD VSS
 Xselect_n sbar S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xselect_p sbar S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Xpass0_n A0 sbar data VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpass0_p A0 S data VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-Xpass1_n A1 S data VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xpass1_p A1 sbar data VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+Xpass0_n A0 sbar data VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xpass0_p A0 S data VDD sky130_fd_pr__pfet_01v8 w=1.33 l=0.15
+Xpass1_n A1 S data VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xpass1_p A1 sbar data VDD sky130_fd_pr__pfet_01v8 w=1.33 l=0.15
 Xrise_enable intr outr rise_mid VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15
 Xrise_input rise_mid data VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 Xrise_reset intr outr VDD VDD sky130_fd_pr__pfet_01v8 w=1.33 l=0.15
