@@ -65,7 +65,11 @@ With the compact column model, commit 597208b was run the same two ways at the s
 
 The pair before, at commit 0bf8448 with the same characterisation, took 481 s on six cores and 877 s under ``taskset -c 0,1``, with 204 s and 447 s of characterisation and 129 s and 285 s of sign-off. Earlier pairs, before the straps were widened, took 698 s and 905 s under ``taskset -c 0,1`` (commits 599dd04 and cac7444), with 361 s and 452 s of characterisation, so two-core times on this machine move by about a quarter from run to run. On all eight cores, ``make models`` in the working tree at commit 0bf8448, with nothing else running, took 179 s.
 
-The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and only ms_psbuf_2_s4 is built.
+With ms_psmux2_1_s4 and its array added, commit c36028e ran under ``taskset -c 2-7`` in a fresh clone in /tmp and took 1679 s, with 27 s to install, 133 s for 835 unit tests, 31 s to build, 618 s to characterise, 9 s for the pin track check, 6 s for the cover check, 822 s for the central sign-off run, 6 s for the stock slices and 27 s for the comparison tests. In the sign-off run, logic took 814 s, of which 13.5 minutes at each corner went to one transient of signoff's sampled walk of about 600 vectors over the mux slice's nine inputs. The run beside it under ``taskset -c 0,1`` characterised in 1562 s and had passed the sign-off run's logic, arcs and spec checks when it was stopped in its faults check, 23 minutes into the sign-off stage and about 55 minutes into the run. Commit 5401314 gave the mux slice 25 vectors that take every bit through every single-input change of S, A0 and A1 from every state, and the mux array four vectors, and logic then took 68 s on six cores.
+
+Commit 5401314 was run the same two ways at the same time in fresh clones in /tmp. Under ``taskset -c 2-7`` it took 1681 s, with 33 s to install, 162 s for 835 unit tests, 32 s to build, 523 s to characterise, 9 s for the pin track check, 6 s for the cover check and 916 s for the central sign-off run, in which logic took 214 s and arcs 910 s. That run ended SIGNOFF FAIL on two arcs items of the mux, which signoff/pending now lists. Under ``taskset -c 0,1`` it took 34 s to install, 162 s for the unit tests, 31 s to build and 1458 s to characterise.
+
+The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and two are built.
 
 Characterisation
 ----------------
@@ -113,7 +117,43 @@ Characterisation
 
 A corner takes about 435 CPU seconds, three quarters of them in the glitch-expansion search. In an eight-core run at that commit the same decks took 462 s at tt and 453 s at ss. The two corners run side by side, so the stage takes about half their sum on two cores, and on six cores the stages that hold fewer decks than cores set its length.
 
-The central slices still to come carry more arcs and searches than the buffer. The mux has three inputs a bit, each with its own delay tables and pulse widths, about three times the buffer. The four flip-flops add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. Scaled from the buffer, the six slices would take about 45 minutes of characterisation on two cores against the 17 minutes budgeted, so the glitch search, the largest part here, is where time must come out before the mux is characterised.
+The mux's decks of one corner, and the CPU time that each kind took in the six-core run of commit c36028e, follow. Its data inputs each carry two timing groups, one for each level of the other data input, which share transients, 14 a corner for each input. S moves all four bits at once, so its 5 transients each hold 21 slots. Leakage covers 512 states in 4 decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - decks a corner
+     - CPU time, tt
+     - CPU time, ss
+   * - delay, slew, energy and capacitance, A0, A1 and S
+     - 19
+     - 936 s
+     - 639 s
+   * - leakage, 512 operating points
+     - 4
+     - 139 s
+     - 57 s
+   * - glitch search, coarse, default trtol
+     - 24
+     - 267 s
+     - 307 s
+   * - glitch search, two refinements, default trtol
+     - 23 and 27
+     - 185 s
+     - 208 s
+   * - glitch search, all four bits at the widest point, trtol 0.15
+     - 6
+     - 199 s
+     - 177 s
+   * - total
+     - 76 and 80
+     - 1725 s
+     - 1389 s
+
+In the same run the buffer took 183 CPU-s at tt and 180 CPU-s at ss, against about 435 before the glitch search's brackets ran at the default trtol. Runs on this machine while other simulations shared it gave the mux between 1394 and 2334 CPU-s at tt, so the figures move by a third with the load.
+
+The two slices built take 1562 s of characterisation under ``taskset -c 0,1``, against the 17 minutes budgeted for nine slices at three corners. The mux alone takes about eight times the buffer's CPU time, two thirds of it now in its 19 edge decks and 4 leakage decks. The four flip-flops still to come add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. At the mux's cost a slice, the six central slices at two corners would take about 130 minutes of characterisation on two cores, so the edge decks, the leakage states and the benches are where time must come out next, and signoff/pending holds the row ``matchslice:ci:two-core-budget`` with these figures.
 
 Glitch search settings
 ----------------------
