@@ -724,6 +724,15 @@ once, all at one load and one side state, and the slower of the two side states
 energy of an S edge is a quarter of the slot's. Leakage is measured in every
 one of the 512 input states.
 
+signoff's arcs check compares the tables with fresh ngspice runs at points of
+its own choosing, with the other bits in the states of the slice's logic
+vectors. In the run of commit 5401314 it passed 294 of 296 items. The two
+others are falling slews at ss and light loads. A1[1] to X[1] with A0[1] high
+gives 88.01 ps in the table at 20 ps and 6 fF against 80.67 ps in signoff's run
+(+9.1%), and S to X[2] gives 78.03 ps at 180 ps and 2 fF against 74.01 ps
+(+5.4%), against the 5% or 2 ps allowed. Both stand in signoff/pending with
+their figures, and the cause is not found.
+
 .. list-table:: figures from the Liberty files
    :header-rows: 1
 
