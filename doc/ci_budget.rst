@@ -67,7 +67,7 @@ The pair before, at commit 0bf8448 with the same characterisation, took 481 s on
 
 With ms_psmux2_1_s4 and its array added, commit c36028e ran under ``taskset -c 2-7`` in a fresh clone in /tmp and took 1679 s, with 27 s to install, 133 s for 835 unit tests, 31 s to build, 618 s to characterise, 9 s for the pin track check, 6 s for the cover check, 822 s for the central sign-off run, 6 s for the stock slices and 27 s for the comparison tests. In the sign-off run, logic took 814 s, of which 13.5 minutes at each corner went to one transient of signoff's sampled walk of about 600 vectors over the mux slice's nine inputs. The run beside it under ``taskset -c 0,1`` characterised in 1562 s and had passed the sign-off run's logic, arcs and spec checks when it was stopped in its faults check, 23 minutes into the sign-off stage and about 55 minutes into the run. Commit 5401314 gave the mux slice 25 vectors that take every bit through every single-input change of S, A0 and A1 from every state, and the mux array four vectors, and logic then took 68 s on six cores. signoff's arcs check takes its side states from those vectors, and it then took 910 s where it had taken 447 s.
 
-Commit 5401314 was run the same two ways at the same time in fresh clones in /tmp. Under ``taskset -c 2-7`` it took 1681 s, with 33 s to install, 162 s for 835 unit tests, 32 s to build, 523 s to characterise, 9 s for the pin track check, 6 s for the cover check and 916 s for the central sign-off run, in which logic took 214 s and arcs 910 s. That run ended SIGNOFF FAIL on two arcs items of the mux, which the datasheet gives. Under ``taskset -c 0,1`` it took 34 s to install, 162 s for the unit tests, 31 s to build and 1458 s to characterise, and its sign-off run was still in its arcs check 26 minutes after it began, past the 60 minutes of the whole run. The slice's vectors were therefore taken out again, and its logic runs on signoff's sampled walk as at commit c36028e, while the array keeps its four vectors.
+Commit 5401314 was run the same two ways at the same time in fresh clones in /tmp. Under ``taskset -c 2-7`` it took 1681 s, with 33 s to install, 162 s for 835 unit tests, 32 s to build, 523 s to characterise, 9 s for the pin track check, 6 s for the cover check and 916 s for the central sign-off run, in which logic took 214 s and arcs 910 s. That run ended SIGNOFF FAIL on two arcs items of the mux, which the datasheet gives. Under ``taskset -c 0,1`` it took 34 s to install, 162 s for the unit tests, 31 s to build and 1458 s to characterise, and 2135 s for the sign-off run, in which logic took 1938 s and arcs 2126 s side by side, so the run took 3833 s before the stock slices and the comparison tests. The slice's vectors were therefore taken out again, and its logic runs on signoff's sampled walk as at commit c36028e, while the array keeps its four vectors.
 
 The build stage holds two budget lines, sources, retarget and views, and extraction, so its budget is their sum. The budgets of characterisation and of the sign-off run are for all six central slices, and two are built.
 
