@@ -7,12 +7,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from matchslice import MatchsliceError, liberty
-from matchslice.bench import (Case, Slice, check_ports, direction, environment, header as bench_header, held_sources,
-                              is_spine, slices_in, supply)
+from matchslice.bench import (Case, Slice, check_ports, direction, environment, header as bench_header, is_spine,
+                              slices_in, supply)
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, glitch, ngspice
-from matchslice.characterize.dut import node, read_dut
-from matchslice.characterize.edges import TAIL, Arc, grid
+from matchslice.characterize.dut import read_dut
+from matchslice.characterize.edges import Arc, grid
 
 # widths tried between the Liberty value and the reference pulse, and the short pulse's share of the Liberty value
 BETWEEN = 5
@@ -87,25 +87,6 @@ def conditions(record, port, kind, settings):
         raise MatchsliceError(f"psglitch: the characterisation record has no usable glitch.{port}.{kind} entry") from None
 
 
-def spine_deck(dut, corner, arc, train, bits, name, folder, header):
-    """One train on a pin that every bit shares. Every bit's output is loaded at the train's point and read."""
-    pin = node(arc.related)
-    level = 0 if train.high else 1
-    edges = []
-    for start, width in zip(train.starts(), train.pulses):
-        edges += [(start, train.point.ramp), (start + width, train.point.ramp)]
-    points = ngspice.ramp_points(level, edges, corner.vdd) + [(train.end * 2, level * corner.vdd)]
-    lines = [f"* {name}", header, dut.include(), dut.instance(), dut.supplies(corner.vdd),
-             f"v{pin} {pin} 0 {ngspice.pwl(points)}"]
-    lines += [f"cload_{bit} {node(f'{arc.output}[{bit}]')} 0 {train.point.load:.6e}" for bit in range(bits)]
-    lines += held_sources(dut, Case("", arc.related, arc.output, arc.held), bits, corner.vdd)
-    names = [f"v({node(f'{arc.output}[{bit}]')})" for bit in range(bits)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names),
-              f"tran 10p {train.end + TAIL:.6e} 0 {ngspice.LONGEST_STEP:g}", f"wrdata pulses.txt {' '.join(names)}",
-              "quit", ".endc", ".end", ""]
-    return ngspice.Deck(name, folder, "\n".join(lines), ["pulses.txt"])
-
-
 def prepare(dut, function, corner, header, case, library, record, settings, folder, prefix):
     """[(kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that set its limit,
     every bit against its own Liberty value. A spine takes one train, which every bit sees."""
@@ -123,10 +104,7 @@ def prepare(dut, function, corner, header, case, library, record, settings, fold
                   for bit in range(bits)]
         name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {kind}"
         where = Path(folder) / case.label / kind if case.label else Path(folder) / kind
-        if spine:
-            deck = spine_deck(dut, corner, arc, trains[0], bits, name, where, header)
-        else:
-            deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
+        deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
         found.append((kind, arc, trains, deck, bounds))
     return found
 
