@@ -731,10 +731,10 @@ the other bits in other states, it passed 294 of 296 items. The two others were
 falling slews at ss and light loads. A1[1] to X[1] with A0[1] high gave
 88.01 ps in the table at 20 ps and 6 fF against 80.67 ps in signoff's run
 (+9.1%), and S to X[2] gave 78.03 ps at 180 ps and 2 fF against 74.01 ps
-(+5.4%), against the 5% or 2 ps allowed. The falling slew at ss therefore moves
-by several percent with the levels of the other bits, and the characteriser
-measures each point with the other bits in states of its own. The cause is not
-found.
+(+5.4%), against the 5% or 2 ps allowed. The falling slew at ss therefore
+differs by several percent between the states and edge spacings that the
+characteriser's transients and signoff's vectors leave the slice in. The cause
+is not confirmed.
 
 .. list-table:: figures from the Liberty files
    :header-rows: 1
@@ -852,7 +852,11 @@ four bits. S moves every output at once. Its delay and slew are the mean over
 the four outputs, and its input capacitance and energies are a quarter of what
 the pin draws, a bit's share to set beside one mux2_1. The whole S pin draws
 16.54 fF at tt and 16.20 fF at ss. The figures are from the same ``signoff run
-signoff/central.toml``.
+signoff/central.toml``. The Liberty capacitance of S, 21.58 fF at tt, is the
+median over every edge of both side states. Read back from the characteriser's
+S transients that made the committed Liberty files, S draws 16.54 fF where X
+follows it and 26.62 fF where X opposes it, with A0 high and A1 low, at tt, and
+16.20 and 26.26 fF at ss, each within 0.02 fF over the grid.
 
 .. list-table::
    :header-rows: 1

@@ -260,12 +260,13 @@ transmission gate   A0 high, ss           A1 high, ss           worst high, tt
 0.84 and 1.33 um    0.342                 0.336                 0.326
 ==================  ====================  ====================  ====================
 
-The pair therefore takes the widest devices that its bands hold, 0.84 um for
-the nfets and 1.33 um for the pfets, with the slice's area unchanged at
-22.54 by 16.32 um. A0 and A1 draw more from their drivers, and S and sbar drive
-more gate. With the chosen widths the mux and mux2_1 compare as below. The
-first edge of each row is the rising input edge. X rises on it except in the
-rows where S opposes X, with A0 high and A1 low.
+The pair therefore takes 0.84 um nfets, the widest of the sweep, and 1.33 um
+pfets, the widest that the p band holds, with the slice's area unchanged at
+22.54 by 16.32 um. The n band would hold 1.05 um nfets, and the pair at that
+width is not simulated. A0 and A1 draw more from their drivers, and S and sbar
+drive more gate. With the chosen widths the mux and mux2_1 compare as below.
+The first edge of each row is the rising input edge. X rises on it except in
+the rows where S opposes X, with A0 high and A1 low.
 
 ===============================  ===========  ===========  ===========  ===========
 delay to X                       tt, mux      tt, mux2_1   ss, mux      ss, mux2_1

@@ -89,7 +89,8 @@ def conditions(record, port, kind, settings):
 
 def prepare(dut, function, corner, header, case, library, record, settings, folder, prefix):
     """[(kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that set its limit,
-    every bit against its own Liberty value. A spine takes one train, which every bit sees."""
+    every bit against its own Liberty value. The trains on a spine are alike, and glitch.deck drives them from one
+    source."""
     bits = len(dut.bits(case.output))
     spine = is_spine(dut, case.related, bits)
     bounds = limits(library, dut.name, case.related, bits, spine)
