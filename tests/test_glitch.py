@@ -125,6 +125,32 @@ def test_train_times_leave_room_to_settle():
     assert train.gap > POINT.ramp + 0.5e-9
 
 
+def test_a_settled_train_starts_each_pulse_a_period_after_the_one_before():
+    train = glitch.Train(POINT, True, (600 * PS, 400 * PS), 0.5e-9, 2000 * PS, period=12e-9, lag=0.83e-9)
+    starts = train.starts()
+    assert starts[0] == pytest.approx(glitch.Train(POINT, True, (600 * PS,), 0.5e-9).starts()[0] + 0.83e-9)
+    assert [later - earlier for earlier, later in zip(starts, starts[1:])] == [pytest.approx(12e-9)] * 2
+    assert train.end == pytest.approx(starts[-1] + 400 * PS + train.gap)
+
+
+def test_a_pulse_and_its_gap_must_fit_the_period():
+    gap = glitch.Train(POINT, True, (), 0.5e-9).gap
+    glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS, period=2000 * PS + gap + 1 * PS)
+    with pytest.raises(MatchsliceError, match=r"a 2000\.0 ps pulse and its [\d.]+ ns gap do not fit a period"):
+        glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS, period=2000 * PS + gap - 1 * PS)
+    with pytest.raises(MatchsliceError, match="before its lead"):
+        glitch.Train(POINT, True, (600 * PS,), 0.5e-9, lag=-1 * PS)
+
+
+def test_arrangements_set_the_period_and_stagger_bus_bits_only():
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    assert [glitch.TRAINS.name, glitch.SETTLED.name] == [arrangement.name for arrangement in glitch.ARRANGEMENTS]
+    assert train.arranged(glitch.TRAINS, 3) == train
+    settled = train.arranged(glitch.SETTLED, 3)
+    assert (settled.period, settled.lag, settled.widths) == (glitch.SETTLED_PERIOD, pytest.approx(3 * glitch.STAGGER), train.widths)
+    assert train.arranged(glitch.SETTLED, 3, spine=True).lag == 0
+
+
 def _probe_deck(trains, tmp_path):
     from conftest import CASES
     from matchslice.characterize import config
@@ -197,6 +223,14 @@ def test_spine_trains_that_differ_are_refused(tmp_path):
     trains = [glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS), glitch.Train(POINT, True, (500 * PS,), 0.5e-9, 2000 * PS)]
     with pytest.raises(MatchsliceError, match="the trains on the spine S differ between bits"):
         _mux_deck([MUX_ARCS["S01"], MUX_ARCS["S10"]], trains, tmp_path)
+
+
+def test_a_staggered_spine_is_refused(tmp_path):
+    train = glitch.Train(POINT, True, (600 * PS,), 0.5e-9, 2000 * PS)
+    trains = [train.arranged(glitch.SETTLED, bit) for bit in range(2)]
+    with pytest.raises(MatchsliceError, match="the trains on the spine S differ between bits"):
+        _mux_deck([MUX_ARCS["S01"], MUX_ARCS["S01"]], trains, tmp_path)
+    _mux_deck([MUX_ARCS["S01"], MUX_ARCS["S01"]], [train.arranged(glitch.SETTLED, bit, spine=True) for bit in range(2)], tmp_path)
 
 
 def test_data_deck_holds_the_spine_once(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 
 from matchslice import ROOT, MatchsliceError, liberty
 from matchslice.cells import cell_of_slice
-from matchslice.characterize import config
+from matchslice.characterize import config, glitch
 from matchslice.characterize.dut import read_dut
 
 from conftest import CASES, load_script
@@ -115,12 +115,14 @@ def test_a_spine_read_as_a_bus_or_a_bus_as_a_spine_fails(port, spine, message):
         bench.limits(MUX_LIBRARY, "ms_psmux2_1_s4", port, 2, spine)
 
 
-def mux_runs(tmp_path, record=MUX):
+def mux_runs(tmp_path, record=MUX, arrangement=glitch.TRAINS):
+    """{case label: [(kind, arc, trains, deck, limits)]} of one arrangement."""
     dut = read_dut(CASES / "psglitch" / "mux_slice.spice", "ms_psmux2_1_s4")
     header = f'.include "{CASES / "psorder" / "header.spice"}"'
     cases = {case.label: case for case in bench.SLICES["ms_psmux2_1_s4"].cases}
-    return {label: bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, record, config.read_settings(), tmp_path, "psmux2")
-            for label, case in cases.items()}
+    found = {label: bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, record, config.read_settings(), tmp_path, "psmux2")
+             for label, case in cases.items()}
+    return {label: [run[1:] for run in runs if run[0] is arrangement] for label, runs in found.items()}
 
 
 def test_a_bus_input_takes_a_train_a_bit_with_its_side_held(tmp_path):
@@ -131,7 +133,7 @@ def test_a_bus_input_takes_a_train_a_bit_with_its_side_held(tmp_path):
     lines = deck.text.splitlines()
     assert sum(line.startswith(("va0_0 a0_0 0 pwl(", "va0_1 a0_1 0 pwl(")) for line in lines) == 2
     assert "va1_0 a1_0 0 1.8" in lines and "va1_1 a1_1 0 1.8" in lines and "vs_0 s_0 0 0" in lines
-    assert deck.folder == tmp_path / "a0" / "high"
+    assert deck.folder == tmp_path / "a0" / "trains" / "high"
 
 
 def test_the_spine_takes_one_train_that_every_bit_sees(tmp_path):
@@ -146,6 +148,64 @@ def test_the_spine_takes_one_train_that_every_bit_sees(tmp_path):
     assert high[1].sense == "negative_unate" and high[1].held == (("A0", 1), ("A1", 0))
     assert "va0_0 a0_0 0 1.8" in high[3].text and "va1_1 a1_1 0 0" in high[3].text
     assert low[1].sense == "positive_unate" and "va1_1 a1_1 0 1.8" in low[3].text
+
+
+def test_each_input_is_driven_in_both_arrangements(tmp_path):
+    dut = read_dut(CASES / "psglitch" / "mux_slice.spice", "ms_psmux2_1_s4")
+    header = f'.include "{CASES / "psorder" / "header.spice"}"'
+    case = bench.SLICES["ms_psmux2_1_s4"].cases[0]
+    runs = bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, MUX, config.read_settings(), tmp_path, "psmux2")
+    assert [(arrangement.name, kind) for arrangement, kind, *_ in runs] == [
+        ("trains", "high"), ("settled", "high"), ("trains", "low"), ("settled", "low")]
+    assert len({deck.folder for *_, deck, _ in runs}) == 4
+
+
+def test_a_settled_bus_input_takes_the_limit_and_the_short_pulse_a_stagger_apart(tmp_path):
+    kind, arc, trains, deck, bounds = mux_runs(tmp_path, arrangement=glitch.SETTLED)["a0"][0]
+    assert [train.widths for train in trains] == [(pytest.approx(0.71e-9), pytest.approx(0.497e-9)),
+                                                  (pytest.approx(0.73e-9), pytest.approx(0.511e-9))]
+    assert [train.reference for train in trains] == [MUX["glitch"]["A0"]["high"]["reference"]] * 2
+    starts = [train.starts() for train in trains]
+    assert starts[1][0] - starts[0][0] == pytest.approx(glitch.STAGGER)
+    assert [later - earlier for earlier, later in zip(starts[0], starts[0][1:])] == [pytest.approx(glitch.SETTLED_PERIOD)] * 2
+    assert deck.folder == tmp_path / "a0" / "settled" / "high"
+    assert deck.name == "psglitch psmux2_a0 settled high"
+
+
+def test_a_settled_spine_is_driven_on_every_bit_at_once(tmp_path):
+    for kind, arc, trains, deck, bounds in mux_runs(tmp_path, arrangement=glitch.SETTLED)["s"]:
+        assert {train for train in trains} == {trains[0]} and trains[0].lag == 0
+        assert trains[0].period == glitch.SETTLED_PERIOD
+        assert len([line for line in deck.text.splitlines() if line.startswith("vs_0 s_0 0 pwl(")]) == 1
+
+
+def test_staggered_bits_are_each_read_at_their_own_pulses(tmp_path):
+    kind, arc, trains, deck, bounds = mux_runs(tmp_path, arrangement=glitch.SETTLED)["a1"][1]
+    offset = 15e-12
+    limits = [train.widths[0] for train in trains]
+    write_outputs(deck, trains, True, [[trains[0].reference + offset, limits[0] * 1.12 + offset, None],
+                                        [trains[1].reference + offset, limits[1] + offset, trains[1].widths[1] * 0.6 + offset]])
+    result, entry = bench.read(kind, arc, trains, deck, bounds, 1.8)
+    assert result["excess"][0] == pytest.approx(0.02 * limits[0], abs=0.1e-12)
+    assert result["excess"][1] == pytest.approx(-0.1 * limits[1], abs=0.1e-12)
+    assert result["disturbance"][1] == pytest.approx(0.4, rel=1e-3)
+    assert entry["period"] == glitch.SETTLED_PERIOD
+    assert [entry["bits"][bit]["lag"] for bit in range(2)] == [0, pytest.approx(glitch.STAGGER)]
+
+
+def test_settled_figures_carry_the_arrangement_and_trains_keep_the_names():
+    given = {"a0": results(-2e-12, 0.45), "s": results(1.5e-12, 0.4)}
+    assert bench.prefix_of("psmux2", glitch.TRAINS) == "psmux2"
+    found = bench.figures(bench.prefix_of("psmux2", glitch.SETTLED), given)
+    assert found["psmux2_settled_high_excess_at_mpw_ps"] == pytest.approx(1.5)
+    assert found["psmux2_settled_low_disturbance_at_0p7"] == pytest.approx(0.4)
+    assert found["psmux2_settled_a0_high_excess_bit1_ps"] == pytest.approx(-2)
+
+
+def test_settled_widths_are_the_limit_and_the_short_pulse():
+    assert bench.settled_widths(700e-12, 2800e-12) == (pytest.approx(700e-12), pytest.approx(490e-12))
+    with pytest.raises(MatchsliceError, match="not below the reference"):
+        bench.settled_widths(2800e-12, 2800e-12)
 
 
 def test_a_side_state_that_leaves_an_input_floating_fails(tmp_path):

@@ -23,7 +23,8 @@ def run_folder(corner):
 
 def kit_pulses(kit, slice_name, corner_name, tmp_path):
     """The kit cell through the trains that psglitch ran on each input of the slice, in the side state the record
-    gives: {(input, kind): (train, [(width, expansion)])}."""
+    gives, in trains and on a settled slice: {(arrangement, input, kind): (train, [(width, expansion)])}. The kit
+    cell is one bit, so a stagger has nothing to move it against."""
     folder = run_folder(corner_name)
     record = json.loads((folder / "psglitch.json").read_text())
     if slice_name not in record["slices"]:
@@ -38,34 +39,39 @@ def kit_pulses(kit, slice_name, corner_name, tmp_path):
     function = cell_of_slice(slice_name).function("X")
 
     runs = []
-    for port, kinds in record["slices"][slice_name].items():
-        for kind, entry in kinds.items():
-            widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
-            assert len(widths) >= 3
-            held = tuple(entry["held"].items())
-            rises = direction(function, Case("", port, "X", held), 0)
-            arc = Arc(port, "X", "positive_unate" if rises else "negative_unate", held)
-            point = points[(entry["slew_index"], entry["load_index"])]
-            train = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"])
-            deck = glitch.deck(dut, corner, arc, [train], f"{kit} {port} {kind}", tmp_path / port / kind, header=header)
-            runs.append((port, kind, arc, train, deck))
+    arrangements = record["slices"][slice_name]
+    assert list(arrangements) == ["trains", "settled"]
+    for arrangement, ports in arrangements.items():
+        for port, kinds in ports.items():
+            for kind, entry in kinds.items():
+                widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
+                assert len(widths) >= (3 if arrangement == "trains" else 2)
+                held = tuple(entry["held"].items())
+                rises = direction(function, Case("", port, "X", held), 0)
+                arc = Arc(port, "X", "positive_unate" if rises else "negative_unate", held)
+                point = points[(entry["slew_index"], entry["load_index"])]
+                train = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"], period=entry["period"])
+                deck = glitch.deck(dut, corner, arc, [train], f"{kit} {arrangement} {port} {kind}", tmp_path / arrangement / port / kind,
+                                   header=header)
+                runs.append((arrangement, port, kind, arc, train, deck))
     ngspice.run([deck for *_, deck in runs], 2)
 
     found = {}
-    for port, kind, arc, train, deck in runs:
+    for arrangement, port, kind, arc, train, deck in runs:
         outputs = glitch.output_widths(Path(deck.folder) / "pulses.txt", [train], arc, corner.vdd, deck.name)[0]
         offset = glitch.offset(train.reference, outputs[0])
-        found[(port, kind)] = (train, glitch.expansions(train.widths, outputs[1:], offset))
+        found[(arrangement, port, kind)] = (train, glitch.expansions(train.widths, outputs[1:], offset))
     return found
 
 
 def check_no_expansion(kit, found, corner_name, kept=None):
-    """A plain cell keeps the widest pulses, kept of them or all from the Liberty value up, within a tenth either way,
-    and widens no pulse past a tenth. Narrower pulses it may narrow or lose into 80 fF, which is no expansion."""
-    for (port, kind), (train, samples) in found.items():
+    """A plain cell keeps the widest pulses, kept of them in each arrangement or all from the Liberty value up,
+    within a tenth either way, and widens no pulse past a tenth. Narrower pulses it may narrow or lose into 80 fF,
+    which is no expansion."""
+    for (arrangement, port, kind), (train, samples) in found.items():
         for index, (width, expansion) in enumerate(samples):
-            where = f"{kind} pulse of {width * 1e12:.1f} ps on {port} at {corner_name}"
-            if index < (len(samples) - 1 if kept is None else kept):
+            where = f"{kind} pulse of {width * 1e12:.1f} ps on {port} at {corner_name}, {arrangement}"
+            if index < (len(samples) - 1 if kept is None else kept[arrangement]):
                 assert expansion is not None, f"{kit} loses a {where}"
                 assert abs(expansion) <= width / 10, f"{kit} changes a {where} by {expansion * 1e12:.1f} ps"
             assert expansion is None or expansion <= width / 10, f"{kit} widens a {where} by {expansion * 1e12:.1f} ps"
@@ -76,7 +82,7 @@ def check_no_expansion(kit, found, corner_name, kept=None):
 def test_buf_2_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
     """sky130_fd_sc_hd__buf_2 through the bench's own trains and measures."""
     found = kit_pulses("sky130_fd_sc_hd__buf_2", "ms_psbuf_2_s4", corner_name, tmp_path)
-    assert {port for port, _ in found} == {"A"}
+    assert {port for _, port, _ in found} == {"A"}
     check_no_expansion("buf_2", found, corner_name)
 
 
@@ -86,7 +92,9 @@ def test_mux2_1_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_
     """sky130_fd_sc_hd__mux2_1 through the trains of each input of ms_psmux2_1_s4, A0, A1 and S, each in the side
     state that set the slice's Liberty value. The kit's S reaches X through its own inverter, whose skew the
     reference pulse's offset takes out. mux2_1 drives 80 fF too weakly to reach the far rail within a nanosecond, so
-    it narrows pulses from about 1.1 ns down by more than a tenth; only its two widest pulses are held both ways."""
+    it narrows pulses from about 1.1 ns down by more than a tenth; only the two widest pulses of the trains are held
+    both ways, and on a settled slice, where the Liberty value is the widest, none is."""
     found = kit_pulses("sky130_fd_sc_hd__mux2_1", "ms_psmux2_1_s4", corner_name, tmp_path)
-    assert set(found) == {(port, kind) for port in ("A0", "A1", "S") for kind in ("high", "low")}
-    check_no_expansion("mux2_1", found, corner_name, kept=2)
+    assert set(found) == {(arrangement, port, kind) for arrangement in ("trains", "settled") for port in ("A0", "A1", "S")
+                          for kind in ("high", "low")}
+    check_no_expansion("mux2_1", found, corner_name, kept={"trains": 2, "settled": 0})

@@ -37,6 +37,11 @@ def widths_under_test(limit, reference, between=BETWEEN):
     return tuple(reference * ratio ** step for step in range(1, between + 1)) + (limit, SHORT * limit)
 
 
+def settled_widths(limit, reference):
+    """On a settled slice, after the reference pulse, the Liberty value and the short pulse alone."""
+    return widths_under_test(limit, reference)[-2:]
+
+
 def disturbance(width, expansion, offset):
     """The output width's error over the input width, a lost pulse counting as zero wide."""
     if expansion is None:
@@ -88,9 +93,9 @@ def conditions(record, port, kind, settings):
 
 
 def prepare(dut, function, corner, header, case, library, record, settings, folder, prefix):
-    """[(kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that set its limit,
-    every bit against its own Liberty value. The trains on a spine are alike, and glitch.deck drives them from one
-    source."""
+    """[(arrangement, kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that
+    set its limit, every bit against its own Liberty value, in trains and on a settled slice. The trains on a spine
+    are alike, and glitch.deck drives them from one source."""
     bits = len(dut.bits(case.output))
     spine = is_spine(dut, case.related, bits)
     bounds = limits(library, dut.name, case.related, bits, spine)
@@ -101,12 +106,14 @@ def prepare(dut, function, corner, header, case, library, record, settings, fold
         check_ports(dut, side, bits)
         sense = "positive_unate" if direction(function, side, 0) else "negative_unate"
         arc = Arc(case.related, case.output, sense, held)
-        trains = [glitch.Train(point, kind == "high", widths_under_test(bounds[bit][index], reference), reset, reference)
-                  for bit in range(bits)]
-        name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {kind}"
-        where = Path(folder) / case.label / kind if case.label else Path(folder) / kind
-        deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
-        found.append((kind, arc, trains, deck, bounds))
+        for arrangement in glitch.ARRANGEMENTS:
+            pick = widths_under_test if arrangement is glitch.TRAINS else settled_widths
+            trains = [glitch.Train(point, kind == "high", pick(bounds[bit][index], reference), reset, reference)
+                      .arranged(arrangement, bit, spine) for bit in range(bits)]
+            name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {arrangement.name} {kind}"
+            where = Path(folder, case.label, arrangement.name, kind)
+            deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
+            found.append((arrangement, kind, arc, trains, deck, bounds))
     return found
 
 
@@ -122,11 +129,16 @@ def read(kind, arc, trains, deck, bounds, vdd):
         result["excess"][bit] = max(glitch.excess(width, expansion, offset) for width, expansion in kept)
         result["disturbance"][bit] = disturbance(short[0], short[1], offset)
         result["limit"][bit] = bounds[bit][index]
-        rows[bit] = {"offset": offset, "samples": samples, "limit": bounds[bit][index]}
+        rows[bit] = {"offset": offset, "samples": samples, "limit": bounds[bit][index], "lag": train.lag}
     point = trains[0].point
     entry = {"slew_index": point.slew_index, "load_index": point.load_index, "reference": trains[0].reference,
-             "reset": trains[0].reset, "held": dict(arc.held), "bits": rows}
+             "reset": trains[0].reset, "period": trains[0].period, "held": dict(arc.held), "bits": rows}
     return result, entry
+
+
+def prefix_of(prefix, arrangement):
+    """Figures in trains keep the specification's names, and those of another arrangement carry its name."""
+    return prefix if arrangement is glitch.TRAINS else f"{prefix}_{arrangement.name}"
 
 
 def figures(prefix, results):
@@ -188,20 +200,21 @@ def main():
         except (OSError, ValueError) as error:
             raise MatchsliceError(f"psglitch: cannot read {record_path} ({error}); run make first") from None
 
-        # every input and polarity of the slice in one pool of runs
+        # every input, polarity and arrangement of the slice in one pool of runs
         runs = []
         for case in entry.cases:
-            for kind, arc, trains, deck, bounds in prepare(dut, cell.function(case.output), corner, header, case, library,
-                                                           record, settings, folder / entry.prefix, entry.prefix):
-                runs.append((case, kind, arc, trains, deck, bounds))
+            for arrangement, kind, arc, trains, deck, bounds in prepare(dut, cell.function(case.output), corner, header, case,
+                                                                        library, record, settings, folder / entry.prefix, entry.prefix):
+                runs.append((case, arrangement, kind, arc, trains, deck, bounds))
         ngspice.run([deck for *_, deck, _ in runs], JOBS)
 
         results, saved[name] = {}, {}
-        for case, kind, arc, trains, deck, bounds in runs:
+        for case, arrangement, kind, arc, trains, deck, bounds in runs:
             result, kept = read(kind, arc, trains, deck, bounds, corner.vdd)
-            results.setdefault(case.label, {})[kind] = result
-            saved[name].setdefault(case.related, {})[kind] = kept
-        figures_found |= figures(entry.prefix, results)
+            results.setdefault(arrangement, {}).setdefault(case.label, {})[kind] = result
+            saved[name].setdefault(arrangement.name, {}).setdefault(case.related, {})[kind] = kept
+        for arrangement, found in results.items():
+            figures_found |= figures(prefix_of(entry.prefix, arrangement), found)
     (folder / RESULTS).write_text(json.dumps({"corner": corner.name, "slices": saved}, indent=1) + "\n")
     for name, value in figures_found.items():
         print(f"{name} = {value:.6g}")

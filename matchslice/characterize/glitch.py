@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from matchslice import MatchsliceError
 from matchslice.characterize import ngspice
@@ -7,15 +7,48 @@ from matchslice.characterize.edges import LEAD, SETTLE_BASE, SETTLE_PER_FARAD, T
 from matchslice.characterize.waves import read_wrdata
 
 
+# a pulse on a settled slice starts this long after the one before, and staggered bits this long after the bit below
+SETTLED_PERIOD = 12e-9
+STAGGER = 0.83e-9
+
+
+@dataclass(frozen=True)
+class Arrangement:
+    """How the pulses of one deck meet the slice: in trains, each a reset-path gap after the one before, or each on a
+    settled slice, and on every bit at once or each bit a stagger after the bit below."""
+
+    name: str
+    settled: bool
+    staggered: bool
+
+
+# the two that the psglitch bench drives; a spine moves every bit at once, so it is never staggered
+TRAINS = Arrangement("trains", settled=False, staggered=False)
+SETTLED = Arrangement("settled", settled=True, staggered=True)
+ARRANGEMENTS = (TRAINS, SETTLED)
+
+
 @dataclass(frozen=True)
 class Train:
-    """Pulses of one polarity on one bit: the wide reference first where there is one, then the widths under test."""
+    """Pulses of one polarity on one bit: the wide reference first where there is one, then the widths under test.
+    Where period is set, each pulse starts that long after the one before, and lag delays the whole train."""
 
     point: object
     high: bool
     widths: tuple
     reset: float
     reference: float = None
+    period: float = None
+    lag: float = 0.0
+
+    def __post_init__(self):
+        if self.period is not None:
+            crowded = [width for width in self.pulses if width + self.gap > self.period]
+            if crowded:
+                raise MatchsliceError(f"a {crowded[0] * 1e12:.1f} ps pulse and its {self.gap * 1e9:.2f} ns gap do not fit a "
+                                      f"period of {self.period * 1e9:.2f} ns")
+        if self.lag < 0:
+            raise MatchsliceError("a train cannot start before its lead")
 
     @property
     def pulses(self):
@@ -27,11 +60,16 @@ class Train:
 
     def starts(self):
         """The 50% time of each pulse's leading edge."""
-        found, at = [], LEAD + self.point.ramp
+        found, at = [], LEAD + self.point.ramp + self.lag
         for width in self.pulses:
             found.append(at)
-            at += width + self.gap
+            at += self.period or width + self.gap
         return found
+
+    def arranged(self, arrangement, bit, spine=False):
+        """The same pulses on one bit of a deck driven in arrangement."""
+        return replace(self, period=SETTLED_PERIOD if arrangement.settled else None,
+                       lag=bit * STAGGER if arrangement.staggered and not spine else 0.0)
 
     @property
     def end(self):
@@ -80,7 +118,7 @@ def deck(dut, corner, arc, trains, name, folder, header=None, loads=None):
     def pin(port, bit):
         return node(port if port in spines else f"{port}[{bit}]")
 
-    shapes = {(train.starts()[0], train.pulses, train.point.ramp, train.high, train.gap) for train in trains}
+    shapes = {(tuple(train.starts()), train.pulses, train.point.ramp, train.high) for train in trains}
     if first.related in spines and len(shapes) > 1:
         raise MatchsliceError(f"{name}: the trains on the spine {first.related} differ between bits")
     trains = list(trains) + [None] * (bits - len(trains))
