@@ -448,11 +448,11 @@ agreed within 2.7 ps, every pin capacitance within 1%, and every energy within
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 723.0 ps
-     - 1163.1 ps
+     - 724.8 ps
+     - 1166.6 ps
    * - min_pulse_width_low
-     - 722.2 ps
-     - 1030.6 ps
+     - 723.1 ps
+     - 1033.1 ps
 
 Wire resistance
 ^^^^^^^^^^^^^^^
@@ -524,10 +524,14 @@ so none is narrower than its full ramp. Each search runs six widths, a ratio of
 into every bracket that may still hold the widest boundary, and the boundary is
 interpolated linearly on the excess over w/10 between the last passing and the
 first failing width. The widest search of each polarity then runs again on all
-four bits at once, with six widths around its boundary, as the psglitch bench
-drives them, and the Liberty value is the widest of the four boundaries.
+four bits, with six widths around its boundary, in the two arrangements that the
+psglitch bench drives. In trains the four bits are pulsed together, each pulse a
+reset-path gap of about 5 ns after the one before. On a settled slice each pulse
+starts 12 ns after the one before, and each bit 0.83 ns after the bit below, so
+that the neighbours' edges fall within the pulse. The Liberty value is the
+widest of the eight boundaries.
 
-.. list-table:: glitch-expansion widths, ps, from build/char/CORNER/ms_psbuf_2_s4.json of the same run
+.. list-table:: glitch-expansion widths, ps, from build/char/CORNER/ms_psbuf_2_s4.json of the characterisation that wrote the committed Liberty files
    :header-rows: 1
 
    * - searched point
@@ -580,11 +584,16 @@ drives them, and the Liberty value is the widest of the four boundaries.
      - no boundary found
      - no boundary found
      - no boundary found
-   * - all four bits at the widest point
+   * - all four bits at the widest point, in trains
      - 721.8 to 723.0
      - 720.2 to 722.2
      - 1161.2 to 1163.1
      - 1027.8 to 1030.6
+   * - all four bits at the widest point, settled and staggered
+     - 722.3 to 724.8
+     - 720.8 to 723.1
+     - 1162.3 to 1166.6
+     - 1029.7 to 1033.1
 
 The width grows with the load at every searched point and changes by less than
 1.5% from 20 to 180 ps of input slew at 80 fF. The other 16 points of the grid
@@ -592,13 +601,32 @@ are not searched. A slow edge at the 540 and 1500 ps slews makes every
 full-swing pulse long enough to pass, so those slews set a bound only where the
 reset path is slow, as at ss.
 
+The staggered bits set all four Liberty values, 0.9 to 1.8 ps above the trains
+at tt and 2.5 to 3.5 ps at ss. In trains, bits 0 and 3, with one neighbour
+each, lie above bits 1 and 2.
+
+The last stage runs only at the point whose bracketing search, at ngspice's
+default trtol, found the widest boundary, and another slew at 80 fF can lie a
+few picoseconds above it. ``.venv/bin/python benches/psglitch/points.py``, run
+by hand after ``make`` on the build that wrote the committed Liberty files,
+drives the psglitch pulses at the Liberty values at every slew of the 80 fF
+column whose search found a boundary. A high pulse of the Liberty value at tt
+on a settled slice with the bits staggered comes out 1.35 ps wider than its
+tenth allows at 20 ps and 1.05 ps at 60 ps. signoff/pending holds this as
+``matchslice:case:glitch-points``.
+
 ``signoff`` simulates no min_pulse_width of a combinational input, so the
 psglitch bench holds them. At each corner it reads the Liberty value of every
-bit back, drives every bit at the point that set it with five widths from W
-down to the value, the value itself and 0.7 times it, and prints the largest
-excess over a tenth of the width from the value up to W and the least output
-width error over input width at 0.7 times the value. These are the figures of
-the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
+bit back and drives every bit at the point that set it, in both arrangements.
+In trains it runs five widths from W down to the value, the value itself and
+0.7 times it. On a settled slice, with the bits staggered, it runs W, the value
+and 0.7 times it. For each arrangement it prints the largest excess over a
+tenth of the width from the value up to W and the least output width error over
+input width at 0.7 times the value. The trains' figures are those of the
+specification's four psbuf rows, and the settled figures are held to the same
+1 ps by two rows of signoff/central.toml. An excess is negative wherever the
+expansion stays inside its tenth. The figures come from ``signoff run
+signoff/central.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -609,18 +637,34 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
      - ss
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
-     - -0.005
-     - -0.011
+     - -1.433
+     - -2.774
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
-     - 0.322
+     - 0.323
      - 0.372
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
-     - -0.003
-     - -0.027
+     - -0.744
+     - -1.972
    * - psglitch.psbuf_low_disturbance_at_0p7
      - at least 0.3
+     - 0.484
+     - 0.468
+   * - psglitch.psbuf_settled_high_excess_at_mpw_ps
+     - at most 1
+     - 0.023
+     - 0.028
+   * - psglitch.psbuf_settled_high_disturbance_at_0p7
+     - none
+     - 0.325
+     - 0.374
+   * - psglitch.psbuf_settled_low_excess_at_mpw_ps
+     - at most 1
+     - 0.029
+     - 0.116
+   * - psglitch.psbuf_settled_low_disturbance_at_0p7
+     - none
      - 0.486
      - 0.470
    * - psorder.psbuf_res_rise_margin_ps
@@ -633,11 +677,12 @@ the specification's four psbuf rows, from ``signoff run signoff/central.toml``.
      - 209.64
 
 tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
-same way, through the trains and measures that the bench used at each corner.
-From the Liberty value up, buf_2 changes no pulse by more than a tenth of its
-width, and it widens none. At 0.7 times the value and 80 fF it narrows high
-pulses by 19% at tt and 15% at ss, and low pulses by 8% at tt and 62% at ss,
-which is filtering and not expansion.
+same way, through the pulses and measures that the bench used at each corner,
+in trains and on a settled slice. From the Liberty value up, buf_2 changes no
+pulse by more than a tenth of its width, and it widens none. At 0.7 times the
+value and 80 fF it narrows high pulses by 19% at tt and 15% at ss, and low
+pulses by 8% at tt and 59% at ss, in both arrangements, which is filtering and
+not expansion.
 
 ms_psmux2_1_s4
 --------------
@@ -767,11 +812,11 @@ is not confirmed.
      - 2.59 to 6.88 nW
      - 17.55 to 36.06 nW
    * - min_pulse_width_high and _low on A0
-     - 700.8 and 711.3 ps
-     - 1131.0 and 1020.2 ps
+     - 701.1 and 712.1 ps
+     - 1134.7 and 1020.2 ps
    * - min_pulse_width_high and _low on A1
-     - 715.1 and 686.4 ps
-     - 1146.2 and 987.2 ps
+     - 715.5 and 687.8 ps
+     - 1149.6 and 987.5 ps
    * - min_pulse_width_high and _low on S
      - 678.6 and 765.5 ps
      - 1022.7 and 1123.7 ps
@@ -780,11 +825,14 @@ The glitch-expansion widths come from the search of the buffer's section, run
 on each input. A0 is searched with S low and A1 held low, and A1 with S high
 and A0 held low. S is searched in both side states, and the wider width is
 kept. The bracketing stages run at ngspice's default trtol and the last stage,
-which sets each width on all four bits, at signoff's trtol of 0.15, as the CI
-budget's study of the glitch search settings records. These are the psglitch
-and psorder figures of the specification's six psmux2 rows, each the worst
-over bits and inputs, from ``signoff run signoff/central.toml`` on the slice
-with the wider transmission gates.
+which sets each width on all four bits in trains and on a settled slice, at
+signoff's trtol of 0.15, as the CI budget's study of the glitch search settings
+records. The staggered bits set every width of A0 and A1 but A0's low width at
+ss. S moves all four bits at once, so it is never staggered, and its widths
+come from the trains. These are the psglitch and psorder figures of the
+specification's six psmux2 rows and of the two settled rows of
+signoff/central.toml, each the worst over bits and inputs, from ``signoff run
+signoff/central.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -803,23 +851,44 @@ with the wider transmission gates.
      - 209.16
    * - psglitch.psmux2_high_excess_at_mpw_ps
      - at most 1
-     - 0.004
-     - -0.014
+     - -0.008
+     - -0.017
    * - psglitch.psmux2_high_disturbance_at_0p7
      - at least 0.3
      - 0.326
-     - 0.336
+     - 0.343
    * - psglitch.psmux2_low_excess_at_mpw_ps
      - at most 1
-     - -0.003
+     - -0.006
      - -0.014
    * - psglitch.psmux2_low_disturbance_at_0p7
      - at least 0.3
-     - 0.490
+     - 0.487
      - 0.476
+   * - psglitch.psmux2_settled_high_excess_at_mpw_ps
+     - at most 1
+     - 0.001
+     - 0.046
+   * - psglitch.psmux2_settled_high_disturbance_at_0p7
+     - none
+     - 0.329
+     - 0.340
+   * - psglitch.psmux2_settled_low_excess_at_mpw_ps
+     - at most 1
+     - 0.018
+     - 0.075
+   * - psglitch.psmux2_settled_low_disturbance_at_0p7
+     - none
+     - 0.489
+     - 0.475
 
 A high pulse on A1 sets the least disturbance at both corners, 0.326 at tt and
-0.336 at ss. Device sizing gives how the transmission gates were widened to
+0.343 at ss. The slews that the last stage leaves out, which the buffer's
+section describes, matter most on the mux for low pulses on A1. In
+benches/psglitch/points.py at tt, at 180 ps into 80 fF, a pulse of the Liberty
+value comes out 2.57 ps wider than its tenth allows in trains and 3.27 ps on a
+settled slice, and at 60 ps 1.58 and 2.54 ps. At ss the settled pulse at
+180 ps comes out 1.04 ps over. Device sizing gives how the transmission gates were widened to
 keep it above 0.3 at ss.
 
 Comparison with sky130_fd_sc_hd__mux2_1

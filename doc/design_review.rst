@@ -346,3 +346,21 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
      - The glitch-expansion width depends on the output load through the reset path, but the architecture names no load or slew for it.
      - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the load and slew that set it.
      - built for full-swing pulses: every slew at the heaviest load and every load at the fastest slew are searched, and the datasheet's table shows the width growing with load; the other 16 grid points are not searched
+
+Findings of the benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - min_pulse_width came from bits pulsed together in trains. With bits staggered on a settled slice, such pulses expanded up to 3.2 ps past a tenth.
+     - low
+     - The confirmation takes the wider arrangement.
+     - psglitch's settled rows

@@ -151,6 +151,17 @@ def test_arrangements_set_the_period_and_stagger_bus_bits_only():
     assert train.arranged(glitch.SETTLED, 3, spine=True).lag == 0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_widest_arrangement_in_either_order(order):
+    widths = dict(list({"trains": 723.0e-12, "settled": 724.8e-12}.items())[::order])
+    assert glitch.over_arrangements(widths) == "settled"
+
+
+def test_no_arrangement_is_an_error():
+    with pytest.raises(MatchsliceError, match="no arrangement"):
+        glitch.over_arrangements({})
+
+
 def _probe_deck(trains, tmp_path):
     from conftest import CASES
     from matchslice.characterize import config

@@ -105,7 +105,7 @@ def test_every_stage_ran(result):
     found = stages(result)
     assert list(found) == ["A-X-edges", "leakage", "glitch-coarse", "glitch-refine0", "glitch-refine1", "glitch-bits"]
     assert found["A-X-edges"] == 4
-    assert found["glitch-bits"] == 2
+    assert found["glitch-bits"] == 4
 
 
 def test_delay_and_slew_follow_the_load(result):
@@ -173,7 +173,7 @@ def test_mux_decks(mux):
     # 48 points in two side states and two spread transients for each data input, two transients a deck, and one
     # deck for each load on the spine
     assert (found["A0-X-edges"], found["A1-X-edges"], found["S-X-edges"]) == (7, 7, 5)
-    assert found["glitch-bits"] == 6
+    assert found["glitch-bits"] == 12
 
 
 def test_mux_data_arcs_have_a_table_for_each_side_state(mux):
@@ -262,6 +262,31 @@ def test_glitch_record_is_of_the_confirmation(mux, result):
             samples = [(width, expansion) for width, expansion in found["samples"]]
             assert len(samples) == 6
             assert glitch.boundary(found["offset"], samples)[0] == pytest.approx(found["width"], rel=1e-12)
+
+
+def test_the_width_is_the_widest_over_arrangements_and_bits(mux, result):
+    for entries in list(mux["glitch"].values()) + [result["glitch"]["A"]]:
+        for found in entries.values():
+            assert list(found["arrangements"]) == ["trains", "settled"]
+            assert all(len(bits) == 4 for bits in found["arrangements"].values())
+            assert found["width"] == max(width for bits in found["arrangements"].values() for width in bits)
+            assert found["bits"] == found["arrangements"][found["arrangement"]]
+
+
+def test_confirmation_drives_bus_bits_staggered_and_the_spine_at_once_on_a_settled_slice(built):
+    build, _ = built
+    decks = {}
+    for deck in sorted((build / "char" / "tt" / MUX).glob("glitch_bits_*/deck.sp")):
+        text = deck.read_text()
+        sources = dict(re.findall(r"(?m)^v(a0_\d|a1_\d|s_0) \S+ 0 pwl\(([-\d.e+]+ [-\d.e+]+ [-\d.e+]+)", text))
+        firsts = {name: float(points.split()[2]) for name, points in sources.items()}
+        decks[deck.parent.name] = firsts
+    staggered = [firsts for firsts in decks.values() if len({round(time, 13) for time in firsts.values()}) == 4]
+    together = [firsts for firsts in decks.values() if len({round(time, 13) for time in firsts.values()}) == 1]
+    assert len(staggered) == 4 and len(together) == 8
+    for firsts in staggered:
+        times = [firsts[name] for name in sorted(firsts)]
+        assert [later - earlier for earlier, later in zip(times, times[1:])] == [pytest.approx(glitch.STAGGER)] * 3
 
 
 def test_mux_liberty_pins(mux, cells):

@@ -22,7 +22,7 @@ class Arrangement:
     staggered: bool
 
 
-# the two that the psglitch bench drives; a spine moves every bit at once, so it is never staggered
+# the confirmation and the psglitch bench drive both; a spine moves every bit at once, so it is never staggered
 TRAINS = Arrangement("trains", settled=False, staggered=False)
 SETTLED = Arrangement("settled", settled=True, staggered=True)
 ARRANGEMENTS = (TRAINS, SETTLED)
@@ -257,6 +257,13 @@ def widest(searches, high):
     """The search of one polarity with the widest boundary, or None where no search found one."""
     found = [search for search in searches if search.high == high and search.found[0] is not None]
     return max(found, key=lambda search: search.found[0]) if found else None
+
+
+def over_arrangements(widths):
+    """The name of the arrangement whose boundary is the widest, from {name: width}."""
+    if not widths:
+        raise MatchsliceError("no arrangement was confirmed")
+    return max(widths, key=lambda name: widths[name])
 
 
 def over_bits(widths):

@@ -206,8 +206,8 @@ class Job:
                 search.add(train, widths[bit])
 
     def confirm_decks(self):
-        """The widest search of each input and polarity again on every bit at once, around its bracket, as psglitch
-        runs it."""
+        """The widest search of each input and polarity again on every bit, around its bracket, in each arrangement
+        that psglitch drives."""
         self.confirmations, groups = [], []
         for port in self.cell.inputs:
             for high in (True, False):
@@ -221,26 +221,35 @@ class Job:
                 except MatchsliceError as error:
                     raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port}: {error}") from None
                 train = glitch.Train(winner.point, high, widths, winner.reset, winner.reference)
-                lanes = [(glitch.Search(winner.arc, winner.point, high, winner.reset, winner.reference), train, winner.point.load)
-                         for _ in range(self.bits)]
-                self.confirmations.append((port, winner, [search for search, _, _ in lanes]))
-                groups.append(lanes)
+                for arrangement in glitch.ARRANGEMENTS:
+                    lanes = [(glitch.Search(winner.arc, winner.point, high, winner.reset, winner.reference),
+                              train.arranged(arrangement, bit, port in self.spines), winner.point.load) for bit in range(self.bits)]
+                    self.confirmations.append((port, winner, arrangement, [search for search, _, _ in lanes]))
+                    groups.append(lanes)
         return self._train_decks(groups, "bits")
 
     def read_glitch(self):
-        """width and bits come from the confirmation on every bit, and offset and samples from the bit that sets the
-        width there. searches gives each search's own boundary, of which the widest was confirmed."""
+        """width is the widest boundary over the bits and arrangements of the confirmation, and offset and samples
+        come from the bit and arrangement that set it. searches gives each search's own boundary, of which the widest
+        was confirmed."""
         self.glitch = {}
-        for port, winner, confirmed in self.confirmations:
+        found = {}
+        for port, winner, arrangement, confirmed in self.confirmations:
             kind = "high" if winner.high else "low"
             widths = [search.found[0] for search in confirmed]
             try:
                 width = glitch.over_bits(widths)
             except MatchsliceError as error:
-                raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port}: {error}") from None
+                raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port} {arrangement.name}: {error}") from None
+            found.setdefault((port, kind), (winner, {}))[1][arrangement.name] = (width, widths, confirmed)
+        for (port, kind), (winner, arranged) in found.items():
+            name = glitch.over_arrangements({mine: entry[0] for mine, entry in arranged.items()})
+            width, widths, confirmed = arranged[name]
             setting = confirmed[widths.index(width)]
             self.glitch.setdefault(port, {})[kind] = {
-                "width": width, "bits": widths, "slew_index": winner.point.slew_index, "load_index": winner.point.load_index,
+                "width": width, "arrangement": name, "bits": widths,
+                "arrangements": {mine: entry[1] for mine, entry in arranged.items()},
+                "slew_index": winner.point.slew_index, "load_index": winner.point.load_index,
                 "reference": winner.reference, "offset": setting.offset, "reset": winner.reset, "held": dict(winner.arc.held),
                 "samples": [[width, expansion] for width, expansion in setting.samples],
                 "searches": [{"slew_index": search.point.slew_index, "load_index": search.point.load_index,

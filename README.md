@@ -52,6 +52,8 @@ The stock slices inv_x1_s4, nand2_x1_s4, mux2_x1_s4, xor2_x0_s4, and21nor_x0_s4 
 
 `.venv/bin/python benches/sizing/run.py` and `.venv/bin/python benches/sizing/mux.py` run the schematic sizing studies of the buffer and the mux. Device sizing gives their figures.
 
+`.venv/bin/python benches/psglitch/points.py`, run by hand after `make`, drives psglitch's pulses, at the Liberty values, at every slew of the heaviest load whose bracketing search found a boundary. The datasheet gives its figures.
+
 `.venv/bin/python benches/parasitics/run.py`, run by hand after `make`, extracts the slice a second time without wire resistance and compares its delay with the characterised netlist's. The datasheet gives its figures.
 
 `.venv/bin/python benches/columns/run.py --before COMMIT`, run by hand after `make` and `signoff run signoff/central.toml`, builds the slice of an earlier commit in a worktree under build/study/columns, signs off its drc, lvs and pex there, and compares area, wiring, input capacitance, delay and energy of both slices with buf_2. The datasheet gives its figures against commit e5e9cdc, the last slice drawn before the compact column model.
