@@ -514,6 +514,9 @@ a reference pulse W. W is five reset-path delays plus the full ramp, where the
 reset-path delay runs from X at half supply to the later of outr and outf at
 half supply. The glitch-expansion width is the narrowest w at which the
 expansion's magnitude stays within w/10. A lost pulse counts as zero wide.
+The delay and slew tables hold for an edge that reaches a settled slice, and
+the edge that ends a pulse near min_pulse_width can come up to a tenth of the
+pulse width later than they give.
 
 The search runs down from W and stops at the first width that fails, so a pulse
 that is swallowed, or that passes again further down, never makes the width
