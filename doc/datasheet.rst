@@ -610,26 +610,27 @@ each, lie above bits 1 and 2.
 
 The last stage runs only at the point whose bracketing search, at ngspice's
 default trtol, found the widest boundary, and another slew at 80 fF can lie a
-few picoseconds above it. ``.venv/bin/python benches/psglitch/points.py``, run
-by hand after ``make`` on the build that wrote the committed Liberty files,
-drives the psglitch pulses at the Liberty values at every slew of the 80 fF
-column whose search found a boundary. A high pulse of the Liberty value at tt
-on a settled slice with the bits staggered comes out 1.35 ps wider than its
-tenth allows at 20 ps and 1.05 ps at 60 ps. signoff/pending holds this as
-``matchslice:case:glitch-points``.
+few picoseconds above it. A high pulse of the Liberty value at tt on a settled
+slice with the bits staggered comes out 1.35 ps wider than its tenth allows at
+20 ps and 1.05 ps at 60 ps, so psbuf_settled_high_pulse_kept fails and stays
+in signoff/pending.
 
 ``signoff`` simulates no min_pulse_width of a combinational input, so the
 psglitch bench holds them. At each corner it reads the Liberty value of every
-bit back and drives every bit at the point that set it, in both arrangements.
-In trains it runs five widths from W down to the value, the value itself and
-0.7 times it. On a settled slice, with the bits staggered, it runs W, the value
-and 0.7 times it. For each arrangement it prints the largest excess over a
-tenth of the width from the value up to W and the least output width error over
-input width at 0.7 times the value. The trains' figures are those of the
+bit back and drives every bit at every slew of the 80 fF column whose search
+found a boundary, in each side state searched there, and at the point that set
+the value, in both arrangements. In trains it runs five widths from W down to
+the value, the value itself and 0.7 times it. On a settled slice, with the bits
+staggered, it runs W, the value and 0.7 times it. W and the gaps between pulses
+come from the search at that slew. For each arrangement it prints the largest
+excess over a tenth of the width from the value up to W, over every slew and
+at each slew, and the least output width error over input width at 0.7 times
+the value at the point that set it. The trains' figures are those of the
 specification's four psbuf rows, and the settled figures are held to the same
 1 ps by two rows of signoff/central.toml. An excess is negative wherever the
 expansion stays inside its tenth. The figures come from ``signoff run
-signoff/central.toml``.
+signoff/central.toml --only spec`` on the characterisation that wrote the
+committed Liberty files.
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +641,7 @@ signoff/central.toml``.
      - ss
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
-     - -1.433
+     - -0.201
      - -2.774
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
@@ -656,7 +657,7 @@ signoff/central.toml``.
      - 0.468
    * - psglitch.psbuf_settled_high_excess_at_mpw_ps
      - at most 1
-     - 0.023
+     - 1.348
      - 0.028
    * - psglitch.psbuf_settled_high_disturbance_at_0p7
      - none
@@ -681,11 +682,12 @@ signoff/central.toml``.
 
 tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
 same way, through the pulses and measures that the bench used at each corner,
-in trains and on a settled slice. From the Liberty value up, buf_2 changes no
-pulse by more than a tenth of its width, and it widens none. At 0.7 times the
-value and 80 fF it narrows high pulses by 19% at tt and 15% at ss, and low
-pulses by 8% at tt and 59% at ss, in both arrangements, which is filtering and
-not expansion.
+in trains and on a settled slice, at every slew that the bench drove. From the
+Liberty value up, buf_2 changes no pulse by more than a tenth of its width, and
+it widens none. At 0.7 times the value and 80 fF it narrows high pulses by 18.8
+to 19.4% at tt and 13.1 to 14.5% at ss, and low pulses by 4.9 to 7.7% at tt and
+6.0 to 59.4% at ss, the most at 540 ps, in both arrangements, which is
+filtering and not expansion.
 
 ms_psmux2_1_s4
 --------------
@@ -834,8 +836,9 @@ records. The staggered bits set every width of A0 and A1 but A0's low width at
 ss. S moves all four bits at once, so it is never staggered, and its widths
 come from the trains. These are the psglitch and psorder figures of the
 specification's six psmux2 rows and of the two settled rows of
-signoff/central.toml, each the worst over bits and inputs, from ``signoff run
-signoff/central.toml``.
+signoff/central.toml, each the worst over bits, inputs and slews, from
+``signoff run signoff/central.toml --only spec`` on the characterisation that
+wrote the committed Liberty files.
 
 .. list-table::
    :header-rows: 1
@@ -862,8 +865,8 @@ signoff/central.toml``.
      - 0.343
    * - psglitch.psmux2_low_excess_at_mpw_ps
      - at most 1
-     - -0.006
-     - -0.014
+     - 2.568
+     - 0.559
    * - psglitch.psmux2_low_disturbance_at_0p7
      - at least 0.3
      - 0.487
@@ -878,21 +881,24 @@ signoff/central.toml``.
      - 0.340
    * - psglitch.psmux2_settled_low_excess_at_mpw_ps
      - at most 1
-     - 0.018
-     - 0.075
+     - 3.258
+     - 1.037
    * - psglitch.psmux2_settled_low_disturbance_at_0p7
      - none
      - 0.489
      - 0.475
 
 A high pulse on A1 sets the least disturbance at both corners, 0.326 at tt and
-0.343 at ss. The slews that the last stage leaves out, which the buffer's
-section describes, matter most on the mux for low pulses on A1. In
-benches/psglitch/points.py at tt, at 180 ps into 80 fF, a pulse of the Liberty
-value comes out 2.57 ps wider than its tenth allows in trains and 3.27 ps on a
-settled slice, and at 60 ps 1.58 and 2.54 ps. At ss the settled pulse at
-180 ps comes out 1.04 ps over. Device sizing gives how the transmission gates were widened to
+0.343 at ss. Device sizing gives how the transmission gates were widened to
 keep it above 0.3 at ss.
+
+The slews that the last stage leaves out, which the buffer's section
+describes, matter most on the mux for low pulses on A1. At tt, at 180 ps into
+80 fF, a pulse of the Liberty value comes out 2.57 ps wider than its tenth
+allows in trains and 3.26 ps on a settled slice, and at 60 ps 1.58 and
+2.53 ps. At ss the settled pulse at 180 ps comes out 1.04 ps over.
+psmux2_low_pulse_kept and psmux2_settled_low_pulse_kept fail and stay in
+signoff/pending.
 
 Comparison with sky130_fd_sc_hd__mux2_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

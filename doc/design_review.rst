@@ -344,7 +344,7 @@ Both cases hold for this cell. A lost 100 ps pulse has a negative expansion and 
      - not built, ``matchslice:case:negative-hold``
    * - 5
      - The glitch-expansion width depends on the output load through the reset path, but the architecture names no load or slew for it.
-     - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the load and slew that set it.
+     - Liberty carries the largest glitch-expansion width over the delay table's loads and input slews at each corner, and psglitch runs at the point that set it and at every slew of the heaviest load whose search found a boundary.
      - built for full-swing pulses: every slew at the heaviest load and every load at the fastest slew are searched, and the datasheet's table shows the width growing with load; the other 16 grid points are not searched
 
 Findings of the benches

@@ -255,6 +255,18 @@ def test_mux_glitch_widths(mux):
     assert searched.count({"A0": 0, "A1": 1}) == searched.count({"A0": 1, "A1": 0}) == 9
 
 
+def test_each_search_records_its_reset_and_reference_pulse(result, mux):
+    settings = config.read_settings()
+    points = {(point.slew_index, point.load_index): point for point in edges.grid(settings)}
+    for search in result["glitch"]["A"]["low"]["searches"]:
+        point = points[(search["slew_index"], search["load_index"])]
+        assert search["reset"] / PICO == pytest.approx(300, abs=0.5)
+        assert search["reference"] == pytest.approx(glitch.reference_width(point, search["reset"], settings.glitch.reference_resets))
+    for search in mux["glitch"]["S"]["high"]["searches"]:
+        point = points[(search["slew_index"], search["load_index"])]
+        assert search["reference"] >= glitch.reference_width(point, search["reset"], settings.glitch.reference_resets) * (1 - 1e-12)
+
+
 def test_glitch_record_is_of_the_confirmation(mux, result):
     """width, offset and samples come from one run: the boundary of the samples is the width."""
     for entries in list(mux["glitch"].values()) + [result["glitch"]["A"]]:

@@ -8,6 +8,7 @@ from matchslice import ROOT, MatchsliceError, liberty
 from matchslice.cells import cell_of_slice
 from matchslice.characterize import config, glitch
 from matchslice.characterize.dut import read_dut
+from matchslice.characterize.edges import grid
 
 from conftest import CASES, load_script
 
@@ -64,14 +65,27 @@ def test_a_missing_bit_fails():
         bench.limits(library, "ms_probe_s2", "A", 3)
 
 
-def entry(**changes):
-    return {"slew_index": 0, "load_index": 4, "reference": 2.4e-9, "reset": 4.7e-10, "held": {}} | changes
+def search(**changes):
+    return {"slew_index": 0, "load_index": 4, "reference": 2.4e-9, "reset": 4.7e-10, "held": {}, "width": 7e-10} | changes
+
+
+def entry(*searches, **changes):
+    return search(**changes) | {"searches": [search(**changes)] + list(searches)}
 
 
 def test_conditions_of_the_buffer_come_from_its_input_a():
-    point, reference, reset, held = bench.conditions({"glitch": {"A": {"high": entry()}}}, "A", "high", config.read_settings())
-    assert (point.slew_index, point.load_index) == (0, 4)
-    assert (reference, reset, held) == (2.4e-9, 4.7e-10, ())
+    found = bench.conditions({"glitch": {"A": {"high": entry()}}}, "A", "high", config.read_settings())
+    assert len(found) == 1 and found[0].sets
+    assert (found[0].point.slew_index, found[0].point.load_index) == (0, 4)
+    assert (found[0].reference, found[0].reset, found[0].held) == (2.4e-9, 4.7e-10, ())
+
+
+def test_every_search_with_a_boundary_at_the_heaviest_load_is_a_condition():
+    record = {"glitch": {"A": {"high": entry(search(slew_index=3, reset=5e-10, reference=3e-9), search(slew_index=1, width=None),
+                                             search(slew_index=2, load_index=1), search(slew_index=2), slew_index=4)}}}
+    found = bench.conditions(record, "A", "high", config.read_settings())
+    assert [(condition.point.slew_index, condition.sets) for condition in found] == [(4, True), (2, False), (3, False)]
+    assert (found[2].reference, found[2].reset) == (3e-9, 5e-10)
 
 
 @pytest.mark.parametrize("record", [
@@ -81,6 +95,11 @@ def test_conditions_of_the_buffer_come_from_its_input_a():
     {"glitch": {"A": {"high": {key: value for key, value in entry().items() if key != "held"}}}},
     {"glitch": {"A": {"high": entry(held=[["S", 0]])}}}, {"glitch": {"A": {"high": entry(held={"S": 2})}}},
     {"glitch": {"A": {"high": entry(held={"S": "0"})}}},
+    {"glitch": {"A": {"high": {key: value for key, value in entry().items() if key != "searches"}}}},
+    {"glitch": {"A": {"high": entry() | {"searches": {"slew_index": 0}}}}},
+    {"glitch": {"A": {"high": entry(search(slew_index=7))}}}, {"glitch": {"A": {"high": entry(search(width="7e-10"))}}},
+    {"glitch": {"A": {"high": entry(search(width=float("inf")))}}}, {"glitch": {"A": {"high": entry(search(reset=None))}}},
+    {"glitch": {"A": {"high": entry({"slew_index": 2, "load_index": 4, "held": {}, "width": 7e-10})}}},
 ])
 def test_an_unusable_record_fails(record):
     with pytest.raises(MatchsliceError, match=r"glitch\.A\.high"):
@@ -97,10 +116,12 @@ TT = config.Corner("tt", "tt", 1.8, 25)
 
 def test_conditions_of_each_mux_input_carry_its_side_state():
     settings = config.read_settings()
-    point, reference, reset, held = bench.conditions(MUX, "S", "high", settings)
-    assert (point.slew_index, point.load_index, reference, reset) == (1, 4, 2.9e-9, 5.4e-10)
-    assert held == (("A0", 1), ("A1", 0))
-    assert bench.conditions(MUX, "A1", "low", settings)[3] == (("S", 1), ("A0", 1))
+    first, *others = bench.conditions(MUX, "S", "high", settings)
+    assert (first.point.slew_index, first.point.load_index, first.reference, first.reset) == (1, 4, 2.9e-9, 5.4e-10)
+    assert first.held == (("A0", 1), ("A1", 0)) and first.sets
+    assert [(other.point.slew_index, other.held) for other in others] == [(0, (("A0", 1), ("A1", 0))), (1, (("A0", 0), ("A1", 1)))]
+    assert [bench.conditions(MUX, "S", "high", settings)[index].name(True) for index in (0, 2)] == ["slew60_a0hi_a1lo", "slew60_a0lo_a1hi"]
+    assert [condition.held for condition in bench.conditions(MUX, "A1", "low", settings)] == [(("S", 1), ("A0", 1))]
 
 
 def test_limits_of_a_spine_are_its_one_pin_for_every_bit():
@@ -116,13 +137,14 @@ def test_a_spine_read_as_a_bus_or_a_bus_as_a_spine_fails(port, spine, message):
 
 
 def mux_runs(tmp_path, record=MUX, arrangement=glitch.TRAINS):
-    """{case label: [(kind, arc, trains, deck, limits)]} of one arrangement."""
+    """{case label: [(kind, arc, trains, deck, limits)]} of one arrangement where each Liberty value was set."""
     dut = read_dut(CASES / "psglitch" / "mux_slice.spice", "ms_psmux2_1_s4")
     header = f'.include "{CASES / "psorder" / "header.spice"}"'
     cases = {case.label: case for case in bench.SLICES["ms_psmux2_1_s4"].cases}
     found = {label: bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, record, config.read_settings(), tmp_path, "psmux2")
              for label, case in cases.items()}
-    return {label: [run[1:] for run in runs if run[0] is arrangement] for label, runs in found.items()}
+    return {label: [(run.kind, run.arc, run.trains, run.deck, run.bounds) for run in runs
+                    if run.arrangement is arrangement and run.condition.sets] for label, runs in found.items()}
 
 
 def test_a_bus_input_takes_a_train_a_bit_with_its_side_held(tmp_path):
@@ -133,7 +155,7 @@ def test_a_bus_input_takes_a_train_a_bit_with_its_side_held(tmp_path):
     lines = deck.text.splitlines()
     assert sum(line.startswith(("va0_0 a0_0 0 pwl(", "va0_1 a0_1 0 pwl(")) for line in lines) == 2
     assert "va1_0 a1_0 0 1.8" in lines and "va1_1 a1_1 0 1.8" in lines and "vs_0 s_0 0 0" in lines
-    assert deck.folder == tmp_path / "a0" / "trains" / "high"
+    assert deck.folder == tmp_path / "a0" / "trains" / "high" / "slew20"
 
 
 def test_the_spine_takes_one_train_that_every_bit_sees(tmp_path):
@@ -155,9 +177,32 @@ def test_each_input_is_driven_in_both_arrangements(tmp_path):
     header = f'.include "{CASES / "psorder" / "header.spice"}"'
     case = bench.SLICES["ms_psmux2_1_s4"].cases[0]
     runs = bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, MUX, config.read_settings(), tmp_path, "psmux2")
-    assert [(arrangement.name, kind) for arrangement, kind, *_ in runs] == [
-        ("trains", "high"), ("settled", "high"), ("trains", "low"), ("settled", "low")]
-    assert len({deck.folder for *_, deck, _ in runs}) == 4
+    assert [(run.arrangement.name, run.kind, run.deck.folder.name) for run in runs] == [
+        ("trains", "high", "slew20"), ("settled", "high", "slew20"), ("trains", "high", "slew180"), ("settled", "high", "slew180"),
+        ("trains", "low", "slew180"), ("settled", "low", "slew180")]
+    assert len({run.deck.folder for run in runs}) == 6
+
+
+def test_each_condition_takes_its_own_reference_and_reset(tmp_path):
+    dut = read_dut(CASES / "psglitch" / "mux_slice.spice", "ms_psmux2_1_s4")
+    header = f'.include "{CASES / "psorder" / "header.spice"}"'
+    case = bench.SLICES["ms_psmux2_1_s4"].cases[0]
+    runs = bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, MUX, config.read_settings(), tmp_path, "psmux2")
+    other = next(run for run in runs if run.deck.folder.name == "slew180" and run.kind == "high" and run.arrangement is glitch.TRAINS)
+    assert [(train.reference, train.reset, train.point.slew_index) for train in other.trains] == [(3.1e-9, 5.6e-10, 2)] * 2
+    assert [train.widths[-2] for train in other.trains] == [pytest.approx(0.71e-9), pytest.approx(0.73e-9)]
+    assert other.deck.name == "psglitch psmux2_a0 trains high slew180"
+
+
+def test_a_spine_searched_in_two_side_states_is_driven_in_each(tmp_path):
+    dut = read_dut(CASES / "psglitch" / "mux_slice.spice", "ms_psmux2_1_s4")
+    header = f'.include "{CASES / "psorder" / "header.spice"}"'
+    case = bench.SLICES["ms_psmux2_1_s4"].cases[2]
+    runs = [run for run in bench.prepare(dut, MUX_FUNCTION, TT, header, case, MUX_LIBRARY, MUX, config.read_settings(), tmp_path,
+                                         "psmux2") if run.kind == "high" and run.arrangement is glitch.TRAINS]
+    assert [run.deck.folder.name for run in runs] == ["slew60_a0hi_a1lo", "slew20_a0hi_a1lo", "slew60_a0lo_a1hi"]
+    assert [run.arc.sense for run in runs] == ["negative_unate", "negative_unate", "positive_unate"]
+    assert "va0_0 a0_0 0 0" in runs[2].deck.text and "va1_1 a1_1 0 1.8" in runs[2].deck.text
 
 
 def test_a_settled_bus_input_takes_the_limit_and_the_short_pulse_a_stagger_apart(tmp_path):
@@ -168,8 +213,8 @@ def test_a_settled_bus_input_takes_the_limit_and_the_short_pulse_a_stagger_apart
     starts = [train.starts() for train in trains]
     assert starts[1][0] - starts[0][0] == pytest.approx(glitch.STAGGER)
     assert [later - earlier for earlier, later in zip(starts[0], starts[0][1:])] == [pytest.approx(glitch.SETTLED_PERIOD)] * 2
-    assert deck.folder == tmp_path / "a0" / "settled" / "high"
-    assert deck.name == "psglitch psmux2_a0 settled high"
+    assert deck.folder == tmp_path / "a0" / "settled" / "high" / "slew20"
+    assert deck.name == "psglitch psmux2_a0 settled high slew20"
 
 
 def test_a_settled_spine_is_driven_on_every_bit_at_once(tmp_path):
@@ -258,7 +303,8 @@ def test_each_bit_of_the_spine_is_read_against_the_one_limit(tmp_path):
     assert result["disturbance"][1] == pytest.approx(0.5, rel=1e-3)
     assert result["limit"] == {0: pytest.approx(0.81e-9), 1: pytest.approx(0.81e-9)}
     assert entry["held"] == {"A0": 1, "A1": 0} and (entry["slew_index"], entry["load_index"]) == (1, 4)
-    found = bench.figures("psmux2", {"s": {"high": result, "low": result}})
+    merged = bench.over_conditions([(bench.conditions(MUX, "S", "high", config.read_settings())[0], result)])
+    found = bench.figures("psmux2", {"s": {"high": merged, "low": merged}})
     assert found["psmux2_high_excess_at_mpw_ps"] == pytest.approx(0.02 * limit * 1e12, abs=0.1)
     assert found["psmux2_high_disturbance_at_0p7"] == pytest.approx(0.5, rel=1e-3)
 
@@ -280,7 +326,7 @@ def test_a_missing_output_file_fails(tmp_path):
 
 def results(excess, disturbance, bits=2):
     return {kind: {"excess": {bit: excess for bit in range(bits)}, "disturbance": {bit: disturbance for bit in range(bits)},
-                   "limit": {bit: 0.7e-9 for bit in range(bits)}} for kind in bench.KINDS}
+                   "limit": {bit: 0.7e-9 for bit in range(bits)}, "slews": {20: excess}} for kind in bench.KINDS}
 
 
 @pytest.mark.parametrize("order", [("a0", "a1", "s"), ("s", "a1", "a0")])
@@ -308,7 +354,8 @@ def test_the_buffer_keeps_its_names():
     found = bench.figures("psbuf", {"": results(-1e-12, 0.4, bits=4)})
     assert set(found) == {f"psbuf_{kind}_{what}_bit{bit}{unit}" for kind in bench.KINDS for bit in range(4)
                           for what, unit in (("excess", "_ps"), ("disturbance", ""), ("limit", "_ps"))} | {
-        "psbuf_high_excess_at_mpw_ps", "psbuf_high_disturbance_at_0p7", "psbuf_low_excess_at_mpw_ps", "psbuf_low_disturbance_at_0p7"}
+        "psbuf_high_excess_at_mpw_ps", "psbuf_high_disturbance_at_0p7", "psbuf_low_excess_at_mpw_ps", "psbuf_low_disturbance_at_0p7",
+        "psbuf_high_excess_slew20_ps", "psbuf_low_excess_slew20_ps"}
 
 
 @pytest.mark.parametrize("given, message", [
@@ -316,10 +363,16 @@ def test_the_buffer_keeps_its_names():
     ({"a0": results(0, 0.4), "s": {"high": results(0, 0.4)["high"]}}, "psmux2_s has no low result"),
     ({"a0": results(0, 0.4), "s": results(float("nan"), 0.4)}, r"psmux2_s high bit 0 has no number \(nan\)"),
     ({"a0": results(0, 0.4), "s": results(0, None)}, r"psmux2_s high bit 0 has no number \(None\)"),
-    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"low": {"excess": {0: 0}, "disturbance": {}, "limit": {0: 1e-9}}}},
+    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"low": {"excess": {0: 0}, "disturbance": {}, "limit": {0: 1e-9}, "slews": {20: 0}}}},
      "psmux2_s low: the excess, disturbance and limit do not cover the same bits"),
-    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"high": {"excess": {}, "disturbance": {}, "limit": {}}}},
+    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"high": {"excess": {}, "disturbance": {}, "limit": {}, "slews": {20: 0}}}},
      "no figure to choose from"),
+    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"low": {"excess": {0: 0}, "disturbance": {0: 0.4}, "limit": {0: 1e-9}}}},
+     "psmux2_s has no low result"),
+    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"low": results(0, 0.4)["low"] | {"slews": {}}}},
+     "psmux2_s low: no slew was driven"),
+    ({"a0": results(0, 0.4), "s": results(0, 0.4) | {"low": results(0, 0.4)["low"] | {"slews": {60: None}}}},
+     r"psmux2_s low at 60 ps has no number \(None\)"),
 ])
 def test_a_missing_or_garbled_result_fails(given, message):
     with pytest.raises(MatchsliceError, match=message):
@@ -331,3 +384,36 @@ def test_the_bench_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MatchsliceError, match="SIGNOFF_NETLIST is not set"):
         bench.main()
+
+
+def condition(slew_index, sets=False, held=()):
+    settings = config.read_settings()
+    point = next(point for point in grid(settings) if (point.slew_index, point.load_index) == (slew_index, 4))
+    return bench.Condition(point, 3e-9, 5e-10, held, sets)
+
+
+def measured(excess, disturbance):
+    return {"excess": dict(enumerate(excess)), "disturbance": dict(enumerate(disturbance)), "limit": {0: 0.7e-9, 1: 0.72e-9}}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_each_bit_takes_its_greatest_excess_over_the_conditions_in_either_order(order):
+    given = [(condition(0, sets=True), measured([0.1e-12, 0.9e-12], [0.4, 0.45])), (condition(2), measured([1.5e-12, -0.2e-12], [0.2, 0.1])),
+             (condition(2, held=(("A0", 0),)), measured([-1e-12, 0.3e-12], [0.1, 0.1]))]
+    merged = bench.over_conditions([given[index] for index in order])
+    assert merged["excess"] == {0: pytest.approx(1.5e-12), 1: pytest.approx(0.9e-12)}
+    assert merged["disturbance"] == {0: 0.4, 1: 0.45}
+    assert merged["limit"] == {0: 0.7e-9, 1: 0.72e-9}
+    assert merged["slews"] == {20: pytest.approx(0.9e-12), 180: pytest.approx(1.5e-12)}
+
+
+@pytest.mark.parametrize("given, message", [
+    ([(condition(0), measured([0, 0], [0.4, 0.4]))], "0 results where the Liberty value was set"),
+    ([(condition(0, sets=True), measured([0, 0], [0.4, 0.4])), (condition(1, sets=True), measured([0, 0], [0.4, 0.4]))],
+     "2 results where the Liberty value was set"),
+    ([(condition(0, sets=True), measured([0, 0], [0.4, 0.4])), (condition(1), measured([0], [0.4]))], "do not cover the same bits"),
+    ([(condition(0, sets=True), measured([0, float("nan")], [0.4, 0.4]))], r"has no number \(nan\)"),
+])
+def test_conditions_that_cannot_be_merged_fail(given, message):
+    with pytest.raises(MatchsliceError, match=message):
+        bench.over_conditions(given)

@@ -22,9 +22,9 @@ def run_folder(corner):
 
 
 def kit_pulses(kit, slice_name, corner_name, tmp_path):
-    """The kit cell through the trains that psglitch ran on each input of the slice, in the side state the record
-    gives, in trains and on a settled slice: {(arrangement, input, kind): (train, [(width, expansion)])}. The kit
-    cell is one bit, so a stagger has nothing to move it against."""
+    """The kit cell through the trains that psglitch ran on each input of the slice, at each point and side state the
+    record gives, in trains and on a settled slice: {(arrangement, input, kind, slew index, side state): (train,
+    [(width, expansion)])}. The kit cell is one bit, so a stagger has nothing to move it against."""
     folder = run_folder(corner_name)
     record = json.loads((folder / "psglitch.json").read_text())
     if slice_name not in record["slices"]:
@@ -43,24 +43,26 @@ def kit_pulses(kit, slice_name, corner_name, tmp_path):
     assert list(arrangements) == ["trains", "settled"]
     for arrangement, ports in arrangements.items():
         for port, kinds in ports.items():
-            for kind, entry in kinds.items():
-                widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
-                assert len(widths) >= (3 if arrangement == "trains" else 2)
-                held = tuple(entry["held"].items())
-                rises = direction(function, Case("", port, "X", held), 0)
-                arc = Arc(port, "X", "positive_unate" if rises else "negative_unate", held)
-                point = points[(entry["slew_index"], entry["load_index"])]
-                train = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"], period=entry["period"])
-                deck = glitch.deck(dut, corner, arc, [train], f"{kit} {arrangement} {port} {kind}", tmp_path / arrangement / port / kind,
-                                   header=header)
-                runs.append((arrangement, port, kind, arc, train, deck))
+            for kind, entries in kinds.items():
+                assert sum(entry["sets"] for entry in entries) == 1
+                for index, entry in enumerate(entries):
+                    widths = tuple(width for width, _ in entry["bits"]["0"]["samples"])
+                    assert len(widths) >= (3 if arrangement == "trains" else 2)
+                    held = tuple(entry["held"].items())
+                    rises = direction(function, Case("", port, "X", held), 0)
+                    arc = Arc(port, "X", "positive_unate" if rises else "negative_unate", held)
+                    point = points[(entry["slew_index"], entry["load_index"])]
+                    train = glitch.Train(point, kind == "high", widths, entry["reset"], entry["reference"], period=entry["period"])
+                    deck = glitch.deck(dut, corner, arc, [train], f"{kit} {arrangement} {port} {kind} {index}",
+                                       tmp_path / arrangement / port / kind / str(index), header=header)
+                    runs.append(((arrangement, port, kind, point.slew_index, held), arc, train, deck))
     ngspice.run([deck for *_, deck in runs], 2)
 
     found = {}
-    for arrangement, port, kind, arc, train, deck in runs:
+    for key, arc, train, deck in runs:
         outputs = glitch.output_widths(Path(deck.folder) / "pulses.txt", [train], arc, corner.vdd, deck.name)[0]
         offset = glitch.offset(train.reference, outputs[0])
-        found[(arrangement, port, kind)] = (train, glitch.expansions(train.widths, outputs[1:], offset))
+        found[key] = (train, glitch.expansions(train.widths, outputs[1:], offset))
     return found
 
 
@@ -68,9 +70,9 @@ def check_no_expansion(kit, found, corner_name, kept=None):
     """A plain cell keeps the widest pulses, kept of them in each arrangement or all from the Liberty value up,
     within a tenth either way, and widens no pulse past a tenth. Narrower pulses it may narrow or lose into 80 fF,
     which is no expansion."""
-    for (arrangement, port, kind), (train, samples) in found.items():
+    for (arrangement, port, kind, _, _), (train, samples) in found.items():
         for index, (width, expansion) in enumerate(samples):
-            where = f"{kind} pulse of {width * 1e12:.1f} ps on {port} at {corner_name}, {arrangement}"
+            where = f"{kind} pulse of {width * 1e12:.1f} ps on {port} at {train.point.slew * 1e12:.0f} ps and {corner_name}, {arrangement}"
             if index < (len(samples) - 1 if kept is None else kept[arrangement]):
                 assert expansion is not None, f"{kit} loses a {where}"
                 assert abs(expansion) <= width / 10, f"{kit} changes a {where} by {expansion * 1e12:.1f} ps"
@@ -82,19 +84,19 @@ def check_no_expansion(kit, found, corner_name, kept=None):
 def test_buf_2_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
     """sky130_fd_sc_hd__buf_2 through the bench's own trains and measures."""
     found = kit_pulses("sky130_fd_sc_hd__buf_2", "ms_psbuf_2_s4", corner_name, tmp_path)
-    assert {port for _, port, _ in found} == {"A"}
+    assert {key[1] for key in found} == {"A"}
     check_no_expansion("buf_2", found, corner_name)
 
 
 @pytest.mark.built
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_mux2_1_shows_no_expansion_at_any_width_psglitch_tries(corner_name, tmp_path):
-    """sky130_fd_sc_hd__mux2_1 through the trains of each input of ms_psmux2_1_s4, A0, A1 and S, each in the side
-    state that set the slice's Liberty value. The kit's S reaches X through its own inverter, whose skew the
+    """sky130_fd_sc_hd__mux2_1 through the trains of each input of ms_psmux2_1_s4, A0, A1 and S, at each point and
+    side state that psglitch drove. The kit's S reaches X through its own inverter, whose skew the
     reference pulse's offset takes out. mux2_1 drives 80 fF too weakly to reach the far rail within a nanosecond, so
     it narrows pulses from about 1.1 ns down by more than a tenth; only the two widest pulses of the trains are held
     both ways, and on a settled slice, where the Liberty value is the widest, none is."""
     found = kit_pulses("sky130_fd_sc_hd__mux2_1", "ms_psmux2_1_s4", corner_name, tmp_path)
-    assert set(found) == {(arrangement, port, kind) for arrangement in ("trains", "settled") for port in ("A0", "A1", "S")
-                          for kind in ("high", "low")}
+    assert {key[:3] for key in found} == {(arrangement, port, kind) for arrangement in ("trains", "settled") for port in ("A0", "A1", "S")
+                                          for kind in ("high", "low")}
     check_no_expansion("mux2_1", found, corner_name, kept={"trains": 2, "settled": 0})

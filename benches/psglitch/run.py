@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +22,7 @@ RESULTS = "psglitch.json"
 JOBS = 2
 KINDS = ("high", "low")
 
-# the side state of each input comes from the characterisation record, where it set the Liberty value
+# the points and side states of each input come from the searches in the characterisation record
 SLICES = {
     "ms_psbuf_2_s4": Slice("psbuf", (Case("", "A"),)),
     "ms_psmux2_1_s4": Slice("psmux2", (Case("a0", "A0"), Case("a1", "A1"), Case("s", "S"))),
@@ -75,45 +76,98 @@ def limits(library, cell, port, bits, spine=False):
     return found
 
 
+@dataclass(frozen=True)
+class Condition:
+    """A grid point and side state at which the pulses of one input and polarity are driven, with the reference pulse
+    and reset delay of the search there. sets marks the one whose confirmation set the Liberty value."""
+
+    point: object
+    reference: float
+    reset: float
+    held: tuple
+    sets: bool = False
+
+    def name(self, several):
+        """The folder of the condition, with the side state where the input was searched in more than one."""
+        slew = f"slew{round(self.point.slew * 1e12)}"
+        if not several:
+            return slew
+        return "_".join([slew] + [f"{port.lower()}{'hi' if level else 'lo'}" for port, level in self.held])
+
+
+@dataclass(frozen=True)
+class Run:
+    arrangement: object
+    kind: str
+    condition: Condition
+    arc: object
+    trains: list
+    deck: object
+    bounds: dict
+
+
+def usable(entry, points):
+    """(point, reference, reset, held) of a record entry that names a grid point; raises ValueError otherwise."""
+    point = points[(entry["slew_index"], entry["load_index"])]
+    reference, reset, held = float(entry["reference"]), float(entry["reset"]), entry["held"]
+    if not (math.isfinite(reference) and math.isfinite(reset) and reference > 0 and reset > 0):
+        raise ValueError
+    if not isinstance(held, dict) or not all(isinstance(name, str) and level in (0, 1) and not isinstance(level, bool)
+                                             for name, level in held.items()):
+        raise ValueError
+    return point, reference, reset, tuple((name, int(level)) for name, level in held.items())
+
+
 def conditions(record, port, kind, settings):
-    """The grid point, reference pulse, reset delay and side state {port: level} at which the characteriser set the
-    limit of one input and polarity."""
+    """Where the pulses of one input and polarity are driven: first the point and side state that set the Liberty
+    value, then every other search at the heaviest load of the grid that found a boundary, by slew."""
+    points = {(point.slew_index, point.load_index): point for point in grid(settings)}
+    heaviest = len(settings.loads) - 1
     try:
         entry = record["glitch"][port][kind]
-        point = next(point for point in grid(settings)
-                     if (point.slew_index, point.load_index) == (entry["slew_index"], entry["load_index"]))
-        reference, reset, held = float(entry["reference"]), float(entry["reset"]), entry["held"]
-        if not (math.isfinite(reference) and math.isfinite(reset) and reference > 0 and reset > 0):
-            raise ValueError
-        if not isinstance(held, dict) or not all(isinstance(name, str) and level in (0, 1) for name, level in held.items()):
-            raise ValueError
-        return point, reference, reset, tuple((name, int(level)) for name, level in held.items())
-    except (KeyError, TypeError, ValueError, StopIteration):
+        found = [Condition(*usable(entry, points), sets=True)]
+        searches = entry["searches"]
+        if not isinstance(searches, list):
+            raise TypeError
+        for search in searches:
+            width = search["width"]
+            if width is not None and (isinstance(width, bool) or not isinstance(width, (int, float))
+                                      or not math.isfinite(width) or width <= 0):
+                raise ValueError
+            condition = Condition(*usable(search, points))
+            if width is None or condition.point.load_index != heaviest:
+                continue
+            if (condition.point, condition.held) not in [(mine.point, mine.held) for mine in found]:
+                found.append(condition)
+    except (KeyError, TypeError, ValueError):
         raise MatchsliceError(f"psglitch: the characterisation record has no usable glitch.{port}.{kind} entry") from None
+    return found[:1] + sorted(found[1:], key=lambda condition: (condition.point.slew_index, condition.held))
 
 
 def prepare(dut, function, corner, header, case, library, record, settings, folder, prefix):
-    """[(arrangement, kind, arc, trains, deck, limits)] of one input: each polarity at the point and side state that
-    set its limit, every bit against its own Liberty value, in trains and on a settled slice. The trains on a spine
-    are alike, and glitch.deck drives them from one source."""
+    """[Run] of one input: each polarity at every condition, every bit against its own Liberty value, in trains and on
+    a settled slice. The trains on a spine are alike, and glitch.deck drives them from one source."""
     bits = len(dut.bits(case.output))
     spine = is_spine(dut, case.related, bits)
     bounds = limits(library, dut.name, case.related, bits, spine)
     found = []
     for index, kind in enumerate(KINDS):
-        point, reference, reset, held = conditions(record, case.related, kind, settings)
-        side = Case(case.label, case.related, case.output, held)
-        check_ports(dut, side, bits)
-        sense = "positive_unate" if direction(function, side, 0) else "negative_unate"
-        arc = Arc(case.related, case.output, sense, held)
-        for arrangement in glitch.ARRANGEMENTS:
-            pick = widths_under_test if arrangement is glitch.TRAINS else settled_widths
-            trains = [glitch.Train(point, kind == "high", pick(bounds[bit][index], reference), reset, reference)
-                      .arranged(arrangement, bit, spine) for bit in range(bits)]
-            name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {arrangement.name} {kind}"
-            where = Path(folder, case.label, arrangement.name, kind)
-            deck = glitch.deck(dut, corner, arc, trains, name, where, header=header)
-            found.append((arrangement, kind, arc, trains, deck, bounds))
+        every = conditions(record, case.related, kind, settings)
+        several = len({condition.held for condition in every}) > 1
+        for condition in every:
+            side = Case(case.label, case.related, case.output, condition.held)
+            check_ports(dut, side, bits)
+            sense = "positive_unate" if direction(function, side, 0) else "negative_unate"
+            arc = Arc(case.related, case.output, sense, condition.held)
+            for arrangement in glitch.ARRANGEMENTS:
+                pick = widths_under_test if arrangement is glitch.TRAINS else settled_widths
+                trains = [glitch.Train(condition.point, kind == "high", pick(bounds[bit][index], condition.reference),
+                                       condition.reset, condition.reference).arranged(arrangement, bit, spine) for bit in range(bits)]
+                where = condition.name(several)
+                name = f"psglitch {'_'.join(part for part in (prefix, case.label) if part)} {arrangement.name} {kind} {where}"
+                deck = glitch.deck(dut, corner, arc, trains, name, Path(folder, case.label, arrangement.name, kind, where),
+                                   header=header)
+                found.append(Run(arrangement, kind, condition, arc, trains, deck, bounds))
     return found
 
 
@@ -136,14 +190,34 @@ def read(kind, arc, trains, deck, bounds, vdd):
     return result, entry
 
 
+def over_conditions(measured):
+    """One input and polarity's result from [(Condition, read's result)]: each bit's greatest excess over every
+    condition and its disturbance where the Liberty value was set, and under "slews" the worst bit's excess at each
+    slew in ps."""
+    setting = [result for condition, result in measured if condition.sets]
+    if len(setting) != 1:
+        raise MatchsliceError(f"psglitch: {len(setting)} results where the Liberty value was set, not one")
+    merged = {"excess": {}, "disturbance": dict(setting[0]["disturbance"]), "limit": dict(setting[0]["limit"]), "slews": {}}
+    for condition, result in measured:
+        if set(result["excess"]) != set(merged["limit"]):
+            raise MatchsliceError("psglitch: the conditions of one input do not cover the same bits")
+        for bit, value in result["excess"].items():
+            merged["excess"][bit] = worst({"this": value} | ({"before": merged["excess"][bit]} if bit in merged["excess"] else {}), max)
+        slew = round(condition.point.slew * 1e12)
+        before = {"before": merged["slews"][slew]} if slew in merged["slews"] else {}
+        merged["slews"][slew] = worst({f"bit {bit}": value for bit, value in result["excess"].items()} | before, max)
+    return merged
+
+
 def prefix_of(prefix, arrangement):
     """Figures in trains keep the specification's names, and those of another arrangement carry its name."""
     return prefix if arrangement is glitch.TRAINS else f"{prefix}_{arrangement.name}"
 
 
 def figures(prefix, results):
-    """{name: value} from {case label: {kind: read's result}}: each bit, each labelled case's worst, and the worst over
-    every case and bit under the specification's names. Excess is in ps, disturbance a ratio."""
+    """{name: value} from {case label: {kind: over_conditions' result}}: each bit, each slew, each labelled case's
+    worst, and the worst over every case and bit under the specification's names. Excess is in ps, disturbance a
+    ratio."""
     if not isinstance(results, dict) or not results:
         raise MatchsliceError(f"psglitch: {prefix}: no input was measured")
     found, overall = {}, {}
@@ -153,7 +227,7 @@ def figures(prefix, results):
             start = "_".join(part for part in (prefix, label) if part)
             try:
                 result = kinds[kind]
-                excess, spoilt, bound = result["excess"], result["disturbance"], result["limit"]
+                excess, spoilt, bound, slews = result["excess"], result["disturbance"], result["limit"], result["slews"]
             except (KeyError, TypeError):
                 raise MatchsliceError(f"psglitch: {start} has no {kind} result") from None
             if not isinstance(excess, dict) or not isinstance(spoilt, dict) or not isinstance(bound, dict) \
@@ -166,6 +240,10 @@ def figures(prefix, results):
                 found[f"{start}_{kind}_excess_bit{bit}_ps"] = excess[f"{start} {kind} bit {bit}"] * 1e12
                 found[f"{start}_{kind}_disturbance_bit{bit}"] = spoilt[f"{start} {kind} bit {bit}"]
                 found[f"{start}_{kind}_limit_bit{bit}_ps"] = bound[bit] * 1e12
+            if not isinstance(slews, dict) or not slews:
+                raise MatchsliceError(f"psglitch: {start} {kind}: no slew was driven")
+            for slew in sorted(slews):
+                found[f"{start}_{kind}_excess_slew{slew}_ps"] = worst({f"{start} {kind} at {slew} ps": slews[slew]}, max) * 1e12
             if label:
                 found[f"{start}_{kind}_excess_at_mpw_ps"] = worst_excess * 1e12
                 found[f"{start}_{kind}_disturbance_at_0p7"] = least_disturbance
@@ -200,20 +278,20 @@ def main():
         except (OSError, ValueError) as error:
             raise MatchsliceError(f"psglitch: cannot read {record_path} ({error}); run make first") from None
 
-        # every input, polarity and arrangement of the slice in one pool of runs
+        # every input, polarity, condition and arrangement of the slice in one pool of runs
         runs = []
         for case in entry.cases:
-            for arrangement, kind, arc, trains, deck, bounds in prepare(dut, cell.function(case.output), corner, header, case,
-                                                                        library, record, settings, folder / entry.prefix, entry.prefix):
-                runs.append((case, arrangement, kind, arc, trains, deck, bounds))
-        ngspice.run([deck for *_, deck, _ in runs], JOBS)
+            runs += [(case, run) for run in prepare(dut, cell.function(case.output), corner, header, case, library, record,
+                                                    settings, folder / entry.prefix, entry.prefix)]
+        ngspice.run([run.deck for _, run in runs], JOBS)
 
-        results, saved[name] = {}, {}
-        for case, arrangement, kind, arc, trains, deck, bounds in runs:
-            result, kept = read(kind, arc, trains, deck, bounds, corner.vdd)
-            results.setdefault(arrangement, {}).setdefault(case.label, {})[kind] = result
-            saved[name].setdefault(arrangement.name, {}).setdefault(case.related, {})[kind] = kept
-        for arrangement, found in results.items():
+        measured, saved[name] = {}, {}
+        for case, run in runs:
+            result, kept = read(run.kind, run.arc, run.trains, run.deck, run.bounds, corner.vdd)
+            measured.setdefault(run.arrangement, {}).setdefault(case.label, {}).setdefault(run.kind, []).append((run.condition, result))
+            saved[name].setdefault(run.arrangement.name, {}).setdefault(case.related, {}).setdefault(run.kind, []).append(kept | {"sets": run.condition.sets})
+        for arrangement, cases in measured.items():
+            found = {label: {kind: over_conditions(every) for kind, every in kinds.items()} for label, kinds in cases.items()}
             figures_found |= figures(prefix_of(entry.prefix, arrangement), found)
     (folder / RESULTS).write_text(json.dumps({"corner": corner.name, "slices": saved}, indent=1) + "\n")
     for name, value in figures_found.items():

@@ -253,7 +253,8 @@ class Job:
                 "reference": winner.reference, "offset": setting.offset, "reset": winner.reset, "held": dict(winner.arc.held),
                 "samples": [[width, expansion] for width, expansion in setting.samples],
                 "searches": [{"slew_index": search.point.slew_index, "load_index": search.point.load_index,
-                              "held": dict(search.arc.held), "width": search.found[0]} for search in self.searched(port, winner.high)],
+                              "held": dict(search.arc.held), "reset": search.reset, "reference": search.reference,
+                              "width": search.found[0]} for search in self.searched(port, winner.high)],
             }
 
     # results

@@ -46,13 +46,11 @@ ARRAY is a test structure of four slices abutted side by side and stacked, such 
 
 tests/faults holds the planted faults, each a patch to the retargeter whose first lines say that it is a deliberate test bug. `signoff run` applies each to a copy of the project, remakes only that slice's layout with the [[fault]] entry's build command, and requires the item that the entry names to fail. psmux_swap_select swaps the select nets of the mux's two transmission gates, and lvs of ms_psmux2_1_s4 must fail.
 
-`signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2 and mux2_1. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
+`signoff` simulates the Liberty tables again but not min_pulse_width on a combinational input. The psglitch bench reads those values back from the Liberty files and holds them at every slew of the heaviest load whose glitch search found a boundary, and the psorder and kitcompare benches measure the orderings of the pseudo-static cells and the comparison with the kit's buf_2 and mux2_1. `make built` runs the comparison tests that check the benches with a second method after `signoff run`.
 
 The stock slices inv_x1_s4, nand2_x1_s4, mux2_x1_s4, xor2_x0_s4, and21nor_x0_s4 and dff_x1_s4 are tests of the retargeter, not library cells. Their sources are c4m-flexcell 0.4.7's own cells from the kit's StdCellFactory, each with a hand-written CDL at nfet W 0.42 um, pfet W 0.63 um and L 0.15 um and a cell record in tests/cases/stock/NAME/. They cover an input that drives one gate column, series devices that share diffusion, crossed gate pairs, four pins on neighbouring tracks and a clock spine. CI runs their DRC, LVS, LEF and originality checks after the central run, and nothing else is made of them.
 
 `.venv/bin/python benches/sizing/run.py` and `.venv/bin/python benches/sizing/mux.py` run the schematic sizing studies of the buffer and the mux. Device sizing gives their figures.
-
-`.venv/bin/python benches/psglitch/points.py`, run by hand after `make`, drives psglitch's pulses, at the Liberty values, at every slew of the heaviest load whose bracketing search found a boundary. The datasheet gives its figures.
 
 `.venv/bin/python benches/parasitics/run.py`, run by hand after `make`, extracts the slice a second time without wire resistance and compares its delay with the characterised netlist's. The datasheet gives its figures.
 
