@@ -153,14 +153,16 @@ The mux's decks of one corner, and the CPU time that each kind took in the six-c
 
 In the same run the buffer took 183 CPU-s at tt and 180 CPU-s at ss, against about 435 before the glitch search's brackets ran at the default trtol. Runs on this machine while other simulations shared it gave the mux between 1394 and 2334 CPU-s at tt, so the figures move by a third with the load.
 
-The last glitch stage runs each input and polarity twice, in trains and on a settled slice with the bits staggered, 4 decks a corner for the buffer and 12 for the mux. In the ``make models`` that wrote the committed Liberty files, under ``taskset -c 2-7`` while a two-core CI run of commit d0bd7ce used cores 0 and 1, the stage took 194 and 150 CPU-s for the buffer at tt and ss and 854 and 901 CPU-s for the mux. A deck with the bits staggered takes two to three times as long as one in trains, where the four bits switch together. In ``make`` of commit d0bd7ce on all eight cores, the stage in trains alone took 71 and 61 CPU-s for the buffer and 331 and 313 CPU-s for the mux.
+The last glitch stage runs each input and polarity at the widest search's point and at every other slew at 80 fF whose boundary lies within 2% of it, each in trains and on a settled slice with the bits staggered. That is 12 decks a corner for the buffer, and 32 at tt and 34 at ss for the mux. In the ``make models`` that wrote the committed Liberty files, on all eight cores with nothing else running, the stage took 367 and 276 CPU-s for the buffer at tt and ss and 1378 and 1141 CPU-s for the mux, 3162 CPU-s in all. With the widest point alone, 4 and 12 decks a corner, the ``make models`` of commit 978f5c3 under ``taskset -c 2-7``, while a two-core CI run used cores 0 and 1, took 194 and 150 CPU-s for the buffer and 854 and 901 CPU-s for the mux, 2099 CPU-s in all. A deck with the bits staggered takes two to three times as long as one in trains, where the four bits switch together. In ``make`` of commit d0bd7ce on all eight cores, the stage in trains alone took 71 and 61 CPU-s for the buffer and 331 and 313 CPU-s for the mux.
+
+A two-core CI run of commit 978f5c3, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone with nothing else running, took 5427 s. It took 44 s to install, 192 s for 856 unit tests, 39 s to build, 2666 s to characterise, 13 s for the pin track check, 7 s for the cover check, 2419 s for the central sign-off run, 7 s for the stock slices and 40 s for the comparison tests. That is 74% over the 52 minutes budgeted.
 
 The two slices built take 1562 s of characterisation under ``taskset -c 0,1``, against the 17 minutes budgeted for nine slices at three corners. The mux alone takes about eight times the buffer's CPU time, two thirds of it now in its 19 edge decks and 4 leakage decks. The four flip-flops still to come add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. At the mux's cost a slice, the six central slices at two corners would take about 130 minutes of characterisation on two cores, so the edge decks, the leakage states and the benches are where time must come out next, and signoff/pending holds the row ``matchslice:ci:two-core-budget`` with these figures.
 
 Glitch search settings
 ----------------------
 
-The coarse and refining stages of the glitch-expansion search run their decks with ngspice's default trtol. The last stage, which runs the widest search of each input and polarity on all four bits in trains and on a settled slice and sets the published width, keeps signoff's trtol of 0.15, as every other deck does. signoff never simulates the glitch decks again, and the psglitch bench runs its own pulses at the published widths with trtol 0.15.
+The coarse and refining stages of the glitch-expansion search run their decks with ngspice's default trtol. The last stage, which runs the widest search of each input and polarity, and every search at 80 fF within 2% of it, on all four bits in trains and on a settled slice and sets the published width, keeps signoff's trtol of 0.15, as every other deck does. signoff never simulates the glitch decks again, and the psglitch bench runs its own pulses at the published widths with trtol 0.15.
 
 The setting was chosen from two characterisations of ms_psbuf_2_s4 and ms_psmux2_1_s4 at tt on the same extracted netlists, the mux with the 0.42 and 0.64 um transmission gates it had then, ``python -m matchslice characterize ms_psbuf_2_s4 ms_psmux2_1_s4 --corner tt --build DIR`` in scratch build folders, one with trtol 0.15 in every deck and one with the default in the glitch decks only. Both ran at once while other simulations shared the machine, so their times are loaded and only their ratio is read from them. The edge and leakage decks were the same in both runs.
 

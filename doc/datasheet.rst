@@ -448,7 +448,7 @@ agreed within 2.7 ps, every pin capacitance within 1%, and every energy within
      - 2.59 to 6.77 nW
      - 17.5 to 35.2 nW
    * - min_pulse_width_high
-     - 724.8 ps
+     - 726.4 ps
      - 1166.6 ps
    * - min_pulse_width_low
      - 723.1 ps
@@ -526,13 +526,18 @@ so none is narrower than its full ramp. Each search runs six widths, a ratio of
 0.75 apart, from W down. Two refinements put three and then four more widths
 into every bracket that may still hold the widest boundary, and the boundary is
 interpolated linearly on the excess over w/10 between the last passing and the
-first failing width. The widest search of each polarity then runs again on all
-four bits, with six widths around its boundary, in the two arrangements that the
-psglitch bench drives. In trains the four bits are pulsed together, each pulse a
-reset-path gap of about 5 ns after the one before. On a settled slice each pulse
-starts 12 ns after the one before, and each bit 0.83 ns after the bit below, so
-that the neighbours' edges fall within the pulse. The Liberty value is the
-widest of the eight boundaries.
+first failing width. The widest search of each polarity, and every other
+search at 80 fF whose boundary lies within 2% of it, then runs again on all
+four bits, with six widths around its own boundary, in the two arrangements that
+the psglitch bench drives. In trains the four bits are pulsed together, each
+pulse a reset-path gap of about 5 ns after the one before. On a settled slice
+each pulse starts 12 ns after the one before, and each bit 0.83 ns after the
+bit below, so that the neighbours' edges fall within the pulse. The Liberty
+value is the widest boundary over these runs and bits. The 2% is
+confirm_within in specs/characterize.toml. The bracketing searches, at
+ngspice's default trtol, place a boundary up to 0.62% away from the last
+stage's, as the CI budget's study of the glitch search settings records, and
+the settled arrangement moves it by up to 0.3% more.
 
 .. list-table:: glitch-expansion widths, ps, from build/char/CORNER/ms_psbuf_2_s4.json of the characterisation that wrote the committed Liberty files
    :header-rows: 1
@@ -587,14 +592,44 @@ widest of the eight boundaries.
      - no boundary found
      - no boundary found
      - no boundary found
-   * - all four bits at the widest point, in trains
+   * - four bits at 20 ps, 80 fF, in trains
+     - 723.4 to 724.6
+     - 712.6 to 714.7
+     - not run
+     - 1021.0 to 1023.9
+   * - four bits at 20 ps, 80 fF, settled and staggered
+     - 724.2 to 726.4
+     - 713.8 to 715.8
+     - not run
+     - 1021.8 to 1025.7
+   * - four bits at 60 ps, 80 fF, in trains
+     - 723.0 to 724.2
+     - 715.1 to 717.1
+     - not run
+     - 1022.5 to 1025.4
+   * - four bits at 60 ps, 80 fF, settled and staggered
+     - 723.7 to 726.1
+     - 716.1 to 718.1
+     - not run
+     - 1023.3 to 1027.2
+   * - four bits at 180 ps, 80 fF, in trains
      - 721.8 to 723.0
      - 720.2 to 722.2
-     - 1161.2 to 1163.1
-     - 1027.8 to 1030.6
-   * - all four bits at the widest point, settled and staggered
+     - 1145.2 to 1147.0
+     - 1023.5 to 1026.4
+   * - four bits at 180 ps, 80 fF, settled and staggered
      - 722.3 to 724.8
      - 720.8 to 723.1
+     - 1147.3 to 1151.4
+     - 1024.6 to 1028.0
+   * - four bits at 540 ps, 80 fF, in trains
+     - not run
+     - not run
+     - 1161.2 to 1163.1
+     - 1027.8 to 1030.6
+   * - four bits at 540 ps, 80 fF, settled and staggered
+     - not run
+     - not run
      - 1162.3 to 1166.6
      - 1029.7 to 1033.1
 
@@ -604,16 +639,13 @@ are not searched. A slow edge at the 540 and 1500 ps slews makes every
 full-swing pulse long enough to pass, so those slews set a bound only where the
 reset path is slow, as at ss.
 
-The staggered bits set all four Liberty values, 0.9 to 1.8 ps above the trains
-at tt and 2.5 to 3.5 ps at ss. In trains, bits 0 and 3, with one neighbour
-each, lie above bits 1 and 2.
-
-The last stage runs only at the point whose bracketing search, at ngspice's
-default trtol, found the widest boundary, and another slew at 80 fF can lie a
-few picoseconds above it. A high pulse of the Liberty value at tt on a settled
-slice with the bits staggered comes out 1.35 ps wider than its tenth allows at
-20 ps and 1.05 ps at 60 ps, so psbuf_settled_high_pulse_kept fails and stays
-in signoff/pending.
+The last stage does not run where the search found no boundary, or one more
+than 2% below the widest, as for high pulses at 20 and 60 ps at ss, 2.3% and
+2.6% below the 540 ps search. The staggered bits set all four Liberty values,
+0.9 to 1.8 ps above the trains at tt and 2.5 to 3.5 ps at ss. In trains, bits
+0 and 3, with one neighbour each, lie above bits 1 and 2. At tt the high value
+comes from 20 ps, where the search gave the same 725.4 ps as at 180 ps and the
+last stage finds the boundary 1.6 ps wider than at 180 ps.
 
 ``signoff`` simulates no min_pulse_width of a combinational input, so the
 psglitch bench holds them. At each corner it reads the Liberty value of every
@@ -629,8 +661,9 @@ the value at the point that set it. The trains' figures are those of the
 specification's four psbuf rows, and the settled figures are held to the same
 1 ps by two rows of signoff/central.toml. An excess is negative wherever the
 expansion stays inside its tenth. The figures come from ``signoff run
-signoff/central.toml --only spec`` on the characterisation that wrote the
-committed Liberty files.
+signoff/central.toml`` on the characterisation that wrote the committed Liberty
+files. The largest excess at any one slew is 0.03 ps at tt and 0.12 ps at ss,
+both on a settled slice.
 
 .. list-table::
    :header-rows: 1
@@ -641,11 +674,11 @@ committed Liberty files.
      - ss
    * - psglitch.psbuf_high_excess_at_mpw_ps
      - at most 1
-     - -0.201
+     - -1.523
      - -2.774
    * - psglitch.psbuf_high_disturbance_at_0p7
      - at least 0.3
-     - 0.323
+     - 0.371
      - 0.372
    * - psglitch.psbuf_low_excess_at_mpw_ps
      - at most 1
@@ -657,11 +690,11 @@ committed Liberty files.
      - 0.468
    * - psglitch.psbuf_settled_high_excess_at_mpw_ps
      - at most 1
-     - 1.348
+     - 0.009
      - 0.028
    * - psglitch.psbuf_settled_high_disturbance_at_0p7
      - none
-     - 0.325
+     - 0.375
      - 0.374
    * - psglitch.psbuf_settled_low_excess_at_mpw_ps
      - at most 1
@@ -684,8 +717,8 @@ tests/test_psglitch_second_method.py runs sky130_fd_sc_hd__buf_2, extracted the
 same way, through the pulses and measures that the bench used at each corner,
 in trains and on a settled slice, at every slew that the bench drove. From the
 Liberty value up, buf_2 changes no pulse by more than a tenth of its width, and
-it widens none. At 0.7 times the value and 80 fF it narrows high pulses by 18.8
-to 19.4% at tt and 13.1 to 14.5% at ss, and low pulses by 4.9 to 7.7% at tt and
+it widens none. At 0.7 times the value and 80 fF it narrows high pulses by 18.7
+to 19.3% at tt and 13.1 to 14.5% at ss, and low pulses by 4.9 to 7.7% at tt and
 6.0 to 59.4% at ss, the most at 540 ps, in both arrangements, which is
 filtering and not expansion.
 
@@ -820,8 +853,8 @@ is not confirmed.
      - 701.1 and 712.1 ps
      - 1134.7 and 1020.2 ps
    * - min_pulse_width_high and _low on A1
-     - 715.5 and 687.8 ps
-     - 1149.6 and 987.5 ps
+     - 715.5 and 691.5 ps
+     - 1149.6 and 988.6 ps
    * - min_pulse_width_high and _low on S
      - 678.6 and 765.5 ps
      - 1022.7 and 1123.7 ps
@@ -837,8 +870,8 @@ ss. S moves all four bits at once, so it is never staggered, and its widths
 come from the trains. These are the psglitch and psorder figures of the
 specification's six psmux2 rows and of the two settled rows of
 signoff/central.toml, each the worst over bits, inputs and slews, from
-``signoff run signoff/central.toml --only spec`` on the characterisation that
-wrote the committed Liberty files.
+``signoff run signoff/central.toml`` on the characterisation that wrote the
+committed Liberty files.
 
 .. list-table::
    :header-rows: 1
@@ -865,11 +898,11 @@ wrote the committed Liberty files.
      - 0.343
    * - psglitch.psmux2_low_excess_at_mpw_ps
      - at most 1
-     - 2.568
-     - 0.559
+     - -0.006
+     - -0.014
    * - psglitch.psmux2_low_disturbance_at_0p7
      - at least 0.3
-     - 0.487
+     - 0.473
      - 0.476
    * - psglitch.psmux2_settled_high_excess_at_mpw_ps
      - at most 1
@@ -881,24 +914,25 @@ wrote the committed Liberty files.
      - 0.340
    * - psglitch.psmux2_settled_low_excess_at_mpw_ps
      - at most 1
-     - 3.258
-     - 1.037
+     - 0.022
+     - 0.070
    * - psglitch.psmux2_settled_low_disturbance_at_0p7
      - none
-     - 0.489
+     - 0.474
      - 0.475
 
 A high pulse on A1 sets the least disturbance at both corners, 0.326 at tt and
 0.343 at ss. Device sizing gives how the transmission gates were widened to
 keep it above 0.3 at ss.
 
-The slews that the last stage leaves out, which the buffer's section
-describes, matter most on the mux for low pulses on A1. At tt, at 180 ps into
-80 fF, a pulse of the Liberty value comes out 2.57 ps wider than its tenth
-allows in trains and 3.26 ps on a settled slice, and at 60 ps 1.58 and
-2.53 ps. At ss the settled pulse at 180 ps comes out 1.04 ps over.
-psmux2_low_pulse_kept and psmux2_settled_low_pulse_kept fail and stay in
-signoff/pending.
+The last stage runs A0's high pulses at 180 ps alone at tt and at 540 ps alone
+at ss, and A1's high pulses at 540 ps alone at ss, since every other search of
+theirs lies more than 2% lower. Every other input and polarity runs at three or
+four slews, and S in the side state whose searches were the wider. A1's low
+value comes from 180 ps at both corners, 3.7 ps above the 20 ps point at tt,
+where the bracketing search had found the widest boundary. The largest excess
+at any one slew is 0.02 ps at tt and 0.07 ps at ss, both for low pulses on A1
+on a settled slice.
 
 Comparison with sky130_fd_sc_hd__mux2_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -364,3 +364,8 @@ Findings of the benches
      - low
      - The confirmation takes the wider arrangement.
      - psglitch's settled rows
+   * - B2
+     - min_pulse_width, confirmed at one slew, left pulses at other 80 fF slews up to 3.26 ps past a tenth.
+     - low
+     - The confirmation runs every 80 fF slew within 2% of the widest.
+     - psglitch at every searched slew

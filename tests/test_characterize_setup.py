@@ -27,6 +27,7 @@ def test_settings_of_the_project_load():
     ("bad_ratio.toml", "coarse_ratio lies between 0 and 1"),
     ("garbled.toml", "garbled TOML"),
     ("wide_bracket.toml", "with no refinement, coarse_ratio is above 0.5"),
+    ("wide_margin.toml", "glitch.confirm_within: a share of the widest boundary, at least 0 and below 1"),
 ])
 def test_bad_settings_fail(name, message):
     with pytest.raises(MatchsliceError, match=message):
@@ -36,6 +37,7 @@ def test_bad_settings_fail(name, message):
 def test_a_ratio_just_over_one_half_needs_no_refinement():
     settings = config.read_settings(SETUP / "narrow_bracket.toml")
     assert settings.glitch.coarse_ratio == 0.51 and settings.glitch.refine_widths == ()
+    assert settings.glitch.confirm_within == 0.02
 
 
 def test_corners_come_from_the_specification():

@@ -151,15 +151,39 @@ def test_arrangements_set_the_period_and_stagger_bus_bits_only():
     assert train.arranged(glitch.SETTLED, 3, spine=True).lag == 0
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_widest_arrangement_in_either_order(order):
-    widths = dict(list({"trains": 723.0e-12, "settled": 724.8e-12}.items())[::order])
-    assert glitch.over_arrangements(widths) == "settled"
+@pytest.mark.parametrize("widths, wanted", [([723.0e-12, 724.8e-12, 721.0e-12], 1), ([721.0e-12, 724.8e-12, 723.0e-12], 1),
+                                             ([724.8e-12, 723.0e-12], 0), ([723.0e-12, 723.0e-12], 0)])
+def test_the_widest_confirmation_in_either_order(widths, wanted):
+    assert glitch.over_confirmations(widths) == wanted
 
 
-def test_no_arrangement_is_an_error():
-    with pytest.raises(MatchsliceError, match="no arrangement"):
-        glitch.over_arrangements({})
+def test_nothing_confirmed_is_an_error():
+    with pytest.raises(MatchsliceError, match="nothing was confirmed"):
+        glitch.over_confirmations([])
+
+
+def test_the_widest_and_every_heavy_boundary_within_the_margin_are_confirmed():
+    def at(slew_index, load_index, high, *pairs):
+        found = search(high, *pairs)
+        found.point = Point(slew_index, load_index, (0.02e-9, 0.06e-9, 0.18e-9)[slew_index], (6e-15, 80e-15)[load_index])
+        return found
+
+    # boundaries 800 ps (light), 750, 680 and 600 ps (heavy), none (heavy), and 862.5 ps for the low pulses
+    light_wide = at(0, 0, True, (1000, 0), (600, 160))
+    heavy_slow = at(2, 1, True, (1000, 0), (600, 120))
+    heavy_mid = at(1, 1, True, (1000, 0), (600, 85))
+    heavy_fast = at(0, 1, True, (1000, 0), (500, 75))
+    heavy_none = at(1, 1, True, (1000, 0), (500, 10))
+    low = at(1, 1, False, (1000, 0), (900, 300))
+    assert [round(item.found[0] / PS, 6) for item in (light_wide, heavy_slow, heavy_mid, heavy_fast)] == [800, 750, 680, 600]
+    given = [heavy_slow, heavy_mid, heavy_fast, heavy_none, light_wide, low]
+    for order in (1, -1):
+        assert glitch.to_confirm(given[::order], True, 1, 0.151) == [light_wide, heavy_mid, heavy_slow]
+        assert glitch.to_confirm(given[::order], True, 1, 0.149) == [light_wide, heavy_slow]
+        assert glitch.to_confirm(given[::order], True, 1, 0.06) == [light_wide]
+        assert glitch.to_confirm(given[::order], True, 1, 0.5) == [light_wide, heavy_fast, heavy_mid, heavy_slow]
+        assert glitch.to_confirm(given[::order], False, 1, 0.02) == [low]
+    assert glitch.to_confirm([heavy_none], True, 1, 0.02) == []
 
 
 def _probe_deck(trains, tmp_path):

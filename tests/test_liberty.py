@@ -20,7 +20,7 @@ CORNER = config.Corner("tt", "tt", 1.8, 25)
 
 
 def settings():
-    return config.Settings("probe", (0.02e-9, 0.06e-9), (2e-15, 6e-15), config.Glitch(5, 6, 0.75, (3, 4)))
+    return config.Settings("probe", (0.02e-9, 0.06e-9), (2e-15, 6e-15), config.Glitch(5, 6, 0.75, (3, 4), 0.02))
 
 
 def result():

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import re
@@ -20,6 +21,9 @@ LEF = {BUFFER: ROOT / "lef", MUX: FAKE}
 FAULTS = ("FAKE_NGSPICE_SKIP", "FAKE_NGSPICE_GARBLE", "FAKE_NGSPICE_DROP", "FAKE_NGSPICE_TRUNCATE")
 FEMTO, PICO, NANO = 1e-15, 1e-12, 1e-9
 VDD = 1.8
+
+# the fake's boundaries at 80 fF from 20 to 180 ps lie within 17% of each other, so a margin of a fifth confirms all three
+WITHIN = 0.2
 
 
 # the fake simulator's cells by hand, in seconds. pytest.approx keeps an absolute floor of 1e-12, so the
@@ -52,7 +56,10 @@ def characterize(build, slices=(BUFFER, MUX), settings=None, **options):
         shutil.copy(FAKE / f"{name}.spice", build / "extracted")
         shutil.copy(LEF[name] / f"{name}.lef", build / "lef")
     corner = next(corner for corner in config.read_corners() if corner.name == "tt")
-    return library.characterize(list(slices), [corner], settings or config.read_settings(), build=build, jobs=2, **options)
+    if settings is None:
+        settings = config.read_settings()
+        settings = dataclasses.replace(settings, glitch=dataclasses.replace(settings.glitch, confirm_within=WITHIN))
+    return library.characterize(list(slices), [corner], settings, build=build, jobs=2, **options)
 
 
 @pytest.fixture(scope="module")
@@ -105,7 +112,9 @@ def test_every_stage_ran(result):
     found = stages(result)
     assert list(found) == ["A-X-edges", "leakage", "glitch-coarse", "glitch-refine0", "glitch-refine1", "glitch-bits"]
     assert found["A-X-edges"] == 4
-    assert found["glitch-bits"] == 4
+
+    # the 20, 60 and 180 ps searches at 80 fF find a boundary, and at 540 and 1500 ps every full-swing pulse passes the fake
+    assert found["glitch-bits"] == 12
 
 
 def test_delay_and_slew_follow_the_load(result):
@@ -173,7 +182,9 @@ def test_mux_decks(mux):
     # 48 points in two side states and two spread transients for each data input, two transients a deck, and one
     # deck for each load on the spine
     assert (found["A0-X-edges"], found["A1-X-edges"], found["S-X-edges"]) == (7, 7, 5)
-    assert found["glitch-bits"] == 12
+
+    # A0 and A1 at three slews each, and S at 540 ps alone, where the fake's 0.9 ns ramp sets its widest boundary
+    assert found["glitch-bits"] == 28
 
 
 def test_mux_data_arcs_have_a_table_for_each_side_state(mux):
@@ -276,13 +287,22 @@ def test_glitch_record_is_of_the_confirmation(mux, result):
             assert glitch.boundary(found["offset"], samples)[0] == pytest.approx(found["width"], rel=1e-12)
 
 
-def test_the_width_is_the_widest_over_arrangements_and_bits(mux, result):
+def test_the_width_is_the_widest_over_points_arrangements_and_bits(mux, result):
+    heaviest = len(config.read_settings().loads) - 1
     for entries in list(mux["glitch"].values()) + [result["glitch"]["A"]]:
         for found in entries.values():
-            assert list(found["arrangements"]) == ["trains", "settled"]
-            assert all(len(bits) == 4 for bits in found["arrangements"].values())
-            assert found["width"] == max(width for bits in found["arrangements"].values() for width in bits)
-            assert found["bits"] == found["arrangements"][found["arrangement"]]
+            floor = max(search["width"] or 0 for search in found["searches"]) * (1 - WITHIN)
+            bounded = [(search["slew_index"], search["held"]) for search in found["searches"]
+                       if search["width"] is not None and search["load_index"] == heaviest and search["width"] >= floor]
+            runs = found["confirmed"]
+            assert [(run["slew_index"], run["held"]) for run in runs[::2]] == [(run["slew_index"], run["held"]) for run in runs[1::2]]
+            assert sorted((run["slew_index"], sorted(run["held"].items())) for run in runs[::2]) == sorted(
+                (slew, sorted(held.items())) for slew, held in bounded)
+            assert [run["arrangement"] for run in runs] == ["trains", "settled"] * (len(runs) // 2)
+            assert all(len(run["bits"]) == 4 for run in runs)
+            assert found["width"] == max(width for run in runs for width in run["bits"])
+            setting, = [run for run in runs if run["bits"] == found["bits"] and run["arrangement"] == found["arrangement"]]
+            assert (setting["slew_index"], setting["load_index"], setting["held"]) == (found["slew_index"], found["load_index"], found["held"])
 
 
 def test_confirmation_drives_bus_bits_staggered_and_the_spine_at_once_on_a_settled_slice(built):
@@ -295,7 +315,7 @@ def test_confirmation_drives_bus_bits_staggered_and_the_spine_at_once_on_a_settl
         decks[deck.parent.name] = firsts
     staggered = [firsts for firsts in decks.values() if len({round(time, 13) for time in firsts.values()}) == 4]
     together = [firsts for firsts in decks.values() if len({round(time, 13) for time in firsts.values()}) == 1]
-    assert len(staggered) == 4 and len(together) == 8
+    assert len(staggered) == 12 and len(together) == 16
     for firsts in staggered:
         times = [firsts[name] for name in sorted(firsts)]
         assert [later - earlier for earlier, later in zip(times, times[1:])] == [pytest.approx(glitch.STAGGER)] * 3
@@ -411,7 +431,7 @@ def test_a_bracket_too_wide_to_confirm_writes_no_width(tmp_path, monkeypatch):
     # coarse steps of 0.45 with no refinement leave the last confirming width below zero
     fake_on_path(monkeypatch)
     settings = config.read_settings()
-    settings = config.Settings(settings.library, settings.slews, settings.loads, config.Glitch(5, 6, 0.45, ()))
+    settings = config.Settings(settings.library, settings.slews, settings.loads, config.Glitch(5, 6, 0.45, (), 0.02))
     build = tmp_path / "build"
     with pytest.raises(MatchsliceError, match=r"glitch: high pulses on A: the bracket from [\d.]+ to [\d.]+ ps leaves the narrowest "
                                               r"confirming pulse at -[\d.]+ ps"):

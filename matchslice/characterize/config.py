@@ -10,7 +10,8 @@ CORNERS = ROOT / "signoff" / "central.limits.toml"
 SECTIONS = {
     "library": {"name": str},
     "tables": {"slews_ns": list, "loads_pf": list},
-    "glitch": {"reference_resets": (int, float), "coarse_widths": int, "coarse_ratio": float, "refine_widths": list},
+    "glitch": {"reference_resets": (int, float), "coarse_widths": int, "coarse_ratio": float, "confirm_within": (int, float),
+               "refine_widths": list},
 }
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 
@@ -37,6 +38,7 @@ class Glitch:
     coarse_widths: int
     coarse_ratio: float
     refine_widths: tuple
+    confirm_within: float
 
 
 @dataclass(frozen=True)
@@ -93,6 +95,8 @@ def read_settings(path=SETTINGS):
             or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 2 for count in refine)):
         raise MatchsliceError(f"{path}: key glitch: coarse_ratio lies between 0 and 1, coarse_widths is at least 3, "
                               "each refinement has at least 2 widths and reference_resets is at least 2")
+    if not 0 <= glitch["confirm_within"] < 1:
+        raise MatchsliceError(f"{path}: key glitch.confirm_within: a share of the widest boundary, at least 0 and below 1")
 
     # the confirmation tries a step below the bracket, which a bracket of half its upper width puts at zero
     if not refine and glitch["coarse_ratio"] <= 0.5:
@@ -102,7 +106,8 @@ def read_settings(path=SETTINGS):
         data["library"]["name"],
         tuple(slew * 1e-9 for slew in slews),
         tuple(load * 1e-12 for load in loads),
-        Glitch(float(glitch["reference_resets"]), glitch["coarse_widths"], glitch["coarse_ratio"], tuple(refine)),
+        Glitch(float(glitch["reference_resets"]), glitch["coarse_widths"], glitch["coarse_ratio"], tuple(refine),
+               float(glitch["confirm_within"])),
     )
 
 

@@ -259,11 +259,25 @@ def widest(searches, high):
     return max(found, key=lambda search: search.found[0]) if found else None
 
 
-def over_arrangements(widths):
-    """The name of the arrangement whose boundary is the widest, from {name: width}."""
+def to_confirm(searches, high, load_index, within):
+    """The searches of one polarity that the last stage runs again: the widest wherever it lies, and every one at
+    load_index whose boundary lies within that share of the widest, by slew."""
+    top = widest(searches, high)
+    if top is None:
+        return []
+    floor = top.found[0] * (1 - within)
+    found = [search for search in searches if search.high == high and search.found[0] is not None
+             and search.point.load_index == load_index and search.found[0] >= floor]
+    if all(top is not search for search in found):
+        found.append(top)
+    return sorted(found, key=lambda search: (search.point.slew_index, search.point.load_index, search.arc.held))
+
+
+def over_confirmations(widths):
+    """The index of the widest boundary in [width]."""
     if not widths:
-        raise MatchsliceError("no arrangement was confirmed")
-    return max(widths, key=lambda name: widths[name])
+        raise MatchsliceError("nothing was confirmed")
+    return max(range(len(widths)), key=lambda index: (widths[index], -index))
 
 
 def over_bits(widths):

@@ -206,55 +206,58 @@ class Job:
                 search.add(train, widths[bit])
 
     def confirm_decks(self):
-        """The widest search of each input and polarity again on every bit, around its bracket, in each arrangement
-        that psglitch drives."""
+        """Each input and polarity again on every bit, around the bracket of the widest search and of every search at
+        the heaviest load whose boundary lies within confirm_within of it, in each arrangement that psglitch drives."""
         self.confirmations, groups = [], []
+        heaviest = len(self.settings.loads) - 1
         for port in self.cell.inputs:
             for high in (True, False):
                 kind = "high" if high else "low"
-                winner = glitch.widest(self.searched(port), high)
-                if winner is None:
+                chosen = glitch.to_confirm(self.searched(port), high, heaviest, self.settings.glitch.confirm_within)
+                if not chosen:
                     raise MatchsliceError(f"{self.label('glitch')}: no {kind} pulse on {port} down to the full ramp is expanded "
                                           "or lost at any slew; no glitch-expansion width was found")
-                try:
-                    widths = glitch.confirm_widths(*winner.bracket)
-                except MatchsliceError as error:
-                    raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port}: {error}") from None
-                train = glitch.Train(winner.point, high, widths, winner.reset, winner.reference)
-                for arrangement in glitch.ARRANGEMENTS:
-                    lanes = [(glitch.Search(winner.arc, winner.point, high, winner.reset, winner.reference),
-                              train.arranged(arrangement, bit, port in self.spines), winner.point.load) for bit in range(self.bits)]
-                    self.confirmations.append((port, winner, arrangement, [search for search, _, _ in lanes]))
-                    groups.append(lanes)
+                for search in chosen:
+                    try:
+                        widths = glitch.confirm_widths(*search.bracket)
+                    except MatchsliceError as error:
+                        raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port}: {error}") from None
+                    train = glitch.Train(search.point, high, widths, search.reset, search.reference)
+                    for arrangement in glitch.ARRANGEMENTS:
+                        lanes = [(glitch.Search(search.arc, search.point, high, search.reset, search.reference),
+                                  train.arranged(arrangement, bit, port in self.spines), search.point.load) for bit in range(self.bits)]
+                        self.confirmations.append((port, search, arrangement, [mine for mine, _, _ in lanes]))
+                        groups.append(lanes)
         return self._train_decks(groups, "bits")
 
     def read_glitch(self):
-        """width is the widest boundary over the bits and arrangements of the confirmation, and offset and samples
-        come from the bit and arrangement that set it. searches gives each search's own boundary, of which the widest
-        was confirmed."""
+        """width is the widest boundary over the bits, points and arrangements of the confirmation, and the point,
+        offset and samples come from the bit and run that set it. confirmed gives every run's boundary on each bit,
+        and searches each search's own boundary."""
         self.glitch = {}
         found = {}
-        for port, winner, arrangement, confirmed in self.confirmations:
-            kind = "high" if winner.high else "low"
-            widths = [search.found[0] for search in confirmed]
+        for port, search, arrangement, confirmed in self.confirmations:
+            kind = "high" if search.high else "low"
+            widths = [mine.found[0] for mine in confirmed]
             try:
                 width = glitch.over_bits(widths)
             except MatchsliceError as error:
-                raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port} {arrangement.name}: {error}") from None
-            found.setdefault((port, kind), (winner, {}))[1][arrangement.name] = (width, widths, confirmed)
-        for (port, kind), (winner, arranged) in found.items():
-            name = glitch.over_arrangements({mine: entry[0] for mine, entry in arranged.items()})
-            width, widths, confirmed = arranged[name]
+                raise MatchsliceError(f"{self.label('glitch')}: {kind} pulses on {port} at {search.point.slew * 1e12:.0f} ps and "
+                                      f"{search.point.load * 1e15:.0f} fF {arrangement.name}: {error}") from None
+            found.setdefault((port, kind), []).append((search, arrangement, width, widths, confirmed))
+        for (port, kind), runs in found.items():
+            search, arrangement, width, widths, confirmed = runs[glitch.over_confirmations([run[2] for run in runs])]
             setting = confirmed[widths.index(width)]
             self.glitch.setdefault(port, {})[kind] = {
-                "width": width, "arrangement": name, "bits": widths,
-                "arrangements": {mine: entry[1] for mine, entry in arranged.items()},
-                "slew_index": winner.point.slew_index, "load_index": winner.point.load_index,
-                "reference": winner.reference, "offset": setting.offset, "reset": winner.reset, "held": dict(winner.arc.held),
+                "width": width, "arrangement": arrangement.name, "bits": widths,
+                "slew_index": search.point.slew_index, "load_index": search.point.load_index,
+                "reference": search.reference, "offset": setting.offset, "reset": search.reset, "held": dict(search.arc.held),
                 "samples": [[width, expansion] for width, expansion in setting.samples],
-                "searches": [{"slew_index": search.point.slew_index, "load_index": search.point.load_index,
-                              "held": dict(search.arc.held), "reset": search.reset, "reference": search.reference,
-                              "width": search.found[0]} for search in self.searched(port, winner.high)],
+                "confirmed": [{"slew_index": mine.point.slew_index, "load_index": mine.point.load_index, "held": dict(mine.arc.held),
+                               "arrangement": placed.name, "bits": bits} for mine, placed, _, bits, _ in runs],
+                "searches": [{"slew_index": mine.point.slew_index, "load_index": mine.point.load_index,
+                              "held": dict(mine.arc.held), "reset": mine.reset, "reference": mine.reference,
+                              "width": mine.found[0]} for mine in self.searched(port, search.high)],
             }
 
     # results

@@ -9,4 +9,5 @@ loads_pf = [0.006, 0.002]
 reference_resets = 5
 coarse_widths = 6
 coarse_ratio = 0.75
+confirm_within = 0.02
 refine_widths = [3, 4]

@@ -9,3 +9,4 @@ loads_pf = [0.002, 0.006]
 reference_resets = 5
 coarse_widths = 6
 coarse_ratio = 0.75
+confirm_within = 0.02

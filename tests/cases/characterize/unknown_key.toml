@@ -9,5 +9,6 @@ loads_pf = [0.002, 0.006]
 reference_resets = 5
 coarse_widths = 6
 coarse_ratio = 0.75
+confirm_within = 0.02
 refine_widths = [3, 4]
 spare = 1
