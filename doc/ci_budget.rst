@@ -157,6 +157,8 @@ The last glitch stage runs each input and polarity at the widest search's point 
 
 A two-core CI run of commit 978f5c3, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone with nothing else running, took 5427 s. It took 44 s to install, 192 s for 856 unit tests, 39 s to build, 2666 s to characterise, 13 s for the pin track check, 7 s for the cover check, 2419 s for the central sign-off run, 7 s for the stock slices and 40 s for the comparison tests. That is 74% over the 52 minutes budgeted.
 
+A two-core CI run of commit f717b7e, whose last glitch stage runs every slew within 2%, took 4463 s in a fresh clone while a six-core run of the same commit used cores 2 to 7 for its first 1777 s. It took 28 s to install, 137 s for 874 unit tests, 23 s to build, 1910 s to characterise, 5 s for the pin track check, 4 s for the cover check, 2306 s for the central sign-off run, 5 s for the stock slices and 45 s for the comparison tests. That is 43% over the 52 minutes budgeted. Its characterisation took less time than that of 978f5c3 although its last stage ran more decks, so the two runs' stage times are not read as the cost of the wider stage. The CPU times of the last stage above are.
+
 The two slices built take 1562 s of characterisation under ``taskset -c 0,1``, against the 17 minutes budgeted for nine slices at three corners. The mux alone takes about eight times the buffer's CPU time, two thirds of it now in its 19 edge decks and 4 leakage decks. The four flip-flops still to come add setup and hold tables of 3 by 3 points, at two or three sweep transients each, and clock pulse widths. At the mux's cost a slice, the six central slices at two corners would take about 130 minutes of characterisation on two cores, so the edge decks, the leakage states and the benches are where time must come out next, and signoff/pending holds the row ``matchslice:ci:two-core-budget`` with these figures.
 
 Glitch search settings
