@@ -197,16 +197,17 @@ def over_conditions(measured):
     setting = [result for condition, result in measured if condition.sets]
     if len(setting) != 1:
         raise MatchsliceError(f"psglitch: {len(setting)} results where the Liberty value was set, not one")
-    merged = {"excess": {}, "disturbance": dict(setting[0]["disturbance"]), "limit": dict(setting[0]["limit"]), "slews": {}}
-    for condition, result in measured:
-        if set(result["excess"]) != set(merged["limit"]):
-            raise MatchsliceError("psglitch: the conditions of one input do not cover the same bits")
-        for bit, value in result["excess"].items():
-            merged["excess"][bit] = worst({"this": value} | ({"before": merged["excess"][bit]} if bit in merged["excess"] else {}), max)
-        slew = round(condition.point.slew * 1e12)
-        before = {"before": merged["slews"][slew]} if slew in merged["slews"] else {}
-        merged["slews"][slew] = worst({f"bit {bit}": value for bit, value in result["excess"].items()} | before, max)
-    return merged
+    bits = set(setting[0]["limit"])
+    if any(set(result["excess"]) != bits for _, result in measured):
+        raise MatchsliceError("psglitch: the conditions of one input do not cover the same bits")
+    at_slew = {}
+    for index, (condition, result) in enumerate(measured):
+        at_slew.setdefault(round(condition.point.slew * 1e12), {}).update(
+            {f"condition {index} bit {bit}": value for bit, value in result["excess"].items()})
+    excess = {bit: worst({f"condition {index} bit {bit}": result["excess"][bit] for index, (_, result) in enumerate(measured)}, max)
+              for bit in sorted(bits)}
+    return {"excess": excess, "disturbance": dict(setting[0]["disturbance"]), "limit": dict(setting[0]["limit"]),
+            "slews": {slew: worst(values, max) for slew, values in at_slew.items()}}
 
 
 def prefix_of(prefix, arrangement):
